@@ -1,0 +1,20 @@
+* SWITCHING QUAD
+.subckt ktm_switches GLP GLN CSP CSN IFP IFN VSS
+XM3 IFP GLP CSP VSS sg13_lv_nmos w=33u l=0.26u ng=8 ; W L of 8.58 um^2 holds direct leakage sigma at 0.19 %
+XM4 IFN GLN CSP VSS sg13_lv_nmos w=33u l=0.26u ng=8
+XM5 IFP GLN CSN VSS sg13_lv_nmos w=33u l=0.26u ng=8
+XM6 IFN GLP CSN VSS sg13_lv_nmos w=33u l=0.26u ng=8
+.ends ktm_switches
+
+* LO COUPLING AND GATE BIAS
+.subckt ktm_quad LOP LON LB CSP CSN IFP IFN VSS
+XCLO1 LOP GLP cap_cmim w=31.57u l=31.57u ; 1.5 pF keeps 0.45 V peak at the gates against their capacitance
+XCLO2 LON GLN cap_cmim w=31.57u l=31.57u
+XRLB1 GLP LB VSS rppd w=0.5u l=6.225u ; 3.3 kohm, 5 ns with C_lo
+XRLB2 GLN LB VSS rppd w=0.5u l=6.225u
+XSW GLP GLN CSP CSN IFP IFN VSS ktm_switches
+
+* estimated wire loads, until drawn
+CWGLP GLP VSS 15f
+CWGLN GLN VSS 15f
+.ends ktm_quad

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed once before design, by reading and calculation. Each finding is listed below
+with its failing case, its severity, the fix and the test or run that covers it. Findings F1 to F5
+were met afterwards, in the first transistor runs. All figures come from the schematic. A run named
+as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - IIP2 terms added in power while called coherent. Two in-phase +56 dBm terms give +50.0 dBm,
+       not +53 dBm.
+     - blocks iip2_trimmed
+     - Mechanisms add as voltages in ``sizing/budget.py``. Quantization and the out-of-phase
+       residual add in power.
+     - ``tests/test_budget.py`` pins the +50.0 dBm case. The trim bench prints residual_dbm at
+       every corner in CI.
+   * - R2
+     - Switch leakage sigma of 0.19 % needs W L of 8.4 um\ :sup:`2`, which the 0.5 pF LO divider
+       did not allow.
+     - margin on iip2_trimmed
+     - C_lo = 1.5 pF, R_lb = 3.3 kohm, switches 33 / 0.26 um (8.58 um\ :sup:`2`, sigma 0.188 % by
+       the sizing script).
+     - ``make samples`` (20 mismatch samples at tt) exists and has not been run yet, so this row is
+       open in signoff/pending. CI runs the two samples of the iip2_trimmed row.
+   * - R3
+     - The largest trim step crosses 0.04 % at ff cold with 3.2 kohm units.
+     - blocks trim_step at a crossing
+     - Unit of 10.4 RL with its switch, Rt 50 um wide, bank switch 1.2 % of the unit.
+     - trimspan at three corners in CI, and the crossings recorded in ``doc/notes/trim_load.md``
+       (worst step 0.038583 %, switch at 0.6 times typical at ff cold).
+   * - R4
+     - A +70 dBm numerical floor cannot read +50 dBm within 0.5 dB, and C_k hides the floor.
+     - margin on iip2_trimmed
+     - 5 ps maximum step, the LO-reversed second pass (F1) and a 60 ns settle (F5). The floor is
+       taken with C_k removed and no mismatch, and reaches +137.6 dBm.
+     - ``make floor`` and ``make convergence``, recorded in ``doc/notes/numerical_floor.md``.
+   * - R5
+     - CI did not fit 30 minutes on 2 cores.
+     - margin on CI time
+     - A 260 ns run (60 ns settling, F5), made twice for the LO reversal (F1), at 94 CPU-seconds.
+     - CPU and wall times in ``doc/timing.md``, from real runs: ``.ci/run`` in a clean clone took
+       789 s of wall time and 4204 s of CPU time with 8 processors visible. CI on 2 cores has not been
+       timed; its CPU time alone needs at least 35 minutes there.
+   * - R6
+     - Model and noise benches drove the switch gates through AC coupling, so no commutation curve
+       could be fitted and .noise saw a balanced quad.
+     - blocks model_gain, voids nf_dsb
+     - ktm_pair and ktm_switches are subcircuits of their own. The noise bench holds the switch gates
+       of ktm_switches at LB +- 0.45 V directly.
+     - noise bench (nf_dsb_db 4.20 dB at tt, an estimate). The model and its model_gain row are not
+       built yet and stay in signoff/pending.
+   * - R7
+     - The switches are in triode at every LO peak, so a V_DS - V_DSAT check over the whole period
+       fails by design, and the tones were never simulated at slow.
+     - margin on gain and iip3
+     - Headroom is taken from the two-tone transient: M1 and M2 over the window, M3 to M6 at the
+       LO zero crossings.
+     - twotone prints headroom_m1_v, headroom_m2_v and headroom_sw_v at every corner in CI
+       (56 mV, 56 mV and 112 mV at tt; the switches keep 80 mV at slow).
+   * - R8
+     - The Gm input capacitance is about twice what the gain budget carried.
+     - blocks gain_typical with R7
+     - C_in from the gm/ID tables, C_rf = 6 pF, R_g = 3.3 kohm and the pMOS bleed. See F3 for the
+       operating point that was finally needed.
+     - gain_typical and gain_corners in CI (11.21 dB at tt), and the gain line of
+       ``sizing/budget.py`` against the gain bench.
+   * - R9
+     - V_CS falls at the fast corner, where M1's V_DSAT rises.
+     - margin on iip3 and gain_corners
+     - V_CS = 0.25 V at tt (0.251 V simulated).
+     - twotone headroom at the fast corner in CI (M1 keeps 11 mV at fast, with V_CS 0.240 V). The
+       ff-hot crossing of the two-tone bench has not been run.
+   * - R10
+     - The affine fit can round to the wrong code for nulls near the span ends.
+     - margin on iip2_trimmed
+     - A null beyond +-20 is refitted once with round(c0) - 8 and round(c0) + 7.
+     - ``tests/test_trimfit.py`` (a curved law with its null near each end). Both trim runs at tt took the refit,
+       with nulls near +30.
+   * - F1
+     - The IM2 of a mismatch-free run moved between -96 and -107 dB with the time step and settling,
+       far above the +75 dBm floor. The error flips sign with the LO.
+     - blocked R4
+     - Every two-tone run is made twice, the second time with the LO reversed. IM2 is the half sum
+       and the IF and IM3 tones the half difference. The removed part is printed as lo_odd_im2_db.
+     - ``tests/test_phasor.py`` and ``tests/test_records.py``, and the floor run of R4.
+   * - F2
+     - The GB diode worked at V_DS = V_GS while the pair sits at V_CS, so the pair carried 34.1
+       times the diode current instead of 40.
+     - blocked gain_typical
+     - XRGB drops 0.25 V between GB and the diode's drain (``doc/notes/gb_replica.md``).
+     - gain and twotone at every corner in CI (vcs_dc_v, bias_gb_v).
+   * - F3
+     - The planned pair (1.6 mA, gm/ID 15) needs 271 um and gave 9.7 to 10.0 dB at tt.
+     - blocked gain_typical
+     - 2 mA per device in 40 fingers, 1.1 mA bleed per side, RL = 520 ohm
+       (``doc/notes/gain_shortfall.md``).
+     - gain_typical in CI.
+   * - F4
+     - Self-mixing through C_k reads +43.8 dBm in a mismatch-free run at code 0, 12 to 18 dB worse
+       than the +56 to +62 dBm of the plan. It lies along the trim's direction (out-of-phase part
+       +84.5 dBm), so the trim cancels it, but its null sits at code 29 of -32..+31.
+     - margin on iip2_trimmed
+     - None yet. At tt the trim reaches +80.3 dBm (sample 1, code 30) and +76.0 dBm (sample 2,
+       clipped at code 31). A corner or part whose null lies beyond +31 loses IIP2 quickly.
+     - ``make selfmix`` and the trim rows in CI (``doc/notes/self_mixing.md``).
+   * - F5
+     - The IM2 phasor of the first convergence run turned by 80 degrees between its first and
+       second window. GB, a single 50 uA diode behind the two 6 pF C_rf, was still settling from the
+       charge that the RF pumps into the gates at start-up.
+     - blocked R4
+     - The GB branch runs at 200 uA in four fingers, and the two-tone window starts at 60 ns
+       (``doc/notes/gb_settling.md``).
+     - ``make convergence`` (``doc/notes/numerical_floor.md``).

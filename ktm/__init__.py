@@ -1,0 +1,2 @@
+class MeasureError(Exception):
+    """A record, deck or simulation that cannot give a figure."""

@@ -1,0 +1,155 @@
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from ktm import MeasureError
+from ktm import intercept
+from ktm import phasor
+from ktm.records import read_wrdata
+from ktm.spice import deck_params
+
+TWOTONE_PARAMS = ("code", "prf", "frf1", "frf2", "flo", "tset", "twin", "rsrc")
+GAIN_PARAMS = ("prf", "frf1", "flo", "tset", "twin", "rsrc")
+PHASE_PARAMS = {"ph1": 0.0, "ph2": 0.0, "phlo": 0.0}  # degrees
+RECORD = "out.txt"
+LO_REVERSED_RECORD = "out_lo_reversed.txt"  # two-tone only
+TWOTONE_PRODUCTS = (phasor.IM2, phasor.IF1, phasor.IF2, phasor.IM3_LOW, phasor.IM3_HIGH)
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    prf: float  # dBm available per tone
+    rsrc: float  # ohm, differential
+    frf1: float
+    frf2: float | None
+    flo: float
+    tset: float
+    twin: float
+    ph1: float = 0.0
+    ph2: float = 0.0
+    phlo: float = 0.0
+    code: float | None = None
+
+
+def read_stimulus(deck, bench):
+    required = TWOTONE_PARAMS if bench == "twotone" else GAIN_PARAMS
+    values = deck_params(deck, required, PHASE_PARAMS)
+    values.setdefault("frf2", None)
+    values.setdefault("code", None)
+    stimulus = Stimulus(**values)
+    if stimulus.rsrc <= 0 or stimulus.tset < 0 or stimulus.twin <= 0:
+        raise MeasureError(f"deck {deck}: rsrc, tset or twin is out of range")
+    return stimulus
+
+
+@dataclass(frozen=True)
+class TwoTone:
+    power_in_dbm: float
+    im2: complex
+    if1: complex
+    if2: complex
+    im3_low: complex
+    im3_high: complex
+    im2_lo_odd: complex  # the part of the IM2 that the chopping removes
+
+    @property
+    def fund_db(self):
+        return intercept.fundamental_db(self.if1, self.if2)
+
+    @property
+    def iip2_dbm(self):
+        return intercept.iip2_dbm(self.power_in_dbm, self.fund_db, self.im2)
+
+    @property
+    def iip3_dbm(self):
+        return intercept.iip3_dbm(self.power_in_dbm, self.fund_db, self.im3_low, self.im3_high)
+
+    @property
+    def im2_db(self):
+        return intercept.db(abs(self.im2), "IM2")
+
+    @property
+    def im2_phase_deg(self):
+        return math.degrees(math.atan2(self.im2.imag, self.im2.real))
+
+    @property
+    def lo_odd_im2_db(self):
+        return intercept.db(abs(self.im2_lo_odd), "LO-odd IM2")
+
+
+def twotone(stimulus, normal, lo_reversed):
+    """Products chopped from the runs with the LO normal and reversed."""
+    tones = {}
+    removed = {}
+    for product in TWOTONE_PRODUCTS:
+        tones[product.name], removed[product.name] = phasor.lo_parts(normal, lo_reversed, product, stimulus)
+
+    # Both IF tones must change sign with the LO, or the second run was not reversed
+    for name in (phasor.IF1.name, phasor.IF2.name):
+        if abs(removed[name]) >= abs(tones[name]):
+            raise MeasureError(
+                f"the {name} tone does not change sign with the LO ({abs(tones[name]):.3g} V kept, "
+                f"{abs(removed[name]):.3g} V removed), so {LO_REVERSED_RECORD} is not a run with the LO reversed")
+    return TwoTone(power_in_dbm=stimulus.prf, im2_lo_odd=removed[phasor.IM2.name], **tones)
+
+
+def gain(stimulus, waveform):
+    output = phasor.product_phasor(waveform, phasor.IF1, stimulus)
+    return intercept.gain_db(output, stimulus.prf, stimulus.rsrc)
+
+
+def read_twotone(folder, deck=None):
+    folder = Path(folder)
+    stimulus = read_stimulus(deck or folder / "run.sp", "twotone")
+    normal = read_wrdata(folder / RECORD)
+    second = folder / LO_REVERSED_RECORD
+    if not second.is_file():
+        raise MeasureError(
+            f"record {second} does not exist, and the two-tone figures need the run with the LO reversed")
+    return twotone(stimulus, normal, read_wrdata(second))
+
+
+def figures(bench, folder):
+    folder = Path(folder)
+    if bench == "gain":
+        stimulus = read_stimulus(folder / "run.sp", "gain")
+        return [("gain_db", gain(stimulus, read_wrdata(folder / RECORD)))]
+    result = read_twotone(folder)
+    return [
+        ("iip2_dbm", result.iip2_dbm),
+        ("iip3_dbm", result.iip3_dbm),
+        ("im2_mag_db", result.im2_db),
+        ("im2_phase_deg", result.im2_phase_deg),
+        ("fund_db", result.fund_db),
+        ("lo_odd_im2_db", result.lo_odd_im2_db),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m ktm.post",
+        description=f"Figures from a gain or twotone run. Reads run.sp and {RECORD} in the run folder, and "
+                    f"for twotone also {LO_REVERSED_RECORD}, the run with the LO reversed.")
+    parser.add_argument("bench", choices=("gain", "twotone"))
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    try:
+        folder = args.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
+        values = figures(args.bench, folder)
+    except (MeasureError, OSError) as error:
+        print(f"ktm.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in values:
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+import pytest
+
+from ktm import MeasureError
+from ktm.converge import phase_change, variant
+
+DECK = """title
+.include header.spice
+.include netlist.spice
+.param tset=60n twin=200n
+.control
+op
+tran 10p 260n 0 5p
+wrdata out.txt vif
+alterparam lopol=-1
+reset
+tran 10p 260n 0 5p
+wrdata out_lo_reversed.txt vif
+.endc
+.end
+"""
+
+
+def test_base_is_unchanged():
+    assert variant(DECK, "base") == DECK
+
+
+def test_fine_halves_the_step_and_tightens_reltol():
+    text = variant(DECK, "fine")
+    assert text.count("tran 10p 260n 0 2.5p") == 2
+    assert "0 5p" not in text
+    lines = text.splitlines()
+    assert lines[3] == ".option reltol=1e-5"
+    assert lines[1:3] == [".include header.spice", ".include netlist.spice"]
+
+
+def test_late_runs_both_passes_to_440_ns():
+    text = variant(DECK, "late")
+    assert text.count("tran 10p 460n 0 5p") == 2
+
+
+@pytest.mark.parametrize("deck", [DECK.replace("tran 10p 260n 0 5p\nwrdata out.txt", "tran 10p 260n 0 10p\nwrdata out.txt"),
+                                  DECK + "tran 10p 260n 0 5p\n"])
+def test_deck_without_two_passes_fails(deck):
+    with pytest.raises(MeasureError, match="times"):
+        variant(deck, "fine")
+
+
+def test_phase_change_wraps():
+    assert phase_change(complex(-1, 0.01), complex(-1, -0.01)) == pytest.approx(1.146, abs=1e-3)
+    assert phase_change(complex(-1, -0.01), complex(-1, 0.01)) == pytest.approx(-1.146, abs=1e-3)
+    assert phase_change(1j, 1) == pytest.approx(-90)

@@ -1,0 +1,104 @@
+# keitrimmixer
+
+keitrimmixer is a double-balanced active downconversion mixer for the receive chain of a 2.4 GHz
+direct-conversion radio, built in IHP SG13G2 on sg13_lv MOS and the kit's rppd and cap_cmim devices.
+It runs from 1.14 to 1.26 V over -20 to 85 C. A pseudo-differential nMOS transconductor drives an nMOS
+Gilbert quad into an rppd load. The load carries a signed 6-bit imbalance trim, which turns the
+transconductor's common-mode IM2 into a differential term that cancels the IM2 leaking through switch
+and load mismatch. The trim code is fitted per part from two two-tone runs, and the specification asks
+for an IIP2 of at least +50 dBm after that trim.
+
+```
+            VDD ──┬─────────────────────────┬──            T5..T0 (offset-binary trim word)
+                  │ ktm_load: Ra + Rt       │ Ra + Rt                      │
+                  │ bank(W) across Rt       │ bank(63 - W) across Rt  ◄────┘
+           IFP ◄──┤                         ├──► IFN
+                  │        ktm_quad         │
+  LOP,LON ─C_lo─► ├── M3 M4 ──────── M5 M6 ─┤   switch gates at LB through R_lb
+                 CSP ◄─ bleed M7    M8 ─► CSN   pMOS, gate VBP
+  RFP,RFN ─C_rf─► M1 (gate at GB via R_g)   M2  ktm_gm
+                  │                         │
+           VSS ───┴─────────────────────────┴──
+  IREF ─► ktm_bias ─► GB (Gm gate bias)   LB (replica switch on R_cs)   VBP (bleed mirror)
+```
+
+## Results
+
+Every figure below comes from the schematic (ktm_core with estimated wire loads, and ktm_bias), from
+one `signoff run signoff/keitrimmixer.toml` on ngspice-45, whose values the CI run repeats. Slow is
+ss, 1.14 V, -20 C with wcs passives; fast is ff, 1.26 V, 85 C with bcs passives. The trim rows use
+mismatch samples 1 and 2. The core has not been drawn, so no figure comes from an extracted layout
+yet.
+
+| row | limit | tt | slow | fast | bench | status |
+|---|---|---|---|---|---|---|
+| gain_typical | >= 10 dB at tt | 11.21 dB | | | gain | met |
+| gain_corners | >= 8 dB | 11.21 dB | 11.62 dB | 10.38 dB | gain | met |
+| iip2_trimmed | >= +50 dBm | +80.31, +75.97 dBm | +48.57, +47.93 dBm | +82.40, +82.62 dBm | trim | missed at slow |
+| iip3 | >= -10 dBm | -4.92 dBm | -5.17 dBm | -4.73 dBm | twotone | met |
+| trim_span_pos, trim_span_neg | >= 1 % | 1.161 % | 1.157 % | 1.158 % | trimspan | met |
+| trim_step | <= 0.04 % | 0.0380 % | 0.0379 % | 0.0379 % | trimspan | met |
+| power | <= 6 mW at tt, LO on | 5.77 mW | | | power | met |
+| model_gain | <= 0.5 dB | | | | model | not built |
+| iip2_held (stretch) | >= +45 dBm | | +48.16, +47.93 dBm | +49.97, +50.49 dBm | trimheld | met |
+| nf_dsb (stretch, estimate) | <= 12 dB | 4.20 dB | 4.14 dB | 4.40 dB | noise | met |
+
+The two-tone bench also prints the untrimmed IIP2 at code 0 (+43.8 dBm at tt), the RF-to-LO coupling
+(-60.3 dB) and the headroom margins. M1 keeps 56 mV at tt, 88 mV at slow and 11 mV at fast over the
+window, and the switches keep 112, 80 and 147 mV at the LO crossings.
+
+Self-mixing through the 1.3 fF RF-to-LO coupling is the largest IM2 term. The trim cancels it, but
+its null lies near code 29 at tt and beyond code 31 at slow, where both samples clip and miss +50 dBm
+(doc/notes/self_mixing.md). The model, the trim register with its flow, the drawn core and the
+datasheet are not built yet. Every row that is not met stands in signoff/pending with its best figure.
+
+## Set-up and use
+
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice-45 and the
+IHP SG13G2 kit under `PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+On a fresh machine, these two commands do all the set-up:
+
+    make typical    # gain, IIP2 and IIP3 at tt on the schematic
+    make test       # the measurement, sizing and budget tests
+
+| target | what it does |
+|---|---|
+| `make gmid` | sweeps sg13_lv nMOS and pMOS at tt 27 C and writes the gm/ID tables to build/gmid/ |
+| `make sizes` | prints every device size from the tables and sizing/targets.toml |
+| `make typical` | gain and two-tone benches at tt |
+| `make trim CORNER=slow SAMPLE=3` | the trim fit and confirm run for one corner and mismatch sample |
+| `make test` | the tests under tests/ |
+| `make check` | `signoff run` on the whole configuration, then prints signoff/pending |
+| `make floor`, `make selfmix`, `make convergence`, `make samples` | recorded design runs outside CI |
+
+`python3 sizing/budget.py` prints the gain, power, headroom and IIP2 budgets beside the bench figures
+that check them.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| RFP, RFN | in | RF input, capacitive (6 pF per side into the Gm gates) |
+| LOP, LON | in | LO input, capacitive (1.5 pF per side into the switch gates), +2 dBm from 100 ohm |
+| IFP, IFN | out | differential IF output, drives 1 pF differential |
+| IREF | in | 50 uA reference current sunk into the bias diode |
+| T5..T0 | in | trim word W = c + 32 for the signed code c in -32..+31, CMOS levels at VDD |
+| VDD, VSS | supply | 1.14 to 1.26 V |
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| blocks/ | one SPICE subcircuit a file: ktm_gm, ktm_quad, ktm_load, ktm_bias, ktm_core, keitrimmixer |
+| benches/ | ngspice decks: gain, twotone, trimspan, power, noise, and the shared source fixture |
+| ktm/ | measurement code: phasors, intercepts, the trim fit and the trim and convergence commands |
+| sizing/ | gm/ID sweep, sizing script, budget script |
+| signoff/ | configuration, the locked limits, and the pending list |
+| doc/ | design review, design notes and timing |
+| tests/ | tests, the project's own cases, and the planted faults |
+
+The IM2 mechanisms follow "Second-Order Intermodulation Mechanisms in CMOS Downconverters"
+(Manstretta, Brandolini and Svelto, IEEE Journal of Solid-State Circuits, March 2003), sections III
+to V.

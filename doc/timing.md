@@ -1,0 +1,26 @@
+# Run times
+
+Times are taken with `/usr/bin/time` on this machine, which shows 8 processors to ngspice. Every
+ngspice run is single-threaded. signoff runs the corners and samples of a bench side by side.
+
+## One two-tone run
+
+`signoff sim signoff/keitrimmixer.toml twotone --corner tt` took 94.0 s of user CPU time and 93.6 s
+of wall time. That run holds the operating point, one AC point and two 260 ns transients with a 5 ps
+maximum step (the second with the LO reversed), plus the post script. It stays under the 2 CPU-minute
+bound of a two-tone run by 26 s. The maximum step and the second transient set its time: a single
+240 ns transient with a 10 ps step took about 30 s.
+
+The trim at tt (`signoff sim ... trim --corner tt`), two samples side by side with five two-tone runs
+each (two fits, the refit pair and the confirm run), took 882 s of user CPU time and 496 s of wall time.
+
+## Whole sign-off
+
+| run | user CPU | wall | note |
+|---|---|---|---|
+| `signoff run signoff/keitrimmixer.toml` in the working tree | 6501 s | 1222 s | a 10-minute convergence run shared the machine for its first half |
+| `.ci/run` in a clean clone with an empty HOME, 2026-12-23 | 4204 s | 789 s | nothing else ran on the machine; the spec items took 768 s; the run ended SIGNOFF OPEN with exit 0 |
+
+The trim and trimheld benches take most of it: 6 and 4 samples, each with four to five two-tone runs.
+On 2 cores the CI run's 4204 s of CPU time would need at least 35 minutes of wall time, which has not
+been measured. The two runs' CPU times differ because the working-tree run shared the processors.
