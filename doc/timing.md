@@ -19,8 +19,11 @@ each (two fits, the refit pair and the confirm run), took 882 s of user CPU time
 | run | user CPU | wall | note |
 |---|---|---|---|
 | `signoff run signoff/keitrimmixer.toml` in the working tree | 6501 s | 1222 s | a 10-minute convergence run shared the machine for its first half |
-| `.ci/run` in a clean clone with an empty HOME, 2026-12-23 | 4204 s | 789 s | nothing else ran on the machine; the spec items took 768 s; the run ended SIGNOFF OPEN with exit 0 |
+| `.ci/run` in a clean clone with an empty HOME, 2026-12-23, first | 4204 s | 789 s | nothing else ran on the machine; the spec items took 768 s; the run ended SIGNOFF OPEN with exit 0 |
+| `.ci/run` in a clean clone with an empty HOME, 2026-12-23, second (commit 6707dd2) | 6619 s | 1222 s | nothing of this project's ran beside it; the spec items took 1190 s; 546 % CPU; the run ended SIGNOFF OPEN with exit 0 |
 
 The trim and trimheld benches take most of it: 6 and 4 samples, each with four to five two-tone runs.
-On 2 cores the CI run's 4204 s of CPU time would need at least 35 minutes of wall time, which has not
-been measured. The two runs' CPU times differ because the working-tree run shared the processors.
+On 2 cores the CI run's 4204 to 6619 s of CPU time would need at least 35 to 55 minutes of wall time, which has not
+been measured. The working-tree run's CPU time differs because it shared the processors. The two clean-clone runs
+ran the same sources; the cause of the second one's 57 % more CPU time was not found, and the host's
+other load, which this machine does not show, was not measured. The longer of them is the figure to plan on.
