@@ -12,7 +12,8 @@ bound of a two-tone run by 26 s. The maximum step and the second transient set i
 240 ns transient with a 10 ps step took about 30 s.
 
 The trim at tt (`signoff sim ... trim --corner tt`), two samples side by side with five two-tone runs
-each (two fits, the refit pair and the confirm run), took 882 s of user CPU time and 496 s of wall time.
+each (two fits, the refit pair and the confirm run), took 882 s of user CPU time and 496 s of wall time. Each of the ten two-tone runs in it takes about 90 s, so it is 762 s over
+the 2 CPU-minute bound of one run; the number of two-tone runs that a fit needs sets it, not any one run.
 
 ## Whole sign-off
 
