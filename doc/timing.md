@@ -12,8 +12,9 @@ bound of a two-tone run by 26 s. The maximum step and the second transient set i
 240 ns transient with a 10 ps step took about 30 s.
 
 The trim at tt (`signoff sim ... trim --corner tt`), two samples side by side with five two-tone runs
-each (two fits, the refit pair and the confirm run), took 882 s of user CPU time and 496 s of wall time. Each of the ten two-tone runs in it takes about 90 s, so it is 762 s over
-the 2 CPU-minute bound of one run; the number of two-tone runs that a fit needs sets it, not any one run.
+each (two fits, the refit pair and the confirm run), took 882 s of user CPU time and 496 s of wall time: 88 s a two-tone run on average over its ten, and
+762 s over the 2 CPU-minute bound of one run. The number of two-tone runs that a fit needs sets it,
+not any one run.
 
 ## Whole sign-off
 
@@ -24,7 +25,14 @@ the 2 CPU-minute bound of one run; the number of two-tone runs that a fit needs 
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, second (commit 6707dd2) | 6619 s | 1222 s | nothing of this project's ran beside it; the spec items took 1190 s; 546 % CPU; the run ended SIGNOFF OPEN with exit 0 |
 
 The trim and trimheld benches take most of it: 6 and 4 samples, each with four to five two-tone runs.
-On 2 cores the CI run's 4204 to 6619 s of CPU time would need at least 35 to 55 minutes of wall time, which has not
-been measured. The working-tree run's CPU time differs because it shared the processors. The two clean-clone runs
-ran the same sources; the cause of the second one's 57 % more CPU time was not found, and the host's
-other load, which this machine does not show, was not measured. The longer of them is the figure to plan on.
+In the second clean-clone run, the time from each run folder's creation to its last write, summed
+over the folders of a bench, was 3287 s for trim, 2846 s for trimheld, 362 s for twotone, 142 s for
+gain and under 10 s for each of noise, power and trimspan. Each folder holds one single-threaded
+ngspice run at a time, so these sums are close to CPU time; together they make 6650 s against the
+6619 s of user CPU that `/usr/bin/time` gave.
+
+On 2 cores the CI run's 4204 to 6619 s of CPU time would need at least 35 to 55 minutes of wall
+time, which has not been measured. The working-tree run's CPU time differs because it shared the
+processors. The two clean-clone runs ran the same sources; the cause of the second one's 57 % more
+CPU time was not found, and the host's other load, which this machine does not show, was not
+measured. The longer of them is the figure to plan on.
