@@ -12,9 +12,9 @@ bound of a two-tone run by 26 s. The maximum step and the second transient set i
 240 ns transient with a 10 ps step took about 30 s.
 
 The trim at tt (`signoff sim ... trim --corner tt`), two samples side by side with five two-tone runs
-each (two fits, the refit pair and the confirm run), took 882 s of user CPU time and 496 s of wall time: 88 s a two-tone run on average over its ten, and
-762 s over the 2 CPU-minute bound of one run. The number of two-tone runs that a fit needs sets it,
-not any one run.
+each (two fits, the refit pair and the confirm run), took 882 s of user CPU time and 496 s of wall
+time: 88 s a two-tone run on average over its ten, and 762 s over the 2 CPU-minute bound of one run.
+The number of two-tone runs that a fit needs sets it, not any one run.
 
 ## Whole sign-off
 
