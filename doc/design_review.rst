@@ -47,11 +47,12 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - CI did not fit 30 minutes on 2 cores.
      - margin on CI time
      - A 260 ns run (60 ns settling, F5), made twice for the LO reversal (F1), at 94 CPU-seconds.
-     - CPU and wall times in ``doc/timing.md``, from real runs: two runs of ``.ci/run`` in a clean clone
-       took 789 and 1222 s of wall time and 4204 and 6619 s of CPU time with 8 processors visible, so
-       the second missed the review's 20 minutes on 8 cores by 22 s. CI on 2 cores has not been timed;
-       its CPU time alone needs 35 to 55 minutes there, inside the review's 75 minutes but over the
-       specification's aim of 30. The trim and trimheld samples set it. Open.
+     - CPU and wall times in ``doc/timing.md``, from real runs: three runs of ``.ci/run`` in a clean clone
+       took 789, 1222 and 1509 s of wall time and 4204, 6619 and 7912 s of CPU time with 8 processors
+       visible, so the second and third missed the review's 20 minutes on 8 cores by 22 s and 309 s.
+       CI on 2 cores has not been timed; its CPU time alone needs 35 to 66 minutes there, inside the
+       review's 75 minutes but over the specification's aim of 30. The trim and trimheld samples set
+       it. Open.
    * - R6
      - Model and noise benches drove the switch gates through AC coupling, so no commutation curve
        could be fitted and .noise saw a balanced quad.
