@@ -4,7 +4,7 @@ CORNER ?= tt
 SAMPLE ?= 1
 PYTHON ?= python3
 
-.PHONY: setup typical trim floor selfmix convergence samples test check clean
+.PHONY: setup typical trim floor selfmix convergence samples crossings test check clean
 
 include sizing/Makefile.inc
 
@@ -13,7 +13,7 @@ setup: build/.setup
 
 # ktm runs from the project's root as python3 -m ktm.NAME, so only its imports are installed
 build/.setup: pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
 	mkdir -p build && touch $@
 
 # MAIN JOB: gain, IIP2 and IIP3 at tt, from the schematic
@@ -30,24 +30,26 @@ trim: setup
 floor: setup
 	$(PYTHON) -m ktm.trim --deck benches/twotone.sp --corner tt --nominal --set ck=0
 
-# selfmix: no mismatch with C_k, so the fit shows the self-mixing term alone
+# selfmix: no mismatch with C_k, so the fit shows the LO-leakage term alone; CROSSED=1 crosses C_k
+CROSSED ?= 0
 selfmix: setup
-	$(PYTHON) -m ktm.trim --deck benches/twotone.sp --corner tt --nominal --out build/trim/tt_nominal_ck
+	$(PYTHON) -m ktm.trim --deck benches/twotone.sp --corner $(CORNER) --nominal --set ckx=$(CROSSED) \
+	  --out build/trim/$(CORNER)_nominal_ck$(CROSSED)
 
 # convergence: base, half step with reltol 1e-5, and a second window, at one sample and code
 CODE ?= 0
 convergence: setup
 	$(PYTHON) -m ktm.converge --deck benches/twotone.sp --corner $(CORNER) --sample $(SAMPLE) --code $(CODE)
 
-# samples: the trim over mismatch samples 1 to SAMPLES at one corner, one log per sample
+# samples: the trim of samples 1 to SAMPLES at one corner, JOBS side by side, tabled in doc/samples_CORNER.md
 SAMPLES ?= 20
+JOBS ?= $(shell nproc)
 samples: setup
-	mkdir -p build/samples
-	for n in $$(seq 1 $(SAMPLES)); do \
-	  $(PYTHON) -m ktm.trim --deck benches/twotone.sp --corner $(CORNER) --sample $$n \
-	    > build/samples/$(CORNER)_$$n.log 2>&1 || { echo "sample $$n failed, see build/samples/$(CORNER)_$$n.log"; exit 1; }; \
-	done
-	grep -H "iip2_untrimmed_dbm\|^code\|iip2_trimmed_dbm" build/samples/$(CORNER)_*.log
+	$(PYTHON) -m ktm.samples --deck benches/twotone.sp --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS)
+
+# crossings: gain and twotone at each crossing of benches/crossings.toml, and the slow trim with C_k crossed
+crossings: setup
+	$(PYTHON) -m ktm.crossings --deck benches/twotone.sp --config benches/crossings.toml --jobs $(JOBS)
 
 # TESTS
 test: setup gmid
@@ -59,3 +61,17 @@ check: setup
 
 clean:
 	rm -rf build
+
+# LAYOUT OF KTM_CORE
+# The schematic copies drop the estimated wire loads (CW*), which the drawn wires replace.
+.PHONY: layout layout-png
+layout: setup
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/ktm_core.py --out build/gds/ktm_core.gds
+	mkdir -p build/layout/schematic
+	for block in ktm_core ktm_gm ktm_quad ktm_load; do \
+	  sed '/^CW/d' blocks/$$block.spice > build/layout/schematic/$$block.spice || exit 1; \
+	done
+
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py \
+	  -rd gds=build/gds/ktm_core.gds -rd png=doc/layout.png

@@ -2,7 +2,7 @@ keitrimmixer conversion gain bench: one tone at LO + 5 MHz
 .include $ROOT/blocks/keitrimmixer.spice
 .param code=0
 .param prf=-40 frf1=2.405e9 flo=2.4e9 plo=2 rsrc=100
-.param ph1=0 phlo=0 ck=1.3f
+.param ph1=0 phlo=0 ck=1.3f ckx=0
 .param tset=40n twin=200n
 .include $ROOT/benches/mixer_fixture.inc
 

@@ -16,8 +16,11 @@ Rlop los lop {rsrc/2}
 Rlon lns lon {rsrc/2}
 
 * RF TO LO COUPLING, SIZED FOR -60 DB
-Ckp rfp lop {ck}
-Ckn rfn lon {ck}
+* ckx = 1 crosses the coupling (RFP to LON, RFN to LOP), which flips the sign of its IM2 term
+Ckp rfp lop {ck*(1-ckx)}
+Ckn rfn lon {ck*(1-ckx)}
+Ckpx rfp lon {ck*ckx}
+Cknx rfn lop {ck*ckx}
 
 * TRIM WORD, OFFSET BINARY THROUGH 1 KOHM
 .param word={code+32}

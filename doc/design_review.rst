@@ -29,8 +29,10 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - margin on iip2_trimmed
      - C_lo = 1.5 pF, R_lb = 3.3 kohm, switches 33 / 0.26 um (8.58 um\ :sup:`2`, sigma 0.188 % by
        the sizing script).
-     - ``make samples`` (20 mismatch samples at tt) exists and has not been run yet, so this row is
-       open in signoff/pending. CI runs the two samples of the iip2_trimmed row.
+     - ``make samples`` over 20 mismatch samples at tt (``doc/samples_tt.md``): 7 samples clip at
+       code +31 and one misses +50 dBm (+49.30 dBm), because the LO-leakage term (R11) already puts
+       the mismatch-free null near +29. Open in signoff/pending. CI runs the two samples of the
+       iip2_trimmed row.
    * - R3
      - The largest trim step crosses 0.04 % at ff cold with 3.2 kohm units.
      - blocks trim_step at a crossing
@@ -80,8 +82,8 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - V_CS falls at the fast corner, where M1's V_DSAT rises.
      - margin on iip3 and gain_corners
      - V_CS = 0.25 V at tt (0.251 V simulated).
-     - twotone headroom at the fast corner in CI (M1 keeps 11 mV at fast, with V_CS 0.240 V). The
-       ff-hot crossing of the two-tone bench has not been run.
+     - twotone headroom at the fast corner in CI (M1 keeps 11 mV at fast, with V_CS 0.240 V), and
+       the ff-hot crossing at 1.14 V in ``doc/crossings.md`` (M1 keeps 3 mV). Open with R17.
    * - R10
      - The affine fit can round to the wrong code for nulls near the span ends.
      - margin on iip2_trimmed
@@ -108,13 +110,14 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        (``doc/notes/gain_shortfall.md``).
      - gain_typical in CI.
    * - F4
-     - Self-mixing through C_k reads +43.8 dBm in a mismatch-free run at code 0, 12 to 18 dB worse
+     - The IM2 that C_k causes reads +43.8 dBm in a mismatch-free run at code 0, 12 to 18 dB worse
        than the +56 to +62 dBm of the plan. It lies along the trim's direction (out-of-phase part
        +84.5 dBm), so the trim cancels it, but its null sits at code 29 of -32..+31.
      - margin on iip2_trimmed
      - None yet. At tt the trim reaches +80.3 dBm (sample 1, code 30) and +76.0 dBm (sample 2,
        clipped at code 31). A corner or part whose null lies beyond +31 loses IIP2 quickly.
-     - ``make selfmix`` and the trim rows in CI (``doc/notes/self_mixing.md``).
+     - ``make selfmix`` and the trim rows in CI. The term is LO leakage, see R11
+       (``doc/notes/lo_leakage_im2.md``).
    * - F5
      - The IM2 phasor of the first convergence run turned by 80 degrees between its first and
        second window. GB, a single 50 uA diode behind the two 6 pF C_rf, was still settling from the
@@ -123,3 +126,67 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - The GB branch runs at 200 uA in four fingers, and the two-tone window starts at 60 ns
        (``doc/notes/gb_settling.md``).
      - ``make convergence`` (``doc/notes/numerical_floor.md``).
+   * - R11
+     - The large term attributed to self-mixing is LO leakage into the RF input through C_k. The
+       split in ``doc/notes/lo_leakage_im2.md`` shows ktm_gm alone with CS held at +76.1 dBm, and
+       the quad fed with the transconductor's currents at +33.0 dBm with the 21.5 uA LO-frequency
+       current and +62.0 dBm without it. The quad mixes the LO current with the tone currents, and
+       the pair's own g3/g1 is -1.1 to -7.2 1/V^2 at its bias, already beside its g3 null.
+     - blocks iip2_trimmed at slow, and at tt for a tenth of parts
+     - None found. Four candidates (wider pair, more bleed with higher V_CS, L 0.13 um switches,
+       C_lo 3 pF) are recorded with their figures, and the design is unchanged.
+     - ``make selfmix CORNER=... CROSSED=0|1`` at three corners, tabled in
+       ``doc/notes/lo_leakage_im2.md``, and the trim rows in CI. Open.
+   * - R12
+     - M1 keeps 11 mV of headroom at the fast corner.
+     - margin on gain_corners and iip3
+     - None yet (see R17).
+     - twotone headroom_m1_v in CI, and ``doc/crossings.md``. Open.
+   * - R13
+     - Trim and trimheld set the CI time, and the extracted core raises it.
+     - margin on CI time
+     - The two-tone step is 6 ps with reltol 1e-4, the cheapest setting whose floor reaches +85
+       dBm (+135.2 dBm), from the table in ``doc/notes/numerical_floor.md``. Nulls near +29 still
+       need the refit, so a fit takes five two-tone runs.
+     - CI's own times in ``doc/timing.md``. Open while the fits need the refit.
+   * - R14
+     - The 20-sample run was serial, and the crossings had not been run.
+     - blocks the corner closure
+     - ``make samples`` runs one folder a worker on every core, and ``make crossings`` runs gain,
+       twotone and the crossed-coupling trim at the five crossings of ``benches/crossings.toml``.
+     - ``doc/samples_tt.md``, ``doc/samples_slow.md`` and ``doc/crossings.md``. The misses found
+       there stand in signoff/pending.
+   * - R15
+     - The extracted core holds one device a gate finger, about 30 times the schematic's instances.
+     - CI time, and the trim rows by time-out
+     - Measured on the first GDS (``doc/notes/layout.md``). The extracted gain bench took 847 s of CPU
+       against 24 s and read 10.43 dB at tt, and one extracted two-tone run did not finish in
+       1798 s. Merging parallel fingers alone still left 1002 s, and lumping the 1004 coupling
+       capacitors brought it to 139 s, so the coupling capacitors set the cost.
+     - ``signoff/ktm_core.toml`` signs off the drawn core's DRC, LVS and its trim step. The main
+       configuration still judges its rows on the schematic. Open.
+   * - R16
+     - The two-tone deck probed devices by name, which an extracted netlist renames.
+     - blocks iip3 and iip2_trimmed once drawn
+     - The deck reads only nets that survive extraction and takes V_DSAT from schematic copies of
+       ktm_gm and ktm_quad driven from the DUT's nets (``doc/notes/headroom_probes.md``). The
+       headroom figures agree with the device probes within 0.1 mV at tt.
+     - twotone in CI on the schematic. Not yet run on the extracted core.
+   * - R17
+     - No V_CS meets both headroom margins at ff hot 1.14 V with the present pair.
+     - blocks the corner closure at that crossing
+     - None yet. The crossings confirm it: M1 keeps 3 mV at ff hot 1.14 V and 2 mV at ff devices
+       with wcs passives, where the switches keep -112 mV.
+     - ``doc/crossings.md``. Open in signoff/pending.
+   * - R18
+     - A longer channel costs the gain or the power, and a weak-inversion auxiliary pair tracks
+       temperature differently.
+     - margin on R11
+     - The g3 tables (``make gmid``, nmos_linearity.csv) show the pair already at its g3 null, so
+       neither candidate addresses the term that R11 found.
+     - ``make gmid`` and ``make sizes`` (pair g3/g1 at -20, 27 and 85 C).
+   * - R19
+     - +56 dBm read at code 0 leaves little room, and code 0 holds half a step of imbalance.
+     - margin on iip2_trimmed
+     - The trim now prints null_code (the fitted c0) and iip2_balance_dbm (the fit at code -1/2).
+     - ``make selfmix`` at three corners and both signs, and the sample runs. Open with R11.

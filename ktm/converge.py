@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -8,33 +9,41 @@ from ktm import MeasureError
 from ktm import intercept
 from ktm.post import LO_REVERSED_RECORD, RECORD, read_twotone
 from ktm.records import read_figure
+from ktm.spice import parse_number
 from ktm.trim import LOG_ERROR, DeckTemplate, NgspiceRunner, standalone
 from ktm.trimfit import check_code
 
 HELP = """\
 Convergence record of a two-tone bench setting on one mismatch sample at one code. Runs the deck as it
-is (base), with half the maximum step and reltol 1e-5 (fine), and over a second 200 ns window that
+is (base), with half its maximum step and reltol 1e-5 (fine), and over a second 200 ns window that
 starts at 260 ns (late). Prints the IM2 phasor of each and its change against the base run, which must
 stay within 0.5 dB and 5 degrees."""
 
 LIMIT_DB = 0.5
 LIMIT_DEG = 5.0
-TRAN = "tran 10p 260n 0 5p"
+TRAN = re.compile(r"^tran 10p 260n 0 (\S+)$", re.MULTILINE)
 
 
 # DECK VARIANTS
 
 def variant(text, name):
-    count = text.count(TRAN)
-    if count != 2:
-        raise MeasureError(f"the deck holds '{TRAN}' {count} times, and the variants need it in both passes")
+    steps = TRAN.findall(text)
+    if len(steps) != 2 or steps[0] != steps[1]:
+        found = ", ".join(f"'tran 10p 260n 0 {step}'" for step in steps) or "no 'tran 10p 260n 0 STEP'"
+        raise MeasureError(f"the deck holds {found}, {len(steps)} times, and the variants need one "
+                           f"such line in both passes")
+    step = steps[0]
     if name == "base":
         return text
     if name == "fine":
-        lines = text.replace(TRAN, "tran 10p 260n 0 2.5p").splitlines()
+        try:
+            fine = f"{parse_number(step) / 2 * 1e12:g}p"
+        except ValueError:
+            raise MeasureError(f"the deck's maximum step {step} is not a number") from None
+        lines = TRAN.sub(f"tran 10p 260n 0 {fine}", text).splitlines()
         return "\n".join(lines[:3] + [".option reltol=1e-5"] + lines[3:]) + "\n"
     if name == "late":
-        return text.replace(TRAN, "tran 10p 460n 0 5p")
+        return TRAN.sub(f"tran 10p 460n 0 {step}", text)
     raise MeasureError(f"no variant {name}")
 
 

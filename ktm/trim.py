@@ -1,8 +1,10 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -36,12 +38,14 @@ HELP = """\
 Fits the load trim of one part from two-tone runs at codes -16 and +15, refits once with codes
 round(c0) - 8 and round(c0) + 7 when the null c0 lies beyond +-20, and confirms at the chosen code.
 Prints iip2_trimmed_dbm, code, code_clipped, residual_dbm, iip2_untrimmed_dbm, bias_gb_v,
-iip2_fit_lo_dbm, iip2_fit_hi_dbm and refit. iip2_untrimmed_dbm is the fit interpolated at code 0,
+iip2_fit_lo_dbm, iip2_fit_hi_dbm, refit, null_code (the final fit's c0) and iip2_balance_dbm (the
+final fit at code -1/2, where the load holds no imbalance). iip2_untrimmed_dbm is the fit interpolated at code 0,
 not a simulation at code 0. With --fit-at the fit runs use that corner's model sections, temperature
 and supply, the confirm run uses the part's own corner, and iip2_dbm, code, code_clipped and
 bias_gb_v are printed. Under signoff the SIGNOFF_* variables give the header, netlist and folder.
 
-With --corner and --sample the header is built from the corner table of the limits, with the kit's
+With --corner and --sample the header is built from the corner table of the limits (or of --config and
+the files it includes, which may add design-run corners such as the crossings), with the kit's
 mismatch sections and the sample as seed, and the run goes to build/trim/CORNER_sample_N. With
 --corner and --nominal it uses the corner's plain sections, so no mismatch is drawn, and goes to
 build/trim/CORNER_nominal. --out gives another folder. --set NAME=VALUE, which may be repeated,
@@ -120,22 +124,36 @@ def is_comment(line):
 
 # HEADER
 
-def corner_table(root, name):
-    path = root / LIMITS
+def corner_table(root, name, config=LIMITS):
+    """A corner of a configuration, searched through the files that it includes."""
+    corners = {}
+    for path, corner in config_corners(root, Path(config)):
+        corners.setdefault(corner.get("name"), (path, corner))
+    if name not in corners:
+        raise MeasureError(f"{root / config} has no corner named {name}, nor has any file it includes")
+    path, corner = corners[name]
+    for key in ("process", "vdd", "temp"):
+        if key not in corner:
+            raise MeasureError(f"corner {name} in {path} has no {key}")
+    return corner
+
+
+def config_corners(root, config, seen=()):
+    path = root / config
+    if path in seen:
+        raise MeasureError(f"{path} includes itself")
     try:
         with path.open("rb") as handle:
-            limits = tomllib.load(handle)
+            table = tomllib.load(handle)
     except FileNotFoundError:
         raise MeasureError(f"{path} does not exist") from None
     except tomllib.TOMLDecodeError as error:
         raise MeasureError(f"{path} is not valid TOML: {error}") from None
-    for corner in limits.get("corner", []):
-        if corner.get("name") == name:
-            for key in ("process", "vdd", "temp"):
-                if key not in corner:
-                    raise MeasureError(f"corner {name} in {path} has no {key}")
-            return corner
-    raise MeasureError(f"{path} has no corner named {name}")
+    found = [(path, corner) for corner in table.get("corner", [])]
+    included = table.get("include", [])
+    for other in [included] if isinstance(included, str) else included:
+        found += config_corners(root, Path(other), (*seen, path))
+    return found
 
 
 def corner_sections(corner):
@@ -266,6 +284,8 @@ class NgspiceRunner:
 
     def __call__(self, folder):
         log = folder / "ngspice.log"
+        before = child_cpu_seconds()
+        start = time.monotonic()
         try:
             with log.open("w") as handle:
                 status = subprocess.run(
@@ -273,7 +293,14 @@ class NgspiceRunner:
                     stdout=handle, stderr=subprocess.STDOUT).returncode
         except FileNotFoundError:
             raise MeasureError("ngspice is not on the PATH") from None
+        print(f"ktm.trim: {folder.name} took {child_cpu_seconds() - before:.1f} s CPU, "
+              f"{time.monotonic() - start:.1f} s wall", file=sys.stderr)
         return status, log.read_text(errors="replace")
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 @dataclass(frozen=True)
@@ -380,6 +407,10 @@ def figures(search, fits, confirm, held):
     fund = (fits["fit_lo"].result.fund_db + fits["fit_hi"].result.fund_db) / 2
     untrimmed = intercept.iip2_dbm(power_in, fund, search.first.at(0))
 
+    # Code -1/2 holds no imbalance, so the final fit there reads the IM2 that the trim must cancel
+    final_fund = sum(run.result.fund_db for run in pair) / 2
+    balance = intercept.iip2_dbm(power_in, final_fund, search.fit.at(-0.5))
+
     return [
         ("iip2_trimmed_dbm", confirm.iip2_dbm),
         ("code", choice.code),
@@ -390,6 +421,8 @@ def figures(search, fits, confirm, held):
         ("iip2_fit_lo_dbm", fits["fit_lo"].iip2_dbm),
         ("iip2_fit_hi_dbm", fits["fit_hi"].iip2_dbm),
         ("refit", int(search.refit)),
+        ("null_code", search.fit.null),
+        ("iip2_balance_dbm", balance),
     ]
 
 
@@ -430,11 +463,11 @@ def default_workdir(root, corner_name, sample):
     return root / "build" / "trim" / f"{corner_name}_{run}"
 
 
-def standalone(environ, root, corner_name, sample, workdir):
+def standalone(environ, root, corner_name, sample, workdir, config=LIMITS):
     if not environ.get("PDK_ROOT"):
         raise MeasureError("environment lacks PDK_ROOT")
     kit = Path(environ["PDK_ROOT"])
-    corner = corner_table(root, corner_name)
+    corner = corner_table(root, corner_name, config)
 
     # Every input is read before the folder is touched, so a bad one leaves an earlier run intact
     blocks = sorted((root / "blocks").glob("ktm_*.spice"))
@@ -495,6 +528,9 @@ def main(argv=None, runner=None, environ=None):
     parser.add_argument("--fit-at", metavar="CORNER", help="fit at this corner of the limits (such as tt)")
     parser.add_argument("--corner", help="standalone run at this corner of the limits")
     parser.add_argument("--sample", type=int, help="standalone mismatch sample, used as the seed")
+    parser.add_argument("--config", default=str(LIMITS), metavar="TOML",
+                        help="configuration whose corners, with those of the files it includes, a standalone "
+                             f"run and --fit-at may name (default {LIMITS})")
     parser.add_argument("--nominal", action="store_true",
                         help="standalone run without mismatch, on the corner's plain model sections")
     parser.add_argument("--set", dest="settings", action="append", default=[], type=setting,
@@ -508,11 +544,11 @@ def main(argv=None, runner=None, environ=None):
 
     try:
         template = DeckTemplate(root / args.deck, args.settings)
-        fit_corner = corner_table(root, args.fit_at) if args.fit_at else None
+        fit_corner = corner_table(root, args.fit_at, args.config) if args.fit_at else None
         if args.corner is not None:
             sample = None if args.nominal else args.sample
             workdir = root / args.out if args.out else default_workdir(root, args.corner, sample)
-            setup = standalone(environ, root, args.corner, sample, workdir)
+            setup = standalone(environ, root, args.corner, sample, workdir, args.config)
         else:
             setup = from_signoff(environ, root)
         for name, old, new in template.changes:

@@ -100,6 +100,19 @@ foreach width 1 2 4 6 8 10
   end
 end
 
+* LINEARITY OVER TEMPERATURE
+* A 2 mV gate step leaves the third derivative's fit window at 24 mV.
+alterparam finger = 2
+reset
+alter vdn dc = 0.2
+save @n.xn013.nsg13_lv_nmos[ids] @n.xn020.nsg13_lv_nmos[ids] @n.xn026.nsg13_lv_nmos[ids] @n.xn050.nsg13_lv_nmos[ids] @n.xn100.nsg13_lv_nmos[ids]
+foreach celsius -20 27 85
+  option temp=$celsius
+  dc vgn 0.2 1.0 0.002
+  wrdata lin_t{$celsius}.dat @n.xn013.nsg13_lv_nmos[ids] @n.xn020.nsg13_lv_nmos[ids] @n.xn026.nsg13_lv_nmos[ids] @n.xn050.nsg13_lv_nmos[ids] @n.xn100.nsg13_lv_nmos[ids]
+end
+option temp=27
+
 * SWITCH ON-RESISTANCE
 save @n.xrtt.nsg13_lv_pmos[ids] @n.xrss.n.xs.nsg13_lv_pmos[ids] @n.xrff.n.xs.nsg13_lv_pmos[ids]
 foreach celsius -20 27 85

@@ -6,6 +6,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
@@ -322,6 +324,23 @@ def size(targets, table_dir=DEFAULT_TABLES):
     a2, a3 = pair_derivatives(pair_table, pair_current, pair_w, pair_ng)
     lb = t("bias", "v_cs") + replica["vgs"]
     sizing.numbers.update(trim)
+
+    # PAIR LINEARITY OVER TEMPERATURE
+    # The GB diode fixes the pair's current density, so g3/g1 is read at that density at each temperature.
+    linearity = tables.load_linearity(table_dir)
+    cubic = []
+    for celsius in tables.LINEARITY_TEMPERATURES:
+        rows = [row for row in linearity if row["l_um"] == pair_l and row["temp"] == float(celsius)]
+        if not rows:
+            raise tables.TableError(f"no linearity rows for L {pair_l} um at {celsius} C")
+        density = [row["id_w"] for row in rows]
+        if not density[0] <= pair["id_w"] <= density[-1]:
+            raise tables.TableError(f"pair ID/W {pair['id_w']:g} A/um outside the linearity table at {celsius} C")
+        g3_g1 = float(np.interp(pair["id_w"], density, [row["g3_g1"] for row in rows]))
+        null = tables.g3_null(linearity, pair_l, float(celsius))
+        cubic.append(f"{celsius} C g3/g1 {g3_g1:+.1f} 1/V^2 (null at gm/ID {null['gm_id']:.2f}, "
+                     f"{null['id_w'] * 1e6:.1f} uA/um)")
+        sizing.numbers[f"pair_g3_g1_t{celsius}"] = g3_g1
     sizing.numbers.update({
         "pair_gm": pair["gm"], "pair_vgs": pair["vgs"], "pair_vdsat": pair["vdsat"], "pair_id_w": pair["id_w"],
         "pair_a2": a2, "pair_a3": a3, "c_in": c_in[0], "c_in_on": c_in[1], "z_cs": z_crossing,
@@ -345,6 +364,7 @@ def size(targets, table_dir=DEFAULT_TABLES):
         f"C_gso {pair['cgso'] * 1e15:.0f} fF, C_gdo {pair['cgdo'] * 1e15:.0f} fF, a2 {a2:.3f} A/V^2, a3 {a3:.3f} A/V^3",
         f"pair: C_in {c_in[0] * 1e15:.0f} fF with Z_CS {z_crossing:.0f} ohm (both switches at the crossing), "
         f"{c_in[1] * 1e15:.0f} fF with Z_CS {z_on:.0f} ohm (one switch on)",
+        "pair linearity at its density, V_DS 0.2 V: " + "; ".join(cubic),
         f"bleed: gm/ID {bleed['gm_id']:.2f}, ID/W {bleed['id_w'] * 1e6:.2f} uA/um, V_SG {bleed['vgs']:.3f} V, "
         f"V_SD,sat {bleed['vdsat']:.3f} V, finger {bleed_finger:.3f} um",
         f"switch: gm/ID {switch['gm_id']:.2f} at {switch_current * 1e3:g} mA, V_GS {switch['vgs']:.3f} V, "

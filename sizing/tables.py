@@ -26,6 +26,12 @@ SWITCH_TEMPERATURES = ("-20", "27", "85")
 SWITCH_CORNERS = ("tt", "ss", "ff")
 SWITCH_VDS = 0.02
 SWITCH_GATES = (1.26, 1.2, 1.14)
+LINEARITY_TEMPERATURES = ("-20", "27", "85")
+LINEARITY_SWEEP = (0.2, 1.0, 0.002)
+LINEARITY_FINGER = "2"
+LINEARITY_VDS = 0.2
+LINEARITY_HALF_WINDOW = 6  # points each side of the fit centre
+LINEARITY_COLUMNS = ("temp", "l_um", "vgs", "id_w", "gm_id", "g2_g1", "g3_g1")
 
 
 class TableError(Exception):
@@ -132,6 +138,48 @@ def switch_rows(raw_dir):
     return rows
 
 
+# LINEARITY
+def derivatives(vgs, current, half=LINEARITY_HALF_WINDOW):
+    """First three derivatives of the current in V_GS, from a quartic fitted over 2 half + 1 points.
+
+    The ends, where the window does not fit, are left out, so the arrays are 2 half shorter.
+    """
+    vgs, current = np.asarray(vgs, float), np.asarray(current, float)
+    if len(vgs) != len(current) or len(vgs) < 2 * half + 1:
+        raise TableError(f"{len(vgs)} points, too few for a fit window of {2 * half + 1}")
+    rows = []
+    for centre in range(half, len(vgs) - half):
+        window = slice(centre - half, centre + half + 1)
+        coefficients = np.polyfit(vgs[window] - vgs[centre], current[window], 4)
+        rows.append((coefficients[-2], 2 * coefficients[-3], 6 * coefficients[-4]))
+    return np.array(rows).T
+
+
+def linearity_rows(raw_dir):
+    start, stop, step = LINEARITY_SWEEP
+    count = int(round((stop - start) / step)) + 1
+    width = FINGER_COUNT * float(LINEARITY_FINGER)
+    rows = []
+    for celsius in LINEARITY_TEMPERATURES:
+        path = raw_dir / f"lin_t{celsius}.dat"
+        _, data = read_raw(path, len(LENGTHS) + 1, count)
+        vgs = data[:, 0]
+        if not np.allclose(vgs, np.linspace(start, stop, count), atol=1e-6):
+            raise TableError(f"{path}: gate sweep is not {start} to {stop} V in {step} V")
+        for column, length_key in enumerate(LENGTHS, start=1):
+            current = np.abs(data[:, column])
+            if np.any(current <= 0) or np.any(np.diff(current) <= 0):
+                raise TableError(f"{path}: L {LENGTHS[length_key]} um current is not positive and rising")
+            g1, g2, g3 = derivatives(vgs, current)
+            inner = slice(LINEARITY_HALF_WINDOW, count - LINEARITY_HALF_WINDOW)
+            for index, gate in enumerate(vgs[inner]):
+                drain = current[inner][index]
+                rows.append({"temp": float(celsius), "l_um": LENGTHS[length_key], "vgs": float(gate),
+                             "id_w": float(drain / width), "gm_id": float(g1[index] / drain),
+                             "g2_g1": float(g2[index] / g1[index]), "g3_g1": float(g3[index] / g1[index])})
+    return rows
+
+
 # PASSIVES
 def passive_rows(raw_dir, deck):
     devices = netlist.parse_file(deck, models={"rppd", "cap_cmim"})
@@ -191,6 +239,7 @@ def build(raw_dir, out_dir, deck):
                 outputs[mos_name(device, length_key, vds)] = (COLUMNS, rows)
     outputs["ron_pmos.csv"] = (("corner", "temp", "vgs", "vds", "w_um", "ron", "ron_w"),
                                switch_rows(raw_dir))
+    outputs["nmos_linearity.csv"] = (LINEARITY_COLUMNS, linearity_rows(raw_dir))
     outputs["passives.csv"] = (("model", "instance", "w_um", "l_um", "value", "unit"),
                                passive_rows(raw_dir, deck))
 
@@ -291,6 +340,26 @@ def load_passives(directory):
                  "value": float(row["value"])} for row in rows]
     except (KeyError, TypeError, ValueError) as error:
         raise TableError(f"passives.csv: garbled ({error})") from None
+
+
+def load_linearity(directory):
+    rows = read_csv(require(directory) / "nmos_linearity.csv")
+    try:
+        return [{key: float(row[key]) for key in LINEARITY_COLUMNS} for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        raise TableError(f"nmos_linearity.csv: garbled ({error})") from None
+
+
+def g3_null(rows, l_um, celsius):
+    """Current density and gm/ID where g3 crosses zero from above, at one length and temperature."""
+    points = [row for row in rows if row["l_um"] == l_um and row["temp"] == celsius]
+    if not points:
+        raise TableError(f"no linearity rows for L {l_um} um at {celsius} C")
+    for low, high in zip(points, points[1:]):
+        if low["g3_g1"] > 0 >= high["g3_g1"]:
+            share = low["g3_g1"] / (low["g3_g1"] - high["g3_g1"])
+            return {key: low[key] + share * (high[key] - low[key]) for key in ("vgs", "id_w", "gm_id")}
+    raise TableError(f"g3 has no null for L {l_um} um at {celsius} C")
 
 
 def main():

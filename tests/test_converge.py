@@ -49,3 +49,9 @@ def test_phase_change_wraps():
     assert phase_change(complex(-1, 0.01), complex(-1, -0.01)) == pytest.approx(1.146, abs=1e-3)
     assert phase_change(complex(-1, -0.01), complex(-1, 0.01)) == pytest.approx(-1.146, abs=1e-3)
     assert phase_change(1j, 1) == pytest.approx(-90)
+
+
+def test_fine_follows_the_deck_step():
+    text = variant(DECK.replace("0 5p", "0 6p"), "fine")
+    assert text.count("tran 10p 260n 0 3p") == 2
+    assert variant(DECK.replace("0 5p", "0 6p"), "late").count("tran 10p 460n 0 6p") == 2

@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -192,3 +193,35 @@ def test_rppd_formula_known_answer():
     # 260 ohm/sq over 6 um at 0.5 um (0.512 um effective), plus 70 ohm at each end
     assert size.rppd_value(0.5, 6.0) == pytest.approx(260 * 6.0 / 0.512 + 140)
     assert size.rppd_value(0.5, size.rppd_length(3300, 0.5, 0.005)) == pytest.approx(3300, rel=2e-3)
+
+
+# LINEARITY TABLES
+def test_derivatives_of_an_exponential():
+    vgs = np.arange(0.2, 0.6, 0.002)
+    current = 1e-6 * np.exp(vgs / 0.04)
+    g1, g2, g3 = tables.derivatives(vgs, current)
+    assert np.allclose(g2 / g1, 25.0, rtol=1e-4)
+    assert np.allclose(g3 / g1, 625.0, rtol=1e-2)  # quartic over 24 mV of a 40 mV exponential
+
+
+def test_derivatives_refuse_a_short_sweep():
+    with pytest.raises(tables.TableError):
+        tables.derivatives([0.1, 0.2, 0.3], [1.0, 2.0, 3.0])
+
+
+def linearity_rows(g3_values):
+    return [{"temp": 27.0, "l_um": 0.2, "vgs": 0.4 + 0.01 * index, "id_w": 1e-6 * (index + 1),
+             "gm_id": 20.0 - index, "g2_g1": 10.0, "g3_g1": value} for index, value in enumerate(g3_values)]
+
+
+def test_g3_null_interpolates_the_crossing():
+    null = tables.g3_null(linearity_rows([30.0, 10.0, -10.0, -30.0]), 0.2, 27.0)
+    assert null["gm_id"] == pytest.approx(18.5)
+    assert null["vgs"] == pytest.approx(0.415)
+
+
+def test_g3_null_fails_without_a_crossing():
+    with pytest.raises(tables.TableError):
+        tables.g3_null(linearity_rows([30.0, 20.0, 10.0]), 0.2, 27.0)
+    with pytest.raises(tables.TableError):
+        tables.g3_null(linearity_rows([30.0, -20.0]), 0.5, 27.0)

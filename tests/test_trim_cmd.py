@@ -362,7 +362,10 @@ def test_floor_run(project, kit, capsys):
     captured = capsys.readouterr()
     figures = {name: float(value) for name, value in (line.split(" = ") for line in captured.out.splitlines())}
     assert set(figures) == {"iip2_trimmed_dbm", "code", "code_clipped", "residual_dbm", "iip2_untrimmed_dbm",
-                            "bias_gb_v", "iip2_fit_lo_dbm", "iip2_fit_hi_dbm", "refit"}
+                            "bias_gb_v", "iip2_fit_lo_dbm", "iip2_fit_hi_dbm", "refit",
+                            "null_code", "iip2_balance_dbm"}
+    assert figures["null_code"] == pytest.approx(-3.6, abs=1e-3)
+    assert figures["iip2_balance_dbm"] == pytest.approx(iip2(law(-3.6)(-0.5)), abs=1e-3)
     assert figures["code"] == -4
     assert figures["iip2_trimmed_dbm"] == pytest.approx(iip2(law(-3.6)(-4)), abs=1e-3)
     assert figures["iip2_untrimmed_dbm"] == pytest.approx(iip2(law(-3.6)(0)), abs=1e-3)

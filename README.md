@@ -43,14 +43,23 @@ yet.
 | iip2_held (stretch) | >= +45 dBm | | +48.16, +47.93 dBm | +49.97, +50.49 dBm | trimheld | met |
 | nf_dsb (stretch, estimate) | <= 12 dB | 4.20 dB | 4.14 dB | 4.40 dB | noise | met |
 
-The two-tone bench also prints the untrimmed IIP2 at code 0 (+43.8 dBm at tt), the RF-to-LO coupling
-(-60.3 dB) and the headroom margins. M1 keeps 56 mV at tt, 88 mV at slow and 11 mV at fast over the
-window, and the switches keep 112, 80 and 147 mV at the LO crossings.
+The two-tone bench also prints the untrimmed IIP2 at code 0, the RF-to-LO coupling (-60.3 dB) and
+the headroom margins, which it takes from schematic copies of the pair and the switches driven from
+the mixer's own nets, so that it also runs on an extracted core.
 
-Self-mixing through the 1.3 fF RF-to-LO coupling is the largest IM2 term. The trim cancels it, but
-its null lies near code 29 at tt and beyond code 31 at slow, where both samples clip and miss +50 dBm
-(doc/notes/self_mixing.md). The model, the trim register with its flow, the drawn core and the
-datasheet are not built yet. Every row that is not met stands in signoff/pending with its best figure.
+The largest IM2 term is LO leakage into the RF input through the 1.3 fF coupling. The transconductor
+turns the leaked LO into an LO-frequency current, and the quad mixes that current with the tone
+currents (doc/notes/lo_leakage_im2.md). The trim cancels it, but its null lies near code 29 at tt
+and beyond the span at slow, where both samples clip and miss +50 dBm. Over 20 mismatch samples at tt,
+7 clip and one misses (doc/samples_tt.md). The crossings of process, supply, temperature and
+passives are in doc/crossings.md, and the headroom misses found there are listed in signoff/pending.
+
+ktm_core is drawn (`make layout`, doc/layout.png, doc/notes/layout.md). Its own configuration,
+signoff/ktm_core.toml, checks DRC, LVS and the trim step of the extracted core at the three corners.
+The rows that bind on the extracted core are still judged on the schematic, because one extracted
+two-tone run costs more than 22 times the schematic's. The model, the trim register with its flow
+and the datasheet are not built yet. Every row that is not met stands in signoff/pending with its
+best figure.
 
 ## Set-up and use
 
@@ -71,7 +80,11 @@ On a fresh machine, these two commands do all the set-up:
 | `make trim CORNER=slow SAMPLE=3` | the trim fit and confirm run for one corner and mismatch sample |
 | `make test` | the tests under tests/ |
 | `make check` | `signoff run` on the whole configuration, then prints signoff/pending |
-| `make floor`, `make selfmix`, `make convergence`, `make samples` | recorded design runs outside CI |
+| `make layout` | draws ktm_core into build/gds/ktm_core.gds from layout/ktm_core.py (`make layout-png` for the picture) |
+| `make selfmix CORNER=slow CROSSED=1` | the mismatch-free trim with C_k, straight or crossed, so the fit shows the LO-leakage term |
+| `make samples CORNER=tt SAMPLES=20` | the trim over mismatch samples, side by side, tabled in doc/samples_CORNER.md |
+| `make crossings` | gain, two-tone and the crossed-coupling trim at the crossings, tabled in doc/crossings.md |
+| `make floor`, `make convergence` | recorded design runs outside CI |
 
 `python3 sizing/budget.py` prints the gain, power, headroom and IIP2 budgets beside the bench figures
 that check them.
@@ -91,6 +104,7 @@ that check them.
 
 | folder | contents |
 |---|---|
+| layout/ | the gdstk script that draws ktm_core, and the PNG writer |
 | blocks/ | one SPICE subcircuit a file: ktm_gm, ktm_quad, ktm_load, ktm_bias, ktm_core, keitrimmixer |
 | benches/ | ngspice decks: gain, twotone, trimspan, power, noise, and the shared source fixture |
 | ktm/ | measurement code: phasors, intercepts, the trim fit and the trim and convergence commands |

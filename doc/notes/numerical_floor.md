@@ -9,7 +9,7 @@ output and +75 dBm is near -125 dB.
 In the first runs the IM2 of a mismatch-free circuit moved between -96 and -107 dB with the time step
 and the settling time, which is an IIP2 between +47 and +57 dBm from nothing but the solver. A rerun
 with the LO reversed showed that this error changes sign with the LO, while every IM2 mechanism of the
-mixer (mismatch, self-mixing, the trim) does not. Each two-tone run is therefore made twice, the
+mixer (mismatch, LO leakage, the trim) does not. Each two-tone run is therefore made twice, the
 second time with the LO reversed (`alterparam lopol=-1`). The IM2 phasor is the half sum of the two
 records, and the IF and IM3 phasors, which do change sign with the LO, are the half difference. The
 part of the IM2 that this removes is printed as lo_odd_im2_db (-107.8 dB at tt, code 0, twotone
@@ -17,25 +17,60 @@ bench).
 
 With the LO-odd part removed, the error left in a mismatch-free run without C_k was -116.6 dB with a
 10 ps maximum step and reltol 1e-4, -129.7 dB with 5 ps, and -131.9 dB with 10 ps and reltol 1e-5. The
-bench uses 5 ps and reltol 1e-4. These runs were made before the sizes of the current blocks were
+bench used 5 ps and reltol 1e-4 until the table below. These runs were made before the sizes of the current blocks were
 set, and are kept here for the choice of step only.
 
 ## Floor
 
 `make floor` runs the trim at tt with no mismatch (the kit's plain model sections) and C_k = 0. Only
 the code's own half-step imbalance is then left, so the null lies at code -0.5 and the out-of-phase
-residual is the bench's floor.
+residual is the bench's floor. The fit runs at codes -16 and +15 lie symmetrically about that null
+and read about +49.4 dBm, so they also show how well a setting reads IM2 at the +50 dBm limit.
 
-| figure | value |
-|---|---|
-| out-of-phase residual (the floor) | +137.6 dBm |
-| iip2_trimmed_dbm at code -1 | +79.1 dBm |
-| iip2_untrimmed_dbm, code 0 | +79.1 dBm |
-| iip2 at codes -16 and +15 | +49.39 and +49.39 dBm |
+### Maximum step and reltol
 
-The floor is 62 dB above the +75 dBm that it must reach. At codes -1 and 0 the IIP2 is set by half a
-code of imbalance, which is the quantization limit for this null, and it is also above +75 dBm. The
-fits at -16 and +15 lie symmetrically about the null and read the same within 0.01 dB.
+Each setting ran on a copy of benches/twotone.sp with the step in both tran lines and an `.option
+reltol` line after the title, which overrides the configuration's reltol=1e-4. The window stays
+200 ns after 60 ns of settling, on the 5 MHz grid, and every run keeps the LO reversal. The runs are
+`python3 -m ktm.trim --deck COPY --corner tt --nominal --set ck=0 --out build/bench_helper/floor/SETTING/run`,
+three of them side by side on an 8-processor machine. CPU is the ngspice time of one two-tone run
+(both transients) as ktm.trim reports it, averaged over the three runs of the trim. Wall is that of
+the whole floor run (fit_lo, fit_hi and confirm, one after another). Every figure comes from the
+present schematic, before the transconductor redesign, with the headroom copies of ktm_gm and
+ktm_quad in the bench (headroom_probes.md).
+
+| max step, reltol | floor | IIP2 at -16 and +15 | against the reference | CPU per two-tone run | wall |
+|---|---|---|---|---|---|
+| 2.5 ps, 1e-5 (reference) | +137.1 dBm | +49.44, +49.43 dBm | | 148.0 s | 445 s |
+| 5 ps, 1e-4 (before) | +141.2 dBm | +49.43, +49.42 dBm | -0.02, -0.02 dB | 75.6 s | 227 s |
+| 5 ps, 2e-4 | +139.2 dBm | +49.42, +49.41 dBm | -0.02, -0.03 dB | 74.5 s | 224 s |
+| 6 ps, 1e-4 (chosen) | +135.2 dBm | +49.41, +49.41 dBm | -0.03, -0.03 dB | 71.3 s | 215 s |
+| 7 ps, 1e-4 | +84.0 dBm | +48.84, +49.75 dBm | -0.60, +0.32 dB | 62.4 s | 188 s |
+| 10 ps, 1e-4 | +68.9 dBm | +49.69, +50.50 dBm | +0.25, +1.06 dB | 61.0 s | 183 s |
+| 20 ps, 1e-4 | +77.4 dBm | +49.97, +51.01 dBm | +0.52, +1.57 dB | 68.4 s | 206 s |
+| 10 ps, 1e-5 | +95.8 dBm | +49.00, +49.16 dBm | -0.44, -0.27 dB | 128.7 s | 387 s |
+| 20 ps, 1e-5 | +93.8 dBm | +49.47, +49.44 dBm | +0.02, +0.01 dB | 130.6 s | 393 s |
+| 40 ps, 1e-5 | +93.8 dBm | +49.47, +49.44 dBm | +0.02, +0.01 dB | 131.2 s | 395 s |
+
+At reltol 1e-4 the floor falls off a cliff between 6 and 7 ps, from +135 to +84 dBm, and a larger step
+saves little CPU because the error control then rejects more steps (20 ps costs more than 10 ps). At
+reltol 1e-5 the error control sets the step below 20 ps, so 20 and 40 ps give the same run, at nearly
+twice the CPU of 1e-4. Note that the out-of-phase floor does not see every error. At 10 ps and 1e-5
+the floor is +95.8 dBm, yet both fit runs read 0.3 to 0.4 dB low, so the reading at the limit is
+tabled beside the floor.
+
+We chose 6 ps with reltol 1e-4, the cheapest setting whose floor reaches +85 dBm, and set it in
+twotone.sp. It saves 4.3 s (6 %) of a two-tone run against 5 ps and reads the limit within 0.03 dB of
+the reference. The configuration's reltol=1e-4 stays. A looser reltol of 2e-4 at 5 ps saved 1.1 s,
+which is within the spread of the run times, so it is not worth the change to the configuration.
+Because 7 ps already fails, the floor must be run again at 6 ps after the transconductor redesign
+and on the first extracted core, and the convergence run with it.
+
+At 6 ps and 1e-4 the floor was also run at slow and fast (`--corner slow` and `--corner fast`,
+otherwise as above). It reaches +129.4 dBm at slow and +144.4 dBm at fast, with fit runs reading
++51.06, +51.05 dBm and +47.00, +47.00 dBm, at 75.8 and 70.8 s of CPU per two-tone run. The
+convergence run (`make convergence`) has not been made at 6 ps yet, and the table in the next
+section is from the former 5 ps setting.
 
 ## Convergence
 

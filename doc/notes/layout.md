@@ -1,0 +1,125 @@
+# Layout of ktm_core
+
+ktm_core is drawn by one script, layout/ktm_core.py (`make layout`), which places the kit's SG13_dev
+PCells (nmos, pmos, rppd, cmim, ntap1, ptap1) with gdstk and draws only the gate bars, source combs,
+drain straps and the wires between devices. Each PCell is generated once in its own `klayout -zz` run
+and kept in build/layout/pcells/. The GDS goes to build/gds/ktm_core.gds and is never committed.
+`make layout-png` writes doc/layout.png.
+
+The pair and bleed sizes sit in a small table at the top of the script (W, L, ng and the number of
+parts each device is split into), so a resized transconductor is redrawn by editing that table. The
+other sizes are constants beside it and follow the block files.
+
+## Floorplan
+
+From top to bottom:
+
+- Rt for IFP and Rt for IFN (50 um wide), side by side on the VDD rail of the first bank row.
+- Two bank rows of 63 columns at 5.2 um. Each column holds one unit switch (pMOS, 8 fingers of
+  4 um) above its rppd unit. A channel of 24 Metal3 tracks (TB0..TB5, T0..T5, UP0..UP5, UN0..UN5)
+  runs between the switches and the resistors, and the XP and XN buses run below the resistors.
+  The tracks of both rows are joined by Metal4 at the right end.
+- The six bit inverters at the left end of the first row, where T5..T0 are labelled.
+- A 40 um band that holds Ra (four strips) in the middle and the two C_lo plates at the sides.
+- The quad tracks IFP, IFN, LB, GLP and GLN. LB lies between the IF and LO gate tracks as a shield.
+  R_lb sits beside each switch group.
+- The four switches, each as two halves, in two mirrored groups of four.
+- The CSP and CSN tracks.
+- Bleed M7, the pair with its dummies, and bleed M8 in one row, with the VSS ties above the pair.
+- The VBP, GP, GN and GB tracks, R_g at each end, and the two C_rf plates at the bottom.
+
+VDD reaches the bleeds from the bank rails on two Metal5 spines, and VSS reaches the inverters on a
+Metal4 spine at the left edge. The outline is about 81,400 um^2 (ktm_core.area_um2).
+
+## Matching
+
+- Each Ra is two parallel strips of 4 um, interdigitated as IFP, IFN, IFN, IFP.
+- Column c of the bank holds the IFP unit in one row and the IFN unit in the other, swapping rows
+  from column to column, so both banks share one centroid. Slot c belongs to bit 5 - ctz(|c - 31|),
+  with bit 0 at slot 31, so every bit group is centred on the middle column for both banks.
+- Each switch pair shares its CS node in an ABBA row of halves. The CSN group mirrors the CSP group.
+- The pair is split into four parts a side in the order ABBABAAB, with one dummy of two fingers at
+  each end whose gate, source and drain are tied to VSS.
+- CSP runs from M7 to the last A part and CSN from the first B part to M8, so the two tracks mirror.
+  IFP and IFN run side by side over the same length.
+
+## Checks
+
+All from `signoff run signoff/ktm_core.toml` on the final GDS:
+
+| check | result |
+|---|---|
+| drc | `PASS drc 1 of 1 items passed` (no violation, density and antenna rules not run) |
+| lvs | `PASS lvs 1 of 1 items passed`, 56 devices and 17 ports match |
+| pex | `PASS pex`, 4468 fF of wiring, capacitance only |
+| spec | `PASS spec`, trim_step_core 0.03026 to 0.03039 % over tt, slow and fast |
+| faults | `PASS faults`, unit_strap_off caught by lvs |
+
+The verdict is SIGNOFF PASS. Magic extracts 1180 MOS (122 nMOS and 1058 pMOS, one a gate finger),
+136 rppd and 4 cmim, which LVS merges to the 56 devices of the schematic. The LVS schematic is the
+block files less their estimated wire loads (the CW lines), which `make layout` copies to
+build/layout/schematic/, since an ideal capacitor can't be matched by a layout.
+
+The row trim_step_core reads the IF drop ratio over all 64 codes with ktm_bias from IREF and the LO
+gates held at LB (benches/core_dc.sp). Each switch pair then splits its current, and the switches'
+output conductance takes back part of the imbalance, so the span reads 0.92 % against the 1.16 % of
+trimspan on ktm_load alone. The step reads 0.0303 % on the extracted core and 0.0302 % on the
+schematic at tt, so the drawn load matches the schematic.
+
+## Extracted capacitance
+
+Wiring capacitance of each net in build/extracted/ktm_core.spice (`signoff extract`), summed over
+all its capacitors:
+
+| net | extracted | estimate in the block files |
+|---|---|---|
+| CSP, CSN | 49.1, 48.6 fF | 30 fF |
+| IFP, IFN | 19.6, 20.5 fF | 40 fF |
+| GP, GN | 71.3, 72.4 fF | 15 fF |
+| GLP, GLN | 30.4, 27.5 fF | 15 fF |
+
+GP and GN carry 47 fF each from the C_rf bottom plates to the substrate. The RF-to-LO capacitance
+(RFP, RFN, GP, GN against LOP, LON, GLP, GLN) is 0.0046 fF in all, GP to GLP and GN to GLN, far
+under the tenth of C_k (0.13 fF) allowed.
+
+## Cost and gain of the extracted core
+
+Runs at tt on a copy of the main configuration with the layout key set for ktm_core
+(build/layout_try/keitrimmixer.toml), timed with /usr/bin/time -v, one core each:
+
+| run | netlist | gain_db | CPU |
+|---|---|---|---|
+| build/layout_try/gain_sch | schematic, no wire loads | 11.56 dB | 24 s |
+| build/layout_try/gain | extracted, as Magic writes it | 10.43 dB | 847 s |
+| build/layout_try/gain_merged | extracted, parallel fingers merged with m | 10.40 dB | 381 s |
+| build/layout_try/gain_grounded | as gain_merged, every coupling capacitor split to VSS | 10.52 dB | 47 s |
+| build/layout_try/twotone_sch | schematic, no wire loads | | 79 s |
+| build/layout_try/twotone | extracted, as Magic writes it | | timed out after 1798 s |
+| build/layout_try/twotone_merged | extracted, parallel fingers merged with m | | 1002 s |
+| build/layout_try/twotone_grounded | as gain_merged, every coupling capacitor split to VSS | | 139 s |
+
+The extracted two-tone run costs more than 22 times the schematic's, far over the twice allowed,
+and the gain run 35 times. Merging the parallel fingers (1180 MOS into 33 instances, junction areas
+averaged, pre_layout=0 kept) halves the cost and moves the gain by 0.03 dB, but the run still costs
+16 times the schematic's, so the MOS count is not the whole cost. The 1004 coupling capacitors set
+the rest: with each one split into two capacitors to VSS the run costs 47 s, twice the schematic's,
+and the gain moves by 0.12 dB. These netlists were written by throw-away scripts for the measurement
+only, and no project extraction is signed off on yet.
+
+The two-tone runs on the merged netlist read iip3_dbm -4.12 dBm, iip2_dbm +42.9 dBm at code 0 and
+rf_lo_coupling_db -60.04 dB, against -4.72 dBm, +48.9 dBm and -60.32 dB on the schematic without wire
+loads (+43.6 dBm at code 0 with the coupling capacitors grounded). The headroom of M1 reads 67 mV
+and of the switches 153 mV, against 53 and 173 mV on the schematic.
+
+The extracted gain is 1.1 dB under the schematic without wire loads and 0.4 dB over the 10 dB row at
+tt. The slow and fast corners have not been run on the extracted core.
+
+## Design failures met
+
+- The first DRC run found the gate-bar contacts 15 nm outside the poly bar (Cnt.g) and too little poly
+  around them for L = 0.26 um (Cnt.d), because the bar ended at the outer gate edges. The bar now runs
+  0.1 um past the outer gates.
+- An Ra foot wire ran 10 nm from a switch drain wire that rises past IFN to IFP (M2.b). The inner Ra
+  feet now drop at the far side of their strips.
+- A switch source drop and a pair drain rise landed on the CSP track at the same place, which merged
+  two Via2 cuts (V2.a). The switch drops now step aside from every pair rise.

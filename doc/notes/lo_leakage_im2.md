@@ -1,0 +1,86 @@
+# LO leakage into the RF input, mixed in the quad
+
+The benches couple each RF port to its LO port through C_k = 1.3 fF, which puts the RF 60.3 dB down
+at the LO port (twotone.rf_lo_coupling_db at tt). The same capacitor puts the LO on the RF input,
+about 1 mV differential at the pair's gates. With no mismatch at code 0 the two-tone bench reads
++43.8 dBm at tt and about +41 dBm at slow, and a copy of the bench with C_k made one-way showed that
+the LO-to-RF direction sets it (RF to LO only: +87.3 dBm at tt). The RF-to-LO self-mixing term of
+"Second-Order Intermodulation Mechanisms in CMOS Downconverters", section III, is therefore about
+44 dB weaker than this term, and the name self-mixing does not fit it. We call it the LO-leakage term.
+
+## Where the product is made
+
+The product lies at LO - 5 MHz and LO + 5 MHz, and the quad converts it to the 5 MHz IF without any
+mismatch. Two diagnostic decks split the chain at the CS nodes. Both are on the schematic at tt,
+without mismatch, 5 ps step, 200 ns window after 60 ns, read by a DFT of the recorded waveform.
+
+- benches/gm_leak.sp holds ktm_gm alone with the tones, the LO source, C_k and ktm_quad as the LO
+  port's load (on nodes of its own). CSP and CSN are held at V_CS by voltage sources, and the
+  differential current in them is read at LO +- 5 MHz against the tone currents.
+- A quad deck (ktm_quad, ktm_load at code 0, ktm_bias, 1 pF) takes the currents that gm_leak.sp
+  measured as current sinks at CSP and CSN: 0.9 mA per side, the two tones at 0.559 mA differential,
+  and the LO-frequency current of 21.5 uA with its measured phase. The IF is read at 5 MHz.
+
+| run | equivalent IIP2 |
+|---|---|
+| ktm_gm alone, CS held at 0.25 V | +76.1 dBm |
+| quad fed with the tone currents only | +62.0 dBm |
+| quad fed with the tone currents and the 21.5 uA LO current | +33.0 dBm |
+| the same with the LO current doubled | +26.8 dBm |
+| whole mixer, two-tone bench, code 0 | +43.8 dBm |
+
+The transconductor is linear enough. It turns the LO at its gates into an LO-frequency current
+(gm times 1 mV), and the switching quad mixes that current with the tone currents. The product falls
+6 dB for each halving of the LO current, so it is first order in the leaked LO. The quad alone reads
+worse than the whole mixer because ideal current sinks leave the CS nodes free to swing (95 mV at
+the tone against a few tens of mV with the pair's drain loading).
+
+The pair's own cubic is small at its bias. `make gmid` now writes g2/g1 and g3/g1 against gm/ID for
+L of 0.13 to 1 um at -20, 27 and 85 C (build/gmid/nmos_linearity.csv, V_DS 0.2 V), and
+`make sizes` reads the pair's g3/g1 at its current density: -1.1, -4.2 and -7.2 1/V^2 at -20, 27
+and 85 C. The g3 null of L = 0.2 um lies at gm/ID 11.4, 11.0 and 10.4 there, and the pair runs at
+gm/ID 10.4, on the strong-inversion side of it at every temperature. A pair at gm/ID 15 would have
+g3/g1 near +42 1/V^2.
+
+## Mechanism
+
+A switch pair steers its tail current with a law that depends on that current while both switches
+conduct. In strong inversion the differential output near the crossing goes as v sqrt(beta I_tail),
+so a third-order term in the tail current survives: the LO-frequency current times the two tone
+currents gives LO - 5 MHz and LO + 5 MHz, and the LO-odd commutation brings them to 5 MHz. Relative
+to the IF tones the term scales as (i_signal / I_switch)^2, with i_signal proportional to gm. For a
+fixed gain gm RL and a fixed load drop V_RL = I_switch RL, the term's IIP2 therefore goes as V_RL^2,
+so more margin needs load headroom that the 1.14 V supply does not have.
+
+## Candidates tried
+
+Each was a copy of the project with the change, run through `signoff sim ... gain twotone --corner tt
+--samples 0` on the schematic, with the bench as it stood before the 6 ps step. The base reads
+11.21 dB and +43.8 dBm. With the GB diode's drain resistor shorted, as in the first row, the base
+reads 11.34 dB and +39.4 dBm.
+
+| candidate | gain (dB) | IIP2 at code 0 (dBm) | why rejected |
+|---|---|---|---|
+| pair 4 and 8 times wider at 2 mA (gm/ID near 14 and 20), GB diode scaled, its drain resistor shorted | 7.58, 3.15 | +42.5, +46.6 | C_in and the drain capacitance at CS take the gain |
+| bleed 1.45 mA per side, R_cs set for V_CS of 0.33 and 0.37 V (0.317 and 0.349 V in the run, M1 keeps 139 and 171 mV) | 11.57, 11.29 | +38.7, +38.8 | less switch current raises i_signal / I_switch |
+| switches at L 0.13 um with the same area (66 um) and 1.5 times it (99 um) | 11.76, 11.64 | +40.9, +38.8 | the crossing law moves little in moderate inversion |
+| C_lo 3 pF for a larger LO at the gates | 11.07 | +43.5 | the crossing time is not what limits |
+
+A proxy deck (gm_leak.sp with 50 ohm at the CS nodes in place of the quad) had pointed at the pair's
+drain nonlinearity, with +44 dBm at V_CS 0.25 V and +56.8 dBm at 0.45 V. The whole-mixer run with
+V_CS raised (second row) did not improve, so the proxy was wrong about the mechanism, and the quad
+decks above replaced it.
+
+Neither a fixed offset in the load nor a cancelling capacitor is taken, because either one suits only
+one sign of the coupling. A pair at its g3 null, the review's candidate, is what the circuit already
+has. The design is unchanged.
+
+## Status
+
+The term stays at +43.8 dBm at tt. The trim still cancels it, because it lies along the trim's own
+direction, but the null sits near code 29 at tt and beyond the span at slow. The trim at slow with
+the coupling crossed clipped at code -32 on both samples and reached +49.32 and +56.28 dBm
+(doc/crossings.md). The next steps are a quad whose steering does not depend on its tail current
+(switches held in weak inversion at the crossing with the LO amplitude to match), or a larger
+common-mode IM2 slope in the transconductor, which would bring every null towards the centre in
+code because the trim's reach scales with it while the mismatch terms scale alike.
