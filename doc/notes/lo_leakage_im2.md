@@ -75,6 +75,27 @@ Neither a fixed offset in the load nor a cancelling capacitor is taken, because 
 one sign of the coupling. A pair at its g3 null, the review's candidate, is what the circuit already
 has. The design is unchanged.
 
+## The term at three corners
+
+`make selfmix CORNER=... CROSSED=0|1` runs the trim with no mismatch and C_k in place, straight or
+crossed (RFP to LON, RFN to LOP), on the schematic with the 6 ps bench. null_code is the final fit's
+c0, and iip2_balance_dbm is that fit read at code -1/2, where the load holds no imbalance, so it is
+the term itself.
+
+| corner | coupling | null c0 | term at code -1/2 | chosen code | trimmed IIP2 | residual | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | straight | +29.4 | +43.01 dBm | +29 | +77.11 dBm | +83.30 dBm | 380 s |
+| tt | crossed | -30.4 | +42.87 dBm | -30 | +77.06 dBm | +83.12 dBm | 386 s |
+| slow | straight | +49.8 | +40.58 dBm | +31, clipped | +49.11 dBm | +70.76 dBm | 315 s |
+| slow | crossed | -50.8 | +40.57 dBm | -32, clipped | +49.10 dBm | +70.75 dBm | 317 s |
+| fast | straight | +19.8 | +44.67 dBm | +20 | +80.87 dBm | +96.74 dBm | 225 s |
+| fast | crossed | -20.6 | +44.53 dBm | -21 | +80.94 dBm | +98.88 dBm | 372 s |
+
+The term changes sign with the coupling and keeps its size within 0.2 dB. Its null lies 20 to 51
+codes from centre against the 10 codes required, and the term reads +40.6 to +44.7 dBm against the
++56 dBm that the specification carries for self-mixing. Every fit beyond +-20 took the refit, so
+these trims made five two-tone runs each (three at fast with the straight coupling, whose null needed no refit).
+
 ## Status
 
 The term stays at +43.8 dBm at tt. The trim still cancels it, because it lies along the trim's own
