@@ -25,23 +25,32 @@ for an IIP2 of at least +50 dBm after that trim.
 ## Results
 
 Every figure below comes from the schematic (ktm_core with estimated wire loads, and ktm_bias), from
-one `signoff run signoff/keitrimmixer.toml` on ngspice-45, whose values the CI run repeats. Slow is
-ss, 1.14 V, -20 C with wcs passives; fast is ff, 1.26 V, 85 C with bcs passives. The trim rows use
-mismatch samples 1 and 2. The core has not been drawn, so no figure comes from an extracted layout
-yet.
+the `.ci/run` in a clean clone at commit 1e39518 on ngspice-45 (doc/timing.md). Slow is ss, 1.14 V,
+-20 C with wcs passives; fast is ff, 1.26 V, 85 C with bcs passives. The trim rows use mismatch
+samples 1 and 2. The core is drawn, but the rows that bind on the extracted core are still judged on
+the schematic, so no figure below comes from an extracted layout.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
 | gain_typical | >= 10 dB at tt | 11.21 dB | | | gain | met |
 | gain_corners | >= 8 dB | 11.21 dB | 11.62 dB | 10.38 dB | gain | met |
-| iip2_trimmed | >= +50 dBm | +80.31, +75.97 dBm | +48.57, +47.93 dBm | +82.40, +82.62 dBm | trim | missed at slow |
-| iip3 | >= -10 dBm | -4.92 dBm | -5.17 dBm | -4.73 dBm | twotone | met |
+| iip2_trimmed | >= +50 dBm | +84.37, +75.88 dBm | +48.38, +48.17 dBm | +76.65, +106.09 dBm | trim | missed at slow |
+| iip3 | >= -10 dBm | -4.94 dBm | -5.30 dBm | -4.70 dBm | twotone | met |
 | trim_span_pos, trim_span_neg | >= 1 % | 1.161 % | 1.157 % | 1.158 % | trimspan | met |
 | trim_step | <= 0.04 % | 0.0380 % | 0.0379 % | 0.0379 % | trimspan | met |
 | power | <= 6 mW at tt, LO on | 5.77 mW | | | power | met |
 | model_gain | <= 0.5 dB | | | | model | not built |
-| iip2_held (stretch) | >= +45 dBm | | +48.16, +47.93 dBm | +49.97, +50.49 dBm | trimheld | met |
+| iip2_held (stretch) | >= +45 dBm | | +47.90, +48.17 dBm | +50.22, +50.71 dBm | trimheld | met |
 | nf_dsb (stretch, estimate) | <= 12 dB | 4.20 dB | 4.14 dB | 4.40 dB | noise | met |
+
+The trim chose codes 30 and 31 (clipped) at tt, 31 and 31 (both clipped, fitted nulls +52.5 and
++49.8) at slow, and 20 and 22 at fast. In the same run the two-tone bench read an untrimmed IIP2 at
+code 0 of +43.5, +40.9 and +44.9 dBm, and M1 kept 57, 89 and 12 mV of headroom and the switches 111,
+80 and 146 mV at tt, slow and fast.
+
+The drawn core's own configuration, signoff/ktm_core.toml, ended SIGNOFF PASS in the same run: DRC
+clean, LVS matched, and a trim step of 0.0303 to 0.0304 % on the extracted core at the three corners
+(core_dc bench, doc/notes/layout.md).
 
 The two-tone bench also prints the untrimmed IIP2 at code 0, the RF-to-LO coupling (-60.3 dB) and
 the headroom margins, which it takes from schematic copies of the pair and the switches driven from

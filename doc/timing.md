@@ -16,6 +16,16 @@ each (two fits, the refit pair and the confirm run), took 882 s of user CPU time
 time: 88 s a two-tone run on average over its ten, and 762 s over the 2 CPU-minute bound of one run.
 The number of two-tone runs that a fit needs sets it, not any one run.
 
+## One two-tone run at 6 ps
+
+The two-tone bench now runs at a 6 ps maximum step and carries schematic copies of ktm_gm and
+ktm_quad for its headroom figures. In the trim runs of the clean-clone CI run below, one two-tone run
+took 69 to 76 s of CPU, as ktm.trim printed it for each run (trim: 25 runs, 1744 s; trimheld: 20
+runs, 1445 s). The floor and CPU table against the step is in notes/numerical_floor.md.
+
+The drawn core is not yet simulated in CI. One extracted gain run took 847 s of CPU against 24 s for
+the schematic, and one extracted two-tone run did not finish in 1798 s (notes/layout.md).
+
 ## Whole sign-off
 
 | run | user CPU | wall | note |
@@ -24,6 +34,14 @@ The number of two-tone runs that a fit needs sets it, not any one run.
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, first | 4204 s | 789 s | nothing else ran on the machine; the spec items took 768 s; the run ended SIGNOFF OPEN with exit 0 |
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, second (commit 6707dd2) | 6619 s | 1222 s | nothing of this project's ran beside it; the spec items took 1190 s; 546 % CPU; the run ended SIGNOFF OPEN with exit 0 |
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, third (commit 740ad03) | 7912 s | 1509 s | nothing of this project's ran beside it; the spec items took 1480 s; 528 % CPU; the run ended SIGNOFF OPEN with exit 0 and the same figures |
+
+| `.ci/run` in a clean clone with an empty HOME, 2026-12-23, commit 1e39518 | 3703 s | 858 s | a 4-job mismatch-sample run of this project shared the machine for its first 12 minutes; signoff/keitrimmixer.toml's spec items took 689 s and signoff/ktm_core.toml (DRC, LVS, extraction, core_dc and the layout fault) about 130 s; both verdicts as in the README |
+
+In the run at commit 1e39518 the time from each run folder's creation to its last write, summed over
+a bench's folders, was 260 s for twotone, 98 s for gain and under 10 s for each of noise, power and
+trimspan, beside the 1744 s and 1445 s of CPU that trim and trimheld printed. The spec items took 689 s
+of wall time against 1190 to 1480 s in the earlier runs. Part of that is the 6 ps step (69 to 76 s a
+two-tone run against 88 s), and the rest was not measured. On 2 cores its 3703 s of CPU would need at least 31 minutes, which has not been measured.
 
 The trim and trimheld benches take most of it: 6 and 4 samples, each with four to five two-tone runs.
 In the second clean-clone run, the time from each run folder's creation to its last write, summed
