@@ -54,7 +54,9 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        visible, so the second and third missed the review's 20 minutes on 8 cores by 22 s and 309 s.
        CI on 2 cores has not been timed; its CPU time alone needs 35 to 66 minutes there, inside the
        review's 75 minutes but over the specification's aim of 30. The trim and trimheld samples set
-       it. Open.
+       it. A fourth clean-clone run at commit 1e39518, with the 6 ps step, took 858 s of wall time
+       and 3703 s of CPU while a sample run shared the machine (``doc/timing.md``). Open until CI
+       runs the extracted core.
    * - R6
      - Model and noise benches drove the switch gates through AC coupling, so no commutation curve
        could be fitted and .noise saw a balanced quad.
