@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import resource
 import shlex
 import subprocess
 import sys
@@ -13,7 +12,7 @@ from pathlib import Path
 from ktm import MeasureError
 from ktm.records import read_figure
 from ktm.samples import provenance
-from ktm.trim import corner_table
+from ktm.trim import child_cpu_seconds, corner_table
 
 HELP = """\
 Runs the gain and two-tone benches once at each crossing corner of a design-run configuration
@@ -193,11 +192,6 @@ def trim_table(trims):
             f"| {'yes' if values['refit'] else 'no'} | {values['iip2_untrimmed_dbm']:+.2f} "
             f"| {values['iip2_trimmed_dbm']:+.2f} | {values['residual_dbm']:+.2f} |")
     return lines
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):

@@ -1,6 +1,5 @@
 import argparse
 import os
-import resource
 import shlex
 import subprocess
 import sys
@@ -11,7 +10,7 @@ from pathlib import Path
 
 from ktm import MeasureError
 from ktm.records import read_figure
-from ktm.trim import LIMITS, DeckTemplate, corner_table
+from ktm.trim import LIMITS, DeckTemplate, child_cpu_seconds, corner_table
 
 HELP = """\
 Runs the trim of mismatch samples 1 to N at one corner, JOBS samples side by side, each in its own
@@ -111,11 +110,6 @@ def run_sample(seed, corner, config, deck, folder, python):
         return parse_record(seed, (folder / "figures.txt").read_text(errors="replace"), str(folder / "figures.txt"))
     except MeasureError as error:
         return Sample(seed=seed, failure=str(error))
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def provenance(root):

@@ -17,9 +17,15 @@ without mismatch, 5 ps step, 200 ns window after 60 ns, read by a DFT of the rec
 - benches/gm_leak.sp holds ktm_gm alone with the tones, the LO source, C_k and ktm_quad as the LO
   port's load (on nodes of its own). CSP and CSN are held at V_CS by voltage sources, and the
   differential current in them is read at LO +- 5 MHz against the tone currents.
-- A quad deck (ktm_quad, ktm_load at code 0, ktm_bias, 1 pF) takes the currents that gm_leak.sp
-  measured as current sinks at CSP and CSN: 0.9 mA per side, the two tones at 0.559 mA differential,
-  and the LO-frequency current of 21.5 uA with its measured phase. The IF is read at 5 MHz.
+- benches/quad_leak.sp (ktm_quad, ktm_load at code 0, ktm_bias, 1 pF) takes the currents that
+  gm_leak.sp measured as current sinks at CSP and CSN: 0.9 mA per side, the two tones at 0.559 mA
+  differential, and the LO-frequency current of 21.5 uA with its measured phase (parameter ilo,
+  set to 0 and to twice its value for the other two rows). The IF is read at 5 MHz.
+
+Both decks were run by hand with ngspice, each with a header of the tt model sections, 27 C and
+1.2 V placed ahead of it, and read with a short DFT script over the window that is not part of the
+project. gm_leak.sp repeats the fixture's source and coupling lines, because mixer_fixture.inc also
+instantiates the whole mixer. No make target runs either deck yet.
 
 | run | equivalent IIP2 |
 |---|---|
