@@ -62,8 +62,10 @@ so more margin needs load headroom that the 1.14 V supply does not have.
 
 Each was a copy of the project with the change, run through `signoff sim ... gain twotone --corner tt
 --samples 0` on the schematic, with the bench as it stood before the 6 ps step. The base reads
-11.21 dB and +43.8 dBm. With the GB diode's drain resistor shorted, as in the first row, the base
-reads 11.34 dB and +39.4 dBm.
+11.21 dB and +43.8 dBm. The first try of the wider pair kept XRGB, whose 0.25 V drop then put the
+GB diode (V_GS 0.35 to 0.38 V) in triode, so the pair's current ran away and the IF common mode fell to
+0.48 V. XRGB was shorted for the first row to avoid that. With it shorted, the base reads 11.34 dB and
++39.4 dBm.
 
 | candidate | gain (dB) | IIP2 at code 0 (dBm) | why rejected |
 |---|---|---|---|
