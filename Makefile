@@ -16,30 +16,40 @@ build/.setup: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
 	mkdir -p build && touch $@
 
-# MAIN JOB: gain, IIP2 and IIP3 at tt, from the schematic
-typical: setup
+# The benches run ktm_core from its reduced extraction
+EXTRACTED := build/extracted/ktm_core_reduced.spice
+$(EXTRACTED): layout/ktm_core.py layout/reduce.py $(wildcard blocks/*.spice)
+	$(MAKE) extracted
+
+# CORE: the ktm_core netlist of the standalone trim runs (CORE= for the schematic's blocks/ktm_core.spice)
+CORE ?= $(EXTRACTED)
+CORE_FLAG = $(if $(CORE),--core $(CORE))
+
+# MAIN JOB: gain, IIP2 and IIP3 at tt, on the drawn core
+typical: setup $(EXTRACTED)
 	signoff sim $(CONFIG) gain --corner tt --out build/typical/gain
 	signoff sim $(CONFIG) twotone --corner tt --out build/typical/twotone
 
 # TRIM FIT AT ONE CORNER AND MISMATCH SAMPLE
-trim: setup
-	$(PYTHON) -m ktm.trim --deck benches/twotone.sp --corner $(CORNER) --sample $(SAMPLE)
+trim: setup $(EXTRACTED)
+	$(PYTHON) -m ktm.trim --deck benches/twotone.sp --corner $(CORNER) --sample $(SAMPLE) $(CORE_FLAG)
 
 # RECORDED DESIGN RUNS, OUTSIDE CI
 # floor: no mismatch and no C_k, so the trimmed and out-of-phase figures are the bench's own floor
-floor: setup
-	$(PYTHON) -m ktm.trim --deck benches/twotone.sp --corner tt --nominal --set ck=0
+floor: setup $(EXTRACTED)
+	$(PYTHON) -m ktm.trim --deck benches/twotone.sp --corner tt --nominal --set ck=0 $(CORE_FLAG)
 
 # selfmix: no mismatch with C_k, so the fit shows the LO-leakage term alone; CROSSED=1 crosses C_k
 CROSSED ?= 0
-selfmix: setup
+selfmix: setup $(EXTRACTED)
 	$(PYTHON) -m ktm.trim --deck benches/twotone.sp --corner $(CORNER) --nominal --set ckx=$(CROSSED) \
-	  --out build/trim/$(CORNER)_nominal_ck$(CROSSED)
+	  --out build/trim/$(CORNER)_nominal_ck$(CROSSED) $(CORE_FLAG)
 
 # convergence: base, half step with reltol 1e-5, and a second window, at one sample and code
 CODE ?= 0
-convergence: setup
-	$(PYTHON) -m ktm.converge --deck benches/twotone.sp --corner $(CORNER) --sample $(SAMPLE) --code $(CODE)
+convergence: setup $(EXTRACTED)
+	$(PYTHON) -m ktm.converge --deck benches/twotone.sp --corner $(CORNER) --sample $(SAMPLE) --code $(CODE) \
+	  $(CORE_FLAG)
 
 # samples: the trim of samples 1 to SAMPLES at one corner, JOBS side by side, tabled in doc/samples_CORNER.md
 SAMPLES ?= 20
@@ -48,7 +58,7 @@ samples: setup
 	$(PYTHON) -m ktm.samples --deck benches/twotone.sp --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS)
 
 # crossings: gain and twotone at each crossing of benches/crossings.toml, and the slow trim with C_k crossed
-crossings: setup
+crossings: setup $(EXTRACTED)
 	$(PYTHON) -m ktm.crossings --deck benches/twotone.sp --config benches/crossings.toml --jobs $(JOBS)
 
 # TESTS
@@ -56,7 +66,7 @@ test: setup gmid
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-check: setup
+check: setup $(EXTRACTED)
 	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
@@ -64,13 +74,18 @@ clean:
 
 # LAYOUT OF KTM_CORE
 # The schematic copies drop the estimated wire loads (CW*), which the drawn wires replace.
-.PHONY: layout layout-png
+.PHONY: layout layout-png extracted
 layout: setup
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/ktm_core.py --out build/gds/ktm_core.gds
 	mkdir -p build/layout/schematic
 	for block in ktm_core ktm_gm ktm_quad ktm_load; do \
 	  sed '/^CW/d' blocks/$$block.spice > build/layout/schematic/$$block.spice || exit 1; \
 	done
+
+# extracted: Magic's flat netlist, then fingers merged and small couplings lumped for the benches
+extracted: layout
+	signoff extract signoff/ktm_core.toml
+	$(PYTHON) layout/reduce.py build/extracted/ktm_core.spice build/extracted/ktm_core_reduced.spice
 
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py \

@@ -135,10 +135,12 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        current and +62.0 dBm without it. The quad mixes the LO current with the tone currents, and
        the pair's own g3/g1 is -1.1 to -7.2 1/V^2 at its bias, already beside its g3 null.
      - blocks iip2_trimmed at slow, and at tt for a tenth of parts
-     - None found. Four candidates (wider pair, more bleed with higher V_CS, L 0.13 um switches,
-       C_lo 3 pF) are recorded with their figures, and the design is unchanged.
+     - None within the four blocks. Seven attempts are recorded with their figures (wider pair, more
+       bleed with higher V_CS, L 0.13 um switches, C_lo 3 pF, CS capacitance, a larger LO at the
+       gates, wider switches), and the note's analysis finds the term out of reach within the
+       supply, power and gain. The design is unchanged.
      - ``make selfmix CORNER=... CROSSED=0|1`` at three corners, tabled in
-       ``doc/notes/lo_leakage_im2.md``, and the trim rows in CI. Open.
+       ``doc/notes/lo_leakage_im2.md``, and the trim rows in CI. Out of reach, in signoff/pending.
    * - R12
      - M1 keeps 11 mV of headroom at the fast corner.
      - margin on gain_corners and iip3
@@ -161,24 +163,29 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
    * - R15
      - The extracted core holds one device a gate finger, about 30 times the schematic's instances.
      - CI time, and the trim rows by time-out
-     - Measured on the first GDS (``doc/notes/layout.md``). The extracted gain bench took 847 s of CPU
-       against 24 s and read 10.43 dB at tt, and one extracted two-tone run did not finish in
-       1798 s. Merging parallel fingers alone still left 1002 s, and lumping the 1004 coupling
-       capacitors brought it to 139 s, so the coupling capacitors set the cost.
-     - ``signoff/ktm_core.toml`` signs off the drawn core's DRC, LVS and its trim step. The main
-       configuration still judges its rows on the schematic. Open.
+     - Measured on the first GDS (``doc/notes/layout.md``): the extracted gain bench took 847 s of CPU
+       against 24 s, and one extracted two-tone run did not finish in 1798 s, because of the 1004
+       coupling capacitors. ``make extracted`` runs ``layout/reduce.py`` on Magic's netlist: fingers
+       and resistor units merged with m, floating pieces dropped, and couplings that no RF, LO, CS
+       or IF net sees lumped to ground. One two-tone run on it takes 91 to 95 s of CPU against 69 to
+       76 s on the schematic, and reads within 0.04 dB of the reduction that keeps every coupling of
+       0.5 fF or more.
+     - The main configuration judges gain_corners, iip2_trimmed and iip3 on the reduced extraction in
+       CI; ``tests/test_reduce.py``.
    * - R16
      - The two-tone deck probed devices by name, which an extracted netlist renames.
      - blocks iip3 and iip2_trimmed once drawn
      - The deck reads only nets that survive extraction and takes V_DSAT from schematic copies of
        ktm_gm and ktm_quad driven from the DUT's nets (``doc/notes/headroom_probes.md``). The
        headroom figures agree with the device probes within 0.1 mV at tt.
-     - twotone in CI on the schematic. Not yet run on the extracted core.
+     - twotone in CI, on the reduced extraction of the drawn core.
    * - R17
      - No V_CS meets both headroom margins at ff hot 1.14 V with the present pair.
      - blocks the corner closure at that crossing
-     - None yet. The crossings confirm it: M1 keeps 3 mV at ff hot 1.14 V and 2 mV at ff devices
-       with wcs passives, where the switches keep -112 mV.
+     - None. The crossings confirm it: M1 keeps 3 mV at ff hot 1.14 V and 2 mV at ff devices with
+       wcs passives, where the switches keep -112 mV. A V_CS set from a replica of the pair would
+       follow M1's V_DSAT and move the whole miss to the switches, and the lower-V_DSAT pair that
+       would make room lost its gain to C_in (R11), so neither was built.
      - ``doc/crossings.md``. Open in signoff/pending.
    * - R18
      - A longer channel costs the gain or the power, and a weak-inversion auxiliary pair tracks

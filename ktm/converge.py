@@ -80,6 +80,7 @@ def main(argv=None):
     parser.add_argument("--sample", type=int, required=True, help="mismatch sample, used as the seed")
     parser.add_argument("--code", type=int, required=True)
     parser.add_argument("--out", metavar="DIR", help="run folder (default build/converge/CORNER_sample_N)")
+    parser.add_argument("--core", metavar="NETLIST", help="ktm_core netlist in place of blocks/ktm_core.spice")
     args = parser.parse_args(argv)
     root = Path.cwd().resolve()
 
@@ -87,7 +88,7 @@ def main(argv=None):
         check_code(args.code)
         template = DeckTemplate(root / args.deck)
         workdir = root / (args.out or f"build/converge/{args.corner}_sample_{args.sample}")
-        setup = standalone(dict(os.environ), root, args.corner, args.sample, workdir)
+        setup = standalone(dict(os.environ), root, args.corner, args.sample, workdir, core=args.core)
         runner = NgspiceRunner(setup.environ)
         results = {name: run_variant(name, template, args.code, setup, root, runner)
                    for name in ("base", "fine", "late")}

@@ -463,17 +463,31 @@ def default_workdir(root, corner_name, sample):
     return root / "build" / "trim" / f"{corner_name}_{run}"
 
 
-def standalone(environ, root, corner_name, sample, workdir, config=LIMITS):
+def core_netlist(root, core):
+    """blocks/ktm_*.spice, with ktm_core taken from the netlist CORE when one is given."""
+    blocks = sorted((root / "blocks").glob("ktm_*.spice"))
+    if not blocks:
+        raise MeasureError(f"no blocks/ktm_*.spice under {root}")
+    if core is None:
+        return "".join(path.read_text().rstrip("\n") + "\n" for path in blocks)
+    path = root / core
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist; make extracted writes the drawn core's netlist")
+    text = path.read_text()
+    if not re.search(r"^\.subckt\s+ktm_core\s", text, re.MULTILINE | re.IGNORECASE):
+        raise MeasureError(f"{path} holds no .subckt ktm_core")
+    others = [block for block in blocks if block.name != "ktm_core.spice"]
+    return "".join(block.read_text().rstrip("\n") + "\n" for block in others) + text.rstrip("\n") + "\n"
+
+
+def standalone(environ, root, corner_name, sample, workdir, config=LIMITS, core=None):
     if not environ.get("PDK_ROOT"):
         raise MeasureError("environment lacks PDK_ROOT")
     kit = Path(environ["PDK_ROOT"])
     corner = corner_table(root, corner_name, config)
 
     # Every input is read before the folder is touched, so a bad one leaves an earlier run intact
-    blocks = sorted((root / "blocks").glob("ktm_*.spice"))
-    if not blocks:
-        raise MeasureError(f"no blocks/ktm_*.spice under {root}")
-    netlist_text = "".join(path.read_text().rstrip("\n") + "\n" for path in blocks)
+    netlist_text = core_netlist(root, core)
     header_text = build_header(root, corner, sample, kit)
     init_text = kit_init(kit)
 
@@ -516,6 +530,8 @@ def check_arguments(parser, args):
         parser.error("--sample must not be negative")
     if args.out is not None and args.corner is None:
         parser.error("--out is for standalone runs, and under signoff SIGNOFF_DIR gives the folder")
+    if args.core is not None and args.corner is None:
+        parser.error("--core is for standalone runs, and under signoff SIGNOFF_NETLIST gives the netlist")
     names = [name.lower() for name, _ in args.settings]
     for name in sorted({name for name in names if names.count(name) > 1}):
         parser.error(f"--set gives {name} more than once")
@@ -537,6 +553,9 @@ def main(argv=None, runner=None, environ=None):
                         metavar="NAME=VALUE", help="rewrite the deck's .param assignment of NAME (repeatable)")
     parser.add_argument("--out", metavar="DIR",
                         help="standalone run folder (default build/trim/CORNER_sample_N or CORNER_nominal)")
+    parser.add_argument("--core", metavar="NETLIST",
+                        help="standalone ktm_core netlist in place of blocks/ktm_core.spice, such as "
+                             "build/extracted/ktm_core_reduced.spice")
     args = parser.parse_args(argv)
     check_arguments(parser, args)
     environ = dict(os.environ if environ is None else environ)
@@ -548,7 +567,7 @@ def main(argv=None, runner=None, environ=None):
         if args.corner is not None:
             sample = None if args.nominal else args.sample
             workdir = root / args.out if args.out else default_workdir(root, args.corner, sample)
-            setup = standalone(environ, root, args.corner, sample, workdir, args.config)
+            setup = standalone(environ, root, args.corner, sample, workdir, args.config, args.core)
         else:
             setup = from_signoff(environ, root)
         for name, old, new in template.changes:

@@ -317,6 +317,16 @@ def test_standalone_run(project, kit, capsys):
     assert (folder / "confirm" / "deck.sp").is_file()
 
 
+def test_standalone_run_on_a_drawn_core(project, kit, capsys):
+    (project / "build" / "extracted").mkdir(parents=True)
+    (project / "build" / "extracted" / "core.spice").write_text("* reduced\n.subckt ktm_core a\nXM0 a\n.ends\n")
+    argv = ["--deck", "benches/twotone.sp", "--corner", "slow", "--sample", "3",
+            "--core", "build/extracted/core.spice"]
+    assert trim.main(argv, runner=FakeNgspice(law(7.7)), environ=kit) == 0
+    netlist = (project / "build" / "trim" / "slow_sample_3" / "netlist.spice").read_text()
+    assert netlist == ".subckt ktm_bias a\n.ends\n* reduced\n.subckt ktm_core a\nXM0 a\n.ends\n"
+
+
 def test_code_is_checked_before_a_run(project):
     earlier = project / "run" / "confirm" / "out.txt"
     earlier.parent.mkdir(parents=True)
@@ -429,6 +439,7 @@ def test_set_of_a_name_assigned_twice(project, capsys):
     (["--sample", "1"], "--sample needs --corner"),
     (["--corner", "tt", "--sample", "-1"], "must not be negative"),
     (["--out", "build/elsewhere"], "--out is for standalone runs"),
+    (["--core", "build/extracted/core.spice"], "--core is for standalone runs"),
     (["--set", "ck"], "is not NAME=VALUE"),
     (["--set", "=0"], "is not NAME=VALUE"),
     (["--set", "ck=1 f"], "is not NAME=VALUE"),
@@ -451,6 +462,8 @@ def test_bad_arguments(project, capsys, extra, message):
      or (project / "blocks" / "ktm_bias.spice").unlink(), "no blocks/ktm_*.spice"),
     ([], lambda project: (project / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").unlink(),
      "start-up file"),
+    (["--core", "build/none.spice"], None, "make extracted writes"),
+    (["--core", "blocks/ktm_bias.spice"], None, "holds no .subckt ktm_core"),
 ])
 def test_bad_input_keeps_an_earlier_run(project, kit, capsys, extra, change, message):
     argv = ["--deck", "benches/twotone.sp", "--corner", "slow", "--sample", "3"]

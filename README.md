@@ -65,10 +65,11 @@ passives are in doc/crossings.md, and the headroom misses found there are listed
 
 ktm_core is drawn (`make layout`, doc/layout.png, doc/notes/layout.md). Its own configuration,
 signoff/ktm_core.toml, checks DRC, LVS and the trim step of the extracted core at the three corners.
-The rows that bind on the extracted core are still judged on the schematic, because one extracted
-two-tone run costs more than 22 times the schematic's. The model, the trim register with its flow
-and the datasheet are not built yet. Every row that is not met stands in signoff/pending with its
-best figure.
+`make extracted` reduces Magic's netlist of it (layout/reduce.py merges fingers and units and lumps
+the couplings that no RF, LO, CS or IF net sees), and the main configuration runs every bench of the
+mixer on that netlist, so gain_corners, iip2_trimmed and iip3 are judged on the drawn core. The model,
+the trim register with its flow and the datasheet are not built yet. Every row that is not met stands
+in signoff/pending with its best figure.
 
 ## Set-up and use
 
@@ -78,18 +79,19 @@ SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 On a fresh machine, these two commands do all the set-up:
 
-    make typical    # gain, IIP2 and IIP3 at tt on the schematic
+    make typical    # draws and extracts the core, then gain, IIP2 and IIP3 at tt
     make test       # the measurement, sizing and budget tests
 
 | target | what it does |
 |---|---|
 | `make gmid` | sweeps sg13_lv nMOS and pMOS at tt 27 C and writes the gm/ID tables to build/gmid/ |
 | `make sizes` | prints every device size from the tables and sizing/targets.toml |
-| `make typical` | gain and two-tone benches at tt |
-| `make trim CORNER=slow SAMPLE=3` | the trim fit and confirm run for one corner and mismatch sample |
+| `make typical` | gain and two-tone benches at tt on the drawn core |
+| `make trim CORNER=slow SAMPLE=3` | the trim fit and confirm run for one corner and mismatch sample, on the drawn core (`CORE=` for the schematic) |
 | `make test` | the tests under tests/ |
 | `make check` | `signoff run` on the whole configuration, then prints signoff/pending |
 | `make layout` | draws ktm_core into build/gds/ktm_core.gds from layout/ktm_core.py (`make layout-png` for the picture) |
+| `make extracted` | extracts the drawn core and writes its reduced netlist, build/extracted/ktm_core_reduced.spice |
 | `make selfmix CORNER=slow CROSSED=1` | the mismatch-free trim with C_k, straight or crossed, so the fit shows the LO-leakage term |
 | `make samples CORNER=tt SAMPLES=20` | the trim over mismatch samples, side by side, tabled in doc/samples_CORNER.md |
 | `make crossings` | gain, two-tone and the crossed-coupling trim at the crossings, tabled in doc/crossings.md |
@@ -113,7 +115,7 @@ that check them.
 
 | folder | contents |
 |---|---|
-| layout/ | the gdstk script that draws ktm_core, and the PNG writer |
+| layout/ | the gdstk script that draws ktm_core, the reduction of its extracted netlist, and the PNG writer |
 | blocks/ | one SPICE subcircuit a file: ktm_gm, ktm_quad, ktm_load, ktm_bias, ktm_core, keitrimmixer |
 | benches/ | ngspice decks: gain, twotone, trimspan, power, noise, and the shared source fixture |
 | ktm/ | measurement code: phasors, intercepts, the trim fit and the trim and convergence commands |

@@ -82,37 +82,60 @@ GP and GN carry 47 fF each from the C_rf bottom plates to the substrate. The RF-
 (RFP, RFN, GP, GN against LOP, LON, GLP, GLN) is 0.0046 fF in all, GP to GLP and GN to GLN, far
 under the tenth of C_k (0.13 fF) allowed.
 
+## The reduced extraction that the benches run
+
+Magic's flat netlist holds one device a gate finger and a resistor a bank unit, and 1182 capacitors,
+722 of them to 136 floating pieces over the resistor bodies. The benches run a reduced copy of it,
+which `make extracted` writes to build/extracted/ktm_core_reduced.spice with layout/reduce.py. The
+main configuration names it as ktm_core's `extracted` netlist, so that gain_corners, iip2_trimmed and
+iip3 are judged on the drawn core. The reduction:
+
+- merges parallel MOS fingers and rppd units on the same nets and sizes into one instance with m,
+  with junction areas averaged, as the block files write them;
+- drops the floating pieces and puts their capacitors to ground at the other net;
+- keeps every coupling between two RF, LO, CS or IF nets (RFP, RFN, GP, GN, LOP, LON, GLP, GLN, CSP,
+  CSN, IFP, IFN), and any other coupling of 0.5 fF or more from one of them;
+- lumps every other coupling to ground at both of its nets, so that each net keeps its total
+  capacitance.
+
+It leaves 33 MOS, 20 resistors, 4 cmim, 45 couplings and 42 capacitors to ground, with 7749 fF of net
+capacitance, which is all of Magic's once the floating pieces are counted at one end only.
+
 ## Cost and gain of the extracted core
 
-Runs at tt on a copy of the main configuration with the layout key set for ktm_core
-(build/layout_try/keitrimmixer.toml), timed with /usr/bin/time -v, one core each:
+The first runs, on the first GDS, were made on a copy of the main configuration with the layout key
+set for ktm_core, timed with /usr/bin/time -v, one core each:
 
 | run | netlist | gain_db | CPU |
 |---|---|---|---|
-| build/layout_try/gain_sch | schematic, no wire loads | 11.56 dB | 24 s |
-| build/layout_try/gain | extracted, as Magic writes it | 10.43 dB | 847 s |
-| build/layout_try/gain_merged | extracted, parallel fingers merged with m | 10.40 dB | 381 s |
-| build/layout_try/gain_grounded | as gain_merged, every coupling capacitor split to VSS | 10.52 dB | 47 s |
-| build/layout_try/twotone_sch | schematic, no wire loads | | 79 s |
-| build/layout_try/twotone | extracted, as Magic writes it | | timed out after 1798 s |
-| build/layout_try/twotone_merged | extracted, parallel fingers merged with m | | 1002 s |
-| build/layout_try/twotone_grounded | as gain_merged, every coupling capacitor split to VSS | | 139 s |
+| gain | schematic, no wire loads | 11.56 dB | 24 s |
+| gain | extracted, as Magic writes it | 10.43 dB | 847 s |
+| gain | extracted, parallel fingers merged with m | 10.40 dB | 381 s |
+| gain | as above, every coupling capacitor split to VSS | 10.52 dB | 47 s |
+| twotone | schematic, no wire loads | | 79 s |
+| twotone | extracted, as Magic writes it | | timed out after 1798 s |
+| twotone | extracted, parallel fingers merged with m | | 1002 s |
+| twotone | as above, every coupling capacitor split to VSS | | 139 s |
 
-The extracted two-tone run costs more than 22 times the schematic's, far over the twice allowed,
-and the gain run 35 times. Merging the parallel fingers (1180 MOS into 33 instances, junction areas
-averaged, pre_layout=0 kept) halves the cost and moves the gain by 0.03 dB, but the run still costs
-16 times the schematic's, so the MOS count is not the whole cost. The 1004 coupling capacitors set
-the rest: with each one split into two capacitors to VSS the run costs 47 s, twice the schematic's,
-and the gain moves by 0.12 dB. These netlists were written by throw-away scripts for the measurement
-only, and no project extraction is signed off on yet.
+The coupling capacitors set the cost, so the reduction keeps only those that the RF and LO paths see.
+On the reduced netlist, `signoff sim signoff/keitrimmixer.toml twotone --corner tt --samples 0` took
+91 s of user CPU at tt and 95 s at slow, with five other runs on the machine, against 69 to 76 s a
+two-tone run on the schematic with its estimated wire loads in the trim runs of the CI run at
+1e39518. The schematic columns below are runs of the same command on a clean copy of the project, and
+the slow schematic gain is from that CI run. No mismatch, code 0:
 
-The two-tone runs on the merged netlist read iip3_dbm -4.12 dBm, iip2_dbm +42.9 dBm at code 0 and
-rf_lo_coupling_db -60.04 dB, against -4.72 dBm, +48.9 dBm and -60.32 dB on the schematic without wire
-loads (+43.6 dBm at code 0 with the coupling capacitors grounded). The headroom of M1 reads 67 mV
-and of the switches 153 mV, against 53 and 173 mV on the schematic.
+| figure | tt, reduced extraction | tt, schematic | slow, reduced extraction | slow, schematic |
+|---|---|---|---|---|
+| gain_db (gain bench) | 10.40 dB | 11.21 dB | 10.70 dB | 11.62 dB |
+| iip2_dbm at code 0 | +42.61 dBm | +43.52 dBm | +40.69 dBm | +40.86 dBm |
+| iip3_dbm | -4.18 dBm | -4.94 dBm | -4.36 dBm | -5.30 dBm |
+| rf_lo_coupling_db | -60.04 dB | -60.33 dB | -60.01 dB | -60.32 dB |
+| headroom_m1_v | 68 mV | 57 mV | 102 mV | 89 mV |
+| headroom_sw_v | 152 mV | 111 mV | 121 mV | 80 mV |
 
-The extracted gain is 1.1 dB under the schematic without wire loads and 0.4 dB over the 10 dB row at
-tt. The slow and fast corners have not been run on the extracted core.
+The reduction with all 225 couplings of 0.5 fF or more kept, and no unit merged, read the same gain
+and +42.64 dBm at tt, so lumping the smaller couplings moves the IIP2 by 0.04 dB. The drawn core loses 0.8 to
+0.9 dB of gain to the GP and GN bottom-plate capacitance (72 fF against the 15 fF estimate).
 
 ## Design failures met
 

@@ -104,12 +104,92 @@ codes from centre against the 10 codes required, and the term reads +40.6 to +44
 +56 dBm that the specification carries for self-mixing. Every fit beyond +-20 took the refit, so
 these trims made five two-tone runs each (three at fast with the straight coupling, whose null needed no refit).
 
+## The term on the drawn core
+
+The same runs on the reduced extraction of the drawn core (`make selfmix CORNER=... CROSSED=0|1`,
+which now takes ktm_core from build/extracted/ktm_core_reduced.spice, each with five other trims on
+the machine):
+
+| corner | coupling | null c0 | term at code -1/2 | chosen code | trimmed IIP2 | residual | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | straight | +51.1 | +42.47 dBm | +31, clipped | +50.62 dBm | +71.02 dBm | 330 s |
+| tt | crossed | -44.8 | +43.75 dBm | -32, clipped | +54.51 dBm | +75.78 dBm | 319 s |
+| slow | straight | +89.7 | +40.60 dBm | +31, clipped | +44.27 dBm | +60.19 dBm | 333 s |
+| slow | crossed | -81.5 | +41.49 dBm | -32, clipped | +45.68 dBm | +60.80 dBm | 342 s |
+| fast | straight | +30.3 | +43.24 dBm | +30 | +79.26 dBm | +81.57 dBm | 391 s |
+| fast | crossed | -26.8 | +44.66 dBm | -27 | +87.62 dBm | +114.34 dBm | 398 s |
+
+The term keeps its size, but the trim reaches about 0.6 times as far per code as on the schematic, so
+every null lies about 1.7 times further out. The drawn core carries a small term of its own: with
+C_k removed (`make floor` on the same netlist) the null lies at +3.2 and the IIP2 at code -1/2 reads
++65.4 dBm, which is why the two signs of the coupling differ by a few codes. The cause of the smaller
+reach has not been split yet.
+
+## Splits of the quad
+
+A second set of diagnostic runs varied one thing at a time in copies of quad_leak.sp (tt, 5 ps step,
+the same DFT window), reading the 5 MHz product against the 20 MHz IF tone. The figure is the
+product's level in dBc and the equivalent IIP2 that it implies against the base row.
+
+| quad_leak.sp copy | IF tone | product | equivalent IIP2 |
+|---|---|---|---|
+| as committed (30 fF at each CS node) | 167 mV | -63.0 dBc | +33.0 dBm |
+| no LO current | 167 mV | -92.0 dBc | +62.1 dBm |
+| 1 fF at each CS node | 171 mV | -67.5 dBc | +37.5 dBm |
+| 100 fF at each CS node | 149 mV | -65.6 dBc | +35.6 dBm |
+| 200 fF at each CS node | 121 mV | -80.5 dBc | +50.5 dBm |
+| 400 and 800 fF at each CS node | 81 and 48 mV | -77.0 and -81.8 dBc | +47.0 and +51.8 dBm |
+| LO source twice as large (1.12 V per side) | 158 mV | -68.2 dBc | +38.3 dBm |
+| LO source 5 ohm per side in place of 50 | 168 mV | -65.1 dBc | +35.1 dBm |
+| switches twice as wide (66 um, 16 fingers) | 158 mV | -62.1 dBc | +32.1 dBm |
+
+A larger LO at the gates helps by about 5 dB for 6 dB of amplitude, as the crossing model above
+predicts, but the 100 ohm, +2 dBm source already gives 0.45 V of its 0.56 V open-circuit peak at the
+gates, so a larger C_lo buys at most 2 dB (the C_lo row of the table above read -0.3 dB). Wider
+switches do not help, because their own capacitance at CS grows with them. With ideal current sinks
+the CS capacitance moves the product both ways by 15 dB, so the quad alone cannot tell which way the
+whole mixer goes. In the whole mixer (two-tone bench, 6 ps, tt, code 0, no mismatch) it goes the wrong
+way, with the gain:
+
+| CS wire load per side | gain | IIP2 at code 0 |
+|---|---|---|
+| 30 fF (the estimate) | 11.21 dB | +43.52 dBm |
+| 130 fF | 9.81 dB | +40.44 dBm |
+| 230 fF | 8.46 dB | +39.13 dBm |
+| 430 fF | 6.13 dB | +38.26 dBm |
+
+The drawn core, reduced by layout/reduce.py, reads 10.40 dB and +42.64 dBm in the same run, with
+about 49 fF at each CS node.
+
+## Why the term is out of reach here
+
+The term is first order in the LO at the RF gates, and no element at the RF port can change the ratio
+of leaked LO to signal there: both reach the port through the same node impedance, the LO as a current
+through C_k and the signal through the 50 ohm half of the source. A shunt termination that scales both
+by k improves the term's IIP2 by 40 log(1/k) but takes 20 log(1/k) of gain. The 13 dB still needed would
+cost about 6.5 dB of gain against 1.2 dB of margin at tt, and winning the gain back needs more load
+drop than the 1.14 V supply leaves, or more than the 0.23 mW of power margin.
+
+The fitted null moves towards centre only if the trim reaches further per code. The span cannot grow,
+because a step of at most 0.04 % over 63 codes gives at most 1.26 % against the 1.157 % drawn. The
+reach per code is the load step times the transconductor's common-mode IM2 current, which at slow
+would have to grow five times to bring the null from +50 to within 10 codes. The pair's g2/g1 grows
+roughly with gm/ID, and the wider pairs above lost the gain to C_in before they reached that. A separate
+common-mode IM2 source in weak inversion (g2 near I_D (gm/ID)^2 / 2) would need about 0.9 mA per side
+to add four times the pair's g2, which is 2.2 mW against 0.23 mW of margin.
+
+These are the fifth to seventh recorded attempts on this term (CS capacitance, a larger LO at the gates,
+wider switches in the quad-alone split), after the four candidates above. We take the term as out of
+reach within the specification's supply, power and gain, and the rows that it moves stay in the
+pending list with their best figures: iip2_trimmed at slow, and the mismatch-free null of `make selfmix`.
+
 ## Status
 
-The term stays at +43.8 dBm at tt. The trim still cancels it, because it lies along the trim's own
-direction, but the null sits near code 29 at tt and beyond the span at slow. The trim at slow with
-the coupling crossed clipped at code -32 on both samples and reached +49.32 and +56.28 dBm
-(doc/crossings.md). The next steps are a quad whose steering does not depend on its tail current
-(switches held in weak inversion at the crossing with the LO amplitude to match), or a larger
-common-mode IM2 slope in the transconductor, which would bring every null towards the centre in
-code because the trim's reach scales with it while the mismatch terms scale alike.
+The term stays near +43.5 dBm at tt on the schematic and +42.6 dBm on the drawn core. The trim still
+cancels it, because it lies along the trim's own direction, but the null sits near code 29 at tt and
+beyond the span at slow. The trim at slow with the coupling crossed clipped at code -32 on both samples
+and reached +49.32 and +56.28 dBm (doc/crossings.md). Switches held in weak inversion at the crossing
+would steer their current by a law that does not depend on it, but at 0.45 mA a switch they would need
+several hundred um of width, whose gate capacitance the 100 ohm LO source cannot drive to 0.45 V, so
+that candidate was not run. A cure needs an architecture change, such as a cascoded or current-driven
+(passive) quad or an LO buffer, which the specification's four blocks do not hold.

@@ -69,8 +69,7 @@ and on the first extracted core, and the convergence run with it.
 At 6 ps and 1e-4 the floor was also run at slow and fast (`--corner slow` and `--corner fast`,
 otherwise as above). It reaches +129.4 dBm at slow and +144.4 dBm at fast, with fit runs reading
 +51.06, +51.05 dBm and +47.00, +47.00 dBm, at 75.8 and 70.8 s of CPU per two-tone run. The
-convergence run (`make convergence`) has not been made at 6 ps yet, and the table in the next
-section is from the former 5 ps setting.
+first table in the next section is from the former 5 ps setting, and the second from 6 ps.
 
 ## Convergence
 
@@ -93,6 +92,28 @@ The run at the trimmed code reads an IM2 of -130 dB, which is below the -125 dB 
 allows for, so its phasor is not defined to 0.5 dB and its phase wanders. That run fails the test,
 and it is kept here as such. The run at code 15 sits at the level of the +50 dBm limit (IIP2 of that
 fit run +49.8 dBm), where the reading matters.
+
+At 6 ps the convergence run (`make convergence CORNER=tt SAMPLE=1 CODE=15`) ran standalone on the
+schematic, with a 3 ps step and reltol 1e-5 for the fine run. It took 435 s of user CPU in all, 92 s
+for the base run and 173 s for the fine one, with up to eight other runs on the machine. A run at
+6 ps of `make floor` on the schematic repeated the +135.2 dBm of the table above (residual_dbm
++135.2020, fit runs +49.41 and +49.41 dBm, 256 s of CPU for three runs). Both were then run on the reduced extraction of the drawn core, each with up to seven other runs on
+the machine:
+
+| run on the drawn core | result | CPU |
+|---|---|---|
+| `make floor` | null at +3.2, IIP2 +66.58 dBm at code 0, trimmed +83.22 dBm at code 3, out-of-phase residual +81.91 dBm | 247 s, three runs |
+| `make convergence CORNER=tt SAMPLE=1 CODE=15` | base -101.507 dB, -1.13 deg (IIP2 +50.86 dBm); fine -0.123 dB, -1.36 deg; late -0.535 dB, -0.27 deg; not converged | 374 s |
+
+On the drawn core the floor run is no longer a numerical floor alone: the layout's own asymmetry
+gives a term of +65.4 dBm at zero imbalance, whose out-of-phase part the trim cannot cancel, so the
+residual reads +81.9 dBm against the +85 dBm asked of the bench's numerical floor. The convergence
+run misses the 0.5 dB bound on its second window by 0.035 dB, while the fine run holds. That miss
+stays listed in signoff/pending.
+
+| code | base IM2 | fine: change | late: change | converged |
+|---|---|---|---|---|
+| 15 (IIP2 +49.34 dBm) | -99.182 dB, -2.12 deg | -0.118 dB, +0.14 deg | +0.064 dB, +0.56 deg | yes |
 
 The first convergence run, with a 40 ns settle, failed on its second window and led to the GB fix in
 gb_settling.md.
