@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed once before design, by reading and calculation. Each finding is listed below
 with its failing case, its severity, the fix and the test or run that covers it. Findings F1 to F5
-were met afterwards, in the first transistor runs. All figures come from the schematic. A run named
+were met afterwards, in the first transistor runs. Figures come from the schematic unless a row
+names the drawn core. A run named
 as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corner tt``.
 
 .. list-table::
@@ -152,7 +153,9 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - The two-tone step is 6 ps with reltol 1e-4, the cheapest setting whose floor reaches +85
        dBm (+135.2 dBm), from the table in ``doc/notes/numerical_floor.md``. Nulls near +29 still
        need the refit, so a fit takes five two-tone runs.
-     - CI's own times in ``doc/timing.md``. Open while the fits need the refit.
+     - CI's own times in ``doc/timing.md``: 4241 s of CPU and 918 s of wall time at fcf2329 with the
+       drawn core, against the 6,000 CPU-seconds that fit a 2-core machine. The fits still need
+       the refit.
    * - R14
      - The 20-sample run was serial, and the crossings had not been run.
      - blocks the corner closure

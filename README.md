@@ -24,52 +24,58 @@ for an IIP2 of at least +50 dBm after that trim.
 
 ## Results
 
-Every figure below comes from the schematic (ktm_core with estimated wire loads, and ktm_bias), from
-the `.ci/run` in a clean clone at commit 1e39518 on ngspice-45 (doc/timing.md). Slow is ss, 1.14 V,
--20 C with wcs passives; fast is ff, 1.26 V, 85 C with bcs passives. The trim rows use mismatch
-samples 1 and 2. The core is drawn, but the rows that bind on the extracted core are still judged on
-the schematic, so no figure below comes from an extracted layout.
+Every figure below comes from the `.ci/run` in a clean clone at commit fcf2329 on ngspice-45
+(doc/timing.md). In that run every bench of the mixer takes ktm_core from the reduced extraction of
+its layout (build/extracted/ktm_core_reduced.spice, doc/notes/layout.md) and ktm_bias from its
+schematic, so the gain, trim, twotone, power and noise figures are from the drawn core. trimspan runs
+ktm_load alone from its schematic. signoff prints these rows as "on the schematic", because the
+configuration is of kind models, and each run's cells.spice names ktm_core as extracted by the
+project (listed as extracted_label in signoff/pending). Slow is ss, 1.14 V, -20 C with wcs passives;
+fast is ff, 1.26 V, 85 C with bcs passives. The trim rows use mismatch samples 1 and 2.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| gain_typical | >= 10 dB at tt | 11.21 dB | | | gain | met |
-| gain_corners | >= 8 dB | 11.21 dB | 11.62 dB | 10.38 dB | gain | met |
-| iip2_trimmed | >= +50 dBm | +84.37, +75.88 dBm | +48.38, +48.17 dBm | +76.65, +106.09 dBm | trim | missed at slow |
-| iip3 | >= -10 dBm | -4.94 dBm | -5.30 dBm | -4.70 dBm | twotone | met |
-| trim_span_pos, trim_span_neg | >= 1 % | 1.161 % | 1.157 % | 1.158 % | trimspan | met |
-| trim_step | <= 0.04 % | 0.0380 % | 0.0379 % | 0.0379 % | trimspan | met |
-| power | <= 6 mW at tt, LO on | 5.77 mW | | | power | met |
+| gain_typical | >= 10 dB at tt | 10.40 dB | | | gain | met |
+| gain_corners | >= 8 dB | 10.40 dB | 10.70 dB | 9.65 dB | gain | met |
+| iip2_trimmed | >= +50 dBm | +60.14, +50.27 dBm | +47.56, +44.02 dBm | +81.64, +79.15 dBm | trim | missed at slow |
+| iip3 | >= -10 dBm | -4.18 dBm | -4.36 dBm | -4.08 dBm | twotone | met |
+| trim_span_pos, trim_span_neg | >= 1 % | 1.161 % | 1.157 % | 1.158 % | trimspan (schematic) | met |
+| trim_step | <= 0.04 % | 0.0380 % | 0.0379 % | 0.0379 % | trimspan (schematic) | met |
+| power | <= 6 mW at tt, LO on | 5.76 mW | | | power | met |
 | model_gain | <= 0.5 dB | | | | model | not built |
-| iip2_held (stretch) | >= +45 dBm | | +47.90, +48.17 dBm | +50.22, +50.71 dBm | trimheld | met |
+| iip2_held (stretch) | >= +45 dBm | | +47.56, +44.02 dBm | +55.59, +66.01 dBm | trimheld | missed at slow |
 | nf_dsb (stretch, estimate) | <= 12 dB | 4.20 dB | 4.14 dB | 4.40 dB | noise | met |
 
-The trim chose codes 30 and 31 (clipped) at tt, 31 and 31 (both clipped, fitted nulls +52.5 and
-+49.8) at slow, and 20 and 22 at fast. In the same run the two-tone bench read an untrimmed IIP2 at
-code 0 of +43.5, +40.9 and +44.9 dBm, and M1 kept 57, 89 and 12 mV of headroom and the switches 111,
-80 and 146 mV at tt, slow and fast.
+The trim clipped at code 31 on both samples at tt and at slow, where the fitted nulls lie at +93.3
+and +85.8, and chose codes 22 and 29 at fast. In the same run the two-tone bench read an untrimmed
+IIP2 at code 0 of +42.6, +40.7 and +43.6 dBm, and M1 kept 68, 102 and 21 mV of headroom and the
+switches 152, 121 and 184 mV at tt, slow and fast. The same rows on the schematic, with estimated wire
+loads, are in the README of commit 7c1b96b: 11.21 dB of gain at tt and trimmed IIP2 of +84.37 and
++75.88 dBm at tt and +48.38 and +48.17 dBm at slow.
 
 The drawn core's own configuration, signoff/ktm_core.toml, ended SIGNOFF PASS in the same run: DRC
 clean, LVS matched, and a trim step of 0.0303 to 0.0304 % on the extracted core at the three corners
 (core_dc bench, doc/notes/layout.md).
 
-The two-tone bench also prints the untrimmed IIP2 at code 0, the RF-to-LO coupling (-60.3 dB) and
+The two-tone bench also prints the untrimmed IIP2 at code 0, the RF-to-LO coupling (-60.0 dB) and
 the headroom margins, which it takes from schematic copies of the pair and the switches driven from
 the mixer's own nets, so that it also runs on an extracted core.
 
 The largest IM2 term is LO leakage into the RF input through the 1.3 fF coupling. The transconductor
 turns the leaked LO into an LO-frequency current, and the quad mixes that current with the tone
-currents (doc/notes/lo_leakage_im2.md). The trim cancels it, but its null lies near code 29 at tt
-and beyond the span at slow, where both samples clip and miss +50 dBm. Over 20 mismatch samples at tt,
-7 clip and one misses (doc/samples_tt.md). The crossings of process, supply, temperature and
-passives are in doc/crossings.md, and the headroom misses found there are listed in signoff/pending.
+currents (doc/notes/lo_leakage_im2.md). The trim cancels it, but its mismatch-free null lies near
+code 29 at tt and +50 at slow on the schematic, and near +51 and +90 on the drawn core, whose trim
+reaches about 0.6 times as far per code. Seven recorded attempts and the analysis in that note find
+no cure within the supply, power and gain of the four blocks, so iip2_trimmed at slow stays unmet
+with its best figure. Over 20 mismatch samples at tt on the schematic, 7 clip and one misses
+(doc/samples_tt.md). The crossings of process, supply, temperature and passives are in
+doc/crossings.md, and the headroom misses found there are listed in signoff/pending.
 
-ktm_core is drawn (`make layout`, doc/layout.png, doc/notes/layout.md). Its own configuration,
-signoff/ktm_core.toml, checks DRC, LVS and the trim step of the extracted core at the three corners.
-`make extracted` reduces Magic's netlist of it (layout/reduce.py merges fingers and units and lumps
-the couplings that no RF, LO, CS or IF net sees), and the main configuration runs every bench of the
-mixer on that netlist, so gain_corners, iip2_trimmed and iip3 are judged on the drawn core. The model,
-the trim register with its flow and the datasheet are not built yet. Every row that is not met stands
-in signoff/pending with its best figure.
+ktm_core is drawn (`make layout`, doc/layout.png, doc/notes/layout.md). `make extracted` reduces
+Magic's netlist of it (layout/reduce.py merges fingers and units and lumps the couplings that no RF,
+LO, CS or IF net sees), and the main configuration names that netlist as ktm_core's `extracted`
+netlist. The model, the trim register with its flow and the datasheet are not built yet. Every row
+that is not met stands in signoff/pending with its best figure.
 
 ## Set-up and use
 

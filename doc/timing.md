@@ -23,8 +23,14 @@ ktm_quad for its headroom figures. In the trim runs of the clean-clone CI run be
 took 69 to 76 s of CPU, as ktm.trim printed it for each run (trim: 25 runs, 1744 s; trimheld: 20
 runs, 1445 s). The floor and CPU table against the step is in notes/numerical_floor.md.
 
-The drawn core is not yet simulated in CI. One extracted gain run took 847 s of CPU against 24 s for
-the schematic, and one extracted two-tone run did not finish in 1798 s (notes/layout.md).
+## One two-tone run on the drawn core
+
+CI now runs every bench of the mixer on the reduced extraction of the drawn core (notes/layout.md).
+Its first measurement, `signoff sim signoff/keitrimmixer.toml twotone --corner tt --samples 0` with
+five other runs on the machine, took 91 s of user CPU at tt and 95 s at slow. In the trim runs of the
+clean-clone CI run at fcf2329, ktm.trim printed 2088 s of CPU for 26 two-tone runs (80 s a run) and
+trimheld 1571 s for 20 runs (79 s a run), the longest runs of CI. Magic's own netlist, before the
+reduction, took 847 s for one gain run and did not finish one two-tone run in 1798 s.
 
 ## Whole sign-off
 
@@ -34,8 +40,13 @@ the schematic, and one extracted two-tone run did not finish in 1798 s (notes/la
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, first | 4204 s | 789 s | nothing else ran on the machine; the spec items took 768 s; the run ended SIGNOFF OPEN with exit 0 |
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, second (commit 6707dd2) | 6619 s | 1222 s | nothing of this project's ran beside it; the spec items took 1190 s; 546 % CPU; the run ended SIGNOFF OPEN with exit 0 |
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, third (commit 740ad03) | 7912 s | 1509 s | nothing of this project's ran beside it; the spec items took 1480 s; 528 % CPU; the run ended SIGNOFF OPEN with exit 0 and the same figures |
-
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, commit 1e39518 | 3703 s | 858 s | a 4-job mismatch-sample run of this project shared the machine for its first 12 minutes; signoff/keitrimmixer.toml's spec items took 689 s and signoff/ktm_core.toml (DRC, LVS, extraction, core_dc and the layout fault) about 130 s; both verdicts as in the README |
+| `.ci/run` in a clean clone with an empty HOME, 2026-12-23, commit fcf2329, drawn core | 4241 s | 918 s | nothing else ran on the machine; signoff/keitrimmixer.toml's spec items took 722 s and signoff/ktm_core.toml about 150 s; both verdicts as in the README |
+
+In the run at commit fcf2329 the time from each run folder's creation to its last write, summed over
+a bench's folders, was 237 s for twotone, 94 s for gain and under 5 s for each of noise, power and
+trimspan, beside the 2088 s and 1571 s of CPU that trim and trimheld printed. On 2 cores its 4241 s
+of CPU would need at least 36 minutes, which has not been measured.
 
 In the run at commit 1e39518 the time from each run folder's creation to its last write, summed over
 a bench's folders, was 260 s for twotone, 98 s for gain and under 10 s for each of noise, power and
