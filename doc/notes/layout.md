@@ -134,8 +134,9 @@ the slow schematic gain is from that CI run. No mismatch, code 0:
 | headroom_sw_v | 152 mV | 111 mV | 121 mV | 80 mV |
 
 The reduction with all 225 couplings of 0.5 fF or more kept, and no unit merged, read the same gain
-and +42.64 dBm at tt, so lumping the smaller couplings moves the IIP2 by 0.04 dB. The drawn core loses 0.8 to
-0.9 dB of gain to the GP and GN bottom-plate capacitance (72 fF against the 15 fF estimate).
+and +42.64 dBm at tt, so lumping the smaller couplings moves the IIP2 by 0.04 dB. The drawn core reads 0.8 to
+0.9 dB less gain than the schematic with its estimated wire loads; that loss has not been split into
+its parasitics.
 
 ## Design failures met
 

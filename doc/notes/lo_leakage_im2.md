@@ -122,8 +122,28 @@ the machine):
 The term keeps its size, but the trim reaches about 0.6 times as far per code as on the schematic, so
 every null lies about 1.7 times further out. The drawn core carries a small term of its own: with
 C_k removed (`make floor` on the same netlist) the null lies at +3.2 and the IIP2 at code -1/2 reads
-+65.4 dBm, which is why the two signs of the coupling differ by a few codes. The cause of the smaller
-reach has not been split yet.
++65.4 dBm, which is why the two signs of the coupling differ by a few codes.
+
+The smaller reach was split with the same floor run (tt, no mismatch, C_k removed) on copies of the
+reduced netlist, each with one group of its capacitors deleted. The reach is the fit's IM2 magnitude
+per code, input-referred, read from both fit runs (they agree to 0.1 %):
+
+| netlist | reach per code | null | IIP2 at code -1/2 |
+|---|---|---|---|
+| schematic with estimated wire loads | 2.18e-4 | -0.5 | +118.5 dBm |
+| reduced extraction | 1.42e-4 | +3.2 | +65.4 dBm |
+| without the GP and GN capacitors to ground | 1.44e-4 | +3.3 | +65.2 dBm |
+| without the CSP and CSN capacitors to ground | 1.61e-4 | +3.0 | +65.0 dBm |
+| without any coupling capacitor | 1.66e-4 | +1.1 | +71.8 dBm |
+| without the GLP and GLN capacitors to ground | 1.42e-4 | +2.9 | +66.2 dBm |
+| without the IFP and IFN capacitors to ground | 1.35e-4 | +0.7 | +75.3 dBm |
+
+No single group restores the reach. The CS capacitance and the couplings give back 13 and 16 %,
+and the rest, about a quarter of the loss, lies in the devices as drawn (their junction areas and
+pre_layout=0), which these runs did not split. The GP and GN capacitance to ground, most of it the
+C_rf bottom plates, does not move the reach, so turning C_rf over would not move the nulls. The layout's own term comes mostly from the
+couplings and the IF capacitors, which are not quite alike on the two sides (7.9 and 5.2 fF to
+ground on IFP and IFN, for one).
 
 ## Splits of the quad
 
