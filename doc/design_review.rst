@@ -143,10 +143,11 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - ``make selfmix CORNER=... CROSSED=0|1`` at three corners, tabled in
        ``doc/notes/lo_leakage_im2.md``, and the trim rows in CI. Out of reach, in signoff/pending.
    * - R12
-     - M1 keeps 11 mV of headroom at the fast corner.
+     - M1 keeps 11 mV of headroom at the fast corner on the schematic, and 21 mV on the drawn core.
      - margin on gain_corners and iip3
-     - None yet (see R17).
-     - twotone headroom_m1_v in CI, and ``doc/crossings.md``. Open.
+     - None yet. The switches keep 184 mV there on the drawn core, so a V_CS set from a replica of
+       the pair could give M1 its 40 mV at fast, but not at the crossings of R17.
+     - twotone headroom_m1_v in CI, and ``doc/crossings.md``. Open in signoff/pending.
    * - R13
      - Trim and trimheld set the CI time, and the extracted core raises it.
      - margin on CI time
