@@ -74,6 +74,17 @@ def parse_summary(bench, text, source):
 
 # RUNS
 
+def netlist_label(text):
+    """What ktm_core ran as, from the cells that signoff sim names as schematic."""
+    match = re.search(r"^Not a sign-off\. Schematic of ([^;]+);", text, re.MULTILINE)
+    if not match:
+        return "extracted or configured netlists"
+    cells = [cell.strip() for cell in match.group(1).split(",")]
+    if "ktm_core" in cells:
+        return "schematic"
+    return "reduced extraction of the drawn core, with ktm_bias from its schematic"
+
+
 def run_bench(bench, corner, config, folder):
     folder.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(folder / "sim")]
@@ -82,8 +93,7 @@ def run_bench(bench, corner, config, folder):
         subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
     outcome = Outcome(f"{bench} {corner}")
     text = log.read_text(errors="replace")
-    if "Not a sign-off. Schematic of" not in text:
-        outcome.netlist = "extracted or configured netlists"
+    outcome.netlist = netlist_label(text)
     try:
         outcome.figures = parse_summary(bench, text, str(log))
     except MeasureError as error:

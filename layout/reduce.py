@@ -1,10 +1,11 @@
 """Reduce Magic's flat extraction of ktm_core to a netlist that simulates in step with the schematic.
 
-Parallel fingers and resistor units on the same nets and sizes become one instance with m. Coupling capacitors that do not
-touch an RF, LO, CS or IF net are lumped to ground on both sides, so every net keeps its total
-capacitance. Nets that no device or port reaches (Magic's pieces over the resistor bodies, each held by
-an Rfloat) are dropped, and their capacitors go to ground at the other net. The output is generated
-and never committed; `make extracted` writes it from the extraction.
+Parallel fingers and resistor units on the same nets and sizes become one instance with m. A coupling
+capacitor stays as drawn when both its nets carry RF, LO, CS or IF, or when one does and it holds
+0.5 fF or more; every other coupling is lumped to ground on both sides, so each net keeps its total
+capacitance. Nets that no device or port reaches (Magic's pieces over the resistor bodies, each held
+by an Rfloat) are dropped, and their capacitors go to ground at the other net. The output is
+generated and never committed; `make extracted` writes it from the extraction.
 """
 import argparse
 import re

@@ -23,6 +23,13 @@ def test_summary_known_answer():
     assert line == "| ss_hot | -4.90 | +43.74 | -60.3 | 56 | 56 | 112 | 285 | 251 |"
 
 
+def test_netlist_label_names_the_drawn_core():
+    assert crossings.netlist_label(TWOTONE) == "schematic"
+    drawn = TWOTONE.replace("Schematic of ktm_core, ktm_bias;", "Schematic of ktm_bias;")
+    assert crossings.netlist_label(drawn).startswith("reduced extraction of the drawn core")
+    assert crossings.netlist_label("twotone ss_hot: iip3_dbm=-4.9\n") == "extracted or configured netlists"
+
+
 @pytest.mark.parametrize("text, message", [
     ("", "0 summary lines"),
     (TWOTONE.replace("headroom_sw_v=0.11226, ", ""), "does not print headroom_sw_v"),

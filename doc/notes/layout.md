@@ -91,7 +91,10 @@ main configuration names it as ktm_core's `extracted` netlist, so that gain_corn
 iip3 are judged on the drawn core. The reduction:
 
 - merges parallel MOS fingers and rppd units on the same nets and sizes into one instance with m,
-  with junction areas averaged, as the block files write them;
+  with junction areas averaged, as the block files write them. The kit draws mismatch once for such
+  an instance (for a MOS with its sigma scaled by 1/sqrt(m W L); how the rppd model scales its one
+  draw with m was not read), so a mismatch sample of the drawn core is not the same part as the
+  schematic's sample of the same seed;
 - drops the floating pieces and puts their capacitors to ground at the other net;
 - keeps every coupling between two RF, LO, CS or IF nets (RFP, RFN, GP, GN, LOP, LON, GLP, GLN, CSP,
   CSN, IFP, IFN), and any other coupling of 0.5 fF or more from one of them;
@@ -139,6 +142,10 @@ and +42.64 dBm at tt, so lumping the smaller couplings moves the IIP2 by 0.04 dB
 its parasitics.
 
 ## Design failures met
+
+- With `extracted` set in signoff/ktm_core.toml, `signoff extract` wrote the project's reduced netlist
+  over build/extracted/ktm_core.spice, so the next reduction read its own output (33 MOS in, 33 out).
+  The key now stands only in the main configuration, and ktm_core.toml keeps Magic's netlist.
 
 - The first DRC run found the gate-bar contacts 15 nm outside the poly bar (Cnt.g) and too little poly
   around them for L = 0.26 um (Cnt.d), because the bar ended at the outer gate edges. The bar now runs

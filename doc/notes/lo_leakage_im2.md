@@ -168,7 +168,8 @@ predicts, but the 100 ohm, +2 dBm source already gives 0.45 V of its 0.56 V open
 gates, so a larger C_lo buys at most 2 dB (the C_lo row of the table above read -0.3 dB). Wider
 switches do not help, because their own capacitance at CS grows with them. With ideal current sinks
 the CS capacitance moves the product both ways by 15 dB, so the quad alone cannot tell which way the
-whole mixer goes. In the whole mixer (two-tone bench, 6 ps, tt, code 0, no mismatch) it goes the wrong
+whole mixer goes. In the whole mixer (schematic, two-tone bench, 6 ps, tt, code 0, no mismatch,
+`signoff sim ... gain twotone --corner tt --samples 0` on copies of the project) it goes the wrong
 way, with the gain:
 
 | CS wire load per side | gain | IIP2 at code 0 |
@@ -183,20 +184,23 @@ about 49 fF at each CS node.
 
 ## Why the term is out of reach here
 
-The term is first order in the LO at the RF gates, and no element at the RF port can change the ratio
+The figures in this section are hand calculations from the runs above, not simulations. The term is
+first order in the LO at the RF gates, and no element at the RF port can change the ratio
 of leaked LO to signal there: both reach the port through the same node impedance, the LO as a current
 through C_k and the signal through the 50 ohm half of the source. A shunt termination that scales both
-by k improves the term's IIP2 by 40 log(1/k) but takes 20 log(1/k) of gain. The 13 dB still needed would
-cost about 6.5 dB of gain against 1.2 dB of margin at tt, and winning the gain back needs more load
+by k improves the term's IIP2 by 40 log(1/k) but takes 20 log(1/k) of gain. The 13 dB still needed (from
++43 to +56 dBm) would cost about 6.5 dB of gain against 1.2 dB of margin at tt on the schematic and
+0.4 dB on the drawn core, and winning the gain back needs more load
 drop than the 1.14 V supply leaves, or more than the 0.23 mW of power margin.
 
 The fitted null moves towards centre only if the trim reaches further per code. The span cannot grow,
 because a step of at most 0.04 % over 63 codes gives at most 1.26 % against the 1.157 % drawn. The
 reach per code is the load step times the transconductor's common-mode IM2 current, which at slow
-would have to grow five times to bring the null from +50 to within 10 codes. The pair's g2/g1 grows
+would have to grow five times to bring the null from +50 to within 10 codes on the schematic, and
+nine times from +90 on the drawn core. The pair's g2/g1 grows
 roughly with gm/ID, and the wider pairs above lost the gain to C_in before they reached that. A separate
-common-mode IM2 source in weak inversion (g2 near I_D (gm/ID)^2 / 2) would need about 0.9 mA per side
-to add four times the pair's g2, which is 2.2 mW against 0.23 mW of margin.
+common-mode IM2 source in weak inversion at gm/ID 25 (g2 near I_D (gm/ID)^2 / 2) would need about
+0.9 mA per side to add four times the pair's g2, taken as I_D (gm/ID)^2 / 3 at 2 mA and gm/ID 10.4, which is 2.2 mW against 0.23 mW of margin.
 
 These are the fifth to seventh recorded attempts on this term (CS capacitance, a larger LO at the gates,
 wider switches in the quad-alone split), after the four candidates above. We take the term as out of
