@@ -42,6 +42,7 @@ reduction, took 847 s for one gain run and did not finish one two-tone run in 17
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, third (commit 740ad03) | 7912 s | 1509 s | nothing of this project's ran beside it; the spec items took 1480 s; 528 % CPU; the run ended SIGNOFF OPEN with exit 0 and the same figures |
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, commit 1e39518 | 3703 s | 858 s | a 4-job mismatch-sample run of this project shared the machine for its first 12 minutes; signoff/keitrimmixer.toml's spec items took 689 s and signoff/ktm_core.toml (DRC, LVS, extraction, core_dc and the layout fault) about 130 s; both verdicts as in the README |
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, commit fcf2329, drawn core | 4241 s | 918 s | nothing else ran on the machine; signoff/keitrimmixer.toml's spec items took 722 s and signoff/ktm_core.toml about 150 s; both verdicts as in the README |
+| `.ci/run` in a clean clone with an empty HOME, 2026-12-23, commit 1214d94, drawn core | 4640 s | 1000 s | nothing else ran on the machine; the spec items took 815 s; same verdicts and figures as at fcf2329 |
 
 In the run at commit fcf2329 the time from each run folder's creation to its last write, summed over
 a bench's folders, was 237 s for twotone, 94 s for gain and under 5 s for each of noise, power and
