@@ -4,7 +4,8 @@ CORNER ?= tt
 SAMPLE ?= 1
 PYTHON ?= python3
 
-.PHONY: setup typical trim floor selfmix convergence samples crossings test check clean
+.PHONY: setup typical trim floor selfmix convergence samples crossings test check clean \
+  model model-codes model-samples model-blocker model-fault
 
 include sizing/Makefile.inc
 
@@ -13,7 +14,7 @@ setup: build/.setup
 
 # ktm runs from the project's root as python3 -m ktm.NAME, so only its imports are installed
 build/.setup: pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk matplotlib
 	mkdir -p build && touch $@
 
 # The benches run ktm_core from its reduced extraction
@@ -60,6 +61,43 @@ samples: setup
 # crossings: gain and twotone at each crossing of benches/crossings.toml, and the slow trim with C_k crossed
 crossings: setup $(EXTRACTED)
 	$(PYTHON) -m ktm.crossings --deck benches/twotone.sp --config benches/crossings.toml --jobs $(JOBS)
+
+# VERILOG-A MODEL, RECORDED OUTSIDE CI
+# model: the fit and its gain check at the three corners on the drawn core, into doc/records/model_fit_*.csv
+RUN ?= at commit $(shell git rev-parse --short HEAD 2>/dev/null)$(if $(shell git status --porcelain 2>/dev/null), with uncommitted changes)
+model: setup $(EXTRACTED)
+	for corner in tt slow fast; do \
+	  $(PYTHON) -m ktm.model --corner $$corner --nominal --core $(EXTRACTED) \
+	    --record doc/records/model_fit_$$corner.csv --run "$(RUN)" || exit 1; \
+	done
+
+# model-codes: the model's IIP2 at all 64 codes at tt and slow, drawn core, no mismatch
+model-codes: setup $(EXTRACTED)
+	for corner in tt slow; do \
+	  $(PYTHON) -m ktm.modelrecords codes --corner $$corner --core $(EXTRACTED) --jobs $(JOBS) \
+	    --out doc/records/model_codes_$$corner.csv --run "$(RUN)" || exit 1; \
+	done
+
+# model-samples: the model's trim of the samples of make samples, on the schematic as those runs were
+model-samples: setup
+	$(PYTHON) -m ktm.modelrecords samples --corner tt --samples 20 --jobs $(JOBS) \
+	  --out doc/records/model_samples_tt.csv --run "$(RUN)"
+	$(PYTHON) -m ktm.modelrecords samples --corner slow --samples 10 --jobs $(JOBS) \
+	  --out doc/records/model_samples_slow.csv --run "$(RUN)"
+
+# model-blocker: IIP2 and IIP3 against tone power at the trimmed code, tt, drawn core
+model-blocker: setup $(EXTRACTED)
+	$(PYTHON) -m ktm.modelrecords blocker --corner tt --core $(EXTRACTED) --jobs $(JOBS) \
+	  --out doc/records/model_blocker_tt.csv --run "$(RUN)"
+
+# model-fault: the model fitted on a copy with the planted GB-diode fault, to show what it moves
+model-fault: setup $(EXTRACTED)
+	rm -rf build/model_fault && mkdir -p build/model_fault/build
+	git ls-files | tar -cf - -T - | tar -xf - -C build/model_fault
+	cp -r build/extracted build/model_fault/build/
+	cd build/model_fault && patch -p1 < tests/faults/gb_diode_fingers.patch && \
+	  $(PYTHON) -m ktm.model --corner tt --nominal --core $(EXTRACTED) \
+	    --record $(CURDIR)/doc/records/model_fault_tt.csv --run "$(RUN), gb_diode_fingers.patch applied"
 
 # TESTS
 test: setup gmid

@@ -68,6 +68,19 @@ while word < 64
   let word = word + 1
 end
 
+* PER-CODE RECORD, READ BY THE MODEL FIT
+* wrdata writes a vector of the const plot as one value, so the record gets a plot with the word as scale
+set codeplot = $curplot
+setplot new
+let trim_word = vector(64)
+let rifp_code = const.rifp
+let rifn_code = const.rifn
+setscale trim_word
+set wr_singlescale
+set wr_vecnames
+wrdata trimspan_codes.txt rifp_code rifn_code
+setplot $codeplot
+
 * RESULT CHECKS
 let rlow = vecmin(rifp)
 let rhigh = vecmax(rifp)

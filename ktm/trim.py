@@ -279,8 +279,9 @@ def kit_init(kit):
 # SIMULATION
 
 class NgspiceRunner:
-    def __init__(self, environ):
+    def __init__(self, environ, label="ktm.trim"):
         self.environ = dict(environ)
+        self.label = label
 
     def __call__(self, folder):
         log = folder / "ngspice.log"
@@ -293,7 +294,7 @@ class NgspiceRunner:
                     stdout=handle, stderr=subprocess.STDOUT).returncode
         except FileNotFoundError:
             raise MeasureError("ngspice is not on the PATH") from None
-        print(f"ktm.trim: {folder.name} took {child_cpu_seconds() - before:.1f} s CPU, "
+        print(f"{self.label}: {folder.name} took {child_cpu_seconds() - before:.1f} s CPU, "
               f"{time.monotonic() - start:.1f} s wall", file=sys.stderr)
         return status, log.read_text(errors="replace")
 

@@ -1,0 +1,653 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ktm import MeasureError
+from ktm import intercept
+from ktm import phasor
+from ktm.post import RECORD, Stimulus, read_stimulus, read_twotone
+from ktm.records import read_figure, read_wrdata
+from ktm.spice import ASSIGNMENT, parse_number, strip_comment
+from ktm.trim import LIMITS, LOG_ERROR, NgspiceRunner, from_signoff, standalone
+
+SOURCE = Path("model/keitrimmixer.va")
+DECKS = Path("benches/model")
+GAIN_DECK = Path("benches/gain.sp")
+TRIMSPAN_DECK = Path("benches/trimspan.sp")
+TWOTONE_DECK = DECKS / "twotone.sp"
+FIT_CODES = (-16, 15)  # the trim bench's first fit
+CS_NETS = ("csp", "csn")
+IF_NETS = ("ifp", "ifn")
+
+
+# Switch fit: currents from 10 uA up to the sweep's end weigh alike in log
+SWITCH_FLOOR = 10e-6  # A
+QUAD_TONE = 20e-6  # A peak per side
+QUAD_TONE_FREQUENCY = 2.405e9
+IF_FREQUENCY = 5e6
+LO_FREQUENCY = 2.4e9
+QUAD_SETTLE, QUAD_WINDOW = 40e-9, 200e-9
+QUAD_TOLERANCE = 1e-3  # conversion efficiency, relative
+QUAD_ITERATIONS = 8
+LO_POINT_PASSES = 3
+
+BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
+
+HELP = """\
+Fits the Verilog-A model of keitrimmixer (model/keitrimmixer.va) from block runs at one corner and
+compares its conversion gain with the transistors'. The block runs are: the whole mixer's operating
+point, an AC run of ktm_gm through the source with CS held, DC sweeps of ktm_pair and of each switch of
+ktm_switches, ktm_load over its 64 codes (the trimspan deck), and an LO-driven transient of ktm_quad
+with a current tone at CSP and CSN, against which the switches' own CS capacitance is fitted. The
+capacitances of CSP, CSN, IFP and IFN are summed from the ktm_core netlist. The transistor gain bench
+(benches/gain.sp) and the same deck on the model run in the same command. Prints gain_err_db, the
+model's gain_db, transistor_gain_db, the model's iip3_dbm and its iip2 at the trim's fit codes, and
+the fitted parameters. Under signoff the SIGNOFF_* variables give the header, netlist and folder;
+standalone, --corner with --sample or --nominal builds them as ktm.trim does, into build/model/."""
+
+
+# DECKS
+
+def set_params(text, values, source):
+    """Give each named top-level .param assignment of a deck a new value; each must occur exactly once."""
+    lines = text.splitlines()
+    for name, value in values.items():
+        found = []
+        for index, line in enumerate(lines):
+            stripped = line.strip()
+            if not stripped.lower().startswith(".param"):
+                continue
+            found += [(index, match) for match in ASSIGNMENT.finditer(strip_comment(line))
+                      if match.group(1).lower() == name.lower()]
+        if len(found) != 1:
+            raise MeasureError(f"{source} assigns .param {name} {len(found)} times, the model fit needs exactly one")
+        index, match = found[0]
+        line = lines[index]
+        lines[index] = line[:match.start(2)] + format_value(value) + line[match.end(2):]
+    return "\n".join(lines) + "\n"
+
+
+def format_value(value):
+    return value if isinstance(value, str) else f"{value:.9g}"
+
+
+def render(root, deck, header, netlist, values=None, osdi=None):
+    path = root / deck
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"deck {path} does not exist") from None
+    title, _, body = text.partition("\n")
+    if not title.strip():
+        raise MeasureError(f"deck {path} has no title line")
+    body = set_params(body, values or {}, path)
+    lines = [title]
+    if osdi:
+        lines += [".control", f"pre_osdi {osdi}", ".endc"]
+    lines += [f".include {header}", f".include {netlist}"]
+    lines.append(body.replace("$ROOT", str(root)))
+    return "\n".join(lines)
+
+
+class Simulator:
+    def __init__(self, root, header, netlist, workdir, runner):
+        self.root = root
+        self.header = header
+        self.netlist = netlist
+        self.workdir = workdir
+        self.runner = runner
+
+    def run(self, name, deck, values=None, netlist=None, osdi=None, records=()):
+        folder = self.workdir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for stale in [*records, "ngspice.log"]:
+            (folder / stale).unlink(missing_ok=True)
+        (folder / "deck.sp").write_text(
+            render(self.root, deck, self.header, netlist or self.netlist, values, osdi))
+        print(f"ktm.model: {name} in {folder}", file=sys.stderr)
+        status, log = self.runner(folder)
+        if status != 0:
+            raise MeasureError(f"ngspice exited with status {status} in {folder}")
+        errors = [line.strip() for line in log.splitlines() if LOG_ERROR.search(line)]
+        if errors:
+            raise MeasureError(f"ngspice reported an error in {folder}: {errors[0]}")
+        for record in records:
+            if not (folder / record).is_file():
+                raise MeasureError(f"{folder} holds no {record}")
+        return folder, log
+
+
+def compile_model(root, workdir):
+    source = root / SOURCE
+    if not source.is_file():
+        raise MeasureError(f"{source} does not exist")
+    target = workdir / "keitrimmixer.osdi"
+    target.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["openvaf", str(source), "-o", str(target)],
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise MeasureError("openvaf is not on the PATH") from None
+    if result.returncode != 0 or not target.is_file():
+        raise MeasureError(f"openvaf failed on {source}: {(result.stderr or result.stdout).strip()[-400:]}")
+    return target
+
+
+# RECORDS
+
+def columns(path, names):
+    return {name: read_wrdata(path, name) for name in names}
+
+
+def sweep(path, names):
+    """Columns of a DC sweep written by wrdata, with its swept value as the first column."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"record {path} does not exist")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"record {path} holds fewer than two rows")
+    header = lines[0]
+    missing = [name for name in names if name not in header[1:]]
+    if missing:
+        raise MeasureError(f"record {path}: header {' '.join(header)!r} lacks {', '.join(missing)}")
+    try:
+        table = np.array([[float(cell) for cell in row] for row in lines[1:]])
+    except ValueError:
+        raise MeasureError(f"record {path} holds a value that is not a number") from None
+    if table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise MeasureError(f"record {path} has rows that do not match its header or are not finite")
+    return table[:, 0], {name: table[:, header.index(name)] for name in names}
+
+
+def netlist_capacitance(path, nets):
+    """Sum of every capacitor inside .subckt ktm_core that touches each net, couplings counted whole."""
+    text = Path(path).read_text(errors="replace")
+    totals = {net: 0.0 for net in nets}
+    inside = False
+    found = False
+    for raw in text.splitlines():
+        line = strip_comment(raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "ktm_core"
+            found = found or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or keyword[0] != "c":
+            continue
+        if len(words) < 4:
+            raise MeasureError(f"{path}: capacitor line {line!r} is garbled")
+        try:
+            value = parse_number(words[3])
+        except ValueError:
+            raise MeasureError(f"{path}: capacitor line {line!r} has no value") from None
+        for node in (words[1].lower(), words[2].lower()):
+            if node in totals:
+                totals[node] += value
+    if not found:
+        raise MeasureError(f"{path} holds no .subckt ktm_core")
+    return totals
+
+
+CORE_PORTS = ("rfp", "rfn", "lop", "lon", "ifp", "ifn", "gb", "lb", "vbp", "t5", "t4", "t3", "t2", "t1", "t0",
+              "vdd", "vss")
+MODEL_NETS = CORE_PORTS + ("csp", "csn", "xgm_gp", "xgm_gn", "xquad_glp", "xquad_gln")
+
+
+def core_capacitors(path):
+    """Capacitor lines of .subckt ktm_core between nets that the model has, and the total left out."""
+    text = Path(path).read_text(errors="replace")
+    kept, skipped = [], 0.0
+    inside = False
+    found = False
+    for raw in text.splitlines():
+        line = strip_comment(raw).strip()
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "ktm_core"
+            found = found or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or keyword[0] != "c":
+            continue
+        if len(words) < 4:
+            raise MeasureError(f"{path}: capacitor line {line!r} is garbled")
+        try:
+            value = parse_number(words[3])
+        except ValueError:
+            raise MeasureError(f"{path}: capacitor line {line!r} has no value") from None
+        if words[1].lower() in MODEL_NETS and words[2].lower() in MODEL_NETS:
+            kept.append(f"{words[0]} {words[1].lower()} {words[2].lower()} {value:.6g}")
+        else:
+            skipped += value
+    if not found:
+        raise MeasureError(f"{path} holds no .subckt ktm_core")
+    return kept, skipped
+
+
+# FITS
+
+PAIR_GATE = np.linspace(-0.04, 0.04, 21)  # V, the deck's inner sweep
+PAIR_DRAIN = np.linspace(-0.2, 0.15, 36)  # V, its outer sweep
+PAIR_TERMS = {"i0": (0, 0), "g1": (1, 0), "g2": (2, 0), "g3": (3, 0), "go1": (0, 1), "go2": (0, 2),
+              "go3": (0, 3), "gx11": (1, 1), "gx12": (1, 2), "gx13": (1, 3), "gx21": (2, 1)}
+
+
+def fit_pair(gate, current):
+    """Polynomial terms of the drain current in the gate excursion u and the drain excursion w."""
+    count = len(PAIR_GATE) * len(PAIR_DRAIN)
+    if len(gate) != count:
+        raise MeasureError(f"the pair sweep holds {len(gate)} points, not {count}")
+    if not np.allclose(gate, np.tile(PAIR_GATE, len(PAIR_DRAIN)), atol=1e-6):
+        raise MeasureError("the pair sweep's gate steps differ from the fit's grid")
+    u = gate
+    w = np.repeat(PAIR_DRAIN, len(PAIR_GATE))
+    basis = np.column_stack([u ** i * w ** j for i, j in PAIR_TERMS.values()])
+    solution, *_ = np.linalg.lstsq(basis, current, rcond=None)
+    terms = dict(zip(PAIR_TERMS, (float(value) for value in solution)))
+    misfit = float(np.max(np.abs(basis @ solution - current)) / np.max(np.abs(current)))
+    if not (terms["i0"] > 0 and terms["g1"] > 0):
+        raise MeasureError(f"the pair sweep gives i0 = {terms['i0']:.4g} A and g1 = {terms['g1']:.4g} S, "
+                           f"not a conducting pair")
+    return terms, misfit
+
+
+def softplus(y):
+    return np.where(y > 0, y + np.log1p(np.exp(-np.abs(y))), np.log1p(np.exp(np.minimum(y, 0))))
+
+
+def ekv(vg, vs, vd, vt, ispec, slope, ut):
+    vp = (vg - vt) / slope
+    forward = softplus((vp - vs) / (2 * ut))
+    reverse = softplus((vp - vd) / (2 * ut))
+    return ispec * (forward ** 2 - reverse ** 2)
+
+
+def fit_switch(vg, current, vs, vd, ut, slope=None, ispec=None):
+    """EKV threshold, slope factor and specific current that fit one switch in log."""
+    keep = current > SWITCH_FLOOR
+    if keep.sum() < 8:
+        raise MeasureError(f"the switch sweep holds {keep.sum()} points above {SWITCH_FLOOR:g} A")
+    vg, measured = vg[keep], np.log(current[keep])
+    slopes = np.array([slope]) if slope else np.arange(1.0, 2.0001, 0.005)
+    best = None
+    for trial in slopes:
+        for vt in np.arange(0.0, 0.9, 0.001):
+            shape = np.log(ekv(vg, vs, vd, vt, 1.0, trial, ut))
+            scale = math.log(ispec) if ispec else float(np.mean(measured - shape))
+            error = float(np.sqrt(np.mean((measured - shape - scale) ** 2)))
+            if best is None or error < best[0]:
+                best = (error, vt, trial, math.exp(scale))
+    error, vt, trial, scale = best
+    if error > 0.2:
+        raise MeasureError(f"the EKV fit of a switch misses by {error:.3f} in log current")
+    return vt, trial, scale, error
+
+
+def fit_load(rifp, rifn):
+    """rl and the imbalance's offset, linear and cubic terms over x = c + 1/2."""
+    if len(rifp) != 64 or len(rifn) != 64:
+        raise MeasureError(f"the load record holds {len(rifp)} and {len(rifn)} codes, not 64")
+    x = np.arange(64) - 32 + 0.5
+    mean = (rifp + rifn) / 2
+    imbalance = (rifp - rifn) / mean
+    basis = np.column_stack([np.ones(64), -x, -x ** 3])
+    (dr0, lin, cub), *_ = np.linalg.lstsq(basis, imbalance, rcond=None)
+    misfit = float(np.max(np.abs(basis @ np.array([dr0, lin, cub]) - imbalance)))
+    if not lin > 0:
+        raise MeasureError(f"the load's imbalance does not fall with the code (slope {lin:.4g})")
+    return float(np.mean(mean)), float(dr0), float(lin), float(cub), misfit
+
+
+# MODEL NETLIST
+
+@dataclass
+class Model:
+    corner: str
+    gm: dict = field(default_factory=dict)
+    quad: dict = field(default_factory=dict)
+    load: dict = field(default_factory=dict)
+    bias: dict = field(default_factory=dict)
+    capacitors: list = field(default_factory=list)
+
+    def netlist(self, quad=None):
+        quad = {**self.quad, **(quad or {})}
+        cards = [
+            f"* Verilog-A model of keitrimmixer at {self.corner}, parameters written by ktm.model from its block runs",
+            model_card("ktm_gm_m", "ktm_gm_va", self.gm),
+            model_card("ktm_quad_m", "ktm_quad_va", quad),
+            model_card("ktm_load_m", "ktm_load_va", self.load),
+            ".subckt ktm_gm RFP RFN GB VBP CSP CSN VDD VSS",
+            "Ngm RFP RFN GB GP GN CSP CSN VDD VSS ktm_gm_m",
+            ".ends ktm_gm",
+            ".subckt ktm_quad LOP LON LB CSP CSN IFP IFN VSS",
+            "Nquad LOP LON LB GLP GLN CSP CSN IFP IFN VSS ktm_quad_m",
+            ".ends ktm_quad",
+            ".subckt ktm_load IFP IFN T5 T4 T3 T2 T1 T0 VDD VSS",
+            "Nload IFP IFN T5 T4 T3 T2 T1 T0 VDD VSS ktm_load_m",
+            ".ends ktm_load",
+            "* the core's inner nets keep the drawn names, so the netlist's capacitors sit where they were drawn",
+            ".subckt ktm_core RFP RFN LOP LON IFP IFN GB LB VBP T5 T4 T3 T2 T1 T0 VDD VSS",
+            "Ngm RFP RFN GB xgm_gp xgm_gn csp csn VDD VSS ktm_gm_m",
+            "Nquad LOP LON LB xquad_glp xquad_gln csp csn IFP IFN VSS ktm_quad_m",
+            "Nload IFP IFN T5 T4 T3 T2 T1 T0 VDD VSS ktm_load_m",
+            *self.capacitors,
+            ".ends ktm_core",
+            "* bias as the transistors set it, the reference current into a resistor of its diode's voltage",
+            ".subckt ktm_bias IREF GB LB VBP VDD VSS",
+            f"Riref IREF VSS {self.bias['r_iref']:.6g}",
+            f"Vgb GB VSS {self.bias['gb']:.9g}",
+            f"Vlb LB VSS {self.bias['lb']:.9g}",
+            f"Vvbp VBP VSS {self.bias['vbp']:.9g}",
+            ".ends ktm_bias",
+        ]
+        return "\n".join(cards) + "\n"
+
+
+def model_card(name, module, values):
+    body = " ".join(f"{key}={value:.9g}" for key, value in values.items())
+    return f".model {name} {module} {body}"
+
+
+# FIT
+
+@dataclass
+class Fit:
+    model: Model
+    figures: list
+    eta_transistor: float = 0.0
+    eta_model: float = 0.0
+
+
+def quad_conversion(folder):
+    record = folder / "quad_out.txt"
+    data = columns(record, ("iif", "vg", "vlo", "vcs", "vlop", "vglp", "ilop"))
+    window = dict(tset=QUAD_SETTLE, twin=QUAD_WINDOW)
+    conversion = abs(phasor.tone(data["iif"], IF_FREQUENCY, **window)) / QUAD_TONE
+    gate = abs(phasor.tone(data["vg"], LO_FREQUENCY, **window))
+    port = abs(phasor.tone(data["vlo"], LO_FREQUENCY, **window))
+    drop = phasor.tone(data["vlop"], LO_FREQUENCY, **window) - phasor.tone(data["vglp"], LO_FREQUENCY, **window)
+    current = abs(phasor.tone(data["ilop"], LO_FREQUENCY, **window))
+    c_lo = current / (2 * math.pi * LO_FREQUENCY * abs(drop))
+    start = round(QUAD_SETTLE / data["vcs"].step)
+    count = round(QUAD_WINDOW / data["vcs"].step)
+    vcs_mean = float(np.mean(data["vcs"].values[start:start + count]))
+    return conversion, gate / port, c_lo, vcs_mean
+
+
+def fit(sim, root, corner, temperature, osdi):
+    model = Model(corner)
+    figures = []
+    ut = BOLTZMANN_OVER_Q * (temperature + 273.15)
+
+    # Operating point of the whole mixer
+    _, log = sim.run("op", DECKS / "mixer_op.sp")
+    point = {name: read_figure(log, name, "mixer operating point") for name in
+             ("gb_v", "lb_v", "vbp_v", "vcs_v", "vif_v", "idd_a", "vdd_v")}
+
+    # Load over its codes
+    folder, _ = sim.run("load", TRIMSPAN_DECK, records=("trimspan_codes.txt",))
+    words, data = sweep(folder / "trimspan_codes.txt", ["rifp_code", "rifn_code"])
+    if not np.array_equal(words, np.arange(64)):
+        raise MeasureError(f"{folder / 'trimspan_codes.txt'} does not hold the words 0 to 63 in order")
+    rl, dr0, lin, cub, load_misfit = fit_load(data["rifp_code"], data["rifn_code"])
+
+    # The LO rectifies the switches' gate swing and lifts CS well above its LO-off operating point, and
+    # the pair's current, the load's drop and V_IF follow. The transconductor is taken where they
+    # settle, found by quad runs with the IF held at the load's drop.
+    wiring = netlist_capacitance(sim.netlist, CS_NETS + IF_NETS)
+    c_cs_wire = sum(wiring[net] for net in CS_NETS) / 2
+    c_if_wire = sum(wiring[net] for net in IF_NETS) / 2
+    vcs_lo, vif_lo = point["vcs_v"], point["vif_v"]
+    for step in range(LO_POINT_PASSES):
+        gm_ac, sides = transconductor(sim, point["gb_v"], vcs_lo)
+        vif_lo = point["vdd_v"] - rl * (gm_ac["isw_p_a"] + gm_ac["isw_n_a"]) / 2
+        values = quad_values(gm_ac, point, vcs_lo, vif_lo, c_cs_wire)
+        folder, _ = sim.run(f"quad_point_{step}", DECKS / "quad_conv.sp", values, records=("quad_out.txt",))
+        vcs_lo = quad_conversion(folder)[3]
+    gm_ac, sides = transconductor(sim, point["gb_v"], vcs_lo)
+    vif_lo = point["vdd_v"] - rl * (gm_ac["isw_p_a"] + gm_ac["isw_n_a"]) / 2
+    terms = {side: sides[side][0] for side in sides}
+    pair_misfit = max(sides[side][1] for side in sides)
+    g1 = (terms["p"]["g1"] + terms["n"]["g1"]) / 2
+    k_rf = gm_ac["gt_mag_s"] / g1
+    bleed = ((terms["p"]["i0"] - gm_ac["isw_p_a"]) + (terms["n"]["i0"] - gm_ac["isw_n_a"])) / 2
+    go1 = (terms["p"]["go1"] + terms["n"]["go1"]) / 2
+
+    # Switch DC sweeps, one EKV slope and specific current, a threshold each
+    folder, _ = sim.run("switch_dc", DECKS / "switch_dc.sp", {"vcs": point["vcs_v"], "vif": point["vif_v"]},
+                        records=("switch_glp.txt", "switch_gln.txt"))
+    gate_p, glp = sweep(folder / "switch_glp.txt", ["m3", "m6"])
+    gate_n, gln = sweep(folder / "switch_gln.txt", ["m4", "m5"])
+    currents = {"m3": (gate_p, glp["m3"]), "m4": (gate_n, gln["m4"]),
+                "m5": (gate_n, gln["m5"]), "m6": (gate_p, glp["m6"])}
+    mean_current = sum(current for _, current in currents.values()) / 4
+    _, slope, ispec, _ = fit_switch(gate_p, mean_current, point["vcs_v"], point["vif_v"], ut)
+    thresholds = {}
+    misfit = 0.0
+    for name, (gate, current) in currents.items():
+        vt, _, _, error = fit_switch(gate, current, point["vcs_v"], point["vif_v"], ut, slope, ispec)
+        thresholds[name] = vt
+        misfit = max(misfit, error)
+
+    model.bias = {"gb": point["gb_v"], "lb": point["lb_v"], "vbp": point["vbp_v"], "r_iref": 1e4}
+    model.gm = {
+        "c_rf": gm_ac["c_rf_f"], "c_in": gm_ac["c_in_f"] - gm_ac["c_gd_f"], "c_gd": gm_ac["c_gd_f"],
+        "r_g": gm_ac["r_g_ohm"], "vgb": point["gb_v"],
+        "v_cs": vcs_lo, "k_rf": k_rf,
+        **{f"{name}{side}": terms[side][name] for side in ("p", "n") for name in ("i0", "g1", "g2", "g3")},
+        **{name: (terms["p"][name] + terms["n"][name]) / 2
+           for name in ("go1", "go2", "go3", "gx11", "gx12", "gx13", "gx21")},
+        "i_bleed": bleed, "g_bleed": max(gm_ac["g_out_s"] - go1, 0.0),
+        "c_out": gm_ac["c_out_f"] - gm_ac["c_gd_f"],
+    }
+    model.load = {"rl": rl, "trim_lin": lin, "trim_cub": cub, "dr0": dr0, "c_if": 0.0}
+    model.capacitors, left_out = core_capacitors(sim.netlist)
+
+    # Quad conversion: transistors first, then the model's with c_sw fitted to it
+    values = quad_values(gm_ac, point, vcs_lo, vif_lo, c_cs_wire)
+    folder, _ = sim.run("quad_tran", DECKS / "quad_conv.sp", values, records=("quad_out.txt",))
+    eta, gate_ratio, c_lo, vcs_final = quad_conversion(folder)
+    c_g = c_lo * (1 / gate_ratio - 1)
+    model.quad = {"c_lo": c_lo, "c_g": c_g, "r_lb": 3.3e3, "i_spec": ispec, "n_slope": slope,
+                  "vt3": thresholds["m3"], "vt4": thresholds["m4"], "vt5": thresholds["m5"],
+                  "vt6": thresholds["m6"], "c_sw": 0.0}
+    model.quad["r_lb"] = gm_ac["r_g_ohm"]  # the same rppd as R_g
+    c_sw, eta_model = fit_switch_capacitance(sim, model, values, eta, osdi)
+    model.quad["c_sw"] = c_sw
+
+    figures += [
+        ("g1_ms", g1 * 1e3), ("g2_ma_per_v2", (terms["p"]["g2"] + terms["n"]["g2"]) / 2 * 1e3),
+        ("g3_ma_per_v3", (terms["p"]["g3"] + terms["n"]["g3"]) / 2 * 1e3), ("k_rf", k_rf),
+        ("gx11_ms_per_v", model.gm["gx11"] * 1e3), ("pair_fit_err_pct", pair_misfit * 100),
+        ("i_pair_ma", (terms["p"]["i0"] + terms["n"]["i0"]) / 2 * 1e3), ("i_bleed_ma", bleed * 1e3),
+        ("c_rf_pf", gm_ac["c_rf_f"] * 1e12), ("c_in_ff", gm_ac["c_in_f"] * 1e15),
+        ("c_gd_ff", gm_ac["c_gd_f"] * 1e15),
+        ("r_g_kohm", gm_ac["r_g_ohm"] / 1e3), ("g_out_ms", gm_ac["g_out_s"] * 1e3),
+        ("c_out_ff", model.gm["c_out"] * 1e15), ("c_cs_wire_ff", c_cs_wire * 1e15),
+        ("core_capacitors", len(model.capacitors)), ("c_left_out_ff", left_out * 1e15),
+        ("c_if_wire_ff", c_if_wire * 1e15), ("c_lo_pf", c_lo * 1e12), ("c_g_ff", c_g * 1e15),
+        ("switch_ispec_ma", ispec * 1e3), ("switch_slope", slope),
+        ("switch_vt_v", sum(thresholds.values()) / 4), ("switch_fit_log_err", misfit),
+        ("c_sw_ff", c_sw * 1e15), ("quad_eta_transistor", eta), ("quad_eta_model", eta_model),
+        ("rl_ohm", rl), ("trim_lin_pct", lin * 100), ("trim_cub_ppm", cub * 1e6), ("dr0_pct", dr0 * 100),
+        ("load_fit_err_pct", load_misfit * 100), ("vcs_v", point["vcs_v"]), ("vcs_lo_v", vcs_lo),
+        ("vcs_lo_shift_mv", (vcs_final - vcs_lo) * 1e3), ("vif_v", point["vif_v"]), ("vif_lo_v", vif_lo),
+    ]
+    return Fit(model, figures, eta, eta_model)
+
+
+def transconductor(sim, gb, vcs):
+    """AC run through the source and DC sweeps of the pair, with CS held at vcs."""
+    tag = f"{vcs * 1e3:.0f}mv"
+    _, log = sim.run(f"gm_ac_{tag}", DECKS / "gm_ac.sp", {"vcs": vcs})
+    gm_ac = {name: read_figure(log, name, "transconductor AC run") for name in
+             ("isw_p_a", "isw_n_a", "c_rf_f", "c_in_f", "gt_mag_s", "r_g_ohm", "c_out_f", "g_out_s",
+              "c_gd_f")}
+    folder, _ = sim.run(f"pair_dc_{tag}", DECKS / "pair_dc.sp", {"vgb": gb, "vcs": vcs},
+                        records=("pair_p.txt", "pair_n.txt"))
+    sides = {}
+    for side in ("p", "n"):
+        gate, data = sweep(folder / f"pair_{side}.txt", [f"id{side}"])
+        sides[side] = fit_pair(gate, -data[f"id{side}"])
+    return gm_ac, sides
+
+
+def quad_values(gm_ac, point, vcs, vif, c_cs_wire):
+    return {"isw": (gm_ac["isw_p_a"] + gm_ac["isw_n_a"]) / 2, "itone": QUAD_TONE,
+            "ftone": QUAD_TONE_FREQUENCY, "vcs": vcs, "vif": vif, "vlb": point["lb_v"],
+            "c_cs": gm_ac["c_out_f"] + c_cs_wire, "g_out": max(gm_ac["g_out_s"], 1e-9)}
+
+
+def fit_switch_capacitance(sim, model, values, target, osdi):
+    """c_sw at which the model's quad converts as the transistors' does, by secant on its log."""
+
+    def efficiency(c_sw, step):
+        netlist = sim.workdir / f"model_quad_{step}.spice"
+        netlist.write_text(model.netlist({"c_sw": c_sw}))
+        folder, _ = sim.run(f"quad_model_{step}", DECKS / "quad_conv.sp", values, netlist=netlist,
+                            osdi=osdi, records=("quad_out.txt",))
+        return quad_conversion(folder)[0]
+
+    low, eta_low = 0.0, efficiency(0.0, 0)
+    if eta_low <= target:
+        return 0.0, eta_low
+    high = 100e-15
+    eta_high = efficiency(high, 1)
+    step = 2
+    while eta_high > target and step < QUAD_ITERATIONS:
+        low, eta_low = high, eta_high
+        high *= 3
+        eta_high = efficiency(high, step)
+        step += 1
+    while step < 2 * QUAD_ITERATIONS:
+        guess = low + (high - low) * math.log(eta_low / target) / math.log(eta_low / eta_high)
+        eta_guess = efficiency(guess, step)
+        step += 1
+        if abs(eta_guess / target - 1) < QUAD_TOLERANCE:
+            return guess, eta_guess
+        if eta_guess > target:
+            low, eta_low = guess, eta_guess
+        else:
+            high, eta_high = guess, eta_guess
+    raise MeasureError(f"the switch capacitance fit did not reach the quad's conversion {target:.5g} "
+                       f"within {step} model runs")
+
+
+# COMPARISON
+
+def gain_of(folder, deck):
+    stimulus = read_stimulus(deck, "gain")
+    from ktm.post import gain
+    return gain(stimulus, read_wrdata(folder / RECORD))
+
+
+def compare(sim, root, fitted, osdi, codes=FIT_CODES):
+    netlist = sim.workdir / "model.spice"
+    netlist.write_text(fitted.model.netlist())
+
+    folder, _ = sim.run("gain_transistor", GAIN_DECK, records=(RECORD,))
+    transistor = gain_of(folder, folder / "deck.sp")
+    folder, _ = sim.run("gain_model", GAIN_DECK, netlist=netlist, osdi=osdi, records=(RECORD,))
+    model = gain_of(folder, folder / "deck.sp")
+
+    figures = [("gain_err_db", abs(model - transistor)), ("gain_db", model), ("transistor_gain_db", transistor)]
+    for role, code in zip(("lo", "hi"), codes):
+        result = model_twotone(sim, netlist, osdi, code, f"twotone_model_{role}")
+        if role == "lo":
+            figures.append(("iip3_dbm", result.iip3_dbm))
+        figures.append((f"iip2_fit_{role}_dbm", result.iip2_dbm))
+    return figures
+
+
+def model_twotone(sim, netlist, osdi, code, name, values=None):
+    folder, _ = sim.run(name, TWOTONE_DECK, {"code": code, **(values or {})}, netlist=netlist, osdi=osdi,
+                        records=(RECORD, "out_lo_reversed.txt"))
+    return read_twotone(folder, folder / "deck.sp")
+
+
+# MAIN
+
+def corner_temperature(environ, corner):
+    if environ.get("SIGNOFF_TEMP"):
+        return float(environ["SIGNOFF_TEMP"])
+    return float(corner["temp"])
+
+
+def main(argv=None, environ=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ktm.model", description=HELP,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--corner", help="standalone run at this corner of the limits")
+    parser.add_argument("--sample", type=int, help="standalone mismatch sample, used as the seed")
+    parser.add_argument("--nominal", action="store_true", help="standalone run without mismatch")
+    parser.add_argument("--core", metavar="NETLIST", help="standalone ktm_core netlist, such as "
+                        "build/extracted/ktm_core_reduced.spice")
+    parser.add_argument("--out", metavar="DIR", help="standalone run folder")
+    parser.add_argument("--record", metavar="CSV", help="also write the figures to this CSV, named as a record")
+    parser.add_argument("--run", default="", help="words naming the run in the record, such as the commit")
+    args = parser.parse_args(argv)
+    if (args.corner is None) != (args.sample is None and not args.nominal):
+        if args.corner is None:
+            parser.error("--sample and --nominal need --corner")
+    if args.corner is not None and (args.sample is None) == (not args.nominal):
+        parser.error("--corner needs exactly one of --sample and --nominal")
+    environ = dict(os.environ if environ is None else environ)
+    root = Path.cwd().resolve()
+
+    try:
+        if args.corner is not None:
+            from ktm.trim import corner_table
+            corner = corner_table(root, args.corner, LIMITS)
+            run = "nominal" if args.nominal else f"sample_{args.sample}"
+            workdir = root / (args.out or f"build/model/{args.corner}_{run}")
+            setup = standalone(environ, root, args.corner, None if args.nominal else args.sample, workdir,
+                               LIMITS, args.core)
+            temperature = float(corner["temp"])
+            name = args.corner
+        else:
+            setup = from_signoff(environ, root)
+            if not environ.get("SIGNOFF_TEMP"):
+                raise MeasureError("environment lacks SIGNOFF_TEMP")
+            temperature = float(environ["SIGNOFF_TEMP"])
+            name = environ.get("SIGNOFF_CORNER", "signoff")
+        osdi = compile_model(root, setup.workdir)
+        sim = Simulator(root, setup.header, setup.netlist, setup.workdir, NgspiceRunner(setup.environ, "ktm.model"))
+        fitted = fit(sim, root, name, temperature, osdi)
+        figures = compare(sim, root, fitted, osdi) + fitted.figures
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"ktm.model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    if args.record:
+        from ktm.modelrecords import core_name, write_csv
+        command = "python3 -m ktm.model " + " ".join(argv if argv is not None else sys.argv[1:])
+        sample = "no mismatch" if args.nominal or args.corner is None else f"mismatch sample {args.sample}"
+        comments = [f"Generated by {command}; gain_err_db, transistor_gain_db and the block figures come from "
+                    f"transistor runs, the rest from the Verilog-A model",
+                    f"Corner {name}, {sample}, {core_name(args.core)}{', ' + args.run if args.run else ''}"]
+        write_csv(args.record, comments, ["name", "value"], [[key, f"{value:.6g}"] for key, value in figures])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,174 @@
+// Behavioural model of keitrimmixer: transconductor, switching quad and trimmed load.
+`include "constants.vams"
+`include "disciplines.vams"
+
+// TRANSCONDUCTOR
+// Each side: C_rf into the gate, which sits on C_in and R_g to GB. The drain current is a polynomial
+// in the gate's excursion u and the CS node's excursion w from the CS voltage that the LO sets, less
+// the bleed with its own output conductance. The w terms carry the pair's loss of gm where the CS
+// node dips at twice the LO. Common-mode IM2 is the g2 term, and LO that reaches the RF input through
+// an outside coupling is mixed by g2 and g3 as any tone is.
+module ktm_gm_va(rfp, rfn, gb, gp, gn, csp, csn, vdd, vss);
+  inout rfp, rfn, gb, gp, gn, csp, csn, vdd, vss;
+  electrical rfp, rfn, gb, gp, gn, csp, csn, vdd, vss;
+
+  parameter real c_rf = 6e-12 from (0:inf);      // input coupling capacitor
+  parameter real c_in = 0.25e-12 from [0:inf);   // gate node to ground
+  parameter real c_gd = 40e-15 from [0:inf);     // gate to CS, which gives the Miller part of C_in
+  parameter real r_g = 3.3e3 from (0:inf);       // gate bias resistor
+  parameter real vgb = 0.5;                      // gate bias at which the terms were taken
+  parameter real v_cs = 0.44;                    // CS voltage at which the terms were taken
+  parameter real k_rf = 1.0 from (0:inf);        // RF transconductance over the DC slope
+  parameter real i0p = 2e-3;                     // drain current, gate and drain at their bias
+  parameter real i0n = 2e-3;
+  parameter real g1p = 20e-3;                    // gate terms of each side
+  parameter real g1n = 20e-3;
+  parameter real g2p = 0.07;
+  parameter real g2n = 0.07;
+  parameter real g3p = 0.01;
+  parameter real g3n = 0.01;
+  parameter real go1 = 1e-3;                     // drain terms
+  parameter real go2 = 0.0;
+  parameter real go3 = 0.0;
+  parameter real gx11 = 0.0;                     // gm against the drain
+  parameter real gx12 = 0.0;
+  parameter real gx13 = 0.0;
+  parameter real gx21 = 0.0;                     // g2 against the drain
+  parameter real i_bleed = 1.1e-3 from [0:inf);  // pMOS bleed into each CS node
+  parameter real g_bleed = 0.0 from [0:inf);     // bleed output conductance
+  parameter real c_out = 0.2e-12 from [0:inf);   // capacitance at CS, transconductor and wiring
+
+  real up, un, wp, wn;
+
+  analog function real drain;
+    input u, w, i0, g1, g2, g3, go1, go2, go3, gx11, gx12, gx13, gx21;
+    real u, w, i0, g1, g2, g3, go1, go2, go3, gx11, gx12, gx13, gx21;
+    begin
+      drain = i0 + g1*u + g2*u*u + g3*u*u*u + go1*w + go2*w*w + go3*w*w*w
+            + u*(gx11*w + gx12*w*w + gx13*w*w*w) + gx21*u*u*w;
+    end
+  endfunction
+
+  analog begin
+    I(rfp, gp) <+ c_rf*ddt(V(rfp, gp));
+    I(rfn, gn) <+ c_rf*ddt(V(rfn, gn));
+    I(gp, vss) <+ c_in*ddt(V(gp, vss));
+    I(gn, vss) <+ c_in*ddt(V(gn, vss));
+    I(gp, gb) <+ V(gp, gb)/r_g;
+    I(gn, gb) <+ V(gn, gb)/r_g;
+    I(gp, csp) <+ c_gd*ddt(V(gp, csp));
+    I(gn, csn) <+ c_gd*ddt(V(gn, csn));
+
+    up = k_rf*(V(gp, vss) - vgb);
+    un = k_rf*(V(gn, vss) - vgb);
+    wp = V(csp, vss) - v_cs;
+    wn = V(csn, vss) - v_cs;
+    I(csp, vss) <+ drain(up, wp, i0p, g1p, g2p, g3p, go1, go2, go3, gx11, gx12, gx13, gx21);
+    I(csn, vss) <+ drain(un, wn, i0n, g1n, g2n, g3n, go1, go2, go3, gx11, gx12, gx13, gx21);
+    I(vdd, csp) <+ i_bleed - g_bleed*wp;
+    I(vdd, csn) <+ i_bleed - g_bleed*wn;
+    I(csp, vss) <+ c_out*ddt(V(csp, vss));
+    I(csn, vss) <+ c_out*ddt(V(csn, vss));
+  end
+endmodule
+
+// SWITCHING QUAD
+// Each LO side: C_lo into the gates, which sit on C_g and R_lb to LB. Each switch is an
+// EKV channel, I = i_spec (F((vp - vs)/Ut) - F((vp - vd)/Ut)) with F(x) = ln^2(1 + e^(x/2)) and
+// vp = (vg - vt)/n, so commutation, the CS node's swing at twice the LO and triode near the LO
+// peaks follow from the node voltages. c_sw is the switches' own capacitance at each CS node.
+module ktm_quad_va(lop, lon, lb, glp, gln, csp, csn, ifp, ifn, vss);
+  inout lop, lon, lb, glp, gln, csp, csn, ifp, ifn, vss;
+  electrical lop, lon, lb, glp, gln, csp, csn, ifp, ifn, vss;
+
+  parameter real c_lo = 1.5e-12 from (0:inf);    // LO coupling capacitor
+  parameter real c_g = 0.3e-12 from [0:inf);     // gate node to ground
+  parameter real r_lb = 3.3e3 from (0:inf);      // gate bias resistor
+  parameter real i_spec = 1e-3 from (0:inf);     // EKV specific current of one switch
+  parameter real n_slope = 1.3 from (0:inf);     // EKV slope factor
+  parameter real vt3 = 0.4;                      // threshold of each switch, M3 to M6
+  parameter real vt4 = 0.4;
+  parameter real vt5 = 0.4;
+  parameter real vt6 = 0.4;
+  parameter real c_sw = 0.1e-12 from [0:inf);    // switch capacitance at each CS node
+
+  real ut;
+
+  analog function real softplus;
+    input y;
+    real y;
+    begin
+      if (y > 0)
+        softplus = y + ln(1 + exp(-y));
+      else
+        softplus = ln(1 + exp(y));
+    end
+  endfunction
+
+  analog function real channel;
+    input vg, vs, vd, vt, ispec, n, ut;
+    real vg, vs, vd, vt, ispec, n, ut, vp, f, r;
+    begin
+      vp = (vg - vt)/n;
+      f = softplus((vp - vs)/(2*ut));
+      r = softplus((vp - vd)/(2*ut));
+      channel = ispec*(f*f - r*r);
+    end
+  endfunction
+
+  analog begin
+    ut = $vt;
+    I(lop, glp) <+ c_lo*ddt(V(lop, glp));
+    I(lon, gln) <+ c_lo*ddt(V(lon, gln));
+    I(glp, vss) <+ c_g*ddt(V(glp, vss));
+    I(gln, vss) <+ c_g*ddt(V(gln, vss));
+    I(glp, lb) <+ V(glp, lb)/r_lb;
+    I(gln, lb) <+ V(gln, lb)/r_lb;
+
+    I(ifp, csp) <+ channel(V(glp, vss), V(csp, vss), V(ifp, vss), vt3, i_spec, n_slope, ut);
+    I(ifn, csp) <+ channel(V(gln, vss), V(csp, vss), V(ifn, vss), vt4, i_spec, n_slope, ut);
+    I(ifp, csn) <+ channel(V(gln, vss), V(csn, vss), V(ifp, vss), vt5, i_spec, n_slope, ut);
+    I(ifn, csn) <+ channel(V(glp, vss), V(csn, vss), V(ifn, vss), vt6, i_spec, n_slope, ut);
+    I(csp, vss) <+ c_sw*ddt(V(csp, vss));
+    I(csn, vss) <+ c_sw*ddt(V(csn, vss));
+  end
+endmodule
+
+// TRIMMED LOAD
+// R(IFP) - R(IFN) = rl (dr0 - trim_lin x - trim_cub x^3) with x = c + 1/2 and c = W - 32, W read
+// from T5..T0 at half the supply, each bit a tanh step of width v_edge. c_if is the capacitance of each IF node.
+module ktm_load_va(ifp, ifn, t5, t4, t3, t2, t1, t0, vdd, vss);
+  inout ifp, ifn, t5, t4, t3, t2, t1, t0, vdd, vss;
+  electrical ifp, ifn, t5, t4, t3, t2, t1, t0, vdd, vss;
+
+  parameter real rl = 520.0 from (0:inf);             // load per side, ohm
+  parameter real trim_lin = 3.6234e-4;                 // imbalance per code at mid-code
+  parameter real trim_cub = 6.01e-9;                   // square-law change of the step
+  parameter real dr0 = 0.0;                            // imbalance of the drawn resistors at x = 0
+  parameter real c_if = 50e-15 from [0:inf);           // capacitance of each IF node
+
+  parameter real v_edge = 20e-3 from (0:inf);         // width of each bit's threshold
+
+  real word, x, dr, half;
+
+  analog function real bit;
+    input v, half, width;
+    real v, half, width;
+    begin
+      bit = 0.5*(1 + tanh((v - half)/width));
+    end
+  endfunction
+
+  analog begin
+    half = V(vdd, vss)/2;
+    word = 32*bit(V(t5, vss), half, v_edge) + 16*bit(V(t4, vss), half, v_edge)
+         + 8*bit(V(t3, vss), half, v_edge) + 4*bit(V(t2, vss), half, v_edge)
+         + 2*bit(V(t1, vss), half, v_edge) + bit(V(t0, vss), half, v_edge);
+    x = word - 32 + 0.5;
+    dr = dr0 - trim_lin*x - trim_cub*x*x*x;
+    I(vdd, ifp) <+ V(vdd, ifp)/(rl*(1 + dr/2));
+    I(vdd, ifn) <+ V(vdd, ifn)/(rl*(1 - dr/2));
+    I(ifp, vss) <+ c_if*ddt(V(ifp, vss));
+    I(ifn, vss) <+ c_if*ddt(V(ifn, vss));
+  end
+endmodule

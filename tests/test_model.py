@@ -1,0 +1,205 @@
+import math
+
+import numpy as np
+import pytest
+
+from ktm import MeasureError
+from ktm import model
+from ktm import modelrecords
+
+
+# DECK PARAMETERS
+
+def test_set_params_replaces_one_assignment():
+    text = ".param vcs=0.25 vif=0.78\nR1 a b 1k\n"
+    assert model.set_params(text, {"vif": 0.6}, "deck") == ".param vcs=0.25 vif=0.6\nR1 a b 1k\n"
+
+
+def test_set_params_missing_or_repeated_fails():
+    with pytest.raises(MeasureError, match="0 times"):
+        model.set_params(".param vcs=0.25\n", {"vif": 0.6}, "deck")
+    with pytest.raises(MeasureError, match="2 times"):
+        model.set_params(".param vif=0.7\n.param vif=0.8\n", {"vif": 0.6}, "deck")
+
+
+# PAIR
+
+def pair_grid(terms):
+    u = np.tile(model.PAIR_GATE, len(model.PAIR_DRAIN))
+    w = np.repeat(model.PAIR_DRAIN, len(model.PAIR_GATE))
+    current = sum(value * u ** model.PAIR_TERMS[name][0] * w ** model.PAIR_TERMS[name][1]
+                  for name, value in terms.items())
+    return u, current
+
+
+def test_fit_pair_recovers_known_terms():
+    terms = {"i0": 2e-3, "g1": 21e-3, "g2": 0.07, "g3": -0.4, "go1": 2e-3, "gx11": 0.09, "gx21": -0.2}
+    u, current = pair_grid(terms)
+    fitted, misfit = model.fit_pair(u, current)
+    for name, value in terms.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6, abs=1e-9)
+    assert misfit < 1e-9
+
+
+def test_fit_pair_rejects_wrong_grid_and_reversed_current():
+    u, current = pair_grid({"i0": 2e-3, "g1": 21e-3})
+    with pytest.raises(MeasureError, match="points"):
+        model.fit_pair(u[:-1], current[:-1])
+    with pytest.raises(MeasureError, match="gate steps"):
+        model.fit_pair(u * 2, current)
+    with pytest.raises(MeasureError, match="not a conducting pair"):
+        model.fit_pair(u, -current)
+
+
+# SWITCH
+
+def test_fit_switch_recovers_ekv_threshold_and_slope():
+    ut = 0.02585
+    vg = np.arange(0, 1.3001, 0.01)
+    current = model.ekv(vg, 0.3, 0.75, 0.32, 6e-5, 1.22, ut)
+    vt, slope, ispec, error = model.fit_switch(vg, current, 0.3, 0.75, ut)
+    assert vt == pytest.approx(0.32, abs=0.002)
+    assert slope == pytest.approx(1.22, abs=0.006)
+    assert ispec == pytest.approx(6e-5, rel=0.05)
+    assert error < 0.01
+
+    # a threshold 50 mV higher is told apart with the slope held
+    vt_high, *_ = model.fit_switch(vg, model.ekv(vg, 0.3, 0.75, 0.37, 6e-5, 1.22, ut), 0.3, 0.75, ut,
+                                   slope, ispec)
+    assert vt_high == pytest.approx(0.37, abs=0.002)
+
+
+def test_fit_switch_without_conduction_fails():
+    vg = np.arange(0, 1.3, 0.01)
+    with pytest.raises(MeasureError, match="points above"):
+        model.fit_switch(vg, np.full_like(vg, 1e-9), 0.3, 0.75, 0.0259)
+
+
+# LOAD
+
+def test_fit_load_recovers_imbalance_terms():
+    x = np.arange(64) - 31.5
+    imbalance = 1e-3 - 3.6e-4 * x - 6e-9 * x ** 3
+    rifp = 520 * (1 + imbalance / 2)
+    rifn = 520 * (1 - imbalance / 2)
+    rl, dr0, lin, cub, misfit = model.fit_load(rifp, rifn)
+    assert rl == pytest.approx(520)
+    assert (dr0, lin, cub) == pytest.approx((1e-3, 3.6e-4, 6e-9), rel=1e-6)
+    assert misfit < 1e-12
+
+
+def test_fit_load_rejects_short_record_and_rising_imbalance():
+    x = np.arange(64) - 31.5
+    rifp, rifn = 520 * (1 - 1.8e-4 * x), 520 * (1 + 1.8e-4 * x)
+    with pytest.raises(MeasureError, match="not 64"):
+        model.fit_load(rifp[:63], rifn[:63])
+    with pytest.raises(MeasureError, match="does not fall"):
+        model.fit_load(rifn, rifp)
+
+
+# NETLIST CAPACITORS
+
+NETLIST = """* test core
+.subckt ktm_core RFP RFN LOP LON IFP IFN GB LB VBP T5 T4 T3 T2 T1 T0 VDD VSS
+C1 csp VSS 20f
+C2 csp IFN 3f
+C3 xload_up0 VSS 100f
+XM1 IFP xquad_glp csp VSS sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt other a b
+C9 csp b 1p
+.ends
+"""
+
+
+def test_core_capacitors_keep_model_nets_only(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(NETLIST)
+    kept, skipped = model.core_capacitors(path)
+    assert kept == ["C1 csp vss 2e-14", "C2 csp ifn 3e-15"]
+    assert skipped == pytest.approx(100e-15)
+    totals = model.netlist_capacitance(path, ("csp", "ifn"))
+    assert totals["csp"] == pytest.approx(23e-15)
+    assert totals["ifn"] == pytest.approx(3e-15)
+
+
+def test_core_capacitors_garbled_or_missing_core_fails(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(NETLIST.replace("C1 csp VSS 20f", "C1 csp VSS twenty"))
+    with pytest.raises(MeasureError, match="no value"):
+        model.core_capacitors(path)
+    path.write_text(".subckt other a b\nC1 a b 1f\n.ends\n")
+    with pytest.raises(MeasureError, match="no .subckt ktm_core"):
+        model.core_capacitors(path)
+    with pytest.raises(MeasureError, match="no .subckt ktm_core"):
+        model.netlist_capacitance(path, ("csp",))
+
+
+# RECORDS
+
+def test_sweep_reads_named_columns(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep idp\n 0.0 1e-3\n 0.1 2e-3\n")
+    swept, data = model.sweep(path, ["idp"])
+    assert list(swept) == [0.0, 0.1]
+    assert list(data["idp"]) == [1e-3, 2e-3]
+
+
+def test_sweep_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError, match="does not exist"):
+        model.sweep(tmp_path / "none.txt", ["idp"])
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep idp\n 0.0 1e-3\n 0.1 abc\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        model.sweep(path, ["idp"])
+    path.write_text(" v-sweep idn\n 0.0 1e-3\n 0.1 2e-3\n")
+    with pytest.raises(MeasureError, match="lacks idp"):
+        model.sweep(path, ["idp"])
+
+
+def test_quad_conversion_reads_a_known_tone(tmp_path):
+    step = 10e-12
+    t = np.arange(0, 240e-9 + step / 2, step)
+    lo = 0.5 * np.cos(2 * math.pi * 2.4e9 * t)
+    columns = {
+        "iif": 12e-6 * np.cos(2 * math.pi * 5e6 * t),  # 0.6 of the 20 uA tone
+        "vg": 0.9 * lo, "vlo": lo, "vcs": 0.4 + 0.05 * np.cos(2 * math.pi * 4.8e9 * t),
+        "vlop": lo / 2, "vglp": 0.45 * lo,
+        "ilop": -2 * math.pi * 2.4e9 * 1.5e-12 * 0.05 * 0.5 * np.sin(2 * math.pi * 2.4e9 * t),
+    }
+    lines = [" ".join(["time", *columns])]
+    lines += [" ".join(f"{value:.9e}" for value in (t[i], *(c[i] for c in columns.values())))
+              for i in range(len(t))]
+    (tmp_path / "quad_out.txt").write_text("\n".join(lines) + "\n")
+    conversion, ratio, c_lo, vcs = model.quad_conversion(tmp_path)
+    assert conversion == pytest.approx(0.6, rel=1e-3)
+    assert ratio == pytest.approx(0.9, rel=1e-3)
+    assert c_lo == pytest.approx(1.5e-12, rel=1e-3)
+    assert vcs == pytest.approx(0.4, abs=1e-4)
+
+
+def test_main_outside_signoff_without_environment_fails(capsys):
+    assert model.main([], environ={}) == 1
+    assert "SIGNOFF" in capsys.readouterr().err
+
+
+# MODEL RECORDS
+
+def test_transistor_samples_are_read_from_the_table(tmp_path):
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "samples_tt.md").write_text(
+        "| seed | code | clipped | untrimmed IIP2 (dBm) | trimmed IIP2 (dBm) | residual (dBm) | verdict |\n"
+        "|---|---|---|---|---|---|---|\n"
+        "| 1 | +30 | no | +43.51 | +84.37 | +84.03 | met |\n"
+        "| 3 | -31 | yes | +39.86 | +49.30 | +81.13 | clipped, missed |\n")
+    rows, _ = modelrecords.transistor_samples(tmp_path, "tt")
+    assert rows == {1: (30, 84.37), 3: (-31, 49.30)}
+
+
+def test_transistor_samples_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="does not exist"):
+        modelrecords.transistor_samples(tmp_path, "tt")
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "samples_tt.md").write_text("no table here\n")
+    with pytest.raises(MeasureError, match="no sample rows"):
+        modelrecords.transistor_samples(tmp_path, "tt")

@@ -27,8 +27,10 @@ for an IIP2 of at least +50 dBm after that trim.
 Every figure below comes from the `.ci/run` in a clean clone at commit fcf2329 on ngspice-45
 (doc/timing.md). In that run every bench of the mixer takes ktm_core from the reduced extraction of
 its layout (build/extracted/ktm_core_reduced.spice, doc/notes/layout.md) and ktm_bias from its
-schematic, so the gain, trim, twotone, power and noise figures are from the drawn core. trimspan runs
-ktm_load alone from its schematic. signoff prints these rows as "on the schematic", because the
+schematic, so the gain, trim, twotone and power figures are from the drawn core. trimspan runs
+ktm_load alone from its schematic. The noise bench never instantiates ktm_core and builds its circuit
+from the schematics of ktm_gm, ktm_quad and ktm_load, so its figures are from the schematic
+(doc/notes/noise_estimate.md). signoff prints these rows as "on the schematic", because the
 configuration is of kind models, and each run's cells.spice names ktm_core as extracted by the
 project (listed as extracted_label in signoff/pending). Slow is ss, 1.14 V, -20 C with wcs passives;
 fast is ff, 1.26 V, 85 C with bcs passives. The trim rows use mismatch samples 1 and 2.
@@ -44,7 +46,7 @@ fast is ff, 1.26 V, 85 C with bcs passives. The trim rows use mismatch samples 1
 | power | <= 6 mW at tt, LO on | 5.76 mW | | | power | met |
 | model_gain | <= 0.5 dB | | | | model | not built |
 | iip2_held (stretch) | >= +45 dBm | | +47.56, +44.02 dBm | +55.59, +66.01 dBm | trimheld | missed at slow |
-| nf_dsb (stretch, estimate) | <= 12 dB | 4.20 dB | 4.14 dB | 4.40 dB | noise | met |
+| nf_dsb (stretch, estimate) | <= 12 dB | 4.20 dB | 4.14 dB | 4.40 dB | noise (schematic) | met |
 
 The trim clipped at code 31 on both samples at tt and at slow, where the fitted nulls lie at +93.3
 and +85.8, and chose codes 22 and 29 at fast. In the same run the two-tone bench read an untrimmed
