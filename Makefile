@@ -5,7 +5,8 @@ SAMPLE ?= 1
 PYTHON ?= python3
 
 .PHONY: setup typical trim floor selfmix convergence samples crossings test check clean \
-  model model-codes model-samples model-blocker model-fault
+  model model-codes model-samples model-blocker model-fault datasheet datasheet-check \
+  logic flow cosim cosim-vvp
 
 include sizing/Makefile.inc
 
@@ -99,12 +100,39 @@ model-fault: setup $(EXTRACTED)
 	  $(PYTHON) -m ktm.model --corner tt --nominal --core $(EXTRACTED) \
 	    --record $(CURDIR)/doc/records/model_fault_tt.csv --run "$(RUN), gb_diode_fingers.patch applied"
 
+# TRIM REGISTER
+# logic: the self-checking testbench and the reset test in Icarus, on the RTL and on yosys' gates
+logic: setup
+	$(PYTHON) -m ktm.logic
+
+# flow: the stock OpenROAD flow on the register, then its slack at slow and fast (NUM_CORES, default 2)
+flow: setup
+	$(PYTHON) -m ktm.flow
+
+# cosim: the register in Icarus loads a code into the mixer through d_cosim, at CORNER on the drawn core
+COSIM_VVP := build/cosim/ktm_trim_reg.vvp
+cosim-vvp: $(COSIM_VVP)
+$(COSIM_VVP): rtl/ktm_trim_reg.sv benches/logic/ktm_trim_reg_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s ktm_trim_reg_cosim -o $@ $^
+
+cosim: setup $(EXTRACTED) $(COSIM_VVP)
+	signoff sim $(CONFIG) cosim --corner $(CORNER) --samples 0 --out build/cosim_$(CORNER)
+
 # TESTS
 test: setup gmid
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rs tests
+
+# DATASHEET
+# datasheet-check rebuilds doc/datasheet.md aside and compares it with the committed file
+datasheet: setup
+	$(PYTHON) -m ktm.datasheet
+
+datasheet-check: setup
+	$(PYTHON) -m ktm.datasheet --check
 
 # SIGN-OFF
-check: setup $(EXTRACTED)
+check: setup $(EXTRACTED) $(COSIM_VVP)
 	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

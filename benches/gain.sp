@@ -5,6 +5,7 @@ keitrimmixer conversion gain bench: one tone at LO + 5 MHz
 .param ph1=0 phlo=0 ck=1.3f ckx=0
 .param tset=40n twin=200n
 .include $ROOT/benches/mixer_fixture.inc
+.include $ROOT/benches/trim_word.inc
 
 Vr1p rfsp 0 dc 0 sin(0 {vrf/2} {frf1} 0 0 {ph1})
 Vr1n rfsn 0 dc 0 sin(0 {-vrf/2} {frf1} 0 0 {ph1})

@@ -3,6 +3,7 @@ keitrimmixer supply power bench: LO applied, no RF
 .param code=0
 .param prf=-200 flo=2.4e9 plo=2 rsrc=100 phlo=0 ck=1.3f ckx=0
 .include $ROOT/benches/mixer_fixture.inc
+.include $ROOT/benches/trim_word.inc
 
 Vr1p rfsp 0 0
 Vr1n rfsn 0 0

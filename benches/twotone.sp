@@ -5,6 +5,7 @@ keitrimmixer two-tone bench: IIP2, IIP3, RF-to-LO coupling, headroom
 .param ph1=0 ph2=0 phlo=0 ck=1.3f ckx=0
 .param tset=60n twin=200n
 .include $ROOT/benches/mixer_fixture.inc
+.include $ROOT/benches/trim_word.inc
 
 * two blockers at LO + 20 MHz and LO + 25 MHz
 Vr1p rfsp r2p dc 0 sin(0 {vrf/2} {frf1} 0 0 {ph1}) ac 0.5

@@ -5,10 +5,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from ktm import MeasureError
 from ktm import intercept
 from ktm import phasor
-from ktm.records import read_wrdata
+from ktm.records import read_columns, read_wrdata
 from ktm.spice import deck_params
 
 TWOTONE_PARAMS = ("code", "prf", "frf1", "frf2", "flo", "tset", "twin", "rsrc")
@@ -17,6 +19,11 @@ PHASE_PARAMS = {"ph1": 0.0, "ph2": 0.0, "phlo": 0.0}  # degrees
 RECORD = "out.txt"
 LO_REVERSED_RECORD = "out_lo_reversed.txt"  # two-tone only
 TWOTONE_PRODUCTS = (phasor.IM2, phasor.IF1, phasor.IF2, phasor.IM3_LOW, phasor.IM3_HIGH)
+
+# The cosim record holds the IF, each side, the supply and the trim pins T5..T0 on one time step
+TRIM_PINS = tuple(f"pin{bit}" for bit in range(5, -1, -1))
+COSIM_COLUMNS = ("vif", "vifp", "vifn", "supply") + TRIM_PINS
+LOGIC_MARGIN = 0.1  # share of the supply that a trim pin may lie from its rail
 
 
 @dataclass(frozen=True)
@@ -112,8 +119,65 @@ def read_twotone(folder, deck=None):
     return twotone(stimulus, normal, read_wrdata(second))
 
 
+# D_COSIM BENCH
+
+def window_mean(waveform, tset, twin, what):
+    start = phasor.whole(tset / waveform.step, f"settling time {tset:g} s in steps")
+    count = phasor.whole(twin / waveform.step, f"window {twin:g} s in steps")
+    if start < 0 or count < 1 or start + count > len(waveform.values):
+        raise MeasureError(f"{what} covers {waveform.duration:g} s, the window needs {tset:g} s to {tset + twin:g} s")
+    return waveform.values[start:start + count]
+
+
+def trim_code_read(pins, supply, stimulus):
+    """Signed code that T5..T0 hold over the whole window, which each pin must hold at one rail."""
+    word = 0
+    for name in TRIM_PINS:
+        values = window_mean(pins[name], stimulus.tset, stimulus.twin, name)
+        if np.max(values) < LOGIC_MARGIN * supply:
+            bit = 0
+        elif np.min(values) > (1 - LOGIC_MARGIN) * supply:
+            bit = 1
+        else:
+            raise MeasureError(
+                f"trim pin {name} lies between the rails over the window ({np.min(values):.4g} to "
+                f"{np.max(values):.4g} V at a {supply:.4g} V supply)")
+        word = 2 * word + bit
+    return word - 32
+
+
+def cosim(folder):
+    """Gain, load imbalance and trim code of a d_cosim run.
+
+    With no mismatch both sides carry the same DC current, so the sides' mean voltages over the
+    window give the imbalance, (R(IFP) - R(IFN)) / RL = (V(IFN) - V(IFP)) / (VDD - V_IF).
+    """
+    deck = folder / "run.sp"
+    stimulus = read_stimulus(deck, "gain")
+    sent = deck_params(deck, ("code",))["code"]
+    if sent != round(sent) or not -32 <= sent <= 31:
+        raise MeasureError(f"deck {deck}: code {sent:g} is not a whole number in -32..+31")
+    record = read_columns(folder / RECORD, COSIM_COLUMNS)
+
+    supply = float(np.mean(window_mean(record["supply"], stimulus.tset, stimulus.twin, "supply")))
+    positive = float(np.mean(window_mean(record["vifp"], stimulus.tset, stimulus.twin, "vifp")))
+    negative = float(np.mean(window_mean(record["vifn"], stimulus.tset, stimulus.twin, "vifn")))
+    drop = supply - 0.5 * (positive + negative)
+    if not supply > 0 or not 0 < drop < supply:
+        raise MeasureError(f"the IF sits at {positive:.4g} and {negative:.4g} V on a {supply:.4g} V supply, "
+                           "so the load carries no drop to compare")
+    return [
+        ("gain_db", gain(stimulus, record["vif"])),
+        ("imbalance_pct", 100.0 * (negative - positive) / drop),
+        ("code_read", trim_code_read(record, supply, stimulus)),
+        ("code_sent", int(round(sent))),
+    ]
+
+
 def figures(bench, folder):
     folder = Path(folder)
+    if bench == "cosim":
+        return cosim(folder)
     if bench == "gain":
         stimulus = read_stimulus(folder / "run.sp", "gain")
         return [("gain_db", gain(stimulus, read_wrdata(folder / RECORD)))]
@@ -131,9 +195,9 @@ def figures(bench, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m ktm.post",
-        description=f"Figures from a gain or twotone run. Reads run.sp and {RECORD} in the run folder, and "
-                    f"for twotone also {LO_REVERSED_RECORD}, the run with the LO reversed.")
-    parser.add_argument("bench", choices=("gain", "twotone"))
+        description=f"Figures from a gain, twotone or cosim run. Reads run.sp and {RECORD} in the run folder, "
+                    f"and for twotone also {LO_REVERSED_RECORD}, the run with the LO reversed.")
+    parser.add_argument("bench", choices=("gain", "twotone", "cosim"))
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 
@@ -147,7 +211,7 @@ def main(argv=None):
         return 1
 
     for name, value in values:
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0
 
 

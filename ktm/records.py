@@ -26,6 +26,11 @@ class Waveform:
 
 def read_wrdata(path, column="vif"):
     """Read a uniformly stepped ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    return read_columns(path, (column,))[column]
+
+
+def read_columns(path, columns):
+    """Read several columns of one wrdata file, as a Waveform each on the file's shared time step."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"record {path} does not exist")
@@ -37,11 +42,12 @@ def read_wrdata(path, column="vif"):
 
     # Header
     names = lines[0].split()
-    if not names or names[0].lower() != "time" or column not in names[1:]:
-        raise MeasureError(f"record {path}: header {lines[0].strip()!r} does not name time then {column}")
+    for column in columns:
+        if not names or names[0].lower() != "time" or column not in names[1:]:
+            raise MeasureError(f"record {path}: header {lines[0].strip()!r} does not name time then {column}")
     if len(set(names)) != len(names):
         raise MeasureError(f"record {path}: header {lines[0].strip()!r} repeats a column")
-    index = names.index(column)
+    indices = [names.index(column) for column in columns]
 
     # Rows
     times = []
@@ -56,7 +62,7 @@ def read_wrdata(path, column="vif"):
                     raise MeasureError(f"record {path} line {number}: non-finite value {cell}")
                 raise MeasureError(f"record {path} line {number}: {cell!r} is not a number")
         times.append(float(cells[0]))
-        values.append(float(cells[index]))
+        values.append([float(cells[index]) for index in indices])
     if len(times) < 2:
         raise MeasureError(f"record {path} holds fewer than two rows")
 
@@ -71,7 +77,8 @@ def read_wrdata(path, column="vif"):
     if deviation > STEP_TOLERANCE * step:
         raise MeasureError(
             f"record {path}: time step is not uniform (off by {deviation:.3g} s at a {step:.4g} s step)")
-    return Waveform(step=float(step), values=np.asarray(values))
+    table = np.asarray(values)
+    return {column: Waveform(step=float(step), values=table[:, index]) for index, column in enumerate(columns)}
 
 
 def read_figure(text, name, source="log"):

@@ -141,9 +141,10 @@ module ktm_load_va(ifp, ifn, t5, t4, t3, t2, t1, t0, vdd, vss);
   inout ifp, ifn, t5, t4, t3, t2, t1, t0, vdd, vss;
   electrical ifp, ifn, t5, t4, t3, t2, t1, t0, vdd, vss;
 
-  parameter real rl = 520.0 from (0:inf);             // load per side, ohm
-  parameter real trim_lin = 3.6234e-4;                 // imbalance per code at mid-code
-  parameter real trim_cub = 6.01e-9;                   // square-law change of the step
+  // Defaults are the fit at tt (doc/records/model_fit_tt.csv), which the trim register's testbench reads
+  parameter real rl = 520.177 from (0:inf);           // load per side, ohm
+  parameter real trim_lin = 3.62317e-4;                // imbalance per code at mid-code
+  parameter real trim_cub = 6.15511e-9;                // square-law change of the step
   parameter real dr0 = 0.0;                            // imbalance of the drawn resistors at x = 0
   parameter real c_if = 50e-15 from [0:inf);           // capacitance of each IF node
 

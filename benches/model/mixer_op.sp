@@ -4,6 +4,7 @@ keitrimmixer model fit: operating point of the whole mixer
 .param prf=-40 flo=2.4e9 plo=2 rsrc=100
 .param phlo=0 ck=1.3f ckx=0
 .include $ROOT/benches/mixer_fixture.inc
+.include $ROOT/benches/trim_word.inc
 
 .control
 op

@@ -1,0 +1,249 @@
+import shutil
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ktm import MeasureError
+from ktm import datasheet
+
+ROOT = Path(__file__).parent.parent
+CASE = Path(__file__).parent / "cases" / "datasheet"
+EXPECTED = Path(__file__).parent / "cases" / "datasheet_expected.md"
+PLOTS = ("gain_iip3_corners.png", "iip2_code.png", "iip2_samples.png", "iip2_blocker.png")
+
+
+@pytest.fixture
+def case(tmp_path):
+    root = tmp_path / "case"
+    shutil.copytree(CASE, root)
+    return root
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text, f"{old!r} is not in {path}"
+    path.write_text(text.replace(old, new, 1))
+
+
+def png_size(path):
+    head = path.read_bytes()[:24]
+    assert head[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", head[16:24])
+
+
+# KNOWN ANSWER
+
+def test_case_rebuilds_known_markdown(tmp_path):
+    text = datasheet.build(CASE, tmp_path)
+    assert (tmp_path / "doc" / "datasheet.md").read_text() == text
+    assert text == EXPECTED.read_text()
+    for name in PLOTS:
+        assert png_size(tmp_path / "doc" / "plots" / name) == (600, 400)
+
+
+def test_rebuild_is_byte_for_byte(tmp_path):
+    datasheet.build(CASE, tmp_path / "first")
+    datasheet.build(CASE, tmp_path / "second")
+    for name in ["datasheet.md", *(f"plots/{plot}" for plot in PLOTS)]:
+        assert (tmp_path / "first" / "doc" / name).read_bytes() == (tmp_path / "second" / "doc" / name).read_bytes()
+
+
+def test_results_table_rows():
+    text = datasheet.render(datasheet.read_inputs(CASE))[0]
+    rows = {line.split(" | ")[0][2:]: line for line in text.splitlines() if line.startswith("| ")}
+    assert rows["iip2_trimmed"] == ("| iip2_trimmed | binding | >= +50 dBm | +60.14 (1), +50.27 (2) | +47.56 (1), "
+                                    "+44.02 (2) | +81.64 (1), +79.15 (2) | trim.iip2_trimmed_dbm | extracted core "
+                                    "| unmet at slow |")
+    assert rows["trim_step"] == ("| trim_step | binding | <= 0.04 % | 0.03802 | 0.03792 | 0.03794 "
+                                 "| trimspan.step_max_pct | schematic (ktm_load) | met |")
+    assert rows["gain_typical"].startswith("| gain_typical | binding | >= 10 dB | 10.40 |  |  |")
+    assert rows["model_gain"].endswith("| none | none | none | model.gain_err_db | model against extracted core "
+                                       "| not measured |")
+    assert "- iip2_trimmed (unmet at slow): out of reach: best at slow +47.56 dBm" in text
+    assert "- iip2_held (unmet at slow): a stretch row gates nothing" in text
+    assert "- datasheet: the datasheet of this case is its own test" in text
+    assert "- keitrimmixer:spec:logic_*" not in text
+
+
+@pytest.mark.parametrize("minimum, maximum, value, met", [
+    (50, None, 50.0, True),
+    (50, None, 49.99, False),
+    (50, None, -60.14, False),  # a swapped sign
+    (None, 0.04, 0.038, True),
+    (None, 0.04, 0.076, False),  # twice the step
+    (None, 0.5, -0.1, True),
+])
+def test_judge_against_the_limit(minimum, maximum, value, met):
+    row = datasheet.Row("r", "b.f", "dB", minimum, maximum, False, 0, ("tt", "slow"))
+    values = [datasheet.Value("tt", None, value), datasheet.Value("slow", None, 55.0 if minimum else 0.01)]
+    verdict = datasheet.judge(row, values, reason="pending for the test")
+    assert verdict.met == met
+    assert verdict.status == ("met" if met else "unmet at tt")
+
+
+def test_worst_value_in_both_orders():
+    row = datasheet.Row("r", "b.f", "dBm", 50, None, False, 0, ("tt",))
+    for order in ([48.0, 61.0], [61.0, 48.0]):
+        values = [datasheet.Value("tt", None, value) for value in order]
+        assert datasheet.worst_per_corner(row, values) == {"tt": 48.0}
+
+
+def test_frame_is_taken_from_the_register_note(case):
+    (case / "doc" / "notes").mkdir()
+    (case / "doc" / "notes" / "trim_register.md").write_text(
+        "# Trim register\n\nIntro.\n\n## Serial frame\n\nsen low frames six bits, MSB first.\n\n## Reset\n\nOther.\n")
+    text = datasheet.render(datasheet.read_inputs(case))[0]
+    assert "The serial frame, from doc/notes/trim_register.md:\n\nsen low frames six bits, MSB first.\n" in text
+    assert "Missing input" not in text
+    assert "Other." not in text
+
+
+def test_missing_register_note_is_marked_while_pending():
+    text = datasheet.render(datasheet.read_inputs(CASE))[0]
+    assert "**Missing input.** The register's note, doc/notes/trim_register.md, is not written yet" in text
+
+
+def test_check_finds_a_hand_edit(case):
+    datasheet.build(case)
+    assert datasheet.check(case) == []
+    edit(case / "doc" / "datasheet.md", "| iip3 | binding |", "| iip3 | stretch |")
+    differences = datasheet.check(case)
+    assert "+| iip3 | binding | >= -10 dBm | -4.18 | -4.36 | -4.08 | twotone.iip3_dbm | extracted core | met |" \
+        in differences
+
+
+# MISSING OR GARBLED INPUTS
+
+SNAPSHOT = "doc/records/signoff_values.csv"
+CODES_TT = "doc/records/model_codes_tt.csv"
+SAMPLES_TT = "doc/records/model_samples_tt.csv"
+SAMPLES_SLOW = "doc/records/model_samples_slow.csv"
+BLOCKER_TT = "doc/records/model_blocker_tt.csv"
+FIT_SLOW = "doc/records/model_fit_slow.csv"
+
+
+@pytest.mark.parametrize("path, old, new, message", [
+    (SNAPSHOT, "# .ci/run in a clean clone at 0123abc on ngspice-45\n", "", "first line must be a comment"),
+    (SNAPSHOT, "at 0123abc", "at HEAD", "first line must be a comment"),
+    (SNAPSHOT, "row,where,value,unit,netlist", "row,where,value,unit", "header"),
+    (SNAPSHOT, "iip3,slow,-4.3622", "iip3,slow,n/a", "value 'n/a' is not a number"),
+    (SNAPSHOT, "iip3,slow,-4.3622", "iip3,slow,nan", "not finite"),
+    (SNAPSHOT, "iip3,slow,-4.3622,dBm,schematic\n", "", r"row iip3 is not met .* \(no value at slow\)"),
+    (SNAPSHOT, "gain_corners,tt,", "gain_wide,tt,", "row 'gain_wide' is not in"),
+    (SNAPSHOT, "iip2_trimmed,tt sample 2", "iip2_trimmed,tt sample 3", "has no sample 3"),
+    (SNAPSHOT, "iip2_trimmed,tt sample 2", "iip2_trimmed,tt", "has 2 samples"),
+    (SNAPSHOT, "gain_typical,tt,", "gain_typical,slow,", "not held at corner 'slow'"),
+    (SNAPSHOT, "gain_typical,tt,10.3987,dB", "gain_typical,tt,10.3987,dBm", "is in 'dB', not 'dBm'"),
+    (SNAPSHOT, "nf_dsb,tt,4.2013,dB,schematic", "nf_dsb,tt,4.2013,dB,drawn", "netlist 'drawn'"),
+    (SNAPSHOT, "nf_dsb,tt,4.2013,dB,schematic", "nf_dsb,tt,4.2013,dB", "3 cells|4 cells"),
+    (SNAPSHOT, "iip3,slow,-4.3622", "iip3,slow,-14.3622", r"row iip3 is not met .* \(unmet at slow\)"),
+    (CODES_TT, "# make model-codes CORNER=tt, on commit 0123abc, from the Verilog-A model (test case)\n", "",
+     "begins with no comment line"),
+    (CODES_TT, "make model-codes", "model-codes", "no make target"),
+    (CODES_TT, "on commit 0123abc", "on the working tree", "no commit"),
+    (CODES_TT, "from the Verilog-A model", "from the transistors", "do not say that it comes from the model"),
+    (CODES_TT, "code,iip2_dbm,im2_phase_deg", "code,iip2_dbm", "header"),
+    (CODES_TT, "\n-32,", "\n-31,", "code -31 is repeated"),
+    (CODES_TT, "\n-32,", "\n32,", r"outside -32..\+31"),
+    (CODES_TT, "\n-32,", "\n-32.5,", "not an integer"),
+    (SAMPLES_TT, "1,29,0,77.11,75.80,1.31", "1,29,0,77.11,75.80,-1.31", "less the transistors'"),
+    (SAMPLES_TT, "1,29,0,77.11,75.80,1.31", "1,29,2,77.11,75.80,1.31", "not 0 or 1"),
+    (SAMPLES_TT, "1,29,0,77.11,75.80,1.31", "1,29,1,77.11,75.80,1.31", "marked clipped"),
+    (SAMPLES_TT, "\n3,25,", "\n2,25,", "sample 2 is repeated"),
+    (SAMPLES_SLOW, "2,31,1,45.310,30,", "2,31,1,45.310,33,", r"code 33 is outside -32..\+31"),
+    (SAMPLES_SLOW, "# python3 -m ktm.modelrecords samples", "# ktm.modelrecords samples",
+     "no make target or python3 -m ktm command"),
+    (BLOCKER_TT, "prf_dbm,code,iip2_dbm,iip3_dbm", "prf_dbm,code,iip2_dbm", "header"),
+    (BLOCKER_TT, "\n-35,0,", "\n-40,0,", "repeated"),
+    (FIT_SLOW, "gain_err_db,", "gain_error_db,", "lacks gain_err_db"),
+    (FIT_SLOW, "gain_db,10.61", "gain_db,inf", "not finite"),
+    (FIT_SLOW, "gain_db,10.61", "gain_db,10.61\n\ngain_x,1", "blank or comment line among the rows"),
+    ("signoff/pending", "datasheet                           the datasheet of this case is its own test",
+     "datasheet", "datasheet has no reason"),
+    ("signoff/keitrimmixer.limits.toml", 'name = "iip3"', 'name = "iip3', "does not parse"),
+    ("signoff/keitrimmixer.limits.toml", 'figure = "noise.nf_dsb_db"', 'figure = "sweep.nf_dsb_db"',
+     "bench sweep has no source"),
+    ("signoff/pending", "keitrimmixer:spec:model_gain ", "keitrimmixer:spec:model_gain_x ",
+     "row model_gain is not met"),
+    ("doc/records/trim_register_ports.csv", "sclk,in,", "sclk,up,", "a direction"),
+])
+def test_garbled_input_fails(case, path, old, new, message):
+    edit(case / path, old, new)
+    with pytest.raises(MeasureError, match=message):
+        datasheet.build(case, case / "out")
+    assert not (case / "out").exists()
+
+
+@pytest.mark.parametrize("path, message", [
+    (SNAPSHOT, "snapshot doc/records/signoff_values.csv does not exist"),
+    (CODES_TT, "model record doc/records/model_codes_tt.csv does not exist"),
+    ("doc/records/model_samples_slow.csv", "does not exist"),
+    (BLOCKER_TT, "does not exist"),
+    ("doc/records/model_fit_fast.csv", "does not exist"),
+    ("doc/records/trim_register_ports.csv", "register table doc/records/trim_register_ports.csv does not exist"),
+    ("doc/layout.png", "layout picture doc/layout.png does not exist"),
+    ("signoff/pending", "pending list signoff/pending does not exist"),
+])
+def test_missing_input_fails(case, path, message):
+    (case / path).unlink()
+    with pytest.raises(MeasureError, match=message):
+        datasheet.build(case, case / "out")
+
+
+def test_register_note_is_needed_once_the_register_exists(case):
+    (case / "rtl").mkdir()
+    (case / "rtl" / "ktm_trim_reg.sv").write_text("// Trim register.\nmodule ktm_trim_reg; endmodule\n")
+    with pytest.raises(MeasureError, match="trim_register.md does not exist, but"):
+        datasheet.read_inputs(case)
+
+
+def test_register_note_is_needed_once_it_is_no_longer_pending(case):
+    edit(case / "signoff" / "pending", "trim_register ", "trim_register_flow ")
+    with pytest.raises(MeasureError, match="trim_register.md does not exist, but"):
+        datasheet.read_inputs(case)
+
+
+def test_register_note_without_a_frame_section_fails(case):
+    (case / "doc" / "notes").mkdir()
+    (case / "doc" / "notes" / "trim_register.md").write_text("# Trim register\n\n## Reset\n\nCode 0.\n")
+    with pytest.raises(MeasureError, match="no section whose heading names the frame"):
+        datasheet.read_inputs(case)
+
+
+def test_command_fails_with_one_line(case):
+    (case / SNAPSHOT).unlink()
+    done = subprocess.run([sys.executable, "-m", "ktm.datasheet", "--root", str(case)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stderr.strip() == "ktm.datasheet: snapshot doc/records/signoff_values.csv does not exist"
+    assert not (case / "doc" / "datasheet.md").exists()
+
+
+def test_check_command_fails_on_a_difference(case):
+    datasheet.build(case)
+    edit(case / "doc" / "datasheet.md", "# keitrimmixer datasheet", "# keitrimmixer data sheet")
+    done = subprocess.run([sys.executable, "-m", "ktm.datasheet", "--root", str(case), "--check"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "+# keitrimmixer datasheet" in done.stdout
+    assert "differs from its rebuild" in done.stderr
+
+
+# COMMITTED DATASHEET
+
+def test_committed_datasheet_is_rebuilt():
+    missing = datasheet.missing_inputs(ROOT)
+    if missing:
+        pytest.skip("inputs not committed yet: " + ", ".join(map(str, missing))
+                    + "; make datasheet-check fails until they are")
+    assert datasheet.check(ROOT) == []
+
+
+def test_missing_committed_inputs_are_listed(case):
+    assert datasheet.missing_inputs(case) == []
+    (case / CODES_TT).unlink()
+    (case / "doc" / "records" / "model_fit_fast.csv").unlink()
+    assert datasheet.missing_inputs(case) == [Path(CODES_TT), Path("doc/records/model_fit_fast.csv")]

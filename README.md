@@ -104,6 +104,7 @@ On a fresh machine, these two commands do all the set-up:
 | `make samples CORNER=tt SAMPLES=20` | the trim over mismatch samples, side by side, tabled in doc/samples_CORNER.md |
 | `make crossings` | gain, two-tone and the crossed-coupling trim at the crossings, tabled in doc/crossings.md |
 | `make floor`, `make convergence` | recorded design runs outside CI |
+| `make datasheet` | writes doc/datasheet.md and doc/plots/ from the committed limits, signoff/pending and the records in doc/records/ (`make datasheet-check` rebuilds it aside and compares) |
 
 `python3 sizing/budget.py` prints the gain, power, headroom and IIP2 budgets beside the bench figures
 that check them.
