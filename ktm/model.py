@@ -167,21 +167,21 @@ def sweep(path, names):
     return table[:, 0], {name: table[:, header.index(name)] for name in names}
 
 
-def netlist_capacitance(path, nets):
-    """Sum of every capacitor inside .subckt ktm_core that touches each net, couplings counted whole."""
+def core_capacitor_lines(path):
+    """(name, node, node, value) of every capacitor inside .subckt ktm_core, nodes in lower case."""
     text = Path(path).read_text(errors="replace")
-    totals = {net: 0.0 for net in nets}
+    found = []
     inside = False
-    found = False
+    seen = False
     for raw in text.splitlines():
         line = strip_comment(raw).strip()
-        if not line or line.startswith("*"):
-            continue
         words = line.split()
+        if not words or line.startswith("*"):
+            continue
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1].lower() == "ktm_core"
-            found = found or inside
+            seen = seen or inside
             continue
         if keyword == ".ends":
             inside = False
@@ -194,11 +194,19 @@ def netlist_capacitance(path, nets):
             value = parse_number(words[3])
         except ValueError:
             raise MeasureError(f"{path}: capacitor line {line!r} has no value") from None
-        for node in (words[1].lower(), words[2].lower()):
+        found.append((words[0], words[1].lower(), words[2].lower(), value))
+    if not seen:
+        raise MeasureError(f"{path} holds no .subckt ktm_core")
+    return found
+
+
+def netlist_capacitance(path, nets):
+    """Sum of every capacitor inside .subckt ktm_core that touches each net, couplings counted whole."""
+    totals = {net: 0.0 for net in nets}
+    for _, first, second, value in core_capacitor_lines(path):
+        for node in (first, second):
             if node in totals:
                 totals[node] += value
-    if not found:
-        raise MeasureError(f"{path} holds no .subckt ktm_core")
     return totals
 
 
@@ -209,37 +217,12 @@ MODEL_NETS = CORE_PORTS + ("csp", "csn", "xgm_gp", "xgm_gn", "xquad_glp", "xquad
 
 def core_capacitors(path):
     """Capacitor lines of .subckt ktm_core between nets that the model has, and the total left out."""
-    text = Path(path).read_text(errors="replace")
     kept, skipped = [], 0.0
-    inside = False
-    found = False
-    for raw in text.splitlines():
-        line = strip_comment(raw).strip()
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "ktm_core"
-            found = found or inside
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or keyword[0] != "c":
-            continue
-        if len(words) < 4:
-            raise MeasureError(f"{path}: capacitor line {line!r} is garbled")
-        try:
-            value = parse_number(words[3])
-        except ValueError:
-            raise MeasureError(f"{path}: capacitor line {line!r} has no value") from None
-        if words[1].lower() in MODEL_NETS and words[2].lower() in MODEL_NETS:
-            kept.append(f"{words[0]} {words[1].lower()} {words[2].lower()} {value:.6g}")
+    for name, first, second, value in core_capacitor_lines(path):
+        if first in MODEL_NETS and second in MODEL_NETS:
+            kept.append(f"{name} {first} {second} {value:.6g}")
         else:
             skipped += value
-    if not found:
-        raise MeasureError(f"{path} holds no .subckt ktm_core")
     return kept, skipped
 
 
@@ -636,8 +619,8 @@ def main(argv=None, environ=None):
         print(f"ktm.model: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    for figure, value in figures:
+        print(f"{figure} = {value:.6g}")
     if args.record:
         from ktm.modelrecords import core_name, write_csv
         command = "python3 -m ktm.model " + " ".join(argv if argv is not None else sys.argv[1:])

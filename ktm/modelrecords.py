@@ -31,6 +31,8 @@ class Part:
     def __init__(self, root, corner, sample, core, workdir, environ):
         setup = standalone(environ, root, corner, sample, workdir, LIMITS, core)
         self.osdi = compile_model(root, setup.workdir)
+        # With --jobs above 1 the CPU time printed for each run counts every ngspice that ended
+        # meanwhile, since children's time is taken for the whole process. The record's total is right.
         self.sim = Simulator(root, setup.header, setup.netlist, setup.workdir,
                              NgspiceRunner(setup.environ, "ktm.modelrecords"))
         temperature = float(corner_table(root, corner, LIMITS)["temp"])
