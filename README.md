@@ -24,8 +24,9 @@ for an IIP2 of at least +50 dBm after that trim.
 
 ## Results
 
-Every figure below comes from the `.ci/run` in a clean clone at commit fcf2329 on ngspice-45
-(doc/timing.md). In that run every bench of the mixer takes ktm_core from the reduced extraction of
+Every figure below comes from the `.ci/run` in a clean clone at commit ad69eba on ngspice-45
+(doc/timing.md), whose sign-off values equal those of doc/records/signoff_values.csv, the snapshot that
+doc/datasheet.md is built from. In that run every bench of the mixer takes ktm_core from the reduced extraction of
 its layout (build/extracted/ktm_core_reduced.spice, doc/notes/layout.md) and ktm_bias from its
 schematic, so the gain, trim, twotone and power figures are from the drawn core. trimspan runs
 ktm_load alone from its schematic. The noise bench never instantiates ktm_core and builds its circuit
@@ -44,7 +45,10 @@ fast is ff, 1.26 V, 85 C with bcs passives. The trim rows use mismatch samples 1
 | trim_span_pos, trim_span_neg | >= 1 % | 1.161 % | 1.157 % | 1.158 % | trimspan (schematic) | met |
 | trim_step | <= 0.04 % | 0.0380 % | 0.0379 % | 0.0379 % | trimspan (schematic) | met |
 | power | <= 6 mW at tt, LO on | 5.76 mW | | | power | met |
-| model_gain | <= 0.5 dB | | | | model | not built |
+| model_gain | <= 0.5 dB | 0.40 dB | 0.18 dB | 0.47 dB | model (Verilog-A against the drawn core) | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | logic (RTL and gates in Icarus) | met |
+| flow_route | 0 violations | 0 | | | flow | met |
+| flow_slack_slow, flow_slack_fast | >= 0 ns, 5 % derate | 0.514 ns, 0.110 ns | | | flow | met |
 | iip2_held (stretch) | >= +45 dBm | | +47.56, +44.02 dBm | +55.59, +66.01 dBm | trimheld | missed at slow |
 | nf_dsb (stretch, estimate) | <= 12 dB | 4.20 dB | 4.14 dB | 4.40 dB | noise (schematic) | met |
 
@@ -54,6 +58,11 @@ IIP2 at code 0 of +42.6, +40.7 and +43.6 dBm, and M1 kept 68, 102 and 21 mV of h
 switches 152, 121 and 184 mV at tt, slow and fast. The same rows on the schematic, with estimated wire
 loads, are in the README of commit 7c1b96b: 11.21 dB of gain at tt and trimmed IIP2 of +84.37 and
 +75.88 dBm at tt and +48.38 and +48.17 dBm at slow.
+
+In the same run the d_cosim bench loaded code -13 through the register at each corner and read it back,
+with a gain of 10.43, 10.74 and 9.67 dB and an imbalance of 0.278, 0.256 and 0.302 % read from the IF
+DC (C_k left out, doc/notes/trim_register.md). The three planted faults of the main configuration
+(swapped_bit_groups, lsb_first_shift, gb_diode_fingers) were caught.
 
 The drawn core's own configuration, signoff/ktm_core.toml, ended SIGNOFF PASS in the same run: DRC
 clean, LVS matched, and a trim step of 0.0303 to 0.0304 % on the extracted core at the three corners

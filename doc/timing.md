@@ -32,6 +32,19 @@ clean-clone CI run at fcf2329, ktm.trim printed 2088 s of CPU for 26 two-tone ru
 trimheld 1571 s for 20 runs (79 s a run), the longest runs of CI. Magic's own netlist, before the
 reduction, took 847 s for one gain run and did not finish one two-tone run in 1798 s.
 
+## Model, trim register and d_cosim benches
+
+| run | user + system CPU | wall | note |
+|---|---|---|---|
+| `python3 -m ktm.model --corner tt --nominal --core build/extracted/ktm_core_reduced.spice` | 58 s | 60 s | of which 32 s the transistor gain run and about 5 s each of four transistor quad transients; the model's own runs take 0.5 to 4 s |
+| `signoff sim signoff/keitrimmixer.toml model --corner tt` | about 60 s | 71 s | the same under signoff |
+| `python3 -m ktm.modelrecords codes --corner tt`, 64 model two-tone runs and the fit | 293 s | 145 s | 3 at a time |
+| `python3 -m ktm.modelrecords samples --corner tt --samples 20` | 679 s | 464 s | 4 at a time, schematic |
+| `python3 -m ktm.logic` | 0.75 s | 0.75 s | yosys and four Icarus runs |
+| `python3 -m ktm.flow`, NUM_CORES=2 | 67 s and 75 s | 56 s and 64 s | two runs, the whole stock flow and two STA runs each |
+| `signoff sim signoff/keitrimmixer.toml cosim --corner tt --samples 0` | 92 s | 93 s | drawn core, 360 ns transient; slow 99 s and fast 89 s, the three side by side |
+| `signoff run signoff/keitrimmixer.toml` in a clean clone at 7a14806 | 4790 s | 823 s | after make extracted and make cosim-vvp, the run whose values doc/records/signoff_values.csv holds; spec 13 of 14 in 799 s, faults 3 of 3 in 23 s |
+
 ## Whole sign-off
 
 | run | user CPU | wall | note |
@@ -43,6 +56,7 @@ reduction, took 847 s for one gain run and did not finish one two-tone run in 17
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, commit 1e39518 | 3703 s | 858 s | a 4-job mismatch-sample run of this project shared the machine for its first 12 minutes; signoff/keitrimmixer.toml's spec items took 689 s and signoff/ktm_core.toml (DRC, LVS, extraction, core_dc and the layout fault) about 130 s; both verdicts as in the README |
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, commit fcf2329, drawn core | 4241 s | 918 s | nothing else ran on the machine; signoff/keitrimmixer.toml's spec items took 722 s and signoff/ktm_core.toml about 150 s; both verdicts as in the README |
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, commit 1214d94, drawn core | 4640 s | 1000 s | nothing else ran on the machine; the spec items took 815 s; same verdicts and figures as at fcf2329 |
+| `.ci/run` in a clean clone with an empty HOME, 2026-12-23, commit ad69eba, with the model, trim register, flow, d_cosim and datasheet | 5216 s (5292 s with system) | 1079 s | nothing else of this project's ran beside it; spec 13 of 14 in 771 s, faults 3 of 3; signoff/ktm_core.toml about 140 s; the three cosim runs side by side after sign-off; 490 % CPU. On 2 cores its CPU time needs at least 44 minutes, which has not been measured |
 
 In the run at commit fcf2329 the time from each run folder's creation to its last write, summed over
 a bench's folders, was 237 s for twotone, 94 s for gain and under 5 s for each of noise, power and
