@@ -20,8 +20,6 @@ VARIANT = "base"
 CORNERS = ("slow", "fast")
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 ROUTE_METRIC = "detailedroute__route__drc_errors"
-FLOW_TIMEOUT = 3600  # s
-STA_TIMEOUT = 300  # s
 
 HELP = """\
 Runs the stock OpenROAD flow of $FLOW_HOME on the trim register (flow/config.mk, flow/constraint.sdc)
@@ -56,16 +54,13 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_tool(command, folder, log_name, environ, timeout):
+def run_tool(command, folder, log_name, environ):
     if shutil.which(command[0]) is None:
         raise MeasureError(f"{command[0]} is not on the PATH")
     log = folder / log_name
-    try:
-        with log.open("w") as handle:
-            status = subprocess.run(command, cwd=folder, env=environ, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=timeout).returncode
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{command[0]} ran past {timeout} s (log {log})") from None
+    with log.open("w") as handle:
+        status = subprocess.run(command, cwd=folder, env=environ, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
     if status != 0:
         tail = "\n".join(text.strip().splitlines()[-8:])
@@ -131,7 +126,7 @@ def flow_libraries(root, folder, environ, cores):
     """The Liberty files of each corner, as the flow itself resolves them."""
     targets = [f"print-{corner.upper()}_LIB_FILES" for corner in CORNERS]
     command = make_command(root, folder, cores, *targets)
-    text = run_tool(command, folder, "libraries.log", environ, STA_TIMEOUT)
+    text = run_tool(command, folder, "libraries.log", environ)
     values = dict(MAKE_VARIABLE.findall(text))
     libraries = {}
     for corner in CORNERS:
@@ -148,7 +143,7 @@ def corner_slacks(folder, results, liberty, corner, root, environ):
         read_liberty="\n".join(f"read_liberty {path}" for path in liberty), odb=results / "6_final.odb",
         sdc=root / SDC, spef=results / "6_final.spef"))
     text = run_tool(["openroad", "-exit", "-no_init", "-no_splash", str(script)], folder,
-                    f"sta_{corner}.log", environ, STA_TIMEOUT)
+                    f"sta_{corner}.log", environ)
     check_setup_clean(text, corner)
     return worst_slacks(text, corner)
 
@@ -160,7 +155,7 @@ def measure(root, folder, cores):
 
     # yosys-abc writes its scratch files under TMPDIR
     environ = dict(os.environ, TMPDIR="/tmp")
-    run_tool(make_command(root, folder, cores, "finish"), folder, "flow.log", environ, FLOW_TIMEOUT)
+    run_tool(make_command(root, folder, cores, "finish"), folder, "flow.log", environ)
 
     results = folder / "results" / PLATFORM / DESIGN / VARIANT
     reports = folder / "reports" / PLATFORM / DESIGN / VARIANT

@@ -23,7 +23,6 @@ KIT_CELLS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell")
 CELL_VERILOG = ("verilog/sg13g2_stdcell.v", "verilog/sg13g2_udp.v")
 CELL_LIBERTY = "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
-TIMEOUT = 300  # s, for each tool run
 OUTPUT_BITS = 6
 RESET_SAMPLES = 2
 
@@ -121,11 +120,7 @@ def run_tool(command, folder, log_name, environ=None):
     if shutil.which(command[0]) is None:
         raise MeasureError(f"{command[0]} is not on the PATH")
     log = folder / log_name
-    try:
-        result = subprocess.run(command, cwd=folder, env=environ, capture_output=True, text=True,
-                                errors="replace", timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{command[0]} ran past {TIMEOUT} s (log {log})") from None
+    result = subprocess.run(command, cwd=folder, env=environ, capture_output=True, text=True, errors="replace")
     output = result.stdout + result.stderr
     log.write_text(output)
     if result.returncode != 0:

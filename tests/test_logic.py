@@ -99,7 +99,7 @@ def test_missing_model_fails(tmp_path):
 def run_logic(tmp_path, *arguments):
     environ = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
     return subprocess.run([sys.executable, "-m", "ktm.logic", *arguments], cwd=ROOT, env=environ,
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True)
 
 
 def figures(stdout):

@@ -77,9 +77,20 @@ Not yet modelled, and candidates for the 0.2 dB aim:
 
 ## Two-tone figures
 
-The model's two-tone figures are printed but bind nothing. At tt on the drawn core the model reads an
-IIP3 of -2.7 dBm (transistors -4.18 dBm in CI) and an IIP2 of +43.8 and +42.7 dBm at codes -16 and
-+15. At code 0 without mismatch its IM2 is 19.2 uV against the transistors' 20.0 uV, so the term that
+The model's two-tone figures are printed but bind nothing. The table sets them beside the transistors
+of the same corner without mismatch, on the drawn core: the model from `make model` at ebd3829
+(doc/records/model_fit_*.csv), the IIP3 from the twotone bench of the clean-clone CI run at ad69eba,
+and the IIP2 at the fit codes from `make selfmix CORNER=...` (the trim without mismatch) at c47e321.
+
+| corner | IIP3 model | IIP3 transistors | IIP2 at -16 model | transistors | IIP2 at +15 model | transistors |
+|---|---|---|---|---|---|---|
+| tt | -2.71 dBm | -4.18 dBm | +43.83 dBm | +40.27 dBm | +42.61 dBm | +45.59 dBm |
+| slow | -1.97 dBm | -4.36 dBm | +44.49 dBm | +39.43 dBm | +40.55 dBm | +42.27 dBm |
+| fast | -4.15 dBm | -4.08 dBm | +40.82 dBm | +39.96 dBm | +46.10 dBm | +49.41 dBm |
+
+The model's IIP3 is 1.5 and 2.4 dB optimistic at tt and slow and within 0.1 dB at fast. At the fit
+codes the model differs by -3.3 to +5.1 dB, and at tt and slow its IIP2 falls with the code where the
+transistors' rises. At code 0 without mismatch its IM2 is 19.2 uV against the transistors' 20.0 uV, so the term that
 the trim must cancel is modelled. The trim's lever is not. From code 0 to code 31 the transistors'
 IM2 falls from 20.0 to 7.9 uV, while the model's rises from 19.2 to 22.0 uV. Over all 64 codes
 (`make model-codes`, doc/records/model_codes_tt.csv) the model's IIP2 stays between +42.1 and
