@@ -159,8 +159,8 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        dBm (+135.2 dBm), from the table in ``doc/notes/numerical_floor.md``. Nulls near +29 still
        need the refit, so a fit takes five two-tone runs.
      - CI's own times in ``doc/timing.md``: 4241 s of CPU and 918 s of wall time at fcf2329 with the
-       drawn core, and 5292 s and 1079 s at ad69eba with the model, trim register, flow, d_cosim and
-       datasheet added, against the 6,000 CPU-seconds that fit a 2-core machine. The 2-core wall
+       drawn core, and 5292 s and 1079 s at ad69eba (5138 s and 1060 s at 76b879b) with the model, trim
+       register, flow, d_cosim and datasheet added, against the 6,000 CPU-seconds that fit a 2-core machine. The 2-core wall
        time has not been measured. The fits still need the refit.
    * - R14
      - The 20-sample run was serial, and the crossings had not been run.
