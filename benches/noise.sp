@@ -10,7 +10,7 @@ keitrimmixer DSB noise figure estimates from .noise, switches held hard and held
 * switching speed (every point is a static operating point), R_lb and LO source noise (common to both
 * pairs, so it cancels at the IF), mismatch, and the phase of the transfer (p is a magnitude).
 .param rsrc=100 iload=0.85m
-.param plo=2 flo=2.4e9 npts=16
+.param plo=2 flo=2.4e9 phlo=0 npts=16
 .csparam npts={npts}
 .include $ROOT/blocks/ktm_gm.spice
 .include $ROOT/blocks/ktm_quad.spice
@@ -46,13 +46,9 @@ Cl lp ln 1p
 .param vif_cm=0.78
 
 * LO DRIVE AT THE GATES
-* The source of mixer_fixture.inc drives a quad of its own, with its own Gm, bias and load, so that
+* The mixer fixture's LO source drives a quad of its own, with its own Gm, bias and load, so that
 * nothing of it is shared with the held quad but the ideal supply and trim sources.
-.param vlo={sqrt(8*rsrc*1e-3*pwr(10, plo/10))}
-Vlop los 0 dc 0 sin(0 {vlo/2} {flo})
-Vlon lns 0 dc 0 sin(0 {-vlo/2} {flo})
-Rlop los lop {rsrc/2}
-Rlon lns lon {rsrc/2}
+.include $ROOT/benches/lo_source.inc
 Iref_lo vdd iref_lo 50u
 Xbias_lo iref_lo gb_lo lb_lo vbp_lo vdd 0 ktm_bias
 Rrfp_lo rfp_lo 0 {rsrc/2}

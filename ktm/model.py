@@ -12,10 +12,10 @@ import numpy as np
 from ktm import MeasureError
 from ktm import intercept
 from ktm import phasor
-from ktm.post import RECORD, Stimulus, read_stimulus, read_twotone
-from ktm.records import read_figure, read_wrdata
+from ktm.post import RECORD, gain, read_stimulus, read_twotone, window_mean
+from ktm.records import read_columns, read_figure, read_wrdata
 from ktm.spice import ASSIGNMENT, parse_number, strip_comment
-from ktm.trim import LIMITS, LOG_ERROR, NgspiceRunner, from_signoff, standalone
+from ktm.trim import LIMITS, NgspiceRunner, check_run, from_signoff, standalone
 
 SOURCE = Path("model/keitrimmixer.va")
 DECKS = Path("benches/model")
@@ -113,11 +113,7 @@ class Simulator:
             render(self.root, deck, self.header, netlist or self.netlist, values, osdi))
         print(f"ktm.model: {name} in {folder}", file=sys.stderr)
         status, log = self.runner(folder)
-        if status != 0:
-            raise MeasureError(f"ngspice exited with status {status} in {folder}")
-        errors = [line.strip() for line in log.splitlines() if LOG_ERROR.search(line)]
-        if errors:
-            raise MeasureError(f"ngspice reported an error in {folder}: {errors[0]}")
+        check_run(status, log, folder)
         for record in records:
             if not (folder / record).is_file():
                 raise MeasureError(f"{folder} holds no {record}")
@@ -141,10 +137,6 @@ def compile_model(root, workdir):
 
 
 # RECORDS
-
-def columns(path, names):
-    return {name: read_wrdata(path, name) for name in names}
-
 
 def sweep(path, names):
     """Columns of a DC sweep written by wrdata, with its swept value as the first column."""
@@ -362,7 +354,7 @@ class Fit:
 
 def quad_conversion(folder):
     record = folder / "quad_out.txt"
-    data = columns(record, ("iif", "vg", "vlo", "vcs", "vlop", "vglp", "ilop"))
+    data = read_columns(record, ("iif", "vg", "vlo", "vcs", "vlop", "vglp", "ilop"))
     window = dict(tset=QUAD_SETTLE, twin=QUAD_WINDOW)
     conversion = abs(phasor.tone(data["iif"], IF_FREQUENCY, **window)) / QUAD_TONE
     gate = abs(phasor.tone(data["vg"], LO_FREQUENCY, **window))
@@ -370,9 +362,7 @@ def quad_conversion(folder):
     drop = phasor.tone(data["vlop"], LO_FREQUENCY, **window) - phasor.tone(data["vglp"], LO_FREQUENCY, **window)
     current = abs(phasor.tone(data["ilop"], LO_FREQUENCY, **window))
     c_lo = current / (2 * math.pi * LO_FREQUENCY * abs(drop))
-    start = round(QUAD_SETTLE / data["vcs"].step)
-    count = round(QUAD_WINDOW / data["vcs"].step)
-    vcs_mean = float(np.mean(data["vcs"].values[start:start + count]))
+    vcs_mean = float(np.mean(window_mean(data["vcs"], QUAD_SETTLE, QUAD_WINDOW, "vcs")))
     return conversion, gate / port, c_lo, vcs_mean
 
 
@@ -539,7 +529,6 @@ def fit_switch_capacitance(sim, model, values, target, osdi):
 
 def gain_of(folder, deck):
     stimulus = read_stimulus(deck, "gain")
-    from ktm.post import gain
     return gain(stimulus, read_wrdata(folder / RECORD))
 
 

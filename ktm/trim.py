@@ -299,6 +299,15 @@ class NgspiceRunner:
         return status, log.read_text(errors="replace")
 
 
+def check_run(status, log, folder):
+    """A run that exited non-zero or logged an error gives no figure."""
+    if status != 0:
+        raise MeasureError(f"ngspice exited with status {status} in {folder}")
+    errors = [line.strip() for line in log.splitlines() if LOG_ERROR.search(line)]
+    if errors:
+        raise MeasureError(f"ngspice reported an error in {folder}: {errors[0]}")
+
+
 def child_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -341,11 +350,7 @@ class TrimBench:
         deck.write_text(self.template.render(code, header, self.netlist, self.root))
         self.report(f"ktm.trim: {role} at code {code} in {folder}")
         status, log = self.runner(folder)
-        if status != 0:
-            raise MeasureError(f"ngspice exited with status {status} in {folder}")
-        errors = [line.strip() for line in log.splitlines() if LOG_ERROR.search(line)]
-        if errors:
-            raise MeasureError(f"ngspice reported an error in {folder}: {errors[0]}")
+        check_run(status, log, folder)
         bias = read_figure(log, "bias_gb_v", f"ngspice log in {folder}")
         run = Run(role, code, header, folder, bias, read_twotone(folder, deck))
         self.runs.append(run)

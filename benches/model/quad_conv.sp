@@ -1,14 +1,9 @@
 keitrimmixer model fit: quad conversion of a current tone at the CS nodes
 .include $ROOT/blocks/ktm_quad.spice
-.param rsrc=100 flo=2.4e9 plo=2 phlo=0 lopol=1
+.param rsrc=100 flo=2.4e9 plo=2 phlo=0
 .param ftone=2.405e9 itone=20u isw=1m vcs=0.25 vif=0.78 vlb=0.8 c_cs=0.3p g_out=1m
 
-* LO SOURCE, 100 OHM DIFFERENTIAL, AS IN THE MIXER FIXTURE
-.param vlo={sqrt(8*rsrc*1e-3*pwr(10, plo/10))}
-Vlop los 0 dc 0 sin(0 {lopol*vlo/2} {flo} 0 0 {phlo})
-Vlon lns 0 dc 0 sin(0 {-lopol*vlo/2} {flo} 0 0 {phlo})
-Rlop los lop {rsrc/2}
-Rlon lns lon {rsrc/2}
+.include $ROOT/benches/lo_source.inc
 Vlb lb 0 {vlb}
 
 * CS NODES: THE TRANSCONDUCTOR AS A CURRENT WITH ITS OUTPUT ADMITTANCE, PLUS THE DRAWN WIRING

@@ -34,8 +34,10 @@ working tree before the first commit of the model:
 | slow | 10.70 dB | 10.52 dB | 0.18 dB |
 | fast | 9.65 dB | 9.18 dB | 0.47 dB |
 
-This meets the specification's 0.5 dB but not the 0.2 dB that we aimed for. The model reads low at
-every corner. On the schematic core at tt it reads 10.58 dB against 11.21 dB (0.63 dB), so a part of
+In the clean-clone CI runs at ad69eba and 76b879b the row read 0.403, 0.181 and 0.469 dB. This meets
+the specification's 0.5 dB but not the 0.2 dB that we aimed for. The model reads low at every corner.
+On the schematic core at tt (`python3 -m ktm.model --corner tt --nominal`, same working tree) it reads
+10.58 dB against 11.21 dB (0.63 dB), so a part of
 the agreement on the drawn core is a cancellation between what the model leaves out and what the
 drawn CS couplings cost.
 
@@ -44,8 +46,9 @@ of the four transistor quad transients. The model's own two-tone run takes 3 to 
 
 ## What the gain split showed
 
-Each step below was one run of the fit and gain at tt (extracted, then schematic core), on a working
-copy, with the figure as model minus transistors.
+Each step below was one standalone run of `python3 -m ktm.model --corner tt --nominal` (extracted,
+then schematic core) on the working tree as it then stood, with the figure as model minus
+transistors.
 
 | step | extracted | schematic |
 |---|---|---|
@@ -56,16 +59,16 @@ copy, with the figure as model minus transistors.
 | IF held at the load's drop in the quad runs | +0.72 dB | +0.51 dB |
 | gate-drain capacitance of the pair as its own element | -0.40 dB (slow -0.18, fast -0.47) | -0.63 dB |
 
-Diagnostic runs, on copies of the model netlist with one block swapped back to transistors (schematic
-core, tt, after the fourth step): all model 11.69 dB, transistor gm 11.26 dB, transistor quad
+Diagnostic runs of the gain deck, made by hand outside CI with an uncommitted script on copies of the
+model netlist with one block swapped back to transistors (schematic core, tt, after the fourth step): all model 11.69 dB, transistor gm 11.26 dB, transistor quad
 11.53 dB, transistor load 11.71 dB, all transistors 11.21 dB. So the transconductor carried most of the
 error. Alone, with CS driven at 0.386 V plus 55 mV at 4.8 GHz, model and transistor transconductors
 gave the same 2.405 GHz current within 0.2 %, and image currents at 2.395 GHz of 1.7 and 3.2 uA
 against 136 uA. The error therefore comes from the transconductor's interaction with the CS node,
 which the gate-drain element addresses in part.
 
-On the drawn core the transistors lose 0.81 dB against the schematic. Removing the capacitors that
-touch csp or csn from the reduced extraction brings the gain back to 11.17 dB, removing all of them
+On the drawn core the transistors lose 0.81 dB against the schematic. In gain runs made by hand on
+edited copies of the reduced extraction (tt, no mismatch), removing the capacitors that touch csp or csn from the reduced extraction brings the gain back to 11.17 dB, removing all of them
 to 11.29 dB, and dropping the drawn junction areas lowers it to 9.89 dB. The CS couplings, not the
 drawn junctions, cost the gain.
 
@@ -91,22 +94,36 @@ and the IIP2 at the fit codes from `make selfmix CORNER=...` (the trim without m
 The model's IIP3 is 1.5 and 2.4 dB optimistic at tt and slow and within 0.1 dB at fast. At the fit
 codes the model differs by -3.3 to +5.1 dB, and at tt and slow its IIP2 falls with the code where the
 transistors' rises. At code 0 without mismatch its IM2 is 19.2 uV against the transistors' 20.0 uV, so the term that
-the trim must cancel is modelled. The trim's lever is not. From code 0 to code 31 the transistors'
+the trim must cancel is modelled. These transistor figures come from two runs of benches/twotone.sp on
+the reduced extraction at tt without mismatch, at codes 0 and 31, made by hand outside CI with an
+uncommitted script. The trim's lever is not. From code 0 to code 31 the transistors'
 IM2 falls from 20.0 to 7.9 uV, while the model's rises from 19.2 to 22.0 uV. Over all 64 codes
 (`make model-codes`, doc/records/model_codes_tt.csv) the model's IIP2 stays between +42.1 and
 +44.7 dBm. The trimmed figures over the samples (doc/records/model_samples_tt.csv) therefore differ
 from the transistor trim by -42 to +18 dB, and they are recorded as the model's, with that difference
 beside each.
 
-The lever is the common-mode IM2 current that reaches the load. The pair's g2 alone would give about
-25 uA per side at -30 dBm tones, while the lever shows about 2 uA in the transistors, so the g2 term is
-mostly cancelled by the pair's response to its own CS voltage. Diagnostic runs of the model at tt
-(drawn core, codes 0 and 31) show how fine that balance is. With the drain terms set to zero the
+The lever is the common-mode IM2 current that reaches the load. By hand, the pair's g2 alone would give about
+25 uA per side at -30 dBm tones (2 g2 U^2 with U = 13 mV at the gate), while the change of the
+transistors' IM2 over the code's change of imbalance shows about 2 uA, so the g2 term is
+mostly cancelled by the pair's response to its own CS voltage. Diagnostic runs of the model's two-tone deck at
+tt, made by hand with an uncommitted script on copies of the model netlist of the tt fit (drawn core,
+codes 0 and 31), show how fine that balance is. With the drain terms set to zero the
 IM2 goes from 13.3 to 36.1 uV, without gx21 alone from 16.3 to 19.7 uV, and without the gate-drain
 capacitance from 27.5 to 13.2 uV, which has the transistors' sign and size. The gate-drain element
 couples the CS node's ripple at twice the LO into the gate, where g2 mixes it with the tones, so it
 acts on both the gain and the lever. The model does not yet hold that balance, and the pending row
 model_trim_lever keeps it open.
+
+## Deck traps met
+
+- `gt` is ngspice's greater-than operator in control expressions, so a vector of that name gave
+  "RHS invalid" and no figure. The AC deck names its transadmittance gtr.
+- wrdata writes a vector of the const plot as a single row. The trimspan deck copies its per-code
+  resistances into a new plot with the trim word as its scale before writing them.
+- ngspice keeps the first definition of a subcircuit and warns about the rest. The model's decks rely
+  on it: the model netlist, included first, defines ktm_gm, ktm_quad and ktm_load, and the block
+  files that the decks include afterwards are ignored.
 
 ## Planted fault
 
