@@ -25,7 +25,7 @@ for an IIP2 of at least +50 dBm after that trim.
 ## Results
 
 Every figure below comes from the `.ci/run` in a clean clone at commit ad69eba on ngspice-45, repeated
-with the same figures at 76b879b
+with the same figures at 76b879b and 8c8ed54
 (doc/timing.md), whose sign-off values equal those of doc/records/signoff_values.csv, the snapshot that
 doc/datasheet.md is built from. In that run every bench of the mixer takes ktm_core from the reduced extraction of
 its layout (build/extracted/ktm_core_reduced.spice, doc/notes/layout.md) and ktm_bias from its

@@ -58,6 +58,7 @@ reduction, took 847 s for one gain run and did not finish one two-tone run in 17
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, commit 1214d94, drawn core | 4640 s | 1000 s | nothing else ran on the machine; the spec items took 815 s; same verdicts and figures as at fcf2329 |
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, commit ad69eba, with the model, trim register, flow, d_cosim and datasheet | 5216 s (5292 s with system) | 1079 s | nothing else of this project's ran beside it; spec 13 of 14 in 771 s, faults 3 of 3; signoff/ktm_core.toml about 140 s; the three cosim runs side by side after sign-off; 490 % CPU. On 2 cores its CPU time needs at least 44 minutes, which has not been measured |
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-23, commit 76b879b | 5064 s (5138 s with system) | 1060 s | the same benches, the logic and flow commands without time-outs; spec 13 of 14 in 751 s, faults 3 of 3; same figures and verdicts as at ad69eba |
+| `.ci/run` in a clean clone with an empty HOME, 2026-12-24, commit 8c8ed54 | 4657 s (4724 s with system) | 994 s | LO source shared by the decks; spec 13 of 14 in 705 s, faults 3 of 3; the same sign-off values as doc/records/signoff_values.csv and the same verdicts |
 
 In the run at commit fcf2329 the time from each run folder's creation to its last write, summed over
 a bench's folders, was 237 s for twotone, 94 s for gain and under 5 s for each of noise, power and
