@@ -50,12 +50,14 @@ vr3 rp r3 0
 vr4 rp r4 0
 vr5 rp r5 0
 vr6 rp r6 0
+vr7 rp r7 0
 xr1 r1 0 0 rppd w=0.5u l=6.225u
 xr2 r2 0 0 rppd w=0.5u l=9.57u
 xr3 r3 0 0 rppd w=0.5u l=10.25u
 xr4 r4 0 0 rppd w=8u l=15.06u
 xr5 r5 0 0 rppd w=50u l=4.73u
 xr6 r6 0 0 rppd w=0.5u l=2.185u
+xr7 r7 0 0 rppd w=8u l=10.515u
 vc cp 0 dc 0 ac 1
 vc1 cp c1 0
 vc2 cp c2 0
@@ -123,9 +125,9 @@ end
 option temp=27
 
 * RPPD AND CMIM
-save i(vr1) i(vr2) i(vr3) i(vr4) i(vr5) i(vr6) i(vc1) i(vc2) i(vc3)
+save i(vr1) i(vr2) i(vr3) i(vr4) i(vr5) i(vr6) i(vr7) i(vc1) i(vc2) i(vc3)
 dc vr 0.05 0.2 0.05
-wrdata rppd.dat i(vr1) i(vr2) i(vr3) i(vr4) i(vr5) i(vr6)
+wrdata rppd.dat i(vr1) i(vr2) i(vr3) i(vr4) i(vr5) i(vr6) i(vr7)
 ac dec 1 1meg 100meg
 let cmim1 = imag(i(vc1)) / (2 * pi * frequency)
 let cmim2 = imag(i(vc2)) / (2 * pi * frequency)

@@ -265,6 +265,10 @@ def size(targets, table_dir=DEFAULT_TABLES):
     lo_side = cmim_side(t("lo", "c_lo_pf") * 1e-12, grid)
     sizing.add("ktm_quad", ["XCLO1", "XCLO2"], "cap_cmim", lo_side, lo_side,
                value=f"{cmim_value(lo_side) * 1e12:.3f} pF")
+    rlo_w = t("lo", "r_lo_w_um")
+    rlo_l = rppd_length(t("lo", "r_lo_ohm"), rlo_w, grid)
+    sizing.add("ktm_quad", ["XRLO1", "XRLO2"], "rppd", rlo_w, rlo_l,
+               value=f"{rppd_value(rlo_w, rlo_l):.0f} ohm")
     rlb_l = rppd_length(t("lo", "r_lb_ohm"), rppd_w, grid)
     sizing.add("ktm_quad", ["XRLB1", "XRLB2"], "rppd", rppd_w, rlb_l,
                value=f"{rppd_value(rppd_w, rlb_l):.0f} ohm")
