@@ -53,15 +53,19 @@ convergence: setup $(EXTRACTED)
 	$(PYTHON) -m ktm.converge --deck benches/twotone.sp --corner $(CORNER) --sample $(SAMPLE) --code $(CODE) \
 	  $(CORE_FLAG)
 
-# samples: the trim of samples 1 to SAMPLES at one corner, JOBS side by side, tabled in doc/samples_CORNER.md
+# samples: the trim of samples 1 to SAMPLES at one corner on the drawn core, JOBS side by side, tabled in
+# doc/samples_CORNER.md (CROSSED=1 crosses C_k, into doc/samples_CORNER_crossed.md)
 SAMPLES ?= 20
 JOBS ?= $(shell nproc)
-samples: setup
-	$(PYTHON) -m ktm.samples --deck benches/twotone.sp --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS)
+samples: setup $(EXTRACTED)
+	$(PYTHON) -m ktm.samples --deck benches/twotone.sp --corner $(CORNER) --samples $(SAMPLES) --jobs $(JOBS) \
+	  $(CORE_FLAG) $(if $(filter 1,$(CROSSED)),--set ckx=1 --out doc/samples_$(CORNER)_crossed.md \
+	  --work build/samples/$(CORNER)_crossed)
 
-# crossings: gain and twotone at each crossing of benches/crossings.toml, and the slow trim with C_k crossed
+# crossings: gain, twotone and the mismatch-free trim at each crossing of benches/crossings.toml, and the
+# slow trim with C_k crossed, the trims on the drawn core
 crossings: setup $(EXTRACTED)
-	$(PYTHON) -m ktm.crossings --deck benches/twotone.sp --config benches/crossings.toml --jobs $(JOBS)
+	$(PYTHON) -m ktm.crossings --deck benches/twotone.sp --config benches/crossings.toml --jobs $(JOBS) $(CORE_FLAG)
 
 # VERILOG-A MODEL, RECORDED OUTSIDE CI
 # model: the fit and its gain check at the three corners on the drawn core, into doc/records/model_fit_*.csv

@@ -1,7 +1,8 @@
 keitrimmixer DSB noise figure estimates from .noise, switches held hard and held over the LO cycle
 * Both figures are estimates: ngspice has no periodic noise analysis and its devices are silent in
 * transient.
-* nf_dsb_db holds the gates at LB +- 0.45 V. RF-side white noise reaches the IF with power gain RL^2
+* nf_dsb_db holds the gates at LB +- 0.45 V through the phase element, whose own noise is counted with
+* the switches' (rlo_share is its part of the RF-side noise). RF-side white noise reaches the IF with power gain RL^2
 * under hard switching, and the source noise of its two sidebands with 2 (2/pi)^2 RL^2. Switch noise
 * in the transitions is not included.
 * nf_dsb_cycle_db holds the gates at LB +- A cos(theta) at points over a quarter LO cycle, with A read
@@ -16,7 +17,7 @@ keitrimmixer DSB noise figure estimates from .noise, switches held hard and held
 .include $ROOT/blocks/ktm_quad.spice
 .include $ROOT/blocks/ktm_load.spice
 
-* RF SIDE, SWITCHES HELD AT LB +- 0.45 V
+* RF SIDE, SWITCHES HELD AT LB +- 0.45 V THROUGH THE PHASE ELEMENT
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u
 Xbias iref gb lb vbp vdd 0 ktm_bias
@@ -24,8 +25,11 @@ Vin rfsp 0 dc 0 ac 1
 Rrfp rfsp rfp {rsrc/2}
 Rrfn 0 rfn {rsrc/2}
 Xgm rfp rfn gb vbp csp csn vdd 0 ktm_gm
-Vglp glp lb 0.45
-Vgln gln lb -0.45
+Vglp glh lb 0.45
+Vgln gnh lb -0.45
+* the phase element of ktm_quad (XRLO1, XRLO2) at its size, so that its own noise reaches the gates
+Xrlop glh glp 0 rppd w=8u l=10.515u
+Xrlon gnh gln 0 rppd w=8u l=10.515u
 Xsw glp gln csp csn ifp ifn 0 ktm_switches
 * noiseless 1 ohm senses at the IF common mode read the differential drain-current noise
 Vcmp cmp 0 {vif_cm}
@@ -81,8 +85,11 @@ let sw_rf = 0
 foreach dev xm3 xm4 xm5 xm6
   let sw_rf = sw_rf + onoise_n.xsw.{$dev}.nsg13_lv_nmos^2
 end
-let gm_rf0 = onoise_spectrum^2 - 4*$kt*$rs*(onoise_spectrum/inoise_spectrum)^2 - sw_rf
+let rlo_rf = onoise_n.xrlop.nr1^2 + onoise_n.xrlon.nr1^2
+let gm_rf0 = onoise_spectrum^2 - 4*$kt*$rs*(onoise_spectrum/inoise_spectrum)^2 - sw_rf - rlo_rf
 set gm_rf0 = "$&gm_rf0"
+let rlo_share = rlo_rf/onoise_spectrum^2
+print rlo_share
 let sv_tot = onoise_spectrum^2
 let hin = onoise_spectrum/inoise_spectrum
 let sv_src = 4*$kt*$rs*hin^2
@@ -134,6 +141,7 @@ set sum_p2 = 0
 set sum_p1 = 0
 set sum_gm = 0
 set sum_sw_rf = 0
+set sum_rlo = 0
 set sum_pair_a = 0
 set sum_pair_b = 0
 set k = 0
@@ -153,7 +161,10 @@ repeat $count
     let sw_rf = sw_rf + onoise_n.xsw.{$dev}.nsg13_lv_nmos^2
   end
   let p = hin/$hin0
-  let gm_rf = onoise_spectrum^2 - 4*$kt*$rs*hin^2 - sw_rf
+  let rlo_rf = onoise_n.xrlop.nr1^2 + onoise_n.xrlon.nr1^2
+  let gm_rf = onoise_spectrum^2 - 4*$kt*$rs*hin^2 - sw_rf - rlo_rf
+  let s_rlo = $sum_rlo + rlo_rf
+  set sum_rlo = "$&s_rlo"
   let s_p2 = $sum_p2 + p^2
   let s_p1 = $sum_p1 + p*cos($angle)
   let s_gm = $sum_gm + gm_rf
@@ -207,7 +218,7 @@ end
 let p2_mean = $sum_p2/$count
 let p1 = $sum_p1/$count
 let gm_cycle_ratio = $sum_gm/$count/$gm_rf0
-let sw_white = $sum_sw_rf/$count
+let sw_white = $sum_sw_rf/$count + $sum_rlo/$count
 let sw_flicker = (($sum_pair_a/$count)^2 + ($sum_pair_b/$count)^2)/2
 let nout_gm = $sum_gm/$count*$rl^2
 let nout_sw = (sw_white + sw_flicker)*$rl^2

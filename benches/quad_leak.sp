@@ -3,6 +3,7 @@ keitrimmixer quad alone, fed with the currents that gm_leak.sp measured at the C
 .include $ROOT/blocks/ktm_load.spice
 .include $ROOT/blocks/ktm_bias.spice
 .param ilo=21.48u phl=70.09 it=0.5594m pht=-14.4 idc=0.9m
+.param tset=60n twin=200n
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u
 Xbias iref gb lb vbp vdd 0 ktm_bias

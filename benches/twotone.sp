@@ -108,6 +108,20 @@ let sw_vds_min_v = (m34 + m56 - abs(m34 - m56))/2
 let headroom_sw_v = sw_vds_min_v - op1.vdsatsw
 print crossings sw_vds_min_v headroom_sw_v
 
+* SWITCH-GATE LO
+* Fundamental of the replica's gate LO over the window, 480 LO periods, per side, and its lag
+* behind the LO port, which the phase element in ktm_quad sets.
+let tw = time[first,last-1]
+let gw = glo[first,last-1]
+let pw = v(lop)[first,last-1] - v(lon)[first,last-1]
+let gate_re = mean(gw*cos(2*pi*2.4e9*tw))
+let gate_im = mean(gw*sin(2*pi*2.4e9*tw))
+let port_re = mean(pw*cos(2*pi*2.4e9*tw))
+let port_im = mean(pw*sin(2*pi*2.4e9*tw))
+let gate_lo_v = sqrt(gate_re^2 + gate_im^2)
+let gate_lag_deg = 180/pi*ph((port_re - j(port_im))*(gate_re + j(gate_im)))
+print gate_lo_v gate_lag_deg
+
 * SAME TRANSIENT WITH THE LO REVERSED
 * Numerical error of the mirrored run is mirrored too, so it is odd in the LO while every IM2
 * mechanism is even. The measurement takes the half sum and half difference of the two records.

@@ -16,10 +16,11 @@ from ktm.trim import child_cpu_seconds, corner_table
 
 HELP = """\
 Runs the gain and two-tone benches once at each crossing corner of a design-run configuration
-(signoff sim CONFIG BENCH --corner NAME), and the trim at the slow corner with the RF-to-LO coupling
-crossed (ckx=1) for mismatch samples 1 and 2, JOBS runs side by side, and writes the tables to
-doc/crossings.md. A run that fails is listed as such, and the command then exits with status 1 after
-the table is written."""
+(signoff sim CONFIG BENCH --corner NAME), the mismatch-free trim with the straight coupling at each
+crossing (as make selfmix does at the locked corners), and the trim at the slow corner with the
+RF-to-LO coupling crossed (ckx=1) for mismatch samples 1 and 2, JOBS runs side by side, and writes
+the tables to doc/crossings.md. The trims take ktm_core from --core (the schematic without it). A run
+that fails is listed as such, and the command then exits with status 1 after the table is written."""
 
 CONFIG = Path("benches/crossings.toml")
 CROSSINGS = ("ss_hot", "ff_cold", "ff_hot_low", "ff_wcs", "ss_bcs")
@@ -39,9 +40,11 @@ BENCH_FIGURES = {
         ("headroom_sw_v", "switches (mV)", "mV"),
         ("sw_vds_min_v", "switch V_DS min (mV)", "mV"),
         ("vcs_dc_v", "V_CS (mV)", "mV"),
+        ("gate_lo_v", "gate LO (mV)", "mV"),
     ],
 }
 TRIM_FIGURES = ("code", "code_clipped", "iip2_untrimmed_dbm", "iip2_trimmed_dbm", "residual_dbm", "refit")
+SELFMIX_FIGURES = ("null_code", "iip2_balance_dbm", "code", "code_clipped", "iip2_trimmed_dbm", "residual_dbm")
 
 
 @dataclass
@@ -101,23 +104,39 @@ def run_bench(bench, corner, config, folder):
     return outcome
 
 
-def run_trim(sample, deck, folder, python):
+def run_trim(sample, deck, folder, python, core=None):
+    command = ["--corner", TRIM_CORNER, "--sample", str(sample), "--set", "ckx=1"]
+    return trim_outcome(f"trim {TRIM_CORNER} sample {sample}", command, TRIM_FIGURES, deck, folder, python, core)
+
+
+def run_selfmix(corner, config, deck, folder, python, core=None):
+    command = ["--corner", corner, "--config", str(config), "--nominal", "--set", "ckx=0"]
+    return trim_outcome(f"selfmix {corner}", command, SELFMIX_FIGURES, deck, folder, python, core)
+
+
+def trim_outcome(label, options, names, deck, folder, python, core):
     folder.mkdir(parents=True, exist_ok=True)
-    command = [python, "-m", "ktm.trim", "--deck", deck, "--corner", TRIM_CORNER, "--sample", str(sample),
-               "--set", "ckx=1", "--out", str(folder / "run")]
+    command = [python, "-m", "ktm.trim", "--deck", deck, *options, "--out", str(folder / "run")]
+    command += ["--core", core] if core is not None else []
     with (folder / "figures.txt").open("w") as out, (folder / "trim.log").open("w") as log:
         status = subprocess.run(command, stdout=out, stderr=log, env=dict(os.environ, OMP_NUM_THREADS="1")).returncode
-    outcome = Outcome(f"trim {TRIM_CORNER} sample {sample}")
+    outcome = Outcome(label, netlist=trim_netlist(core))
     if status != 0:
         lines = (folder / "trim.log").read_text(errors="replace").strip().splitlines()
         outcome.failure = lines[-1] if lines else f"ktm.trim exited with status {status}"
         return outcome
     text = (folder / "figures.txt").read_text(errors="replace")
     try:
-        outcome.figures = {name: read_figure(text, name, str(folder / "figures.txt")) for name in TRIM_FIGURES}
+        outcome.figures = {name: read_figure(text, name, str(folder / "figures.txt")) for name in names}
     except MeasureError as error:
         outcome.failure = str(error)
     return outcome
+
+
+def trim_netlist(core):
+    if core is None:
+        return "schematic"
+    return f"reduced extraction of the drawn core ({core}), with ktm_bias from its schematic"
 
 
 # TABLES
@@ -169,6 +188,11 @@ def report(corners, outcomes, cpu_seconds, wall_seconds, jobs, command, where):
         "",
         *bench_table("twotone", outcomes, corners),
     ]
+    selfmix = [outcomes.get(f"selfmix {corner['name']}") for corner in corners]
+    if not all(selfmix):
+        lines += ["", "The mismatch-free trim was not run at the crossings."]
+    else:
+        lines += selfmix_table(corners, selfmix)
     trims = [outcomes.get(f"trim {TRIM_CORNER} sample {sample}") for sample in TRIM_SAMPLES]
     if not all(trims):
         lines += ["", "The trim with the coupling crossed was not run."]
@@ -180,6 +204,30 @@ def report(corners, outcomes, cpu_seconds, wall_seconds, jobs, command, where):
     return "\n".join(lines) + "\n"
 
 
+def selfmix_table(corners, outcomes):
+    lines = [
+        "",
+        "## LO-leakage term without mismatch",
+        "",
+        "The trim ran without mismatch and with the straight coupling at each crossing, as `make selfmix`",
+        f"does at the locked corners, standalone on the {outcomes[0].netlist}. The term is the final fit",
+        "read at code -1/2, where the load holds no imbalance.",
+        "",
+        "| corner | null | term at code -1/2 (dBm) | code | clipped | trimmed IIP2 (dBm) | residual (dBm) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner, outcome in zip(corners, outcomes):
+        if outcome.failure:
+            lines.append(f"| {corner['name']} | failed: {outcome.failure.replace('|', '/')} | | | | | |")
+            continue
+        values = outcome.figures
+        lines.append(
+            f"| {corner['name']} | {values['null_code']:+.1f} | {values['iip2_balance_dbm']:+.2f} "
+            f"| {int(values['code']):+d} | {'yes' if values['code_clipped'] else 'no'} "
+            f"| {values['iip2_trimmed_dbm']:+.2f} | {values['residual_dbm']:+.2f} |")
+    return lines
+
+
 def trim_table(trims):
     lines = [
         "",
@@ -187,7 +235,7 @@ def trim_table(trims):
         "",
         f"The trim ran at {TRIM_CORNER} with C_k from RFP to LON and from RFN to LOP (`--set ckx=1`), which",
         "reverses the sign of the LO-leakage IM2 term, on mismatch samples "
-        + " and ".join(str(sample) for sample in TRIM_SAMPLES) + ". ktm.trim runs standalone on the schematic.",
+        + " and ".join(str(sample) for sample in TRIM_SAMPLES) + f". ktm.trim runs standalone on the {trims[0].netlist}.",
         "",
         "| sample | code | clipped | refit | untrimmed IIP2 (dBm) | trimmed IIP2 (dBm) | residual (dBm) |",
         "|---|---|---|---|---|---|---|",
@@ -208,10 +256,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ktm.crossings", description=HELP)
     parser.add_argument("--deck", default="benches/twotone.sp", help="two-tone deck of the trim runs")
     parser.add_argument("--config", default=str(CONFIG), metavar="TOML")
-    parser.add_argument("--only", metavar="NAMES", help="these crossings, with commas between them, and no trim")
+    parser.add_argument("--only", metavar="NAMES", help="these crossings, with commas between them, and no trim with the crossed coupling")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--out", metavar="MD", help="tables (default doc/crossings.md)")
     parser.add_argument("--work", metavar="DIR", default="build/crossings", help="run folders")
+    parser.add_argument("--core", metavar="NETLIST", help="ktm_core netlist of the trims, passed on to ktm.trim")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be 1 or more")
@@ -228,11 +277,18 @@ def main(argv=None):
         print(f"ktm.crossings: {error}", file=sys.stderr)
         return 1
 
-    jobs = [(run_bench, (bench, name, args.config, work / name / bench))
-            for name in names for bench in ("twotone", "gain")]
+    if args.core is not None and not (root / args.core).is_file():
+        print(f"ktm.crossings: {args.core} does not exist; make extracted writes the drawn core's netlist",
+              file=sys.stderr)
+        return 1
+
+    jobs = [(run_selfmix, (name, args.config, args.deck, work / name / "selfmix", sys.executable, args.core))
+            for name in names]
+    jobs += [(run_bench, (bench, name, args.config, work / name / bench))
+             for name in names for bench in ("twotone", "gain")]
     if not args.only:
-        jobs += [(run_trim, (sample, args.deck, work / f"{TRIM_CORNER}_ckx_sample_{sample}", sys.executable))
-                 for sample in TRIM_SAMPLES]
+        jobs += [(run_trim, (sample, args.deck, work / f"{TRIM_CORNER}_ckx_sample_{sample}", sys.executable,
+                             args.core)) for sample in TRIM_SAMPLES]
 
     start, before = time.monotonic(), child_cpu_seconds()
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:

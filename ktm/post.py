@@ -174,10 +174,26 @@ def cosim(folder):
     ]
 
 
+def quad_leak(folder):
+    """5 MHz product of the quad fed with tone and LO-frequency currents, against the 20 MHz IF tone."""
+    values = deck_params(folder / "run.sp", ("tset", "twin"))
+    record = read_wrdata(folder / RECORD)
+    tone_20 = phasor.tone(record, 20e6, values["tset"], values["twin"])
+    product = phasor.tone(record, 5e6, values["tset"], values["twin"])
+    if abs(tone_20) == 0:
+        raise MeasureError("the quad converts no 20 MHz tone, so the product has no reference")
+    return [
+        ("if_tone_v", abs(tone_20)),
+        ("product_dbc", 20 * math.log10(max(abs(product), 1e-30) / abs(tone_20))),
+    ]
+
+
 def figures(bench, folder):
     folder = Path(folder)
     if bench == "cosim":
         return cosim(folder)
+    if bench == "quadleak":
+        return quad_leak(folder)
     if bench == "gain":
         stimulus = read_stimulus(folder / "run.sp", "gain")
         return [("gain_db", gain(stimulus, read_wrdata(folder / RECORD)))]
@@ -195,9 +211,9 @@ def figures(bench, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m ktm.post",
-        description=f"Figures from a gain, twotone or cosim run. Reads run.sp and {RECORD} in the run folder, "
+        description=f"Figures from a gain, twotone, cosim or quadleak run. Reads run.sp and {RECORD} in the run folder, "
                     f"and for twotone also {LO_REVERSED_RECORD}, the run with the LO reversed.")
-    parser.add_argument("bench", choices=("gain", "twotone", "cosim"))
+    parser.add_argument("bench", choices=("gain", "twotone", "cosim", "quadleak"))
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 

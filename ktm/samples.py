@@ -10,7 +10,7 @@ from pathlib import Path
 
 from ktm import MeasureError
 from ktm.records import read_figure
-from ktm.trim import LIMITS, DeckTemplate, child_cpu_seconds, corner_table
+from ktm.trim import LIMITS, DeckTemplate, child_cpu_seconds, corner_table, setting
 
 HELP = """\
 Runs the trim of mismatch samples 1 to N at one corner, JOBS samples side by side, each in its own
@@ -59,14 +59,20 @@ def parse_record(seed, text, source):
 
 # TABLE
 
-def table(corner, samples, cpu_seconds, wall_seconds, jobs, command, provenance):
+def source_text(core):
+    if core is None:
+        return "the schematic"
+    return f"the reduced extraction of the drawn core ({core}) with ktm_bias from its schematic"
+
+
+def table(corner, samples, cpu_seconds, wall_seconds, jobs, command, provenance, core=None):
     samples = sorted(samples, key=lambda sample: sample.seed)
     done = [sample for sample in samples if not sample.failure]
     lines = [
         f"# Trim over mismatch samples at {corner}",
         "",
-        f"These figures come from the schematic, one `ktm.trim` run a mismatch sample at corner {corner},",
-        f"with the sample number as the seed. They were written by `{command}` {provenance}.",
+        f"These figures come from {source_text(core)}, one `ktm.trim` run a mismatch sample at corner",
+        f"{corner}, with the sample number as the seed. They were written by `{command}` {provenance}.",
         f"The run took {cpu_seconds:.0f} s of CPU time and {wall_seconds:.0f} s of wall time, "
         f"with at most {jobs} at a time.",
         "",
@@ -95,10 +101,13 @@ def table(corner, samples, cpu_seconds, wall_seconds, jobs, command, provenance)
 
 # RUNS
 
-def run_sample(seed, corner, config, deck, folder, python):
+def run_sample(seed, corner, config, deck, folder, python, core=None, settings=()):
     folder.mkdir(parents=True, exist_ok=True)
     command = [python, "-m", "ktm.trim", "--deck", deck, "--corner", corner, "--config", config,
                "--sample", str(seed), "--out", str(folder / "run")]
+    command += ["--core", core] if core is not None else []
+    for name, value in settings:
+        command += ["--set", f"{name}={value}"]
     environ = dict(os.environ, OMP_NUM_THREADS="1")
     with (folder / "figures.txt").open("w") as out, (folder / "trim.log").open("w") as log:
         status = subprocess.run(command, stdout=out, stderr=log, env=environ).returncode
@@ -132,6 +141,9 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--out", metavar="MD", help="table (default doc/samples_CORNER.md)")
     parser.add_argument("--work", metavar="DIR", help="run folders (default build/samples/CORNER)")
+    parser.add_argument("--core", metavar="NETLIST", help="ktm_core netlist, passed on to ktm.trim")
+    parser.add_argument("--set", dest="settings", action="append", default=[], metavar="NAME=VALUE", type=setting,
+                        help="passed on to ktm.trim, such as ckx=1 for the crossed coupling")
     args = parser.parse_args(argv)
     if args.samples < 1:
         parser.error("--samples must be 1 or more")
@@ -145,7 +157,9 @@ def main(argv=None):
     # A bad corner or deck stops here, before an earlier table is overwritten
     try:
         corner_table(root, args.corner, args.config)
-        DeckTemplate(root / args.deck)
+        DeckTemplate(root / args.deck, args.settings)
+        if args.core is not None and not (root / args.core).is_file():
+            raise MeasureError(f"{args.core} does not exist; make extracted writes the drawn core's netlist")
     except MeasureError as error:
         print(f"ktm.samples: {error}", file=sys.stderr)
         return 1
@@ -154,12 +168,12 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         samples = list(pool.map(
             lambda seed: run_sample(seed, args.corner, args.config, args.deck, work / f"sample_{seed}",
-                                    sys.executable),
+                                    sys.executable, args.core, args.settings),
             range(1, args.samples + 1)))
     wall, cpu = time.monotonic() - start, child_cpu_seconds() - before
 
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(table(args.corner, samples, cpu, wall, args.jobs, command, provenance(root)))
+    out.write_text(table(args.corner, samples, cpu, wall, args.jobs, command, provenance(root), args.core))
     print(f"ktm.samples: wrote {out.relative_to(root)}, {cpu:.0f} s CPU, {wall:.0f} s wall", file=sys.stderr)
     failed = [sample for sample in samples if sample.failure]
     for sample in failed:

@@ -6,6 +6,7 @@ from ktm import crossings
 TWOTONE = (
     "twotone ss_hot: bias_gb_v=0.52296, vcs_dc_v=0.25063, vif_cm_v=0.75673, rf_lo_coupling_db=-60.33, "
     "headroom_m1_v=0.056027, headroom_m2_v=0.055916, crossings=960, sw_vds_min_v=0.28471, headroom_sw_v=0.11226, "
+    "gate_lo_v=0.38761, gate_lag_deg=29.708, "
     "iip2_dbm=43.739, iip3_dbm=-4.9048, im2_mag_db=-93.577, im2_phase_deg=-1.47, fund_db=-19.838, "
     "lo_odd_im2_db=-108.04\n"
     "row iip3, met on the schematic: -4.9048 dBm (at least -10) at ss_hot\n"
@@ -20,7 +21,7 @@ def test_summary_known_answer():
     assert figures["lo_odd_im2_db"] == -108.04
     line = crossings.bench_table("twotone", {"twotone ss_hot": crossings.Outcome("twotone ss_hot", figures)},
                                  [{"name": "ss_hot"}])[-1]
-    assert line == "| ss_hot | -4.90 | +43.74 | -60.3 | 56 | 56 | 112 | 285 | 251 |"
+    assert line == "| ss_hot | -4.90 | +43.74 | -60.3 | 56 | 56 | 112 | 285 | 251 | 388 |"
 
 
 def test_netlist_label_names_the_drawn_core():
@@ -53,3 +54,14 @@ def test_unknown_crossing_keeps_an_earlier_table(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert crossings.main(["--config", "crossings.toml", "--only", "ss_hot,ff_cold"]) == 1
     assert (tmp_path / "doc" / "crossings.md").read_text() == "earlier\n"
+
+
+def test_selfmix_table_known_answer_and_failure():
+    good = crossings.Outcome("selfmix ss_bcs", {"null_code": 4.26, "iip2_balance_dbm": 57.31, "code": 4,
+                                                "code_clipped": 0, "iip2_trimmed_dbm": 71.2, "residual_dbm": 66.04},
+                             netlist="reduced extraction of the drawn core")
+    bad = crossings.Outcome("selfmix ff_wcs", failure="ktm.trim: ngspice exited | status 1")
+    lines = crossings.selfmix_table([{"name": "ss_bcs"}, {"name": "ff_wcs"}], [good, bad])
+    assert "| ss_bcs | +4.3 | +57.31 | +4 | no | +71.20 | +66.04 |" in lines
+    assert "| ff_wcs | failed: ktm.trim: ngspice exited / status 1 | | | | | |" in lines
+    assert any("reduced extraction of the drawn core" in line for line in lines)

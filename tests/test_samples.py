@@ -66,7 +66,7 @@ def test_failed_sample_is_listed_and_the_run_exits_non_zero(tmp_path, monkeypatc
         '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
     monkeypatch.chdir(tmp_path)
 
-    def fake(seed, corner, config, deck, folder, python):
+    def fake(seed, corner, config, deck, folder, python, core=None, settings=()):
         if seed == 2:
             return samples.Sample(seed=seed, failure="ktm.trim: ngspice exited with status 1")
         return samples.parse_record(seed, RECORD, "figures")
@@ -102,3 +102,24 @@ def test_trim_failure_gives_its_last_message(tmp_path, monkeypatch):
     sample = samples.run_sample(4, "tt", "limits.toml", "benches/twotone.sp", tmp_path / "sample_4", sys.executable)
     assert sample.failure == "ktm.trim: ngspice exited with status 1 in run"
     assert sample.verdict == "failed"
+
+
+def test_table_names_the_drawn_core():
+    rows = [samples.Sample(seed=1, code=2, clipped=False, untrimmed_dbm=60.0, trimmed_dbm=75.0, residual_dbm=80.0)]
+    text = samples.table("slow", rows, 10.0, 5.0, 1, "python3 -m ktm.samples", "on commit abc1234",
+                         core="build/extracted/ktm_core_reduced.spice")
+    assert "from the reduced extraction of the drawn core (build/extracted/ktm_core_reduced.spice)" in text
+    assert "from the schematic" not in text
+
+
+def test_missing_core_netlist_keeps_an_earlier_table(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "keitrimmixer.limits.toml").write_text(
+        '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "twotone.sp").write_text("title\n.param code=0 ckx=0\n")
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "samples_tt.md").write_text("earlier\n")
+    monkeypatch.chdir(tmp_path)
+    assert samples.main(["--corner", "tt", "--samples", "1", "--core", "build/none.spice", "--set", "ckx=1"]) == 1
+    assert (tmp_path / "doc" / "samples_tt.md").read_text() == "earlier\n"

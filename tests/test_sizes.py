@@ -225,3 +225,10 @@ def test_g3_null_fails_without_a_crossing():
         tables.g3_null(linearity_rows([30.0, 20.0, 10.0]), 0.2, 27.0)
     with pytest.raises(tables.TableError):
         tables.g3_null(linearity_rows([30.0, -20.0]), 0.5, 27.0)
+
+
+def test_noise_deck_holds_the_phase_element_at_its_size():
+    quad = {i.name: i for i in netlist.parse_file(ROOT / "blocks" / "ktm_quad.spice") if i.model == "rppd"}
+    deck = {i.name: i for i in netlist.parse_file(ROOT / "benches" / "noise.sp") if i.model == "rppd"}
+    for block_name, deck_name in (("XRLO1", "XRLOP"), ("XRLO2", "XRLON")):
+        assert (deck[deck_name].w_um, deck[deck_name].l_um) == (quad[block_name].w_um, quad[block_name].l_um)
