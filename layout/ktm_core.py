@@ -25,6 +25,7 @@ INV_N = {"w": 0.5, "l": 0.13, "ng": 1}
 INV_P = {"w": 1.0, "l": 0.13, "ng": 1}
 SWITCH = {"w": 33.0, "l": 0.26, "ng": 8}  # each switch is two halves
 C_LO_UM = 31.57
+R_LO = {"w": 8.0, "l": 10.515}  # LO phase element in series with C_lo
 R_LB_L_UM = 6.225
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -392,7 +393,7 @@ def draw_quad(drawing, centre, y0, tracks):
 
 
 def draw_lo_side(drawing, centre, tracks, side):
-    """C_lo and R_lb of one side; side -1 is LOP/GLP at the left."""
+    """C_lo, R_lo and R_lb of one side; side -1 is LOP/GLP at the left, and side 1 is its mirror image."""
     net = "GLP" if side < 0 else "GLN"
     port = "LOP" if side < 0 else "LON"
     plate = C_LO_UM + 1.2
@@ -400,10 +401,26 @@ def draw_lo_side(drawing, centre, tracks, side):
     x = inner - plate + 0.6 if side < 0 else inner + 0.6
     y = tracks[net] + 3.0 + 0.6
     drawing.place(drawing.pcell("cmim", w=C_LO_UM, l=C_LO_UM), x, y)
-    tab_x = inner + side * 3.0
-    drawing.rect("m5", tab_x - 1.0, tracks[net] - 0.6, tab_x + 1.0, y - 0.6 + 0.01)
-    drawing.via(tab_x, tracks[net], 3, 5, columns=2)
     drawing.label(port, 6, x + C_LO_UM / 2, y + C_LO_UM / 2)
+
+    # R_LO BESIDE THE PLATE, HEAD ON THE BOTTOM PLATE AND FOOT ON THE GATE TRACK
+    # Placed from its own gate track, as the plate is, so the LCP and gate wires are equal on both sides.
+    near_edge = inner - side * 1.2  # body edge next to the plate
+    res_x = near_edge if side < 0 else near_edge - R_LO["w"]
+    res_y = tracks[net] + 5.28
+    drawing.place(drawing.pcell("rppd", w=R_LO["w"], l=R_LO["l"]), res_x, res_y)
+    head = res_y + R_LO["l"] + 0.28
+    foot = res_y - 0.28
+    for level in (head, foot):
+        drawing.rect("m2", res_x + 0.2, level - 0.15, res_x + R_LO["w"] - 0.2, level + 0.15)
+        for step in range(int(R_LO["w"] - 0.6) + 1):
+            cx = res_x + 0.5 + step * 1.0
+            drawing.rect("v1", cx - 0.095, level - 0.095, cx + 0.095, level + 0.095)
+    stack_x = near_edge - side * 1.0
+    drawing.via(stack_x, head, 2, 5, columns=2)
+    drawing.rect("m5", inner, head - 0.5, stack_x - side * 0.45, head + 0.5)
+    drop_x = near_edge - side * 0.5
+    drop(drawing, drop_x, foot, tracks[net], via_to=2)
 
     # R_LB, HEAD ON LB AND FOOT ON THE GATE TRACK BELOW
     res_x = centre + side * 23.5
@@ -529,8 +546,8 @@ def main():
         draw_lo_side(drawing, centre, quad_tracks, side)
     drawing.hline(3, centre - 20.0, centre + 20.0, quad_tracks["IFP"])
     drawing.hline(3, centre - 20.0, centre + 20.0, quad_tracks["IFN"])
-    drawing.hline(3, centre - 34.0, centre + 18.0, quad_tracks["GLP"])
-    drawing.hline(3, centre - 18.0, centre + 34.0, quad_tracks["GLN"])
+    drawing.hline(3, centre - 25.3, centre + 18.0, quad_tracks["GLP"])
+    drawing.hline(3, centre - 18.0, centre + 25.3, quad_tracks["GLN"])
     drawing.hline(3, centre - 24.0, centre + 24.0, quad_tracks["LB"])
     for name in ("IFP", "IFN", "LB"):
         drawing.label(name, 3, centre - 19.0, quad_tracks[name])

@@ -19,9 +19,9 @@ OTHER_MODELS = ("cap_cmim",)
 AREA_KEYS = ("ad", "as", "pd", "ps")
 GROUND = ("VSS", "0")
 
-# nets whose couplings stay as drawn: RF, LO and their gate nets, the CS and IF nodes
-COUPLED_NETS = ("RFP", "RFN", "LOP", "LON", "xgm_gp", "xgm_gn", "xquad_glp", "xquad_gln",
-                "csp", "csn", "IFP", "IFN")
+# nets whose couplings stay as drawn: RF, LO, the nodes between C_lo and R_lo, the gate nets, CS and IF
+COUPLED_NETS = ("RFP", "RFN", "LOP", "LON", "xquad_lcp", "xquad_lcn", "xgm_gp", "xgm_gn", "xquad_glp",
+                "xquad_gln", "csp", "csn", "IFP", "IFN")
 KEEP_FF = 0.5  # couplings from an RF, LO, CS or IF net at or above this stay as drawn
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}

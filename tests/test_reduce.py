@@ -117,3 +117,16 @@ def test_parallel_resistor_units_merge():
     units = [line for line in lines if line.startswith("XR") and "xload_up0 xload_xp" in line]
     assert len(units) == 1 and units[0].endswith("m=2")
     assert summary["resistor_in"] == 3 and summary["resistor_out"] == 2
+
+
+def test_lo_series_node_keeps_its_couplings():
+    added = ("X7 xquad_lcp xquad_glp VSS rppd l=10.515u w=8u b=0\n"
+             "Cw8 xquad_lcp xquad_glp 2.8e-17\n"
+             "Cw9 VDD xquad_lcp 1.2e-15\n"
+             "Cw10 xload_xn xquad_lcp 3.8e-17\n"
+             "Cw0 RFP")
+    text = CASE.read_text().replace("Cw0 RFP", added)
+    lines, _ = reduce.reduce(text.splitlines())
+    assert any(line.startswith("CK") and "xquad_glp xquad_lcp" in line for line in lines)
+    assert any(line.startswith("CK") and "VDD xquad_lcp" in line for line in lines)
+    assert grounds(lines)["xquad_lcp"] == pytest.approx(3.8e-17)
