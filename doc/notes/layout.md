@@ -20,7 +20,8 @@ From top to bottom:
   runs between the switches and the resistors, and the XP and XN buses run below the resistors.
   The tracks of both rows are joined by Metal4 at the right end.
 - The six bit inverters at the left end of the first row, where T5..T0 are labelled.
-- A 40 um band that holds Ra (four strips) in the middle and the two C_lo plates at the sides.
+- A 40 um band that holds Ra (four strips) in the middle and the two C_lo plates at the sides, with
+  R_lo beside the inner edge of each plate.
 - The quad tracks IFP, IFN, LB, GLP and GLN. LB lies between the IF and LO gate tracks as a shield.
   R_lb sits beside each switch group.
 - The four switches, each as two halves, in two mirrored groups of four.
@@ -40,23 +41,25 @@ Metal4 spine at the left edge. The outline is about 81,400 um^2 (ktm_core.area_u
 - Each switch pair shares its CS node in an ABBA row of halves. The CSN group mirrors the CSP group.
 - The pair is split into four parts a side in the order ABBABAAB, with one dummy of two fingers at
   each end whose gate, source and drain are tied to VSS.
+- R_lo for LCP and R_lo for LCN are mirror images about the core's centre line, with the same
+  wires and the same neighbours.
 - CSP runs from M7 to the last A part and CSN from the first B part to M8, so the two tracks mirror.
   IFP and IFN run side by side over the same length.
 
 ## Checks
 
-All from `signoff run signoff/ktm_core.toml` on the final GDS:
+All from `signoff run signoff/ktm_core.toml` on the GDS of commit 2574a99, with R_lo drawn:
 
 | check | result |
 |---|---|
 | drc | `PASS drc 1 of 1 items passed` (no violation, density and antenna rules not run) |
-| lvs | `PASS lvs 1 of 1 items passed`, 56 devices and 17 ports match |
-| pex | `PASS pex`, 4468 fF of wiring, capacitance only |
+| lvs | `PASS lvs 1 of 1 items passed`, 58 devices and 17 ports match |
+| pex | `PASS pex`, 4492 fF of wiring, capacitance only |
 | spec | `PASS spec`, trim_step_core 0.03026 to 0.03039 % over tt, slow and fast |
 | faults | `PASS faults`, unit_strap_off caught by lvs |
 
 The verdict is SIGNOFF PASS. Magic extracts 1180 MOS (122 nMOS and 1058 pMOS, one a gate finger),
-136 rppd and 4 cmim, which LVS merges to the 56 devices of the schematic. The LVS schematic is the
+138 rppd and 4 cmim, which LVS merges to the 58 devices of the schematic. The LVS schematic is the
 block files less their estimated wire loads (the CW lines), which `make layout` copies to
 build/layout/schematic/, since an ideal capacitor can't be matched by a layout.
 
@@ -68,24 +71,26 @@ schematic at tt, so the drawn load matches the schematic.
 
 ## Extracted capacitance
 
-Wiring capacitance of each net in build/extracted/ktm_core.spice (`signoff extract`), summed over
-all its capacitors:
+Wiring capacitance of each net in build/extracted/ktm_core.spice (`make extracted` at commit
+2574a99), summed over all its capacitors:
 
 | net | extracted | estimate in the block files |
 |---|---|---|
 | CSP, CSN | 49.1, 48.6 fF | 30 fF |
 | IFP, IFN | 19.6, 20.5 fF | 40 fF |
 | GP, GN | 71.3, 72.4 fF | 15 fF |
-| GLP, GLN | 30.4, 27.5 fF | 15 fF |
+| GLP, GLN | 17.7, 14.8 fF | 15 fF |
+| LCP, LCN | 16.5, 16.5 fF | none |
 
-GP and GN carry 47 fF each from the C_rf bottom plates to the substrate. The RF-to-LO capacitance
-(RFP, RFN, GP, GN against LOP, LON, GLP, GLN) is 0.0046 fF in all, GP to GLP and GN to GLN, far
-under the tenth of C_k (0.13 fF) allowed.
+GP and GN carry 47 fF each from the C_rf bottom plates to the substrate. The C_lo bottom plates
+now sit on LCP and LCN, behind R_lo, so GLP and GLN carry 12.7 fF less than before R_lo was drawn.
+The RF-to-LO capacitance (RFP, RFN, GP, GN against LOP, LON, LCP, LCN, GLP, GLN) is 0.0046 fF in all,
+GP to GLP and GN to GLN, far under the tenth of C_k (0.13 fF) allowed.
 
 ## The reduced extraction that the benches run
 
-Magic's flat netlist holds one device a gate finger and a resistor a bank unit, and 1182 capacitors,
-722 of them to 136 floating pieces over the resistor bodies. The benches run a reduced copy of it,
+Magic's flat netlist holds one device a gate finger and a resistor a bank unit, and 1200 capacitors,
+734 of them to 138 floating pieces over the resistor bodies. The benches run a reduced copy of it,
 which `make extracted` writes to build/extracted/ktm_core_reduced.spice with layout/reduce.py. The
 main configuration names it as ktm_core's `extracted` netlist, so that gain_corners, iip2_trimmed and
 iip3 are judged on the drawn core. The reduction:
@@ -96,15 +101,67 @@ iip3 are judged on the drawn core. The reduction:
   draw with m was not read), so a mismatch sample of the drawn core is not the same part as the
   schematic's sample of the same seed;
 - drops the floating pieces and puts their capacitors to ground at the other net;
-- keeps every coupling between two RF, LO, CS or IF nets (RFP, RFN, GP, GN, LOP, LON, GLP, GLN, CSP,
-  CSN, IFP, IFN), and any other coupling of 0.5 fF or more from one of them;
+- keeps every coupling between two RF, LO, CS or IF nets (RFP, RFN, GP, GN, LOP, LON, LCP, LCN, GLP,
+  GLN, CSP, CSN, IFP, IFN), and any other coupling of 0.5 fF or more from one of them;
 - lumps every other coupling to ground at both of its nets, so that each net keeps its total
   capacitance.
 
-It leaves 33 MOS, 20 resistors, 4 cmim, 45 couplings and 42 capacitors to ground, with 7749 fF of net
-capacitance, which is all of Magic's once the floating pieces are counted at one end only.
+At commit 2574a99 it leaves 33 MOS, 22 resistors, 4 cmim, 49 couplings and 44 capacitors to ground,
+with 7757 fF of net capacitance, which is all of Magic's once the floating pieces are counted at one
+end only.
+
+## LO phase element R_lo
+
+Each side carries one rppd strip between the C_lo bottom plate (LCP, LCN) and the switch gates (GLP,
+GLN). Its sizes come from the constant R_LO at the top of layout/ktm_core.py, which follows
+blocks/ktm_quad.spice (w = 8 um, l = 10.515 um, 350 ohm). The strip stands upright beside its
+plate, 1.2 um from the inner edge of the plate's Metal5, and no part of it lies under the plate.
+Both heads carry the PCell's contact over the full 8 um and a Metal2 strap with a Via1 every 1 um.
+The upper head reaches the bottom plate through a two-cut Via2 to Via4 stack and a Metal5 stub of
+2.65 um, so LCP is the plate and little else. A Metal2 drop at the outer end of the lower head goes
+down to the gate's own Metal3 track. It passes outside the IF tracks and beyond the end of LB, and
+crosses no other track. The gate tracks now end at these drops, since the plates no longer reach
+them.
+
+The two sides are mirror images about the centre line. Each is placed from its own gate track, as
+its plate is, so the LCN side sits 0.8 um lower and both sides keep the same wire lengths. The
+drawing was DRC clean and LVS matched at l = 8, 10.515, 15 and 16 um, with the LVS schematic set to
+the same l, and a layout at l = 15 um against the schematic at 10.515 um failed LVS on both R_lo.
+
+The capacitance of the two series nodes in the reduced extraction
+(build/extracted/ktm_core_reduced.spice, `make extracted` at commit 2574a99):
+
+| net | to ground | to the C_lo top plate | to VDD | to its gate net | total |
+|---|---|---|---|---|---|
+| LCP | 12.76 fF | 2.50 fF (LOP) | 1.20 fF | 0.03 fF (GLP) | 16.49 fF |
+| LCN | 12.75 fF | 2.50 fF (LON) | 1.20 fF | 0.03 fF (GLN) | 16.48 fF |
+
+The ground value holds 11.9 fF that Magic gives to VSS and 0.78 fF from the piece over the R_lo body,
+which the reduction puts on LCP or LCN. Magic's VSS value moves by only 0.05 fF between l = 10.515
+and 15 um, so it is almost all from the C_lo bottom plate. The coupling to the top plate lies across
+the 1.5 pF of C_lo. No RF, CS or IF net couples to LCP or LCN.
+
+Note that GLP carries 2.9 fF more than GLN (17.7 against 14.8 fF in Magic's netlist), because LB
+runs beside GLP only (3.56 fF against 0.26 fF to GLN). This predates R_lo. With R_lo in series it
+turns into a phase difference between the two gate LOs. A hand estimate, from the 350 ohm and a gate
+capacitance of 100 to 125 fF, puts it at 0.6 to 0.7 degree, if LB holds still at the LO frequency.
+It has not been simulated.
+
+One run of each bench on this reduced netlist at tt with no mismatch (`signoff sim
+signoff/keitrimmixer.toml BENCH --corner tt --samples 0`, at commit 2574a99, timed with
+/usr/bin/time -v on a machine shared with other runs):
+
+| bench | user CPU | figures |
+|---|---|---|
+| gain | 21.7 s | gain_db 11.66 dB |
+| twotone | 74.5 s | iip2_dbm +59.73 dBm at code 0, iip3_dbm -6.06 dBm, rf_lo_coupling_db -60.35 dB, headroom_m1_v 58 mV, headroom_m2_v 60 mV, headroom_sw_v 149 mV |
+
+The same gain run on the LVS schematic (`--schematic`, no wire loads) read 12.42 dB, against 11.56 dB
+before R_lo.
 
 ## Cost and gain of the extracted core
+
+The runs of this section were made before R_lo was added.
 
 The first runs, on the first GDS, were made on a copy of the main configuration with the layout key
 set for ktm_core, timed with /usr/bin/time -v, one core each:
