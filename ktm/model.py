@@ -36,6 +36,7 @@ LO_FREQUENCY = 2.4e9
 QUAD_SETTLE, QUAD_WINDOW = 40e-9, 200e-9
 QUAD_TOLERANCE = 1e-3  # conversion efficiency, relative
 QUAD_ITERATIONS = 8
+RLO_CAP_TOLERANCE = 0.1e-15  # F, below which a negative fit of R_lo's own capacitance is read as none
 LO_POINT_PASSES = 3
 
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
@@ -45,12 +46,14 @@ Fits the Verilog-A model of keitrimmixer (model/keitrimmixer.va) from block runs
 compares its conversion gain with the transistors'. The block runs are: the whole mixer's operating
 point, an AC run of ktm_gm through the source with CS held, DC sweeps of ktm_pair and of each switch of
 ktm_switches, ktm_load over its 64 codes (the trimspan deck), and an LO-driven transient of ktm_quad
-with a current tone at CSP and CSN, against which the switches' own CS capacitance is fitted. The
-capacitances of CSP, CSN, IFP and IFN are summed from the ktm_core netlist. The transistor gain bench
-(benches/gain.sp) and the same deck on the model run in the same command. Prints gain_err_db, the
-model's gain_db, transistor_gain_db, the model's iip3_dbm and its iip2 at the trim's fit codes, and
-the fitted parameters. Under signoff the SIGNOFF_* variables give the header, netlist and folder;
-standalone, --corner with --sample or --nominal builds them as ktm.trim does, into build/model/."""
+with a current tone at CSP and CSN, whose LO phasors give C_lo, R_lo and the gate capacitance and
+against which the switches' own CS capacitance is fitted. The capacitances of CSP, CSN, IFP and IFN
+are summed from the ktm_core netlist, and on a flat (extracted) netlist the block runs leave out the
+blocks' estimated wire loads. The transistor gain bench (benches/gain.sp) and the same deck on the
+model run in the same command. Prints gain_err_db, the model's gain_db, transistor_gain_db, the
+model's iip3_dbm and its iip2 at the trim's fit codes, and the fitted parameters. Under signoff the
+SIGNOFF_* variables give the header, netlist and folder; standalone, --corner with --sample or
+--nominal builds them as ktm.trim does, into build/model/."""
 
 
 # DECKS
@@ -78,7 +81,7 @@ def format_value(value):
     return value if isinstance(value, str) else f"{value:.9g}"
 
 
-def render(root, deck, header, netlist, values=None, osdi=None):
+def render(root, deck, header, netlist, values=None, osdi=None, blocks=None):
     path = root / deck
     try:
         text = path.read_text()
@@ -91,7 +94,10 @@ def render(root, deck, header, netlist, values=None, osdi=None):
     lines = [title]
     if osdi:
         lines += [".control", f"pre_osdi {osdi}", ".endc"]
-    lines += [f".include {header}", f".include {netlist}"]
+    lines.append(f".include {header}")
+    if blocks:
+        lines.append(f".include {blocks}")
+    lines.append(f".include {netlist}")
     lines.append(body.replace("$ROOT", str(root)))
     return "\n".join(lines)
 
@@ -103,6 +109,7 @@ class Simulator:
         self.netlist = netlist
         self.workdir = workdir
         self.runner = runner
+        self.blocks = None  # block file that the transistor runs take ahead of the netlist's own
 
     def run(self, name, deck, values=None, netlist=None, osdi=None, records=()):
         folder = self.workdir / name
@@ -110,7 +117,8 @@ class Simulator:
         for stale in [*records, "ngspice.log"]:
             (folder / stale).unlink(missing_ok=True)
         (folder / "deck.sp").write_text(
-            render(self.root, deck, self.header, netlist or self.netlist, values, osdi))
+            render(self.root, deck, self.header, netlist or self.netlist, values, osdi,
+                   None if netlist else self.blocks))
         print(f"ktm.model: {name} in {folder}", file=sys.stderr)
         status, log = self.runner(folder)
         check_run(status, log, folder)
@@ -159,8 +167,8 @@ def sweep(path, names):
     return table[:, 0], {name: table[:, header.index(name)] for name in names}
 
 
-def core_capacitor_lines(path):
-    """(name, node, node, value) of every capacitor inside .subckt ktm_core, nodes in lower case."""
+def core_lines(path):
+    """Lines inside .subckt ktm_core, comments stripped."""
     text = Path(path).read_text(errors="replace")
     found = []
     inside = False
@@ -178,7 +186,19 @@ def core_capacitor_lines(path):
         if keyword == ".ends":
             inside = False
             continue
-        if not inside or keyword[0] != "c":
+        if inside:
+            found.append(line)
+    if not seen:
+        raise MeasureError(f"{path} holds no .subckt ktm_core")
+    return found
+
+
+def core_capacitor_lines(path):
+    """(name, node, node, value) of every capacitor inside .subckt ktm_core, nodes in lower case."""
+    found = []
+    for line in core_lines(path):
+        words = line.split()
+        if words[0][0].lower() != "c":
             continue
         if len(words) < 4:
             raise MeasureError(f"{path}: capacitor line {line!r} is garbled")
@@ -187,9 +207,33 @@ def core_capacitor_lines(path):
         except ValueError:
             raise MeasureError(f"{path}: capacitor line {line!r} has no value") from None
         found.append((words[0], words[1].lower(), words[2].lower(), value))
-    if not seen:
-        raise MeasureError(f"{path} holds no .subckt ktm_core")
     return found
+
+
+BLOCKS = ("ktm_gm", "ktm_quad", "ktm_load")
+
+
+def core_is_flat(path):
+    """True when .subckt ktm_core instantiates none of the blocks, as an extracted netlist does."""
+    for line in core_lines(path):
+        words = [word.lower() for word in line.split() if "=" not in word]
+        if words[0].startswith("x") and words[-1] in BLOCKS:
+            return False
+    return True
+
+
+def drawn_blocks(root, workdir):
+    """The block files without their estimated wire loads (CW*), written into one file."""
+    parts = []
+    for block in BLOCKS:
+        path = root / "blocks" / f"{block}.spice"
+        if not path.is_file():
+            raise MeasureError(f"{path} does not exist")
+        parts += [line for line in path.read_text().splitlines() if not line.upper().startswith("CW")]
+    target = workdir / "drawn_blocks.spice"
+    target.write_text("* Generated by ktm.model: blocks/ktm_gm, ktm_quad and ktm_load less their CW lines\n"
+                      + "\n".join(parts) + "\n")
+    return target
 
 
 def netlist_capacitance(path, nets):
@@ -204,7 +248,8 @@ def netlist_capacitance(path, nets):
 
 CORE_PORTS = ("rfp", "rfn", "lop", "lon", "ifp", "ifn", "gb", "lb", "vbp", "t5", "t4", "t3", "t2", "t1", "t0",
               "vdd", "vss")
-MODEL_NETS = CORE_PORTS + ("csp", "csn", "xgm_gp", "xgm_gn", "xquad_glp", "xquad_gln")
+MODEL_NETS = CORE_PORTS + ("csp", "csn", "xgm_gp", "xgm_gn", "xquad_lcp", "xquad_lcn", "xquad_glp",
+                           "xquad_gln")
 
 
 def core_capacitors(path):
@@ -314,7 +359,7 @@ class Model:
             "Ngm RFP RFN GB GP GN CSP CSN VDD VSS ktm_gm_m",
             ".ends ktm_gm",
             ".subckt ktm_quad LOP LON LB CSP CSN IFP IFN VSS",
-            "Nquad LOP LON LB GLP GLN CSP CSN IFP IFN VSS ktm_quad_m",
+            "Nquad LOP LON LB LCP LCN GLP GLN CSP CSN IFP IFN VSS ktm_quad_m",
             ".ends ktm_quad",
             ".subckt ktm_load IFP IFN T5 T4 T3 T2 T1 T0 VDD VSS",
             "Nload IFP IFN T5 T4 T3 T2 T1 T0 VDD VSS ktm_load_m",
@@ -322,7 +367,7 @@ class Model:
             "* the core's inner nets keep the drawn names, so the netlist's capacitors sit where they were drawn",
             ".subckt ktm_core RFP RFN LOP LON IFP IFN GB LB VBP T5 T4 T3 T2 T1 T0 VDD VSS",
             "Ngm RFP RFN GB xgm_gp xgm_gn csp csn VDD VSS ktm_gm_m",
-            "Nquad LOP LON LB xquad_glp xquad_gln csp csn IFP IFN VSS ktm_quad_m",
+            "Nquad LOP LON LB xquad_lcp xquad_lcn xquad_glp xquad_gln csp csn IFP IFN VSS ktm_quad_m",
             "Nload IFP IFN T5 T4 T3 T2 T1 T0 VDD VSS ktm_load_m",
             *self.capacitors,
             ".ends ktm_core",
@@ -352,24 +397,98 @@ class Fit:
     eta_model: float = 0.0
 
 
+@dataclass
+class QuadRun:
+    conversion: float
+    gate_ratio: float  # differential gate LO over port LO, magnitude
+    gate_phase_deg: float  # and its phase, negative when the gates lag
+    vcs_mean: float
+    lop: complex  # LO phasors of the P side: port, C_lo to R_lo node, gate, current into the port
+    lcp: complex
+    glp: complex
+    ilop: complex
+
+
 def quad_conversion(folder):
     record = folder / "quad_out.txt"
-    data = read_columns(record, ("iif", "vg", "vlo", "vcs", "vlop", "vglp", "ilop"))
+    data = read_columns(record, ("iif", "vg", "vlo", "vcs", "vlop", "vlcp", "vglp", "ilop"))
     window = dict(tset=QUAD_SETTLE, twin=QUAD_WINDOW)
-    conversion = abs(phasor.tone(data["iif"], IF_FREQUENCY, **window)) / QUAD_TONE
-    gate = abs(phasor.tone(data["vg"], LO_FREQUENCY, **window))
-    port = abs(phasor.tone(data["vlo"], LO_FREQUENCY, **window))
-    drop = phasor.tone(data["vlop"], LO_FREQUENCY, **window) - phasor.tone(data["vglp"], LO_FREQUENCY, **window)
-    current = abs(phasor.tone(data["ilop"], LO_FREQUENCY, **window))
-    c_lo = current / (2 * math.pi * LO_FREQUENCY * abs(drop))
-    vcs_mean = float(np.mean(window_mean(data["vcs"], QUAD_SETTLE, QUAD_WINDOW, "vcs")))
-    return conversion, gate / port, c_lo, vcs_mean
+    lo = {name: phasor.tone(data[name], LO_FREQUENCY, **window)
+          for name in ("vg", "vlo", "vlop", "vlcp", "vglp", "ilop")}
+    if abs(lo["vlo"]) == 0 or abs(lo["ilop"]) == 0:
+        raise MeasureError(f"{record} holds no LO at the port")
+    transfer = lo["vg"] / lo["vlo"]
+    return QuadRun(
+        conversion=abs(phasor.tone(data["iif"], IF_FREQUENCY, **window)) / QUAD_TONE,
+        gate_ratio=abs(transfer), gate_phase_deg=math.degrees(np.angle(transfer)),
+        vcs_mean=float(np.mean(window_mean(data["vcs"], QUAD_SETTLE, QUAD_WINDOW, "vcs"))),
+        lop=lo["vlop"], lcp=lo["vlcp"], glp=lo["vglp"], ilop=lo["ilop"])
+
+
+def fit_lo_network(run, frequency=LO_FREQUENCY):
+    """C_lo, R_lo and R_lo's own capacitance at its C_lo end, from one side's LO phasors.
+
+    With I the LO current into the port and w = 2 pi f_LO:
+      I = j w c_lo (V_lop - V_lcp)
+      V_lcp - V_glp = r_lo (I - j w c_rlo V_lcp)
+    The second is linear in r_lo and q = r_lo c_rlo, and its real and imaginary parts give both.
+    """
+    omega = 2 * math.pi * frequency
+    drop = run.lop - run.lcp
+    if abs(drop) == 0:
+        raise MeasureError("the quad run shows no LO across C_lo")
+    c_lo = (run.ilop / drop).imag / omega
+    across = run.lcp - run.glp
+    shunt = -1j * omega * run.lcp
+    matrix = np.array([[run.ilop.real, shunt.real], [run.ilop.imag, shunt.imag]])
+    if abs(np.linalg.det(matrix)) < 1e-6 * abs(run.ilop) * abs(shunt):
+        raise MeasureError("the quad run's LO current is in quadrature with the C_lo to R_lo node, "
+                           "so R_lo and its own capacitance cannot be told apart")
+    r_lo, charge = np.linalg.solve(matrix, [across.real, across.imag])
+    if not (c_lo > 0 and r_lo > 0):
+        raise MeasureError(f"the quad run gives C_lo = {c_lo:.4g} F and R_lo = {r_lo:.4g} ohm, "
+                           f"not a series capacitor and resistor")
+    c_rlo = charge / r_lo
+    if c_rlo < -RLO_CAP_TOLERANCE:
+        raise MeasureError(f"the quad run gives R_lo a capacitance of {c_rlo:.4g} F at its C_lo end")
+    return float(c_lo), float(r_lo), max(float(c_rlo), 0.0)
+
+
+def fit_gate_capacitance(c_lo, r_lo, c_rlo, r_lb, gate_ratio, frequency=LO_FREQUENCY):
+    """c_g at which the model's gate network passes the measured share of the port LO to the gates.
+
+    From the port through C_lo (Z_c), c_rlo to ground (Y_r) and R_lo into the gate admittance
+    Y_g = 1/r_lb + j w c_g:
+      V_lo / V_g = a + b Y_g,  a = 1 + Z_c Y_r = 1 + c_rlo / c_lo,  b = r_lo a + Z_c
+    so |A + B c_g| = 1 / gate_ratio with A = a + b / r_lb and B = j w b, a quadratic in c_g whose
+    larger root is taken.
+    """
+    if not 0 < gate_ratio < 1:
+        raise MeasureError(f"the gate LO is {gate_ratio:.4g} of the port's, not a share of it")
+    omega = 2 * math.pi * frequency
+    z_c = 1 / (1j * omega * c_lo)
+    a = 1 + c_rlo / c_lo
+    b = r_lo * a + z_c
+    big_a, big_b = a + b / r_lb, 1j * omega * b
+    half = (big_a * big_b.conjugate()).real
+    square = abs(big_b) ** 2
+    discriminant = half ** 2 - square * (abs(big_a) ** 2 - gate_ratio ** -2)
+    c_g = (-half + math.sqrt(discriminant)) / square if discriminant >= 0 else -1.0
+    if not c_g >= 0:
+        raise MeasureError(f"no gate capacitance gives the gate LO ratio {gate_ratio:.4g} through "
+                           f"C_lo = {c_lo:.4g} F and R_lo = {r_lo:.4g} ohm")
+    return c_g
 
 
 def fit(sim, root, corner, temperature, osdi):
     model = Model(corner)
     figures = []
     ut = BOLTZMANN_OVER_Q * (temperature + 273.15)
+
+    # A flat (extracted) core holds the drawn wiring as its own capacitors, which the model core copies.
+    # The block runs then leave out the blocks' wire estimates, or the model would carry both.
+    if core_is_flat(sim.netlist):
+        sim.blocks = drawn_blocks(root, sim.workdir)
 
     # Operating point of the whole mixer
     _, log = sim.run("op", DECKS / "mixer_op.sp")
@@ -395,7 +514,7 @@ def fit(sim, root, corner, temperature, osdi):
         vif_lo = point["vdd_v"] - rl * (gm_ac["isw_p_a"] + gm_ac["isw_n_a"]) / 2
         values = quad_values(gm_ac, point, vcs_lo, vif_lo, c_cs_wire)
         folder, _ = sim.run(f"quad_point_{step}", DECKS / "quad_conv.sp", values, records=("quad_out.txt",))
-        vcs_lo = quad_conversion(folder)[3]
+        vcs_lo = quad_conversion(folder).vcs_mean
     gm_ac, sides = transconductor(sim, point["gb_v"], vcs_lo)
     vif_lo = point["vdd_v"] - rl * (gm_ac["isw_p_a"] + gm_ac["isw_n_a"]) / 2
     terms = {side: sides[side][0] for side in sides}
@@ -430,21 +549,25 @@ def fit(sim, root, corner, temperature, osdi):
         **{name: (terms["p"][name] + terms["n"][name]) / 2
            for name in ("go1", "go2", "go3", "gx11", "gx12", "gx13", "gx21")},
         "i_bleed": bleed, "g_bleed": max(gm_ac["g_out_s"] - go1, 0.0),
-        "c_out": gm_ac["c_out_f"] - gm_ac["c_gd_f"],
+        "c_out": gm_ac["c_drain_f"] - gm_ac["c_gd_f"],
     }
     model.load = {"rl": rl, "trim_lin": lin, "trim_cub": cub, "dr0": dr0, "c_if": 0.0}
     model.capacitors, left_out = core_capacitors(sim.netlist)
 
-    # Quad conversion: transistors first, then the model's with c_sw fitted to it
+    # Quad conversion: transistors first, then the model's with c_sw fitted to it. The LO network
+    # comes from the same run, so R_lo and C_lo follow the passive corner.
     values = quad_values(gm_ac, point, vcs_lo, vif_lo, c_cs_wire)
     folder, _ = sim.run("quad_tran", DECKS / "quad_conv.sp", values, records=("quad_out.txt",))
-    eta, gate_ratio, c_lo, vcs_final = quad_conversion(folder)
-    c_g = c_lo * (1 / gate_ratio - 1)
-    model.quad = {"c_lo": c_lo, "c_g": c_g, "r_lb": 3.3e3, "i_spec": ispec, "n_slope": slope,
-                  "vt3": thresholds["m3"], "vt4": thresholds["m4"], "vt5": thresholds["m5"],
+    quad = quad_conversion(folder)
+    eta, vcs_final = quad.conversion, quad.vcs_mean
+    c_lo, r_lo, c_rlo = fit_lo_network(quad)
+    r_lb = gm_ac["r_g_ohm"]  # the same rppd as R_g
+    c_g = fit_gate_capacitance(c_lo, r_lo, c_rlo, r_lb, quad.gate_ratio)
+    model.quad = {"c_lo": c_lo, "r_lo": r_lo, "c_rlo": c_rlo, "c_g": c_g, "r_lb": r_lb, "i_spec": ispec,
+                  "n_slope": slope, "vt3": thresholds["m3"], "vt4": thresholds["m4"], "vt5": thresholds["m5"],
                   "vt6": thresholds["m6"], "c_sw": 0.0}
-    model.quad["r_lb"] = gm_ac["r_g_ohm"]  # the same rppd as R_g
-    c_sw, eta_model = fit_switch_capacitance(sim, model, values, eta, osdi)
+    c_sw, quad_model = fit_switch_capacitance(sim, model, values, eta, osdi)
+    eta_model = quad_model.conversion
     model.quad["c_sw"] = c_sw
 
     figures += [
@@ -457,7 +580,10 @@ def fit(sim, root, corner, temperature, osdi):
         ("r_g_kohm", gm_ac["r_g_ohm"] / 1e3), ("g_out_ms", gm_ac["g_out_s"] * 1e3),
         ("c_out_ff", model.gm["c_out"] * 1e15), ("c_cs_wire_ff", c_cs_wire * 1e15),
         ("core_capacitors", len(model.capacitors)), ("c_left_out_ff", left_out * 1e15),
-        ("c_if_wire_ff", c_if_wire * 1e15), ("c_lo_pf", c_lo * 1e12), ("c_g_ff", c_g * 1e15),
+        ("c_if_wire_ff", c_if_wire * 1e15), ("c_lo_pf", c_lo * 1e12), ("r_lo_ohm", r_lo),
+        ("c_rlo_ff", c_rlo * 1e15), ("c_g_ff", c_g * 1e15), ("lo_gate_ratio", quad.gate_ratio),
+        ("lo_gate_ratio_model", quad_model.gate_ratio), ("lo_gate_phase_deg", quad.gate_phase_deg),
+        ("lo_gate_phase_model_deg", quad_model.gate_phase_deg),
         ("switch_ispec_ma", ispec * 1e3), ("switch_slope", slope),
         ("switch_vt_v", sum(thresholds.values()) / 4), ("switch_fit_log_err", misfit),
         ("c_sw_ff", c_sw * 1e15), ("quad_eta_transistor", eta), ("quad_eta_model", eta_model),
@@ -473,8 +599,8 @@ def transconductor(sim, gb, vcs):
     tag = f"{vcs * 1e3:.0f}mv"
     _, log = sim.run(f"gm_ac_{tag}", DECKS / "gm_ac.sp", {"vcs": vcs})
     gm_ac = {name: read_figure(log, name, "transconductor AC run") for name in
-             ("isw_p_a", "isw_n_a", "c_rf_f", "c_in_f", "gt_mag_s", "r_g_ohm", "c_out_f", "g_out_s",
-              "c_gd_f")}
+             ("isw_p_a", "isw_n_a", "c_rf_f", "c_in_f", "gt_mag_s", "r_g_ohm", "c_out_f", "c_drain_f",
+              "g_out_s", "c_gd_f")}
     folder, _ = sim.run(f"pair_dc_{tag}", DECKS / "pair_dc.sp", {"vgb": gb, "vcs": vcs},
                         records=("pair_p.txt", "pair_n.txt"))
     sides = {}
@@ -491,18 +617,21 @@ def quad_values(gm_ac, point, vcs, vif, c_cs_wire):
 
 
 def fit_switch_capacitance(sim, model, values, target, osdi):
-    """c_sw at which the model's quad converts as the transistors' does, by secant on its log."""
+    """c_sw at which the model's quad converts as the transistors' does, by secant on its log, and its run."""
+
+    runs = {}
 
     def efficiency(c_sw, step):
         netlist = sim.workdir / f"model_quad_{step}.spice"
         netlist.write_text(model.netlist({"c_sw": c_sw}))
         folder, _ = sim.run(f"quad_model_{step}", DECKS / "quad_conv.sp", values, netlist=netlist,
                             osdi=osdi, records=("quad_out.txt",))
-        return quad_conversion(folder)[0]
+        runs[c_sw] = quad_conversion(folder)
+        return runs[c_sw].conversion
 
     low, eta_low = 0.0, efficiency(0.0, 0)
     if eta_low <= target:
-        return 0.0, eta_low
+        return 0.0, runs[0.0]
     high = 100e-15
     eta_high = efficiency(high, 1)
     step = 2
@@ -516,7 +645,7 @@ def fit_switch_capacitance(sim, model, values, target, osdi):
         eta_guess = efficiency(guess, step)
         step += 1
         if abs(eta_guess / target - 1) < QUAD_TOLERANCE:
-            return guess, eta_guess
+            return guess, runs[guess]
         if eta_guess > target:
             low, eta_low = guess, eta_guess
         else:

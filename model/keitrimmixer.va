@@ -73,15 +73,19 @@ module ktm_gm_va(rfp, rfn, gb, gp, gn, csp, csn, vdd, vss);
 endmodule
 
 // SWITCHING QUAD
-// Each LO side: C_lo into the gates, which sit on C_g and R_lb to LB. Each switch is an
+// Each LO side: C_lo, then R_lo into the gates, which sit on C_g and R_lb to LB. R_lo lags the gate
+// LO behind the port, and c_rlo is the rppd's own capacitance at its C_lo end. The node between C_lo
+// and R_lo is a port, so the drawn capacitors of that net can be placed on it. Each switch is an
 // EKV channel, I = i_spec (F((vp - vs)/Ut) - F((vp - vd)/Ut)) with F(x) = ln^2(1 + e^(x/2)) and
 // vp = (vg - vt)/n, so commutation, the CS node's swing at twice the LO and triode near the LO
 // peaks follow from the node voltages. c_sw is the switches' own capacitance at each CS node.
-module ktm_quad_va(lop, lon, lb, glp, gln, csp, csn, ifp, ifn, vss);
-  inout lop, lon, lb, glp, gln, csp, csn, ifp, ifn, vss;
-  electrical lop, lon, lb, glp, gln, csp, csn, ifp, ifn, vss;
+module ktm_quad_va(lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss);
+  inout lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss;
+  electrical lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss;
 
   parameter real c_lo = 1.5e-12 from (0:inf);    // LO coupling capacitor
+  parameter real r_lo = 350 from (0:inf);        // LO series resistor
+  parameter real c_rlo = 4e-15 from [0:inf);     // R_lo's own capacitance at its C_lo end
   parameter real c_g = 0.3e-12 from [0:inf);     // gate node to ground
   parameter real r_lb = 3.3e3 from (0:inf);      // gate bias resistor
   parameter real i_spec = 1e-3 from (0:inf);     // EKV specific current of one switch
@@ -118,8 +122,12 @@ module ktm_quad_va(lop, lon, lb, glp, gln, csp, csn, ifp, ifn, vss);
 
   analog begin
     ut = $vt;
-    I(lop, glp) <+ c_lo*ddt(V(lop, glp));
-    I(lon, gln) <+ c_lo*ddt(V(lon, gln));
+    I(lop, lcp) <+ c_lo*ddt(V(lop, lcp));
+    I(lon, lcn) <+ c_lo*ddt(V(lon, lcn));
+    I(lcp, glp) <+ V(lcp, glp)/r_lo;
+    I(lcn, gln) <+ V(lcn, gln)/r_lo;
+    I(lcp, vss) <+ c_rlo*ddt(V(lcp, vss));
+    I(lcn, vss) <+ c_rlo*ddt(V(lcn, vss));
     I(glp, vss) <+ c_g*ddt(V(glp, vss));
     I(gln, vss) <+ c_g*ddt(V(gln, vss));
     I(glp, lb) <+ V(glp, lb)/r_lb;

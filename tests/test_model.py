@@ -104,6 +104,7 @@ NETLIST = """* test core
 C1 csp VSS 20f
 C2 csp IFN 3f
 C3 xload_up0 VSS 100f
+C4 LOP xquad_lcp 2.5f
 XM1 IFP xquad_glp csp VSS sg13_lv_nmos w=1u l=0.13u
 .ends
 .subckt other a b
@@ -116,7 +117,7 @@ def test_core_capacitors_keep_model_nets_only(tmp_path):
     path = tmp_path / "core.spice"
     path.write_text(NETLIST)
     kept, skipped = model.core_capacitors(path)
-    assert kept == ["C1 csp vss 2e-14", "C2 csp ifn 3e-15"]
+    assert kept == ["C1 csp vss 2e-14", "C2 csp ifn 3e-15", "C4 lop xquad_lcp 2.5e-15"]
     assert skipped == pytest.approx(100e-15)
     totals = model.netlist_capacitance(path, ("csp", "ifn"))
     assert totals["csp"] == pytest.approx(23e-15)
@@ -133,6 +134,42 @@ def test_core_capacitors_garbled_or_missing_core_fails(tmp_path):
         model.core_capacitors(path)
     with pytest.raises(MeasureError, match="no .subckt ktm_core"):
         model.netlist_capacitance(path, ("csp",))
+
+
+def test_core_is_flat_tells_extracted_from_schematic(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(NETLIST)
+    assert model.core_is_flat(path)
+    path.write_text(".subckt ktm_core RFP RFN LOP LON IFP IFN GB LB VBP T5 T4 T3 T2 T1 T0 VDD VSS\n"
+                    "XQUAD LOP LON LB CSP CSN IFP IFN VSS ktm_quad\n.ends ktm_core\n")
+    assert not model.core_is_flat(path)
+    path.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(MeasureError, match="no .subckt ktm_core"):
+        model.core_is_flat(path)
+
+
+def test_drawn_blocks_leave_out_the_wire_estimates(tmp_path):
+    blocks = tmp_path / "root" / "blocks"
+    blocks.mkdir(parents=True)
+    for block in model.BLOCKS:
+        (blocks / f"{block}.spice").write_text(f".subckt {block} A B\nR1 A B 1k\nCWA A B 15f\n.ends {block}\n")
+    text = model.drawn_blocks(tmp_path / "root", tmp_path).read_text()
+    assert "CWA" not in text
+    assert text.count("R1 A B 1k") == 3
+    (blocks / "ktm_quad.spice").unlink()
+    with pytest.raises(MeasureError, match="ktm_quad.spice does not exist"):
+        model.drawn_blocks(tmp_path / "root", tmp_path)
+
+
+def test_model_core_places_the_lo_network_on_the_drawn_nets():
+    fitted = model.Model("tt", gm={"c_rf": 6e-12}, quad={"c_lo": 1.5e-12, "r_lo": 350.0}, load={"rl": 520.0},
+                         bias={"r_iref": 1e4, "gb": 0.52, "lb": 0.8, "vbp": 0.7},
+                         capacitors=["CK14 lop xquad_lcp 2.54e-15"])
+    lines = fitted.netlist().splitlines()
+    assert "Nquad LOP LON LB xquad_lcp xquad_lcn xquad_glp xquad_gln csp csn IFP IFN VSS ktm_quad_m" in lines
+    assert "Nquad LOP LON LB LCP LCN GLP GLN CSP CSN IFP IFN VSS ktm_quad_m" in lines
+    assert lines.index("CK14 lop xquad_lcp 2.54e-15") < lines.index(".ends ktm_core")
+    assert "r_lo=350" in next(line for line in lines if line.startswith(".model ktm_quad_m"))
 
 
 # RECORDS
@@ -157,25 +194,118 @@ def test_sweep_missing_or_garbled_fails(tmp_path):
         model.sweep(path, ["idp"])
 
 
-def test_quad_conversion_reads_a_known_tone(tmp_path):
-    step = 10e-12
-    t = np.arange(0, 240e-9 + step / 2, step)
-    lo = 0.5 * np.cos(2 * math.pi * 2.4e9 * t)
-    columns = {
-        "iif": 12e-6 * np.cos(2 * math.pi * 5e6 * t),  # 0.6 of the 20 uA tone
-        "vg": 0.9 * lo, "vlo": lo, "vcs": 0.4 + 0.05 * np.cos(2 * math.pi * 4.8e9 * t),
-        "vlop": lo / 2, "vglp": 0.45 * lo,
-        "ilop": -2 * math.pi * 2.4e9 * 1.5e-12 * 0.05 * 0.5 * np.sin(2 * math.pi * 2.4e9 * t),
-    }
+# LO NETWORK
+
+OMEGA = 2 * math.pi * 2.4e9
+LO_NETWORK = {"c_lo": 1.5e-12, "r_lo": 350.0, "c_rlo": 4.5e-15, "r_lb": 3.8e3, "c_g": 120e-15}
+
+
+def lo_phasors(c_lo, r_lo, c_rlo, r_lb, c_g, port=0.25):
+    """Port, C_lo to R_lo node and gate phasors and the port current of one side, by nodal analysis."""
+    gate_admittance = 1 / r_lb + 1j * OMEGA * c_g
+    branch = r_lo + 1 / gate_admittance
+    middle_admittance = 1j * OMEGA * c_rlo + 1 / branch
+    middle = port * 1j * OMEGA * c_lo / (1j * OMEGA * c_lo + middle_admittance)
+    current = 1j * OMEGA * c_lo * (port - middle)
+    gate = middle / branch / gate_admittance
+    return port, middle, gate, current
+
+
+def quad_run(port, middle, gate, current):
+    return model.QuadRun(conversion=0.9, gate_ratio=abs(gate / port), gate_phase_deg=0.0, vcs_mean=0.37,
+                         lop=complex(port), lcp=complex(middle), glp=complex(gate), ilop=complex(current))
+
+
+def test_fit_lo_network_recovers_known_elements():
+    run = quad_run(*lo_phasors(**LO_NETWORK))
+    c_lo, r_lo, c_rlo = model.fit_lo_network(run)
+    assert c_lo == pytest.approx(1.5e-12, rel=1e-9)
+    assert r_lo == pytest.approx(350.0, rel=1e-9)
+    assert c_rlo == pytest.approx(4.5e-15, rel=1e-6)
+
+    # the gate capacitance that gives the gate's share of the port LO back
+    c_g = model.fit_gate_capacitance(c_lo, r_lo, c_rlo, LO_NETWORK["r_lb"], run.gate_ratio)
+    assert c_g == pytest.approx(120e-15, rel=1e-6)
+
+
+def test_fit_lo_network_follows_the_passive_corner():
+    for scale in (0.9, 1.1):
+        run = quad_run(*lo_phasors(**{**LO_NETWORK, "r_lo": 350.0 * scale}))
+        assert model.fit_lo_network(run)[1] == pytest.approx(350.0 * scale, rel=1e-9)
+
+
+def test_fit_lo_network_rejects_garbled_phasors():
+    port, middle, gate, current = lo_phasors(**LO_NETWORK)
+    with pytest.raises(MeasureError, match="no LO across C_lo"):
+        model.fit_lo_network(quad_run(port, port, gate, current))
+    with pytest.raises(MeasureError, match="not a series capacitor and resistor"):
+        model.fit_lo_network(quad_run(port, middle, gate, -current))
+    # a current in quadrature with the C_lo to R_lo node leaves R_lo and c_rlo tied together
+    with pytest.raises(MeasureError, match="in quadrature"):
+        model.fit_lo_network(quad_run(0.25, 0.2, 0.1, 2e-3j))
+    with pytest.raises(MeasureError, match="capacitance of"):
+        model.fit_lo_network(quad_run(*lo_phasors(**{**LO_NETWORK, "c_rlo": -2e-15})))
+
+
+def test_fit_gate_capacitance_rejects_an_unreachable_ratio():
+    with pytest.raises(MeasureError, match="not a share"):
+        model.fit_gate_capacitance(1.5e-12, 350.0, 4.5e-15, 3.8e3, 1.2)
+    with pytest.raises(MeasureError, match="not a share"):
+        model.fit_gate_capacitance(1.5e-12, 350.0, 4.5e-15, 3.8e3, float("nan"))
+    # a lossy gate resistor caps the share even with no gate capacitance
+    with pytest.raises(MeasureError, match="no gate capacitance"):
+        model.fit_gate_capacitance(1.5e-12, 350.0, 4.5e-15, 100.0, 0.99)
+
+
+def write_quad_record(path, columns, step):
+    t = np.arange(len(next(iter(columns.values())))) * step
     lines = [" ".join(["time", *columns])]
     lines += [" ".join(f"{value:.9e}" for value in (t[i], *(c[i] for c in columns.values())))
               for i in range(len(t))]
-    (tmp_path / "quad_out.txt").write_text("\n".join(lines) + "\n")
-    conversion, ratio, c_lo, vcs = model.quad_conversion(tmp_path)
-    assert conversion == pytest.approx(0.6, rel=1e-3)
-    assert ratio == pytest.approx(0.9, rel=1e-3)
+    (path / "quad_out.txt").write_text("\n".join(lines) + "\n")
+
+
+def lo_wave(phasor_value, t):
+    return abs(phasor_value) * np.cos(OMEGA * t + np.angle(phasor_value))
+
+
+def test_quad_conversion_reads_a_known_tone(tmp_path):
+    step = 10e-12
+    t = np.arange(0, 240e-9 + step / 2, step)
+    port, middle, gate, current = lo_phasors(**LO_NETWORK)
+    columns = {
+        "iif": 12e-6 * np.cos(2 * math.pi * 5e6 * t),  # 0.6 of the 20 uA tone
+        "vg": 2 * lo_wave(gate, t), "vlo": 2 * lo_wave(port, t),
+        "vcs": 0.4 + 0.05 * np.cos(2 * math.pi * 4.8e9 * t),
+        "vlop": lo_wave(port, t), "vlcp": lo_wave(middle, t), "vglp": lo_wave(gate, t),
+        "ilop": lo_wave(current, t),
+    }
+    write_quad_record(tmp_path, columns, step)
+    run = model.quad_conversion(tmp_path)
+    assert run.conversion == pytest.approx(0.6, rel=1e-3)
+    assert run.gate_ratio == pytest.approx(abs(gate / port), rel=1e-3)
+    assert run.gate_phase_deg == pytest.approx(math.degrees(np.angle(gate / port)), abs=0.05)
+    assert run.vcs_mean == pytest.approx(0.4, abs=1e-4)
+    c_lo, r_lo, c_rlo = model.fit_lo_network(run)
     assert c_lo == pytest.approx(1.5e-12, rel=1e-3)
-    assert vcs == pytest.approx(0.4, abs=1e-4)
+    assert r_lo == pytest.approx(350.0, rel=1e-3)
+    assert c_rlo == pytest.approx(4.5e-15, rel=0.05)
+
+
+def test_quad_conversion_missing_or_garbled_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="does not exist"):
+        model.quad_conversion(tmp_path)
+    step = 10e-12
+    t = np.arange(0, 240e-9 + step / 2, step)
+    lo = 0.5 * np.cos(OMEGA * t)
+    columns = {"iif": 0 * t, "vg": lo, "vlo": lo, "vcs": 0.4 + 0 * t, "vlop": lo / 2, "vglp": lo / 2,
+               "ilop": 1e-3 * np.sin(OMEGA * t)}
+    write_quad_record(tmp_path, columns, step)
+    with pytest.raises(MeasureError, match="vlcp"):
+        model.quad_conversion(tmp_path)
+    write_quad_record(tmp_path, {**columns, "vlcp": lo / 2, "vlo": 0 * t}, step)
+    with pytest.raises(MeasureError, match="no LO at the port"):
+        model.quad_conversion(tmp_path)
 
 
 def test_main_outside_signoff_without_environment_fails(capsys):

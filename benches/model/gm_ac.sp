@@ -37,6 +37,8 @@ let gt_ph_deg = ph(gtr)*180/pi
 print c_rf_f c_in_f g_in_s gt_mag_s gt_ph_deg
 let yg_re = real(yg)
 let yg_im = imag(yg)
+let gtr_re = real(gtr)
+let gtr_im = imag(gtr)
 
 * gate bias resistor from the low-frequency admittance
 ac lin 1 5meg 5meg
@@ -52,11 +54,15 @@ ac lin 1 2.405g 2.405g
 let w = 2*pi*2.405e9
 let ycs = -i(vcsp)
 let c_out_f = imag(ycs)/w
+* CS reaches the gate through C_gd, and the pair's gm turns that into more CS current. The model
+* makes that current itself, so the drain's own capacitance leaves it out.
+let ydrain = ycs + (ac1.gtr_re + j(ac1.gtr_im))*v(xgm.gp)/v(csp)
+let c_drain_f = imag(ydrain)/w
 * gate-drain capacitance from the gate's response to CS, with the source side's admittance beside it
 let yg = ac1.yg_re + j(ac1.yg_im)
 let ysrc = 1/(@rrfp[resistance] + 1/(j(w)*ac1.c_rf_f))
 let c_gd_f = real(v(xgm.gp)*(yg + ysrc)/(j(w)*v(csp)))
-print c_out_f c_gd_f
+print c_out_f c_drain_f c_gd_f
 ac lin 1 5meg 5meg
 let ycs = -i(vcsp)
 let g_out_s = real(ycs)

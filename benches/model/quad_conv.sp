@@ -20,7 +20,7 @@ Vifp ifp 0 {vif}
 Vifn ifn 0 {vif}
 Xquad lop lon lb csp csn ifp ifn 0 ktm_quad
 
-.save i(vifp) i(vifn) i(vlop) v(xquad.glp) v(xquad.gln) v(lop) v(lon) v(csp)
+.save i(vifp) i(vifn) i(vlop) v(xquad.lcp) v(xquad.glp) v(xquad.gln) v(lop) v(lon) v(csp)
 .control
 tran 10p 240n 0 10p
 linearize
@@ -29,10 +29,11 @@ let vg = v(xquad.glp) - v(xquad.gln)
 let vlo = v(lop) - v(lon)
 let vcs = v(csp)
 let vlop = v(lop)
+let vlcp = v(xquad.lcp)
 let vglp = v(xquad.glp)
 let ilop = -i(vlop)
 set wr_singlescale
 set wr_vecnames
-wrdata quad_out.txt iif vg vlo vcs vlop vglp ilop
+wrdata quad_out.txt iif vg vlo vcs vlop vlcp vglp ilop
 .endc
 .end

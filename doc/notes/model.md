@@ -1,16 +1,20 @@
 # Verilog-A model
 
 model/keitrimmixer.va holds three modules, ktm_gm_va, ktm_quad_va and ktm_load_va, which ktm.model
-wires into a model ktm_core whose inner nets keep the drawn names (csp, csn, xgm_gp, xgm_gn, xquad_glp,
-xquad_gln). Every capacitor of the ktm_core netlist between those nets and the ports is copied into
-the model core, so an extracted core is modelled with its couplings where they were drawn. The bias
-block is replaced by the GB, LB and VBP voltages of the mixer's operating point. OpenVAF compiles the
-file in each run, and the decks load it with pre_osdi.
+wires into a model ktm_core whose inner nets keep the drawn names (csp, csn, xgm_gp, xgm_gn, xquad_lcp,
+xquad_lcn, xquad_glp, xquad_gln). Every capacitor of the ktm_core netlist between those nets and the
+ports is copied into the model core, so an extracted core is modelled with its couplings where they
+were drawn. When the ktm_core netlist is flat, as an extracted one is, the block runs use the block
+files without their estimated wire loads (CW lines), because the netlist's own capacitors then stand
+for the wiring. ktm.model writes that copy (drawn_blocks.spice) and includes it ahead of the netlist,
+so that ngspice keeps its definitions. The bias block is replaced by the GB, LB and VBP voltages of
+the mixer's operating point. OpenVAF compiles the file in each run, and the decks load it with
+pre_osdi.
 
 | module | equations | parameters from |
 |---|---|---|
-| ktm_gm_va | C_rf into the gate, C_in and C_gd at the gate, R_g to GB; drain current a polynomial in the gate excursion u (g1, g2, g3 per side) and the CS excursion w (go1 to go3, gx11 to gx13, gx21), less the bleed | AC run of ktm_gm through the 100 ohm source with CS held (C_rf, C_in, C_gd, R_g, k_rf, output admittance), 2D DC sweep of ktm_pair (u +-40 mV, w -200 to +150 mV) |
-| ktm_quad_va | C_lo into the gates, C_g and R_lb to LB; each switch an EKV channel (i_spec, n, V_T each) | DC sweep of each switch of ktm_switches, LO-driven transient of ktm_quad with a 20 uA tone at the CS nodes (C_lo, C_g from the gate swing, c_sw fitted to the conversion) |
+| ktm_gm_va | C_rf into the gate, C_in and C_gd at the gate, R_g to GB; drain current a polynomial in the gate excursion u (g1, g2, g3 per side) and the CS excursion w (go1 to go3, gx11 to gx13, gx21), less the bleed | AC run of ktm_gm through the 100 ohm source with CS held (C_rf, C_in, C_gd, R_g, k_rf, output admittance less the current that the pair's gm adds through C_gd), 2D DC sweep of ktm_pair (u +-40 mV, w -200 to +150 mV) |
+| ktm_quad_va | C_lo, then R_lo with its own capacitance c_rlo at the C_lo end, into the gates, which sit on C_g and R_lb to LB; each switch an EKV channel (i_spec, n, V_T each) | DC sweep of each switch of ktm_switches, LO-driven transient of ktm_quad with a 20 uA tone at the CS nodes (C_lo, R_lo, c_rlo and C_g from its LO phasors, c_sw fitted to the conversion) |
 | ktm_load_va | R(IFP) - R(IFN) = rl (dr0 - trim_lin x - trim_cub x^3), x = c + 1/2 | ktm_load over its 64 codes (the trimspan deck's per-code record) |
 
 The LO-leakage path of R11 needs no element of its own. The bench's C_k puts LO on the RF ports, and
@@ -21,34 +25,125 @@ swing and lifts CS from its LO-off 0.25 V to about 0.39 V mean at tt, where M1 h
 about 10 % more gm. ktm.model finds this point with three quad runs in which the IF is held at the
 load's drop, refitting the transconductor each time.
 
+## LO series element
+
+ktm_quad places 350 ohm of rppd (R_lo) between each C_lo and its switch gates, which lags the gate LO
+by about 28 degrees. The model holds the same element. The node between C_lo and R_lo is a port of
+ktm_quad_va (lcp, lcn), so the netlist's capacitors on xquad_lcp and xquad_lcn are placed there.
+
+The element is fitted from the LO phasors of the P side in the transistor quad transient at the
+corner (V_lop at the port, V_lcp between C_lo and R_lo, V_glp at the gate and the port current I, at
+w = 2 pi 2.4 GHz).
+
+- I = j w C_lo (V_lop - V_lcp) gives C_lo.
+- V_lcp - V_glp = R_lo (I - j w c_rlo V_lcp) is linear in R_lo and in R_lo c_rlo, and its real and
+  imaginary parts give both. c_rlo is the rppd's own capacitance at its C_lo end.
+- C_g is then the root of |A + B C_g| = |V_lo / V_g|, with A = a + b / R_lb, B = j w b,
+  a = 1 + c_rlo / C_lo and b = R_lo a + 1 / (j w C_lo), so that the model's linear gate network passes
+  the measured share of the port LO to the gates.
+
+Because all three come from the run at the corner, R_lo follows the rppd's passive spread. The
+earlier fit took C_lo from the whole drop between port and gate. With R_lo in series that drop read
+as 0.19 pF, and the model's gates ran about 33 degrees ahead of the transistors' (+3.8 against
+-29.6 degrees at tt).
+
+The table gives the fitted element and the gate LO over the port LO in the runs of the agreement
+table below. The model's gate figures come from its own quad transient at the fitted c_sw.
+
+| corner | R_lo | C_lo | c_rlo | C_g | gate LO, transistors | gate LO, model |
+|---|---|---|---|---|---|---|
+| tt | 349.7 ohm | 1.511 pF | 4.52 fF | 114.4 fF | 0.762 at -26.7 deg | 0.760 at -27.0 deg |
+| slow | 381.5 ohm | 1.661 pF | 4.52 fF | 108.3 fF | 0.761 at -27.9 deg | 0.759 at -28.1 deg |
+| fast | 318.5 ohm | 1.361 pF | 4.51 fF | 123.2 fF | 0.759 at -25.6 deg | 0.757 at -26.3 deg |
+
 ## Agreement with the transistors
 
 The model bench (`signoff sim signoff/keitrimmixer.toml model --corner tt`, and `make model` at the
 three corners) runs the transistor gain bench and the same deck on the model in one command. Its
-figure gain_err_db is the model_gain row. On the drawn core, no mismatch, standalone runs at the
-working tree before the first commit of the model:
+figure gain_err_db is the model_gain row.
 
-| corner | transistors | model | gain_err_db |
-|---|---|---|---|
-| tt | 10.40 dB | 10.00 dB | 0.40 dB |
-| slow | 10.70 dB | 10.52 dB | 0.18 dB |
-| fast | 9.65 dB | 9.18 dB | 0.47 dB |
+The figures below come from `signoff sim signoff/keitrimmixer.toml model --corner CORNER --samples 0`,
+without mismatch, on a stand-in for the drawn core. The stand-in is the reduced extraction of ktm_core
+as drawn before R_lo, with the two R_lo devices added between new nets xquad_lcp and xquad_lcn and the
+gates, and with each C_lo and its 2.5 fF side coupling moved onto those nets. Before is the model at
+be35b6c, and after is the model with R_lo described above.
 
-In the clean-clone CI runs at ad69eba and 76b879b the row read 0.403, 0.181 and 0.469 dB. This meets
-the specification's 0.5 dB but not the 0.2 dB that we aimed for. The model reads low at every corner.
-On the schematic core at tt (`python3 -m ktm.model --corner tt --nominal`, same working tree) it reads
-10.58 dB against 11.21 dB (0.63 dB), so a part of
-the agreement on the drawn core is a cancellation between what the model leaves out and what the
-drawn CS couplings cost.
+| corner | transistors | model before | gain_err_db before | model after | gain_err_db after |
+|---|---|---|---|---|---|
+| tt | 11.72 dB | 11.04 dB | 0.674 dB | 11.80 dB | 0.082 dB |
+| slow | 12.51 dB | 11.53 dB | 0.980 dB | 12.40 dB | 0.110 dB |
+| fast | 10.43 dB | 9.98 dB | 0.447 dB | 10.68 dB | 0.250 dB |
 
-One model bench run costs about 60 s of CPU, of which 32 s is the transistor gain run and 5 s each
-of the four transistor quad transients. The model's own two-tone run takes 3 to 4 s.
+This meets the specification's 0.5 dB at every corner, and the 0.2 dB that we aim for at tt and slow
+but not at fast. On the schematic core at tt (`python3 -m ktm.model --corner tt --nominal`, block files
+with their wire estimates, same working tree) the model read 12.19 dB against 12.26 dB (0.069 dB).
+Before R_lo was added to ktm_quad, the clean-clone CI runs at ad69eba and 76b879b read 0.403, 0.181 and 0.469 dB on the drawn
+core.
+
+One model bench run costs 50 to 60 s of CPU, of which 18 s is the transistor gain run and 2 s each
+of the four transistor quad transients. The model's own two-tone run takes 3 s.
 
 ## What the gain split showed
 
+Each step below was one run of the model bench at each corner on the stand-in, with the figure as
+model minus transistors. The third row was run on a copy of the working tree with the fourth step
+switched off.
+
+| step | tt | slow | fast |
+|---|---|---|---|
+| model of be35b6c, C_lo straight onto the gates | -0.674 dB | -0.980 dB | -0.447 dB |
+| R_lo and c_rlo in the model, fitted from the quad transient | -0.495 dB | -0.760 dB | -0.277 dB |
+| drain capacitance of the transconductor without the current that its gm adds through C_gd | +0.144 dB | -0.036 dB | +0.282 dB |
+| block runs without the blocks' wire estimates on a flat core | +0.082 dB | -0.110 dB | +0.250 dB |
+
+After the second step we split the error with diagnostic runs of the gain deck outside CI, from
+uncommitted scripts. Each swapped one block of the stand-in for its model, with the model's
+bias voltages on both sides (tt). The transistor core read 11.69 dB, with the model transconductor
+11.34 dB, with the model quad 11.66 dB and with the model load 11.68 dB, so the transconductor carried
+the error. Alone, with CS driven by the transistor mixer's own CS waveform, the model and transistor
+transconductors gave 186.2 and 186.5 uA at 2.405 GHz with CS at its mean only, but 116.3 and 120.6 uA
+once the CS node's 2.405 GHz ripple was added. The model's CS admittance was the larger, by about 50 fF
+against the schematic pair. The AC run's output admittance holds the current that the pair's gm makes
+from the gate voltage that CS induces through C_gd, and the model, which holds C_gd as an element,
+made that current a second time. The AC deck now also prints c_drain_f, the output admittance with
+that part taken out (ydrain = ycs + gtr v(gp) / v(csp)), and the model's c_out is c_drain_f less
+C_gd. At tt that gives 73 fF, where the total admittance gave 129 fF.
+
+The block decks include blocks/ktm_gm.spice and ktm_quad.spice, which carry 15 fF wire estimates on
+each gate, while the model core also carries the drawn capacitors of those nets (27.9 fF on
+xquad_glp and 71.3 fF on xgm_gp in the stand-in). C_g and C_in therefore held the wiring twice. 15 fF
+more or less on each switch gate of the transistor core moved its gain by +0.11 and -0.12 dB at tt,
+close to what the model showed for the same change.
+
+## What is left
+
+The same swaps after the fourth step, each against the stand-in with the model's bias voltages, as
+model minus transistors:
+
+| block swapped in | tt | slow | fast |
+|---|---|---|---|
+| model transconductor | +0.212 dB | +0.242 dB | +0.184 dB |
+| schematic transconductor, wire estimates left out | +0.161 dB | +0.187 dB | +0.134 dB |
+| model quad | -0.132 dB | -0.354 dB | +0.065 dB |
+| schematic quad, wire estimates left out | +0.017 dB | +0.016 dB | +0.012 dB |
+| model load | -0.011 dB | -0.013 dB | -0.008 dB |
+| whole model | +0.110 dB | -0.076 dB | +0.272 dB |
+
+- The model transconductor is within 0.05 dB of the schematic one that it is fitted from. The drawn
+  pair gives 0.13 to 0.19 dB less gain than the schematic pair, and the block runs, which use the
+  schematic, do not see it.
+- The model quad's own error runs from -0.35 dB at slow to +0.07 dB at fast. Its conversion matches
+  the transistors' in the quad transient through c_sw. In the mixer, however, its CS ripple at twice
+  the LO is 53 mV against the transistors' 46 mV at every corner, and its gates carry almost no third
+  harmonic (0.2 against 3 to 6 mV), because the switches' gate capacitance is linear and to ground.
+
+These are the candidates for the 0.2 dB aim at fast.
+
+## Gain split before R_lo
+
 Each step below was one standalone run of `python3 -m ktm.model --corner tt --nominal` (extracted,
-then schematic core) on the working tree as it then stood, with the figure as model minus
-transistors.
+then schematic core) on the working tree as it then stood, before R_lo, with the figure as model
+minus transistors.
 
 | step | extracted | schematic |
 |---|---|---|
@@ -60,23 +155,18 @@ transistors.
 | gate-drain capacitance of the pair as its own element | -0.40 dB (slow -0.18, fast -0.47) | -0.63 dB |
 
 Diagnostic runs of the gain deck, made by hand outside CI with an uncommitted script on copies of the
-model netlist with one block swapped back to transistors (schematic core, tt, after the fourth step): all model 11.69 dB, transistor gm 11.26 dB, transistor quad
-11.53 dB, transistor load 11.71 dB, all transistors 11.21 dB. So the transconductor carried most of the
-error. Alone, with CS driven at 0.386 V plus 55 mV at 4.8 GHz, model and transistor transconductors
+model netlist with one block swapped back to transistors (schematic core, tt, after the fourth step):
+all model 11.69 dB, transistor gm 11.26 dB, transistor quad 11.53 dB, transistor load 11.71 dB, all
+transistors 11.21 dB. So the transconductor carried most of the error. Alone, with CS driven at 0.386 V plus 55 mV at 4.8 GHz, model and transistor transconductors
 gave the same 2.405 GHz current within 0.2 %, and image currents at 2.395 GHz of 1.7 and 3.2 uA
 against 136 uA. The error therefore comes from the transconductor's interaction with the CS node,
-which the gate-drain element addresses in part.
+which the gate-drain element addresses in part. The last step counted the pair's gm current
+through C_gd twice, which the third step of the table above removes.
 
 On the drawn core the transistors lose 0.81 dB against the schematic. In gain runs made by hand on
-edited copies of the reduced extraction (tt, no mismatch), removing the capacitors that touch csp or csn from the reduced extraction brings the gain back to 11.17 dB, removing all of them
-to 11.29 dB, and dropping the drawn junction areas lowers it to 9.89 dB. The CS couplings, not the
-drawn junctions, cost the gain.
-
-Not yet modelled, and candidates for the 0.2 dB aim:
-- The CS voltage with the LO on is taken from the quad alone (0.415 V at tt), while the whole mixer
-  settles at 0.386 V in both the model and the transistors. Refitting at the model's own mean CS
-  voltage is the next step.
-- The pair's junction capacitances are linear in the model.
+edited copies of the reduced extraction (tt, no mismatch), removing the capacitors that touch csp or
+csn brings the gain back to 11.17 dB, removing all of them to 11.29 dB, and dropping the drawn
+junction areas lowers it to 9.89 dB. The CS couplings, not the drawn junctions, cost the gain.
 
 ## Two-tone figures
 
@@ -114,6 +204,12 @@ capacitance from 27.5 to 13.2 uV, which has the transistors' sign and size. The 
 couples the CS node's ripple at twice the LO into the gate, where g2 mixes it with the tones, so it
 acts on both the gain and the lever. The model does not yet hold that balance, and the pending row
 model_trim_lever keeps it open.
+
+The figures of this section come from the core as drawn before R_lo. In the runs of the agreement
+table, on the stand-in with R_lo, the model read an IIP3 of -4.99, -4.80 and -5.66 dBm at tt, slow
+and fast, and an IIP2 at codes -16 and +15 of +41.6 and +44.1 dBm at tt, +40.4 and +46.2 dBm at slow
+and +49.8 and +41.7 dBm at fast. The transistors' two-tone figures with R_lo were not run for this
+note.
 
 ## Deck traps met
 
