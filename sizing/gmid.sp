@@ -57,7 +57,7 @@ xr3 r3 0 0 rppd w=0.5u l=10.25u
 xr4 r4 0 0 rppd w=8u l=15.06u
 xr5 r5 0 0 rppd w=50u l=4.73u
 xr6 r6 0 0 rppd w=0.5u l=2.185u
-xr7 r7 0 0 rppd w=8u l=10.515u
+xr7 r7 0 0 rppd w=8u l=12.055u
 vc cp 0 dc 0 ac 1
 vc1 cp c1 0
 vc2 cp c2 0
