@@ -422,13 +422,17 @@ def draw_lo_side(drawing, centre, tracks, side):
     drop_x = near_edge - side * 0.5
     drop(drawing, drop_x, foot, tracks[net], via_to=2)
 
-    # R_LB, HEAD ON LB AND FOOT ON THE GATE TRACK BELOW
-    res_x = centre + side * 23.5
+    # R_LB, HEAD ON LB AND FOOT ON LCP
+    # The foot rises on Metal4 past the tracks to the R_lo head, so the gate node sees R_lo alone.
+    rlb_x = centre + side * 23.5
     top_head = tracks["LB"] + 0.7
-    res_y = top_head - (R_LB_L_UM + 0.28)
-    drawing.place(drawing.pcell("rppd", w=0.5, l=R_LB_L_UM), res_x - 0.25, res_y)
-    drop(drawing, res_x, top_head, tracks["LB"], via_from=1, via_to=2)
-    drop(drawing, res_x, res_y - 0.28, tracks[net], via_from=1, via_to=2)
+    rlb_y = top_head - (R_LB_L_UM + 0.28)
+    drawing.place(drawing.pcell("rppd", w=0.5, l=R_LB_L_UM), rlb_x - 0.25, rlb_y)
+    drop(drawing, rlb_x, top_head, tracks["LB"], via_from=1, via_to=2)
+    rlb_foot = rlb_y - 0.28
+    drawing.via(rlb_x, rlb_foot, 1, 4)
+    drawing.vline(4, rlb_x, rlb_foot, head)
+    drawing.hline(4, rlb_x, stack_x, head)
 
 
 # TRANSCONDUCTOR
