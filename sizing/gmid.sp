@@ -49,15 +49,11 @@ vr2 rp r2 0
 vr3 rp r3 0
 vr4 rp r4 0
 vr5 rp r5 0
-vr6 rp r6 0
-vr7 rp r7 0
 xr1 r1 0 0 rppd w=0.5u l=6.225u
-xr2 r2 0 0 rppd w=0.5u l=9.57u
-xr3 r3 0 0 rppd w=0.5u l=10.25u
-xr4 r4 0 0 rppd w=8u l=15.06u
-xr5 r5 0 0 rppd w=50u l=4.73u
-xr6 r6 0 0 rppd w=0.5u l=2.185u
-xr7 r7 0 0 rppd w=8u l=10.515u
+xr2 r2 0 0 rppd w=0.5u l=10.25u
+xr3 r3 0 0 rppd w=8u l=15.06u
+xr4 r4 0 0 rppd w=50u l=4.73u
+xr5 r5 0 0 rppd w=8u l=10.515u
 vc cp 0 dc 0 ac 1
 vc1 cp c1 0
 vc2 cp c2 0
@@ -65,6 +61,39 @@ vc3 cp c3 0
 xc1 c1 0 cap_cmim w=31.57u l=31.57u
 xc2 c2 0 cap_cmim w=36.46u l=36.46u
 xc3 c3 0 cap_cmim w=63.19u l=63.19u
+
+* LB STACK AT THE SIZES USED
+* The replica switch over the triode device (XMLR over XMCR), fed the bias current, at a range of
+* triode widths. sizing/size.py takes XMCR's width for the V_CS target from these stacks.
+ilb 0 lbm 50u
+vlb lbm 0 0
+flb1 0 lb1 vlb 1
+xlbr1 lb1 lb1 cs1 0 sg13_lv_nmos w=3.665u l=0.26u
+xlbt1 cs1 lb1 0 0 sg13_lv_nmos w=0.6u l=0.5u
+flb2 0 lb2 vlb 1
+xlbr2 lb2 lb2 cs2 0 sg13_lv_nmos w=3.665u l=0.26u
+xlbt2 cs2 lb2 0 0 sg13_lv_nmos w=0.7u l=0.5u
+flb3 0 lb3 vlb 1
+xlbr3 lb3 lb3 cs3 0 sg13_lv_nmos w=3.665u l=0.26u
+xlbt3 cs3 lb3 0 0 sg13_lv_nmos w=0.8u l=0.5u
+flb4 0 lb4 vlb 1
+xlbr4 lb4 lb4 cs4 0 sg13_lv_nmos w=3.665u l=0.26u
+xlbt4 cs4 lb4 0 0 sg13_lv_nmos w=0.9u l=0.5u
+flb5 0 lb5 vlb 1
+xlbr5 lb5 lb5 cs5 0 sg13_lv_nmos w=3.665u l=0.26u
+xlbt5 cs5 lb5 0 0 sg13_lv_nmos w=1u l=0.5u
+flb6 0 lb6 vlb 1
+xlbr6 lb6 lb6 cs6 0 sg13_lv_nmos w=3.665u l=0.26u
+xlbt6 cs6 lb6 0 0 sg13_lv_nmos w=1.1u l=0.5u
+flb7 0 lb7 vlb 1
+xlbr7 lb7 lb7 cs7 0 sg13_lv_nmos w=3.665u l=0.26u
+xlbt7 cs7 lb7 0 0 sg13_lv_nmos w=1.2u l=0.5u
+flb8 0 lb8 vlb 1
+xlbr8 lb8 lb8 cs8 0 sg13_lv_nmos w=3.665u l=0.26u
+xlbt8 cs8 lb8 0 0 sg13_lv_nmos w=1.3u l=0.5u
+flb9 0 lb9 vlb 1
+xlbr9 lb9 lb9 cs9 0 sg13_lv_nmos w=3.665u l=0.26u
+xlbt9 cs9 lb9 0 0 sg13_lv_nmos w=1.4u l=0.5u
 
 .control
 set wr_singlescale
@@ -124,10 +153,15 @@ foreach celsius -20 27 85
 end
 option temp=27
 
+* LB STACK
+save v(lb1) v(cs1) v(lb2) v(cs2) v(lb3) v(cs3) v(lb4) v(cs4) v(lb5) v(cs5) v(lb6) v(cs6) v(lb7) v(cs7) v(lb8) v(cs8) v(lb9) v(cs9)
+dc ilb 40u 60u 10u
+wrdata lb_stack.dat v(lb1) v(cs1) v(lb2) v(cs2) v(lb3) v(cs3) v(lb4) v(cs4) v(lb5) v(cs5) v(lb6) v(cs6) v(lb7) v(cs7) v(lb8) v(cs8) v(lb9) v(cs9)
+
 * RPPD AND CMIM
-save i(vr1) i(vr2) i(vr3) i(vr4) i(vr5) i(vr6) i(vr7) i(vc1) i(vc2) i(vc3)
+save i(vr1) i(vr2) i(vr3) i(vr4) i(vr5) i(vc1) i(vc2) i(vc3)
 dc vr 0.05 0.2 0.05
-wrdata rppd.dat i(vr1) i(vr2) i(vr3) i(vr4) i(vr5) i(vr6) i(vr7)
+wrdata rppd.dat i(vr1) i(vr2) i(vr3) i(vr4) i(vr5)
 ac dec 1 1meg 100meg
 let cmim1 = imag(i(vc1)) / (2 * pi * frequency)
 let cmim2 = imag(i(vc2)) / (2 * pi * frequency)

@@ -228,6 +228,7 @@ def size(targets, table_dir=DEFAULT_TABLES):
     sizing.add("ktm_bias", ["XMPG"], "sg13_lv_pmos", round(bleed_finger * gb_ng, 6), bleed_l, gb_ng, value=gb_value)
     replica_w = snap(switch_w * bias_current / switch_current, grid)
     sizing.add("ktm_bias", ["XMLR"], "sg13_lv_nmos", replica_w, switch_l, value=bias_value)
+    sizing.add("ktm_bias", ["XMGC"], "sg13_lv_nmos", round(replica_w * gb_ng, 6), switch_l, gb_ng, value=gb_value)
     sizing.add("ktm_bias", ["XMPD", "XMPL"], "sg13_lv_pmos", bleed_finger, bleed_l, value=bias_value)
 
     mirror_l = t("bias", "mirror_l_um")
@@ -246,12 +247,12 @@ def size(targets, table_dir=DEFAULT_TABLES):
     mirror = operating(mirror_table, bias_current, mirror_w, mirror_ng)
     replica = operating(switch_table, bias_current, replica_w, 1)
 
+    triode_l = t("bias", "triode_l_um")
+    triode_w, lb = triode_width(tables.load_stack(table_dir), t("bias", "v_cs"), bias_current, replica_w, switch_l,
+                                triode_l, grid)
+    sizing.add("ktm_bias", ["XMCR"], "sg13_lv_nmos", triode_w, triode_l, value=f"{t('bias', 'v_cs'):g} V at {bias_value}")
+
     rppd_w = t("passive", "rppd_w_um")
-    r_cs = t("bias", "v_cs") / bias_current
-    cs_l = rppd_length(r_cs, rppd_w, grid)
-    sizing.add("ktm_bias", ["XRCS"], "rppd", rppd_w, cs_l, value=f"{rppd_value(rppd_w, cs_l):.0f} ohm")
-    gb_l = rppd_length(t("bias", "v_cs") / gb_current, rppd_w, grid)
-    sizing.add("ktm_bias", ["XRGB"], "rppd", rppd_w, gb_l, value=f"{rppd_value(rppd_w, gb_l):.0f} ohm")
     bypass_side = cmim_side(t("bias", "c_bypass_pf") * 1e-12, grid)
     sizing.add("ktm_bias", ["XCGB", "XCLB"], "cap_cmim", bypass_side, bypass_side,
                value=f"{cmim_value(bypass_side) * 1e12:.3f} pF")
@@ -326,7 +327,6 @@ def size(targets, table_dir=DEFAULT_TABLES):
     spread = sorted(row["ron_w"] / ron_w_typical for row in switch_rows)
     trim = trim_law(ra, rt, unit, units, rl)
     a2, a3 = pair_derivatives(pair_table, pair_current, pair_w, pair_ng)
-    lb = t("bias", "v_cs") + replica["vgs"]
     sizing.numbers.update(trim)
 
     # PAIR LINEARITY OVER TEMPERATURE
@@ -375,9 +375,11 @@ def size(targets, table_dir=DEFAULT_TABLES):
         f"V_DSAT {switch['vdsat']:.3f} V, gm {switch['gm'] * 1e3:.2f} mS",
         f"switch: W L {wl:.2f} um^2, direct leakage sigma {leakage:.3%}",
         f"IREF mirror: V_GS {mirror['vgs']:.3f} V, gm/ID {mirror['gm_id']:.2f}, finger {mirror_w / mirror_ng:.3f} um",
-        f"LB: V_CS {t('bias', 'v_cs'):g} V + replica V_GS {replica['vgs']:.3f} V = {lb:.3f} V, "
-        f"switch V_GS {switch['vgs']:.3f} V at {switch_current * 1e3:g} mA "
-        f"(finger {switch_w / switch_ng:g} um against {replica_w:g} um)",
+        f"LB: {lb:.3f} V from the stack table, replica V_GS {lb - t('bias', 'v_cs'):.3f} V over V_CS "
+        f"{t('bias', 'v_cs'):g} V (table at V_SB 0: {replica['vgs']:.3f} V), switch V_GS {switch['vgs']:.3f} V at "
+        f"{switch_current * 1e3:g} mA (finger {switch_w / switch_ng:g} um against {replica_w:g} um)",
+        f"V_CS: XMCR {triode_w:g} / {triode_l:g} um in triode with its gate at LB, V_CS - pair V_DSAT "
+        f"{t('bias', 'v_cs') - pair['vdsat']:.3f} V at tt",
         f"ratios: pair to GB diode {pair_w / (pair_finger * gb_ng):.2f}, bleed to VBP diode {bleed_w / bleed_finger:.2f}, "
         f"switch to replica {switch_w / replica_w:.3f} (current {switch_current / bias_current:.3f})",
         f"bank switch: {ron_typical:.1f} ohm typical ({ron_typical / unit:.2%} of the unit), {ron_slow:.1f} ohm "
@@ -389,6 +391,30 @@ def size(targets, table_dir=DEFAULT_TABLES):
         f"span +{trim['span_pos']:.3%} / -{trim['span_neg']:.3%}",
     ]
     return sizing
+
+
+def triode_width(rows, v_cs, current, replica_w, replica_l, triode_l, grid):
+    """XMCR's width for V_CS under the replica at the bias current, from the gm/ID deck's LB stacks, and LB there."""
+    rows = [row for row in rows if abs(row["current_ua"] - current * 1e6) < 1e-6]
+    if not rows:
+        raise SizingError(f"lb_stack.csv: no stacks at {current * 1e6:g} uA, run make gmid with the sizes used")
+    for row in rows:
+        if (abs(row["replica_w_um"] - replica_w) > 1e-6 or abs(row["replica_l_um"] - replica_l) > 1e-6
+                or abs(row["triode_l_um"] - triode_l) > 1e-6):
+            raise SizingError(f"lb_stack.csv: stacks of {row['replica_w_um']:g}/{row['replica_l_um']:g} um over "
+                              f"L {row['triode_l_um']:g} um, sized {replica_w:g}/{replica_l:g} um over L {triode_l:g} um; "
+                              f"measure the sizes used in sizing/gmid.sp")
+    rows.sort(key=lambda row: row["triode_w_um"])
+    v_cs_points = [row["v_cs"] for row in rows]
+    if any(b >= a for a, b in zip(v_cs_points, v_cs_points[1:])):
+        raise SizingError("lb_stack.csv: V_CS does not fall as the triode widens")
+    if not v_cs_points[-1] <= v_cs <= v_cs_points[0]:
+        raise SizingError(f"V_CS {v_cs:g} V is outside the stacks' {v_cs_points[-1]:.3f} to {v_cs_points[0]:.3f} V")
+    # V_CS goes nearly as 1/W in triode, so the points are joined in 1/W
+    inverse = float(np.interp(v_cs, v_cs_points[::-1], [1 / row["triode_w_um"] for row in rows][::-1]))
+    width = snap(1 / inverse, grid)
+    lb = float(np.interp(1 / width, [1 / row["triode_w_um"] for row in rows][::-1], [row["lb"] for row in rows][::-1]))
+    return width, lb
 
 
 def ra_split(rl, rt, rt_w, rt_l, rt_mid, grid, sigma_target, w_min, w_max, w_step):

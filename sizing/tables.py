@@ -210,6 +210,45 @@ def passive_rows(raw_dir, deck):
     return rows
 
 
+# LB STACK
+STACK_COLUMNS = ("current_ua", "replica_w_um", "replica_l_um", "triode_w_um", "triode_l_um", "lb", "v_cs")
+
+
+def stack_devices(deck):
+    """The replica (xlbrN) and triode (xlbtN) devices of the deck's LB stacks, by stack number."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise TableError(f"{deck}: missing")
+    stacks = {}
+    for number, line in netlist.logical_lines(deck.read_text(), str(deck)):
+        name = line.split()[0].lower()
+        if name.startswith(("xlbr", "xlbt")) and name[4:].isdigit():
+            device = netlist.parse_instance("", line, f"{deck}:{number}")
+            if device.w_um is None or device.l_um is None:
+                raise TableError(f"{deck}:{number}: {name} has no w or l")
+            stacks.setdefault(int(name[4:]), {})["replica" if name[3] == "r" else "triode"] = device
+    if not stacks or any(len(pair) != 2 for pair in stacks.values()):
+        raise TableError(f"{deck}: no complete LB stacks (xlbrN over xlbtN)")
+    return [stacks[index] for index in sorted(stacks)]
+
+
+def stack_rows(raw_dir, deck):
+    stacks = stack_devices(deck)
+    path = raw_dir / "lb_stack.dat"
+    _, data = read_raw(path, 2 * len(stacks) + 1, 3)
+    rows = []
+    for point in data:
+        current = abs(point[0])
+        for index, stack in enumerate(stacks):
+            lb, v_cs = point[1 + 2 * index], point[2 + 2 * index]
+            if not 0 < v_cs < lb:
+                raise TableError(f"{path}: stack {index + 1} has V_CS {v_cs:g} V, not between 0 and LB {lb:g} V")
+            rows.append({"current_ua": float(current * 1e6), "replica_w_um": stack["replica"].w_um,
+                         "replica_l_um": stack["replica"].l_um, "triode_w_um": stack["triode"].w_um,
+                         "triode_l_um": stack["triode"].l_um, "lb": float(lb), "v_cs": float(v_cs)})
+    return rows
+
+
 # CSV OUTPUT
 def write_csv(path, columns, rows):
     temporary = path.with_suffix(".tmp")
@@ -242,6 +281,7 @@ def build(raw_dir, out_dir, deck):
     outputs["nmos_linearity.csv"] = (LINEARITY_COLUMNS, linearity_rows(raw_dir))
     outputs["passives.csv"] = (("model", "instance", "w_um", "l_um", "value", "unit"),
                                passive_rows(raw_dir, deck))
+    outputs["lb_stack.csv"] = (STACK_COLUMNS, stack_rows(raw_dir, deck))
 
     out_dir.mkdir(parents=True, exist_ok=True)
     staged = [(write_csv(out_dir / name, columns, rows), out_dir / name)
@@ -340,6 +380,14 @@ def load_passives(directory):
                  "value": float(row["value"])} for row in rows]
     except (KeyError, TypeError, ValueError) as error:
         raise TableError(f"passives.csv: garbled ({error})") from None
+
+
+def load_stack(directory):
+    rows = read_csv(require(directory) / "lb_stack.csv")
+    try:
+        return [{key: float(row[key]) for key in STACK_COLUMNS} for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        raise TableError(f"lb_stack.csv: garbled ({error})") from None
 
 
 def load_linearity(directory):

@@ -225,3 +225,47 @@ def test_g3_null_fails_without_a_crossing():
         tables.g3_null(linearity_rows([30.0, 20.0, 10.0]), 0.2, 27.0)
     with pytest.raises(tables.TableError):
         tables.g3_null(linearity_rows([30.0, -20.0]), 0.5, 27.0)
+
+
+# LB STACK
+def stack_rows(widths=(0.6, 0.8, 1.0, 1.2), replica_w=3.665, current_ua=50.0):
+    """A triode drop of 0.22 V um / W under a replica of 0.5 V."""
+    return [{"current_ua": current_ua, "replica_w_um": replica_w, "replica_l_um": 0.26, "triode_w_um": width,
+             "triode_l_um": 0.5, "lb": 0.5 + 0.22 / width, "v_cs": 0.22 / width} for width in widths]
+
+
+def test_triode_width_follows_the_stacks():
+    width, lb = size.triode_width(stack_rows(), 0.25, 50e-6, 3.665, 0.26, 0.5, 0.005)
+    assert width == pytest.approx(0.88)
+    assert lb == pytest.approx(0.5 + 0.22 / 0.88)
+
+
+def test_triode_width_refuses_other_stacks():
+    with pytest.raises(size.SizingError, match="sizes used"):
+        size.triode_width(stack_rows(replica_w=4.0), 0.25, 50e-6, 3.665, 0.26, 0.5, 0.005)
+    with pytest.raises(size.SizingError, match="no stacks at 50 uA"):
+        size.triode_width(stack_rows(current_ua=40.0), 0.25, 50e-6, 3.665, 0.26, 0.5, 0.005)
+    with pytest.raises(size.SizingError, match="outside the stacks"):
+        size.triode_width(stack_rows(), 0.5, 50e-6, 3.665, 0.26, 0.5, 0.005)
+
+
+def test_stack_table_is_checked(tmp_path):
+    deck = tmp_path / "stack.sp"
+    deck.write_text("t\nxlbr1 a a b 0 sg13_lv_nmos w=3.665u l=0.26u\nxlbt1 b a 0 0 sg13_lv_nmos w=1u l=0.5u\n.end\n")
+    with pytest.raises(tables.TableError, match="lb_stack.dat: missing"):
+        tables.stack_rows(tmp_path, deck)
+    (tmp_path / "lb_stack.dat").write_text("i v(lb1) v(cs1)\n4e-05 0.7 0.2\n5e-05 0.8 0.9\n6e-05 0.8 0.3\n")
+    with pytest.raises(tables.TableError, match="not between 0 and LB"):
+        tables.stack_rows(tmp_path, deck)
+    deck.write_text("t\nxlbr1 a a b 0 sg13_lv_nmos w=3.665u l=0.26u\n.end\n")
+    with pytest.raises(tables.TableError, match="no complete LB stacks"):
+        tables.stack_devices(deck)
+
+
+def test_sized_stack_matches_the_block(sizing):
+    triode = next(device for device in sizing.devices if device.name == "XMCR")
+    cascode = next(device for device in sizing.devices if device.name == "XMGC")
+    replica = next(device for device in sizing.devices if device.name == "XMLR")
+    assert triode.l_um == pytest.approx(0.5)
+    assert cascode.w_um == pytest.approx(4 * replica.w_um) and cascode.ng == 4
+    assert sizing.numbers["lb"] > sizing.numbers["v_cs"] + sizing.numbers["switch_vgs"]

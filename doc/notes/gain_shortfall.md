@@ -18,7 +18,7 @@ RL = 400 ohm, for 12.5 dB at tt.
   and C_in falls to about 0.4 pF at gm/ID 10.4.
 - The bleed is raised to 1.1 mA per side (22 fingers of the VBP diode), so the load carries 0.9 mA
   and RL can rise to 520 ohm at about the same drop (0.47 V, output common mode 0.757 V at tt).
-- XRGB sets the GB diode's drain near V_CS.
+- XRGB set the GB diode's drain near V_CS (a replica switch does it now, gb_replica.md).
 
 The gain bench now gives 11.21 dB at tt (`signoff sim signoff/keitrimmixer.toml gain --corner tt`,
 schematic). Power at typical rose to 5.60 mW against the 6 mW row (power bench, schematic), and to

@@ -39,3 +39,6 @@ the pair is 1:10 to it, and XRGB is 1.25 kohm for the same 0.25 V drop. This cos
 tt 5.77 mW, power bench, schematic). The two-tone window now starts at 60 ns and the run is 260 ns,
 where the GB variant above is within 0.3 dB and 2 degrees of its settled phasor. More GB current
 would allow 40 ns, but it would take the power to the 6 mW limit.
+
+XRGB has since been replaced by a replica switch over the diode (gb_replica.md, vcs_replica.md). The
+GB branch still carries 200 uA, and the settling check of that change is in vcs_replica.md.
