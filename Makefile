@@ -5,7 +5,7 @@ SAMPLE ?= 1
 PYTHON ?= python3
 
 .PHONY: setup typical trim floor selfmix convergence samples crossings test check clean \
-  model model-codes model-samples model-blocker model-fault datasheet datasheet-check \
+  model model-codes model-samples model-blocker model-fault datasheet datasheet-check quadphase \
   logic flow cosim cosim-vvp
 
 include sizing/Makefile.inc
@@ -46,6 +46,11 @@ CROSSED ?= 0
 selfmix: setup $(EXTRACTED)
 	$(PYTHON) -m ktm.trim --deck benches/twotone.sp --corner $(CORNER) --nominal --set ckx=$(CROSSED) \
 	  --out build/trim/$(CORNER)_nominal_ck$(CROSSED) $(CORE_FLAG)
+
+# quadphase: the quad alone with the LO-frequency current at CS swept over its phase, at tt
+quadphase: setup $(EXTRACTED)
+	signoff sim $(CONFIG) quad_leak --corner tt --samples 0 --at phl=0,30,60,90,120,150,180,210,240,270,300,330 \
+	  -j $(JOBS) --out build/quadphase
 
 # convergence: base, half step with reltol 1e-5, and a second window, at one sample and code
 CODE ?= 0

@@ -28,8 +28,8 @@ Xgm rfp rfn gb vbp csp csn vdd 0 ktm_gm
 Vglp glh lb 0.45
 Vgln gnh lb -0.45
 * the phase element of ktm_quad (XRLO1, XRLO2) at its size, so that its own noise reaches the gates
-Xrlop glh glp 0 rppd w=8u l=12.055u
-Xrlon gnh gln 0 rppd w=8u l=12.055u
+Xrlop glh glp 0 rppd w=8u l=8.205u
+Xrlon gnh gln 0 rppd w=8u l=8.205u
 Xsw glp gln csp csn ifp ifn 0 ktm_switches
 * noiseless 1 ohm senses at the IF common mode read the differential drain-current noise
 Vcmp cmp 0 {vif_cm}

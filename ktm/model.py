@@ -425,25 +425,29 @@ def quad_conversion(folder):
         lop=lo["vlop"], lcp=lo["vlcp"], glp=lo["vglp"], ilop=lo["ilop"])
 
 
-def fit_lo_network(run, frequency=LO_FREQUENCY):
+def fit_lo_network(run, r_lb, frequency=LO_FREQUENCY):
     """C_lo, R_lo and R_lo's own capacitance at its C_lo end, from one side's LO phasors.
 
-    With I the LO current into the port and w = 2 pi f_LO:
+    With I the LO current into the port, w = 2 pi f_LO and R_lb from the C_lo to R_lo node to LB,
+    which carries no LO:
       I = j w c_lo (V_lop - V_lcp)
-      V_lcp - V_glp = r_lo (I - j w c_rlo V_lcp)
+      V_lcp - V_glp = r_lo (I - V_lcp / r_lb - j w c_rlo V_lcp)
     The second is linear in r_lo and q = r_lo c_rlo, and its real and imaginary parts give both.
     """
     omega = 2 * math.pi * frequency
     drop = run.lop - run.lcp
     if abs(drop) == 0:
         raise MeasureError("the quad run shows no LO across C_lo")
+    if not r_lb > 0:
+        raise MeasureError(f"R_lb of {r_lb:.4g} ohm is not a resistor")
     c_lo = (run.ilop / drop).imag / omega
     across = run.lcp - run.glp
+    through = run.ilop - run.lcp / r_lb
     shunt = -1j * omega * run.lcp
-    matrix = np.array([[run.ilop.real, shunt.real], [run.ilop.imag, shunt.imag]])
-    if abs(np.linalg.det(matrix)) < 1e-6 * abs(run.ilop) * abs(shunt):
-        raise MeasureError("the quad run's LO current is in quadrature with the C_lo to R_lo node, "
-                           "so R_lo and its own capacitance cannot be told apart")
+    matrix = np.array([[through.real, shunt.real], [through.imag, shunt.imag]])
+    if abs(np.linalg.det(matrix)) < 1e-6 * abs(through) * abs(shunt):
+        raise MeasureError("the quad run's LO current through R_lo is in quadrature with the C_lo to "
+                           "R_lo node, so R_lo and its own capacitance cannot be told apart")
     r_lo, charge = np.linalg.solve(matrix, [across.real, across.imag])
     if not (c_lo > 0 and r_lo > 0):
         raise MeasureError(f"the quad run gives C_lo = {c_lo:.4g} F and R_lo = {r_lo:.4g} ohm, "
@@ -457,19 +461,19 @@ def fit_lo_network(run, frequency=LO_FREQUENCY):
 def fit_gate_capacitance(c_lo, r_lo, c_rlo, r_lb, gate_ratio, frequency=LO_FREQUENCY):
     """c_g at which the model's gate network passes the measured share of the port LO to the gates.
 
-    From the port through C_lo (Z_c), c_rlo to ground (Y_r) and R_lo into the gate admittance
-    Y_g = 1/r_lb + j w c_g:
-      V_lo / V_g = a + b Y_g,  a = 1 + Z_c Y_r = 1 + c_rlo / c_lo,  b = r_lo a + Z_c
-    so |A + B c_g| = 1 / gate_ratio with A = a + b / r_lb and B = j w b, a quadratic in c_g whose
-    larger root is taken.
+    From the port through C_lo (Z_c), c_rlo and R_lb to ground at the C_lo to R_lo node
+    (Y_r = j w c_rlo + 1/r_lb) and R_lo into the gate admittance Y_g = j w c_g:
+      V_lo / V_g = a + b Y_g,  a = 1 + Z_c Y_r,  b = r_lo a + Z_c
+    so |A + B c_g| = 1 / gate_ratio with A = a and B = j w b, a quadratic in c_g whose larger root
+    is taken.
     """
     if not 0 < gate_ratio < 1:
         raise MeasureError(f"the gate LO is {gate_ratio:.4g} of the port's, not a share of it")
     omega = 2 * math.pi * frequency
     z_c = 1 / (1j * omega * c_lo)
-    a = 1 + c_rlo / c_lo
+    a = 1 + z_c * (1j * omega * c_rlo + 1 / r_lb)
     b = r_lo * a + z_c
-    big_a, big_b = a + b / r_lb, 1j * omega * b
+    big_a, big_b = a, 1j * omega * b
     half = (big_a * big_b.conjugate()).real
     square = abs(big_b) ** 2
     discriminant = half ** 2 - square * (abs(big_a) ** 2 - gate_ratio ** -2)
@@ -560,8 +564,8 @@ def fit(sim, root, corner, temperature, osdi):
     folder, _ = sim.run("quad_tran", DECKS / "quad_conv.sp", values, records=("quad_out.txt",))
     quad = quad_conversion(folder)
     eta, vcs_final = quad.conversion, quad.vcs_mean
-    c_lo, r_lo, c_rlo = fit_lo_network(quad)
     r_lb = gm_ac["r_g_ohm"]  # the same rppd as R_g
+    c_lo, r_lo, c_rlo = fit_lo_network(quad, r_lb)
     c_g = fit_gate_capacitance(c_lo, r_lo, c_rlo, r_lb, quad.gate_ratio)
     model.quad = {"c_lo": c_lo, "r_lo": r_lo, "c_rlo": c_rlo, "c_g": c_g, "r_lb": r_lb, "i_spec": ispec,
                   "n_slope": slope, "vt3": thresholds["m3"], "vt4": thresholds["m4"], "vt5": thresholds["m5"],

@@ -25,7 +25,7 @@ INV_N = {"w": 0.5, "l": 0.13, "ng": 1}
 INV_P = {"w": 1.0, "l": 0.13, "ng": 1}
 SWITCH = {"w": 33.0, "l": 0.26, "ng": 8}  # each switch is two halves
 C_LO_UM = 31.57
-R_LO = {"w": 8.0, "l": 12.055}  # LO phase element in series with C_lo
+R_LO = {"w": 8.0, "l": 8.205}  # LO phase element in series with C_lo
 R_LB_L_UM = 6.225
 
 ROOT = Path(__file__).resolve().parent.parent

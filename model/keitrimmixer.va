@@ -73,9 +73,9 @@ module ktm_gm_va(rfp, rfn, gb, gp, gn, csp, csn, vdd, vss);
 endmodule
 
 // SWITCHING QUAD
-// Each LO side: C_lo, then R_lo into the gates, which sit on C_g and R_lb to LB. R_lo lags the gate
-// LO behind the port, and c_rlo is the rppd's own capacitance at its C_lo end. The node between C_lo
-// and R_lo is a port, so the drawn capacitors of that net can be placed on it. Each switch is an
+// Each LO side: C_lo, then R_lo into the gates, which sit on C_g. R_lb biases the node between C_lo
+// and R_lo from LB, and c_rlo is the rppd's own capacitance there. R_lo lags the gate LO behind the
+// port. The node between C_lo and R_lo is a port, so the drawn capacitors of that net can be placed on it. Each switch is an
 // EKV channel, I = i_spec (F((vp - vs)/Ut) - F((vp - vd)/Ut)) with F(x) = ln^2(1 + e^(x/2)) and
 // vp = (vg - vt)/n, so commutation, the CS node's swing at twice the LO and triode near the LO
 // peaks follow from the node voltages. c_sw is the switches' own capacitance at each CS node.
@@ -87,7 +87,7 @@ module ktm_quad_va(lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss);
   parameter real r_lo = 350 from (0:inf);        // LO series resistor
   parameter real c_rlo = 4e-15 from [0:inf);     // R_lo's own capacitance at its C_lo end
   parameter real c_g = 0.3e-12 from [0:inf);     // gate node to ground
-  parameter real r_lb = 3.3e3 from (0:inf);      // gate bias resistor
+  parameter real r_lb = 3.3e3 from (0:inf);      // bias resistor from LB to the C_lo side of R_lo
   parameter real i_spec = 1e-3 from (0:inf);     // EKV specific current of one switch
   parameter real n_slope = 1.3 from (0:inf);     // EKV slope factor
   parameter real vt3 = 0.4;                      // threshold of each switch, M3 to M6
@@ -130,8 +130,8 @@ module ktm_quad_va(lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss);
     I(lcn, vss) <+ c_rlo*ddt(V(lcn, vss));
     I(glp, vss) <+ c_g*ddt(V(glp, vss));
     I(gln, vss) <+ c_g*ddt(V(gln, vss));
-    I(glp, lb) <+ V(glp, lb)/r_lb;
-    I(gln, lb) <+ V(gln, lb)/r_lb;
+    I(lcp, lb) <+ V(lcp, lb)/r_lb;
+    I(lcn, lb) <+ V(lcn, lb)/r_lb;
 
     I(ifp, csp) <+ channel(V(glp, vss), V(csp, vss), V(ifp, vss), vt3, i_spec, n_slope, ut);
     I(ifn, csp) <+ channel(V(gln, vss), V(csp, vss), V(ifn, vss), vt4, i_spec, n_slope, ut);

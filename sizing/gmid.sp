@@ -53,7 +53,7 @@ xr1 r1 0 0 rppd w=0.5u l=6.225u
 xr2 r2 0 0 rppd w=0.5u l=10.25u
 xr3 r3 0 0 rppd w=8u l=15.06u
 xr4 r4 0 0 rppd w=50u l=4.73u
-xr5 r5 0 0 rppd w=8u l=12.055u
+xr5 r5 0 0 rppd w=8u l=8.205u
 vc cp 0 dc 0 ac 1
 vc1 cp c1 0
 vc2 cp c2 0

@@ -202,9 +202,9 @@ LO_NETWORK = {"c_lo": 1.5e-12, "r_lo": 350.0, "c_rlo": 4.5e-15, "r_lb": 3.8e3, "
 
 def lo_phasors(c_lo, r_lo, c_rlo, r_lb, c_g, port=0.25):
     """Port, C_lo to R_lo node and gate phasors and the port current of one side, by nodal analysis."""
-    gate_admittance = 1 / r_lb + 1j * OMEGA * c_g
+    gate_admittance = 1j * OMEGA * c_g
     branch = r_lo + 1 / gate_admittance
-    middle_admittance = 1j * OMEGA * c_rlo + 1 / branch
+    middle_admittance = 1j * OMEGA * c_rlo + 1 / r_lb + 1 / branch
     middle = port * 1j * OMEGA * c_lo / (1j * OMEGA * c_lo + middle_admittance)
     current = 1j * OMEGA * c_lo * (port - middle)
     gate = middle / branch / gate_admittance
@@ -218,7 +218,7 @@ def quad_run(port, middle, gate, current):
 
 def test_fit_lo_network_recovers_known_elements():
     run = quad_run(*lo_phasors(**LO_NETWORK))
-    c_lo, r_lo, c_rlo = model.fit_lo_network(run)
+    c_lo, r_lo, c_rlo = model.fit_lo_network(run, LO_NETWORK["r_lb"])
     assert c_lo == pytest.approx(1.5e-12, rel=1e-9)
     assert r_lo == pytest.approx(350.0, rel=1e-9)
     assert c_rlo == pytest.approx(4.5e-15, rel=1e-6)
@@ -231,20 +231,20 @@ def test_fit_lo_network_recovers_known_elements():
 def test_fit_lo_network_follows_the_passive_corner():
     for scale in (0.9, 1.1):
         run = quad_run(*lo_phasors(**{**LO_NETWORK, "r_lo": 350.0 * scale}))
-        assert model.fit_lo_network(run)[1] == pytest.approx(350.0 * scale, rel=1e-9)
+        assert model.fit_lo_network(run, LO_NETWORK["r_lb"])[1] == pytest.approx(350.0 * scale, rel=1e-9)
 
 
 def test_fit_lo_network_rejects_garbled_phasors():
     port, middle, gate, current = lo_phasors(**LO_NETWORK)
     with pytest.raises(MeasureError, match="no LO across C_lo"):
-        model.fit_lo_network(quad_run(port, port, gate, current))
+        model.fit_lo_network(r_lb=LO_NETWORK["r_lb"], run=quad_run(port, port, gate, current))
     with pytest.raises(MeasureError, match="not a series capacitor and resistor"):
-        model.fit_lo_network(quad_run(port, middle, gate, -current))
-    # a current in quadrature with the C_lo to R_lo node leaves R_lo and c_rlo tied together
+        model.fit_lo_network(r_lb=LO_NETWORK["r_lb"], run=quad_run(port, middle, gate, -current))
+    # a current through R_lo in quadrature with the C_lo to R_lo node leaves R_lo and c_rlo tied together
     with pytest.raises(MeasureError, match="in quadrature"):
-        model.fit_lo_network(quad_run(0.25, 0.2, 0.1, 2e-3j))
+        model.fit_lo_network(r_lb=LO_NETWORK["r_lb"], run=quad_run(0.25, 0.2, 0.1, 0.2 / LO_NETWORK["r_lb"] + 2e-3j))
     with pytest.raises(MeasureError, match="capacitance of"):
-        model.fit_lo_network(quad_run(*lo_phasors(**{**LO_NETWORK, "c_rlo": -2e-15})))
+        model.fit_lo_network(r_lb=LO_NETWORK["r_lb"], run=quad_run(*lo_phasors(**{**LO_NETWORK, "c_rlo": -2e-15})))
 
 
 def test_fit_gate_capacitance_rejects_an_unreachable_ratio():
@@ -252,9 +252,9 @@ def test_fit_gate_capacitance_rejects_an_unreachable_ratio():
         model.fit_gate_capacitance(1.5e-12, 350.0, 4.5e-15, 3.8e3, 1.2)
     with pytest.raises(MeasureError, match="not a share"):
         model.fit_gate_capacitance(1.5e-12, 350.0, 4.5e-15, 3.8e3, float("nan"))
-    # a lossy gate resistor caps the share even with no gate capacitance
+    # a lossy bias resistor caps the share even with no gate capacitance
     with pytest.raises(MeasureError, match="no gate capacitance"):
-        model.fit_gate_capacitance(1.5e-12, 350.0, 4.5e-15, 100.0, 0.99)
+        model.fit_gate_capacitance(1.5e-12, 350.0, 4.5e-15, 20.0, 0.99)
 
 
 def write_quad_record(path, columns, step):
@@ -286,7 +286,7 @@ def test_quad_conversion_reads_a_known_tone(tmp_path):
     assert run.gate_ratio == pytest.approx(abs(gate / port), rel=1e-3)
     assert run.gate_phase_deg == pytest.approx(math.degrees(np.angle(gate / port)), abs=0.05)
     assert run.vcs_mean == pytest.approx(0.4, abs=1e-4)
-    c_lo, r_lo, c_rlo = model.fit_lo_network(run)
+    c_lo, r_lo, c_rlo = model.fit_lo_network(run, LO_NETWORK["r_lb"])
     assert c_lo == pytest.approx(1.5e-12, rel=1e-3)
     assert r_lo == pytest.approx(350.0, rel=1e-3)
     assert c_rlo == pytest.approx(4.5e-15, rel=0.05)

@@ -14,7 +14,7 @@ pre_osdi.
 | module | equations | parameters from |
 |---|---|---|
 | ktm_gm_va | C_rf into the gate, C_in and C_gd at the gate, R_g to GB; drain current a polynomial in the gate excursion u (g1, g2, g3 per side) and the CS excursion w (go1 to go3, gx11 to gx13, gx21), less the bleed | AC run of ktm_gm through the 100 ohm source with CS held (C_rf, C_in, C_gd, R_g, k_rf, output admittance less the current that the pair's gm adds through C_gd), 2D DC sweep of ktm_pair (u +-40 mV, w -200 to +150 mV) |
-| ktm_quad_va | C_lo, then R_lo with its own capacitance c_rlo at the C_lo end, into the gates, which sit on C_g and R_lb to LB; each switch an EKV channel (i_spec, n, V_T each) | DC sweep of each switch of ktm_switches, LO-driven transient of ktm_quad with a 20 uA tone at the CS nodes (C_lo, R_lo, c_rlo and C_g from its LO phasors, c_sw fitted to the conversion) |
+| ktm_quad_va | C_lo, then R_lo with its own capacitance c_rlo and R_lb to LB at the C_lo end, into the gates, which sit on C_g; each switch an EKV channel (i_spec, n, V_T each) | DC sweep of each switch of ktm_switches, LO-driven transient of ktm_quad with a 20 uA tone at the CS nodes (C_lo, R_lo, c_rlo and C_g from its LO phasors, c_sw fitted to the conversion) |
 | ktm_load_va | R(IFP) - R(IFN) = rl (dr0 - trim_lin x - trim_cub x^3), x = c + 1/2 | ktm_load over its 64 codes (the trimspan deck's per-code record) |
 
 The LO-leakage path of R11 needs no element of its own. The bench's C_k puts LO on the RF ports, and
@@ -36,11 +36,12 @@ corner (V_lop at the port, V_lcp between C_lo and R_lo, V_glp at the gate and th
 w = 2 pi 2.4 GHz).
 
 - I = j w C_lo (V_lop - V_lcp) gives C_lo.
-- V_lcp - V_glp = R_lo (I - j w c_rlo V_lcp) is linear in R_lo and in R_lo c_rlo, and its real and
-  imaginary parts give both. c_rlo is the rppd's own capacitance at its C_lo end.
-- C_g is then the root of |A + B C_g| = |V_lo / V_g|, with A = a + b / R_lb, B = j w b,
-  a = 1 + c_rlo / C_lo and b = R_lo a + 1 / (j w C_lo), so that the model's linear gate network passes
-  the measured share of the port LO to the gates.
+- V_lcp - V_glp = R_lo (I - V_lcp / R_lb - j w c_rlo V_lcp) is linear in R_lo and in R_lo c_rlo, and
+  its real and imaginary parts give both. R_lb runs from the same node to LB, which carries no LO, and
+  c_rlo is the rppd's own capacitance at its C_lo end.
+- C_g is then the root of |A + B C_g| = |V_lo / V_g|, with A = a, B = j w b,
+  a = 1 + (j w c_rlo + 1 / R_lb) / (j w C_lo) and b = R_lo a + 1 / (j w C_lo), so that the model's
+  linear gate network passes the measured share of the port LO to the gates.
 
 Because all three come from the run at the corner, R_lo follows the rppd's passive spread. The
 earlier fit took C_lo from the whole drop between port and gate. With R_lo in series that drop read
