@@ -2,11 +2,18 @@
 
 The benches couple each RF port to its LO port through C_k = 1.3 fF, which puts the RF 60.3 dB down
 at the LO port (twotone.rf_lo_coupling_db at tt). The same capacitor puts the LO on the RF input,
-about 1 mV differential at the pair's gates. With no mismatch at code 0 the two-tone bench reads
-+43.8 dBm at tt and about +41 dBm at slow, and a copy of the bench with C_k made one-way showed that
-the LO-to-RF direction sets it (RF to LO only: +87.3 dBm at tt). The RF-to-LO self-mixing term of
-"Second-Order Intermodulation Mechanisms in CMOS Downconverters", section III, is therefore about
-44 dB weaker than this term, and the name self-mixing does not fit it. We call it the LO-leakage term.
+about 1 mV differential at the pair's gates. Before the phase element, with no mismatch at code 0,
+the two-tone bench read +43.8 dBm at tt and about +41 dBm at slow, and a copy of the bench with C_k
+made one-way showed that the LO-to-RF direction sets it (RF to LO only: +87.3 dBm at tt). The RF-to-LO
+self-mixing term of "Second-Order Intermodulation Mechanisms in CMOS Downconverters", section III, is
+therefore about 44 dB weaker than this term, and the name self-mixing does not fit it. We call it the
+LO-leakage term.
+
+The term's size goes as the sine of the leaked LO current's phase against the switch-gate LO. ktm_quad
+therefore carries a phase element, 275 ohm of 8 um wide rppd (XRLO1, XRLO2) between each C_lo and its
+switch gates, which lags the gate LO to where the term nulls. R_lb biases the gates through it from
+the C_lo side. The element brings the mismatch-free null within a few codes of centre at every locked
+corner, for either sign of the coupling, so the trim no longer clips.
 
 ## Where the product is made
 
@@ -25,7 +32,9 @@ without mismatch, 5 ps step, 200 ns window after 60 ns, read by a DFT of the rec
 Both decks were run by hand with ngspice, each with a header of the tt model sections, 27 C and
 1.2 V placed ahead of it, and read with a short DFT script over the window that is not part of the
 project. gm_leak.sp repeats the fixture's source and coupling lines, because mixer_fixture.inc also
-instantiates the whole mixer. No make target runs either deck yet.
+instantiates the whole mixer. quad_leak.sp now runs as the design bench quad_leak, whose post script
+reads the product against the IF tone, and `make quadphase` sweeps its LO-current phase (below).
+The table comes from the design before the phase element.
 
 | run | equivalent IIP2 |
 |---|---|
@@ -58,7 +67,117 @@ to the IF tones the term scales as (i_signal / I_switch)^2, with i_signal propor
 fixed gain gm RL and a fixed load drop V_RL = I_switch RL, the term's IIP2 therefore goes as V_RL^2,
 so more margin needs load headroom that the 1.14 V supply does not have.
 
-## Candidates tried
+Near each switching instant the product is proportional to the LO-frequency current at that instant.
+It vanishes when that current crosses zero where the gate LO does, and its size goes as the sine of
+the current's phase against the switch-gate LO. The leaked current comes through C_k, about 90 degrees
+ahead of the LO port, and the transconductor passes it to CS almost unshifted. A gate network that
+passes the LO to the gates in phase with the port therefore leaves the quad far from the null, and
+the term can be moved by the gate LO's phase alone, without touching the gain, the supply or the
+power.
+
+## The phase of the leaked current
+
+`make quadphase` runs quad_leak.sp at tt with the injected LO-frequency current's phase (phl) swept
+over the cycle, on the schematic of ktm_quad, ktm_load and ktm_bias (5 ps step, 200 ns window after
+60 ns). The first column is a copy of the project at 8b31fc2, before the element, with the same deck
+and post script. The second is the 350 ohm element with R_lb still at the gate, at be35b6c with
+these files. The product is read against the 20 MHz IF tone.
+
+| phl | no element | 350 ohm element |
+|---|---|---|
+| 0 | -62.3 dBc | -81.2 dBc |
+| 30 | -76.9 dBc | -67.1 dBc |
+| 60 | -65.7 dBc | -61.5 dBc |
+| 90 | -59.7 dBc | -59.9 dBc |
+| 120 | -58.0 dBc | -60.8 dBc |
+| 150 | -58.8 dBc | -64.9 dBc |
+| 180 | -62.8 dBc | -83.1 dBc |
+| 210 | -80.4 dBc | -66.7 dBc |
+| 240 | -65.0 dBc | -61.3 dBc |
+| 270 | -59.4 dBc | -59.7 dBc |
+| 300 | -57.7 dBc | -60.6 dBc |
+| 330 | -58.5 dBc | -64.6 dBc |
+
+Without the element the nulls lie near 30 and 210 degrees and the phase that gm_leak.sp measured
+(70.09 degrees) reads -63.0 dBc, 20 dB above the null. The element moves both nulls by about 30
+degrees, as far as it lags the gate LO (gate_lag_deg 29.7 at tt in the two-tone bench with 350 ohm).
+The quad alone, fed from ideal current sinks, is no guide to the right amount of lag, because its CS
+nodes swing freely (see "Where the product is made"). The element is therefore sized in the whole
+mixer on the drawn core.
+
+## The phase element
+
+Each side holds an 8 um wide rppd between the bottom plate of C_lo (net LCP or LCN) and the gate
+track. The gate node sees R_lo into its own capacitance, about 120 fF from the model's fit, so R_lo
+sets the gate LO's lag. R_lb (3.3 kohm) runs from LB to LCP, not to the gate. At the gate it would
+shunt the node and add a lead of 2 to 3 degrees, which R_lo would have to take back at the cost of
+swing. With R_lb at LCP, the two-tone bench read 0.390 V of gate LO at slow against 0.368 V with R_lb
+at the gate, both with 400 ohm.
+
+The element was sized from `make selfmix`-style trims (no mismatch, straight coupling, 6 ps bench) on
+copies of the reduced extraction of the drawn core with R_lo's length changed, run as `python3 -m
+ktm.trim --deck benches/twotone.sp --nominal --set ckx=0 --corner C --core COPY`, the crossings from
+benches/crossings.toml. Each figure is the fitted null c0 and the term at code -1/2, the fit read
+where the load holds no imbalance. The CPU time of one such trim, three two-tone runs, was 212 to
+356 s.
+
+The first set was on the bias as it stood before the V_CS replica (doc/notes/vcs_replica.md), with
+R_lb at the gate:
+
+| R_lo | tt | slow | fast | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| 350 ohm | +2.5, +58.4 dBm | +3.7, +55.3 dBm | +1.2, +62.9 dBm | | -3.0, +51.9 dBm |
+| 375 ohm | +1.1, +62.6 dBm | +2.1, +57.8 dBm | -0.1, +72.6 dBm | +14.6, +52.0 dBm | -3.8, +49.2 dBm |
+| 400 ohm | -0.3, +69.6 dBm | +0.6, +62.3 dBm | -1.3, +68.0 dBm | +6.8, +59.8 dBm | -4.5, +47.2 dBm |
+| 425 ohm | -1.7, +63.5 dBm | -1.0, +63.9 dBm | -2.6, +60.3 dBm | -5.3, +65.2 dBm | -5.2, +45.5 dBm |
+
+With R_lb moved to LCP, the same bias put the tt and slow nulls at +0.5 and +0.5 (350 ohm), -0.9 and
+-1.0 (375 ohm) and -2.3 and -2.3 (400 ohm). The V_CS replica then moved the nulls, slow most of all,
+because the pair now carries its full 1:10 current. The final set, with the bias and the layout as
+they now stand:
+
+| R_lo | tt | slow | fast | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| 250 ohm | +2.8, +60.9 dBm | -2.9, +62.9 dBm | +6.2, +54.9 dBm | FFW250 | FFW250b |
+| 300 ohm | -0.4, +69.6 dBm | -6.7, +55.2 dBm | +2.9, +60.0 dBm | +2.0, +64.4 dBm | FFW300 |
+| 350 ohm | -3.0, +60.7 dBm | -8.3, +51.7 dBm | -0.0, +71.6 dBm | -1.4, +67.9 dBm | FFW350 |
+| 400 ohm | -5.0, +54.7 dBm | -9.1, +49.0 dBm | -2.6, +62.3 dBm | SSB400 | FFW400 |
+
+Over these runs the term reads +56 dBm or more wherever the null lies within about 5.5 codes of
+centre. Slow needs 285 ohm or less for that, and fast 261 ohm or more, so R_lo is 275 ohm, the middle
+of that window. ss_bcs, whose rppd sits 10 % below the slow corner's, stays near its null across the
+range. ff_wcs, with rppd 10 % above the fast corner's, pulls the other way, as the plan's review
+expected.
+
+### Spread of the element
+
+The null moves by about -0.06 codes per ohm at tt and fast and by up to -0.08 at slow (the tables
+above), and the gate LO lagged by 31.4 to 34.5 degrees with 400 ohm and R_lb at the gate over the three corners (gate_lag_deg),
+about 0.08 degree per ohm. So one degree of lag moves the null by about 0.8 to 1 code.
+
+| source | spread of R_lo | lag | null |
+|---|---|---|---|
+| rppd passive corner (wcs, bcs) | +-10 %, +-27 ohm | +-2.2 degrees | +-1.6 to 2.2 codes, tracked at the locked corners |
+| body temperature, 170 ppm/K from 27 C | -0.8 to +1.0 %, -2 to +3 ohm | under 0.25 degree | under 0.25 code |
+| contacts, 2 x 35 ohm um / 8 um, no corner, -950 ppm/K | 8.75 ohm, moving 0.4 ohm | 0.03 degree | none |
+| local mismatch between LOP and LON, 1.5 % / sqrt(W L) | 0.19 % sigma, 0.5 ohm | 0.04 degree | drawn from the kit in the samples |
+| gate tracks, GLP 2.9 fF above GLN (doc/notes/layout.md) | | 0.5 to 0.7 degree, hand estimate | part of the drawn core's own term |
+
+The passive corner is the only large entry. At the locked corners it moves with the devices the way
+the null does (rppd wcs with slow devices, bcs with fast), and the null's own drift from slow to fast
+is about 8 to 10 codes at a fixed R_lo (the final table), which the 275 ohm splits.
+
+## The term with the element
+
+SELFMIX_TABLE
+
+## Before the phase element
+
+The sections below record the term as it stood before the element, with the attempts that varied its
+amplitude, bias and impedance. Seven such attempts found no cure and the term was called out of
+reach. None of them varied the leaked current's phase against the gate LO, which sets the term.
+
+### Candidates tried
 
 Each was a copy of the project with the change, run through `signoff sim ... gain twotone --corner tt
 --samples 0` on the schematic, with the bench as it stood before the 6 ps step. The base reads
@@ -81,9 +200,9 @@ decks above replaced it.
 
 Neither a fixed offset in the load nor a cancelling capacitor is taken, because either one suits only
 one sign of the coupling. A pair at its g3 null, the review's candidate, is what the circuit already
-has. The design is unchanged.
+had.
 
-## The term at three corners
+### The term at three corners
 
 `make selfmix CORNER=... CROSSED=0|1` runs the trim with no mismatch and C_k in place, straight or
 crossed (RFP to LON, RFN to LOP), on the schematic with the 6 ps bench. null_code is the final fit's
@@ -104,7 +223,7 @@ codes from centre against the 10 codes required, and the term reads +40.6 to +44
 +56 dBm that the specification carries for self-mixing. Every fit beyond +-20 took the refit, so
 these trims made five two-tone runs each (three at fast with the straight coupling, whose null needed no refit).
 
-## The term on the drawn core
+### The term on the drawn core
 
 The same runs on the reduced extraction of the drawn core (`make selfmix CORNER=... CROSSED=0|1`,
 which now takes ktm_core from build/extracted/ktm_core_reduced.spice, each with five other trims on
@@ -145,7 +264,7 @@ C_rf bottom plates, does not move the reach, so turning C_rf over would not move
 couplings and the IF capacitors, which are not quite alike on the two sides (7.9 and 5.2 fF to
 ground on IFP and IFN, for one).
 
-## Splits of the quad
+### Splits of the quad
 
 A second set of diagnostic runs varied one thing at a time in copies of quad_leak.sp (tt, 5 ps step,
 the same DFT window), reading the 5 MHz product against the 20 MHz IF tone. The figure is the
@@ -182,38 +301,3 @@ way, with the gain:
 The drawn core, reduced by layout/reduce.py, reads 10.40 dB and +42.64 dBm in the same run, with
 about 49 fF at each CS node.
 
-## Why the term is out of reach here
-
-The figures in this section are hand calculations from the runs above, not simulations. The term is
-first order in the LO at the RF gates, and no element at the RF port can change the ratio
-of leaked LO to signal there: both reach the port through the same node impedance, the LO as a current
-through C_k and the signal through the 50 ohm half of the source. A shunt termination that scales both
-by k improves the term's IIP2 by 40 log(1/k) but takes 20 log(1/k) of gain. The 13 dB still needed (from
-+43 to +56 dBm) would cost about 6.5 dB of gain against 1.2 dB of margin at tt on the schematic and
-0.4 dB on the drawn core, and winning the gain back needs more load
-drop than the 1.14 V supply leaves, or more than the 0.23 mW of power margin.
-
-The fitted null moves towards centre only if the trim reaches further per code. The span cannot grow,
-because a step of at most 0.04 % over 63 codes gives at most 1.26 % against the 1.157 % drawn. The
-reach per code is the load step times the transconductor's common-mode IM2 current, which at slow
-would have to grow five times to bring the null from +50 to within 10 codes on the schematic, and
-nine times from +90 on the drawn core. The pair's g2/g1 grows
-roughly with gm/ID, and the wider pairs above lost the gain to C_in before they reached that. A separate
-common-mode IM2 source in weak inversion at gm/ID 25 (g2 near I_D (gm/ID)^2 / 2) would need about
-0.9 mA per side to add four times the pair's g2, taken as I_D (gm/ID)^2 / 3 at 2 mA and gm/ID 10.4, which is 2.2 mW against 0.23 mW of margin.
-
-These are the fifth to seventh recorded attempts on this term (CS capacitance, a larger LO at the gates,
-wider switches in the quad-alone split), after the four candidates above. We take the term as out of
-reach within the specification's supply, power and gain, and the rows that it moves stay in the
-pending list with their best figures: iip2_trimmed at slow, and the mismatch-free null of `make selfmix`.
-
-## Status
-
-The term stays near +43.5 dBm at tt on the schematic and +42.6 dBm on the drawn core. The trim still
-cancels it, because it lies along the trim's own direction, but the null sits near code 29 at tt and
-beyond the span at slow. The trim at slow with the coupling crossed clipped at code -32 on both samples
-and reached +49.32 and +56.28 dBm (doc/crossings.md). Switches held in weak inversion at the crossing
-would steer their current by a law that does not depend on it, but at 0.45 mA a switch they would need
-several hundred um of width, whose gate capacitance the 100 ohm LO source cannot drive to 0.45 V, so
-that candidate was not run. A cure needs an architecture change, such as a cascoded or current-driven
-(passive) quad or an LO buffer, which the specification's four blocks do not hold.

@@ -12,9 +12,10 @@ at LB, so it sees the pair's V_DS and the pair carries its 1:10 copy of the GB c
 There is no amplifier in the bias. XMCR's gate on LB is a diode connection through the replica, like
 the diode of a cascode mirror, and it lowers the impedance at LB.
 
-All figures below come from the reduced extraction of the drawn core with the LO series resistor
-inserted by hand (/work/wt/diag/core_rlo_10.515.spice copied to build/extracted/ktm_core_reduced.spice,
-called the stand-in here), with ktm_bias from its schematic, no mismatch and code 0.
+All figures below come from a stand-in for the drawn core: a copy of the reduced extraction of the core
+as drawn before the phase element, with a 350 ohm R_lo inserted between each C_lo and its gates, and
+with R_lb still at the gates. ktm_bias is from its schematic, with no mismatch and code 0. The figures of
+the core as now drawn (275 ohm, R_lb at LCP) are those of CI, in the README.
 
 ## Split of the former bias
 
