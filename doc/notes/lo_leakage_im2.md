@@ -138,16 +138,15 @@ they now stand:
 
 | R_lo | tt | slow | fast | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| 250 ohm | +2.8, +60.9 dBm | -2.9, +62.9 dBm | +6.2, +54.9 dBm | FFW250 | FFW250b |
-| 300 ohm | -0.4, +69.6 dBm | -6.7, +55.2 dBm | +2.9, +60.0 dBm | +2.0, +64.4 dBm | FFW300 |
-| 350 ohm | -3.0, +60.7 dBm | -8.3, +51.7 dBm | -0.0, +71.6 dBm | -1.4, +67.9 dBm | FFW350 |
-| 400 ohm | -5.0, +54.7 dBm | -9.1, +49.0 dBm | -2.6, +62.3 dBm | SSB400 | FFW400 |
+| 250 ohm | +2.8, +60.9 dBm | -2.9, +62.9 dBm | +6.2, +54.9 dBm | +6.9, +58.3 dBm | +1.3, +60.7 dBm |
+| 300 ohm | -0.4, +69.6 dBm | -6.7, +55.2 dBm | +2.9, +60.0 dBm | +2.0, +64.4 dBm | -1.4, +65.6 dBm |
+| 350 ohm | -3.0, +60.7 dBm | -8.3, +51.7 dBm | -0.0, +71.6 dBm | -1.4, +67.9 dBm | -3.6, +54.8 dBm |
+| 400 ohm | -5.0, +54.7 dBm | -9.1, +49.0 dBm | -2.6, +62.3 dBm | -4.2, +58.4 dBm | -5.5, +50.0 dBm |
 
 Over these runs the term reads +56 dBm or more wherever the null lies within about 5.5 codes of
 centre. Slow needs 285 ohm or less for that, and fast 261 ohm or more, so R_lo is 275 ohm, the middle
 of that window. ss_bcs, whose rppd sits 10 % below the slow corner's, stays near its null across the
-range. ff_wcs, with rppd 10 % above the fast corner's, pulls the other way, as the plan's review
-expected.
+range, and ff_wcs, with rppd 10 % above the fast corner's, stays within 4 codes of it up to 350 ohm.
 
 ### Spread of the element
 
