@@ -208,3 +208,52 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - margin on iip2_trimmed
      - The trim now prints null_code (the fitted c0) and iip2_balance_dbm (the fit at code -1/2).
      - ``make selfmix`` at three corners and both signs, and the sample runs. Open with R11.
+   * - R20
+     - The LO-leakage term's size goes as the sine of the leaked LO current's phase against the
+       switch-gate LO, and the quad sat about 30 degrees from its null. The nulls of
+       ``make selfmix`` lay 27 to 90 codes from centre on the drawn core.
+     - iip2_trimmed at slow, and the out-of-reach rows
+     - A 275 ohm, 8 um wide rppd (R_lo) between each C_lo and its switch gates, with R_lb moved to
+       its C_lo side, sized from trims of the drawn core at 250 to 425 ohm at the three corners and
+       two passive crossings (``doc/notes/lo_leakage_im2.md``). ``make quadphase`` shows the quad's
+       nulls moved by 30 degrees with the element.
+     - ``make selfmix`` on the drawn core at three corners and both signs: nulls +1.2, +0.8, -4.6,
+       +7.0, +4.5 and -2.9, no refit. iip2_trimmed in CI (CI_IIP2). The samples of R2.
+   * - R21
+     - The model does not hold the trim's lever, and the datasheet plots its IIP2 against code as the
+       product's.
+     - the model's IIP2 records
+     - Not in this change. The model's quad carries R_lo (R25), and the lever stays open in
+       signoff/pending as model_trim_lever.
+     - model_trim_lever in signoff/pending.
+   * - R22
+     - R_lo follows the passive corner, so ss devices with bcs passives and ff devices with wcs
+       passives pull it against the null.
+     - margin at two crossings
+     - The element was sized at ss_bcs and ff_wcs beside the locked corners. With the V_CS replica
+       bias both stay within 7 codes of centre from 250 to 300 ohm. The spread budget in degrees is
+       in the note, where the passive corner of the rest of the path moves the null more than R_lo's
+       own spread.
+     - ``make crossings``: nulls +4.7 (ss_bcs) and -0.1 (ff_wcs), terms +60.28 and +69.54 dBm, and
+       +55.65 dBm at ff_hot_low, listed in signoff/pending (``doc/crossings.md``).
+   * - R23
+     - The element turns part of the term across the trim's direction, which the null and term do not
+       show.
+     - margin on iip2_trimmed
+     - The residual is part of the element's pass condition, +61.3 dBm or more.
+     - ``make selfmix`` residual +67.24 dBm or more at three corners and both signs, and +68.64 dBm or
+       more at the crossings.
+   * - R24
+     - The element lowers the gate swing below the plan's 0.4 V row.
+     - IIP3 margin at ff with wcs passives
+     - The two-tone bench prints gate_lo_v and gate_lag_deg from its replica quad. R_lb at the C_lo
+       side of R_lo gives back about 0.02 V, and a 2 or 3 pF C_lo would have given under 0.01 V.
+     - twotone in CI (CI_GATE) and ``make crossings`` (0.412 to 0.448 V, IIP3 -6.07 dBm or more).
+   * - R25
+     - A model compared at codes -16 and +15 cannot see a nulled term, and its quad had no series
+       element, which put its gates about 30 degrees early.
+     - the model's IIP2 records
+     - ktm_quad_va carries R_lo, with R_lb and c_rlo at its C_lo side, fitted at each corner from the
+       LO phasors of the transistor quad transient (``doc/notes/model.md``). The null and residual
+       comparison is not built yet.
+     - model_gain in CI (CI_MODEL). The comparison stays with model_trim_lever in signoff/pending.

@@ -136,7 +136,7 @@ def trim_outcome(label, options, names, deck, folder, python, core):
 def trim_netlist(core):
     if core is None:
         return "schematic"
-    return f"reduced extraction of the drawn core ({core}), with ktm_bias from its schematic"
+    return "reduced extraction of the drawn core, with ktm_bias from its schematic"
 
 
 # TABLES
@@ -216,16 +216,21 @@ def selfmix_table(corners, outcomes):
         "| corner | null | term at code -1/2 (dBm) | code | clipped | trimmed IIP2 (dBm) | residual (dBm) |",
         "|---|---|---|---|---|---|---|",
     ]
-    for corner, outcome in zip(corners, outcomes):
+    return lines + trim_rows([corner["name"] for corner in corners], outcomes, lambda values: [
+        f"{values['null_code']:+.1f}", f"{values['iip2_balance_dbm']:+.2f}", f"{int(values['code']):+d}",
+        "yes" if values["code_clipped"] else "no", f"{values['iip2_trimmed_dbm']:+.2f}",
+        f"{values['residual_dbm']:+.2f}"])
+
+
+def trim_rows(labels, outcomes, cells):
+    """One table row a trim, and a failed trim's reason in place of its figures."""
+    rows = []
+    for label, outcome in zip(labels, outcomes):
         if outcome.failure:
-            lines.append(f"| {corner['name']} | failed: {outcome.failure.replace('|', '/')} | | | | | |")
-            continue
-        values = outcome.figures
-        lines.append(
-            f"| {corner['name']} | {values['null_code']:+.1f} | {values['iip2_balance_dbm']:+.2f} "
-            f"| {int(values['code']):+d} | {'yes' if values['code_clipped'] else 'no'} "
-            f"| {values['iip2_trimmed_dbm']:+.2f} | {values['residual_dbm']:+.2f} |")
-    return lines
+            rows.append(f"| {label} | failed: {outcome.failure.replace('|', '/')} | | | | | |")
+        else:
+            rows.append(f"| {label} | " + " | ".join(cells(outcome.figures)) + " |")
+    return rows
 
 
 def trim_table(trims):
@@ -240,16 +245,9 @@ def trim_table(trims):
         "| sample | code | clipped | refit | untrimmed IIP2 (dBm) | trimmed IIP2 (dBm) | residual (dBm) |",
         "|---|---|---|---|---|---|---|",
     ]
-    for sample, outcome in zip(TRIM_SAMPLES, trims):
-        if outcome.failure:
-            lines.append(f"| {sample} | failed: {outcome.failure.replace('|', '/')} | | | | | |")
-            continue
-        values = outcome.figures
-        lines.append(
-            f"| {sample} | {int(values['code']):+d} | {'yes' if values['code_clipped'] else 'no'} "
-            f"| {'yes' if values['refit'] else 'no'} | {values['iip2_untrimmed_dbm']:+.2f} "
-            f"| {values['iip2_trimmed_dbm']:+.2f} | {values['residual_dbm']:+.2f} |")
-    return lines
+    return lines + trim_rows(TRIM_SAMPLES, trims, lambda values: [
+        f"{int(values['code']):+d}", "yes" if values["code_clipped"] else "no", "yes" if values["refit"] else "no",
+        f"{values['iip2_untrimmed_dbm']:+.2f}", f"{values['iip2_trimmed_dbm']:+.2f}", f"{values['residual_dbm']:+.2f}"])
 
 
 def main(argv=None):

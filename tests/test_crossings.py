@@ -65,3 +65,13 @@ def test_selfmix_table_known_answer_and_failure():
     assert "| ss_bcs | +4.3 | +57.31 | +4 | no | +71.20 | +66.04 |" in lines
     assert "| ff_wcs | failed: ktm.trim: ngspice exited / status 1 | | | | | |" in lines
     assert any("reduced extraction of the drawn core" in line for line in lines)
+
+
+def test_trim_table_known_answer():
+    trim = crossings.Outcome("trim slow sample 1", {"code": -2, "code_clipped": 0, "refit": 0,
+                                                    "iip2_untrimmed_dbm": 64.78, "iip2_trimmed_dbm": 72.17,
+                                                    "residual_dbm": 71.41}, netlist="schematic")
+    failed = crossings.Outcome("trim slow sample 2", failure="ktm.trim exited with status 1")
+    lines = crossings.trim_table([trim, failed])
+    assert "| 1 | -2 | no | no | +64.78 | +72.17 | +71.41 |" in lines
+    assert "| 2 | failed: ktm.trim exited with status 1 | | | | | |" in lines

@@ -9,17 +9,17 @@ and load mismatch. The trim code is fitted per part from two two-tone runs, and 
 for an IIP2 of at least +50 dBm after that trim.
 
 ```
-            VDD ──┬─────────────────────────┬──            T5..T0 (offset-binary trim word)
-                  │ ktm_load: Ra + Rt       │ Ra + Rt                      │
-                  │ bank(W) across Rt       │ bank(63 - W) across Rt  ◄────┘
-           IFP ◄──┤                         ├──► IFN
-                  │        ktm_quad         │
-  LOP,LON ─C_lo─► ├── M3 M4 ──────── M5 M6 ─┤   switch gates at LB through R_lb
-                 CSP ◄─ bleed M7    M8 ─► CSN   pMOS, gate VBP
-  RFP,RFN ─C_rf─► M1 (gate at GB via R_g)   M2  ktm_gm
-                  │                         │
-           VSS ───┴─────────────────────────┴──
-  IREF ─► ktm_bias ─► GB (Gm gate bias)   LB (replica switch on R_cs)   VBP (bleed mirror)
+                 VDD ──┬─────────────────────────┬──           T5..T0 (offset-binary trim word)
+                       │ ktm_load: Ra + Rt       │ Ra + Rt                     │
+                       │ bank(W) across Rt       │ bank(63 - W) across Rt  ◄───┘
+                IFP ◄──┤                         ├──► IFN
+                       │        ktm_quad         │
+  LOP,LON ─C_lo─R_lo─► ├── M3 M4 ──────── M5 M6 ─┤   R_lb from LB to the C_lo side of R_lo
+                      CSP ◄─ bleed M7    M8 ─► CSN   pMOS, gate VBP
+  RFP,RFN ─C_rf──────► M1 (gate at GB via R_g)   M2  ktm_gm
+                       │                         │
+                VSS ───┴─────────────────────────┴──
+  IREF ─► ktm_bias ─► GB (Gm gate bias)   LB (replica switch on a triode drop)   VBP (bleed mirror)
 ```
 
 ## Results
@@ -122,8 +122,9 @@ On a fresh machine, these two commands do all the set-up:
 | `make layout` | draws ktm_core into build/gds/ktm_core.gds from layout/ktm_core.py (`make layout-png` for the picture) |
 | `make extracted` | extracts the drawn core and writes its reduced netlist, build/extracted/ktm_core_reduced.spice |
 | `make selfmix CORNER=slow CROSSED=1` | the mismatch-free trim with C_k, straight or crossed, so the fit shows the LO-leakage term |
-| `make samples CORNER=tt SAMPLES=20` | the trim over mismatch samples, side by side, tabled in doc/samples_CORNER.md |
-| `make crossings` | gain, two-tone and the crossed-coupling trim at the crossings, tabled in doc/crossings.md |
+| `make samples CORNER=tt SAMPLES=20` | the trim over mismatch samples on the drawn core, side by side, tabled in doc/samples_CORNER.md (`CROSSED=1` crosses C_k) |
+| `make crossings` | gain, two-tone, the mismatch-free trim and the crossed-coupling trim at the crossings, tabled in doc/crossings.md |
+| `make quadphase` | the quad alone with the LO-frequency current at CS swept over its phase (doc/notes/lo_leakage_im2.md) |
 | `make floor`, `make convergence` | recorded design runs outside CI |
 | `make model` | fits the model at tt, slow and fast on the drawn core and compares its gain, into doc/records/model_fit_*.csv |
 | `make model-codes`, `make model-samples`, `make model-blocker` | the model's IIP2 over the 64 codes, its trim of the mismatch samples and its IIP2 against tone power, into doc/records/ |
@@ -141,7 +142,7 @@ that check them.
 | port | direction | description |
 |---|---|---|
 | RFP, RFN | in | RF input, capacitive (6 pF per side into the Gm gates) |
-| LOP, LON | in | LO input, capacitive (1.5 pF per side into the switch gates), +2 dBm from 100 ohm |
+| LOP, LON | in | LO input, capacitive (1.5 pF per side, then 275 ohm into the switch gates), +2 dBm from 100 ohm |
 | IFP, IFN | out | differential IF output, drives 1 pF differential |
 | IREF | in | 50 uA reference current sunk into the bias diode |
 | T5..T0 | in | trim word W = c + 32 for the signed code c in -32..+31, CMOS levels at VDD |

@@ -114,7 +114,7 @@ end only.
 
 Each side carries one rppd strip between the C_lo bottom plate (LCP, LCN) and the switch gates (GLP,
 GLN). Its sizes come from the constant R_LO at the top of layout/ktm_core.py, which follows
-blocks/ktm_quad.spice (w = 8 um, l = 10.515 um, 350 ohm). The strip stands upright beside its
+blocks/ktm_quad.spice (w = 8 um, l = 8.205 um, 275 ohm). The strip stands upright beside its
 plate, 1.2 um from the inner edge of the plate's Metal5, and no part of it lies under the plate.
 Both heads carry the PCell's contact over the full 8 um and a Metal2 strap with a Via1 every 1 um.
 The upper head reaches the bottom plate through a two-cut Via2 to Via4 stack and a Metal5 stub of
@@ -123,32 +123,37 @@ down to the gate's own Metal3 track. It passes outside the IF tracks and beyond 
 crosses no other track. The gate tracks now end at these drops, since the plates no longer reach
 them.
 
+R_lb keeps its place below the tracks, with its head on LB. Its foot now rises on Metal4, past the
+quad tracks and over the R_lo body, to the Via2 to Via4 stack at R_lo's upper head, so R_lb biases
+LCP and the gate sees R_lo alone. No Metal4 ran in that column before.
+
 The two sides are mirror images about the centre line. Each is placed from its own gate track, as
 its plate is, so the LCN side sits 0.8 um lower and both sides keep the same wire lengths. The
 drawing was DRC clean and LVS matched at l = 8, 10.515, 15 and 16 um, with the LVS schematic set to
-the same l, and a layout at l = 15 um against the schematic at 10.515 um failed LVS on both R_lo.
+the same l, and a layout at l = 15 um against the schematic at 10.515 um failed LVS on both R_lo. At
+275 ohm with R_lb on LCP, `signoff run signoff/ktm_core.toml` passes in CI.
 
-The capacitance of the two series nodes in the reduced extraction
-(build/extracted/ktm_core_reduced.spice, `make extracted` at commit 2574a99):
+The capacitance of the series and gate nets in the reduced extraction (`make extracted` at commit
+37077a2, summed over every capacitor of the net):
 
-| net | to ground | to the C_lo top plate | to VDD | to its gate net | total |
-|---|---|---|---|---|---|
-| LCP | 12.76 fF | 2.50 fF (LOP) | 1.20 fF | 0.03 fF (GLP) | 16.49 fF |
-| LCN | 12.75 fF | 2.50 fF (LON) | 1.20 fF | 0.03 fF (GLN) | 16.48 fF |
+| net | total | to ground | largest couplings |
+|---|---|---|---|
+| LCP | 18.1 fF | 14.3 fF | 2.51 fF to LOP, 1.20 fF to VDD, 0.13 fF to GLP |
+| LCN | 18.1 fF | 14.2 fF | 2.51 fF to LON, 1.20 fF to VDD, 0.13 fF to GLN |
+| GLP | 17.2 fF | 6.6 fF | 3.53 fF to LB, 3.28 fF to GLN, 1.2 fF to each IF net |
+| GLN | 14.4 fF | 7.1 fF | 3.28 fF to GLP, 1.1 fF to each IF net, 0.9 fF to CSP |
 
-The ground value holds 11.9 fF that Magic gives to VSS and 0.78 fF from the piece over the R_lo body,
-which the reduction puts on LCP or LCN. Magic's VSS value moves by only 0.05 fF between l = 10.515
-and 15 um, so it is almost all from the C_lo bottom plate. The coupling to the top plate lies across
-the 1.5 pF of C_lo. No RF, CS or IF net couples to LCP or LCN.
+The ground value of LCP and LCN is almost all the C_lo bottom plate, and the coupling to the top
+plate lies across the 1.5 pF of C_lo. No RF, CS or IF net couples to LCP or LCN by more than 0.01 fF.
 
-Note that GLP carries 2.9 fF more than GLN (17.7 against 14.8 fF in Magic's netlist), because LB
-runs beside GLP only (3.56 fF against 0.26 fF to GLN). This predates R_lo. With R_lo in series it
-turns into a phase difference between the two gate LOs. A hand estimate, from the 350 ohm and a gate
-capacitance of 100 to 125 fF, puts it at 0.6 to 0.7 degree, if LB holds still at the LO frequency.
-It has not been simulated.
+Note that GLP carries 2.8 fF more than GLN, because LB runs beside GLP only (3.53 fF against none to
+GLN). This predates R_lo. With R_lo in series it turns into a phase difference between the two gate
+LOs, about 0.5 degree by hand from the 275 ohm and a gate capacitance near 120 fF. It is part of the
+drawn core's own IM2 term, which `make selfmix` reads as about one code of null at every corner
+(doc/notes/lo_leakage_im2.md). A shield beside GLN would balance it, which has not been drawn.
 
-One run of each bench on this reduced netlist at tt with no mismatch (`signoff sim
-signoff/keitrimmixer.toml BENCH --corner tt --samples 0`, at commit 2574a99, timed with
+One run of each bench on the reduced netlist with 350 ohm, before R_lb moved, at tt with no mismatch
+(`signoff sim signoff/keitrimmixer.toml BENCH --corner tt --samples 0`, at commit 2574a99, timed with
 /usr/bin/time -v on a machine shared with other runs):
 
 | bench | user CPU | figures |

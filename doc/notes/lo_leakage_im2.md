@@ -168,7 +168,37 @@ is about 8 to 10 codes at a fixed R_lo (the final table), which the 275 ohm spli
 
 ## The term with the element
 
-SELFMIX_TABLE
+`make selfmix CORNER=... CROSSED=0|1` at 37077a2's design (the drawn core as built by `make
+extracted`, 275 ohm, R_lb at LCP, the V_CS replica bias), six trims side by side on the machine:
+
+| corner | coupling | null c0 | term at code -1/2 | chosen code | trimmed IIP2 | residual | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | straight | +1.2 | +64.83 dBm | +1 | +69.73 dBm | +69.95 dBm | 254 s |
+| tt | crossed | +0.8 | +67.92 dBm | +1 | +74.27 dBm | +74.51 dBm | 261 s |
+| slow | straight | -4.6 | +58.82 dBm | -5 | +66.92 dBm | +67.24 dBm | 252 s |
+| slow | crossed | +7.0 | +54.27 dBm | +7 | +71.36 dBm | +71.16 dBm | 256 s |
+| fast | straight | +4.5 | +57.04 dBm | +4 | +72.12 dBm | +74.03 dBm | 243 s |
+| fast | crossed | -2.9 | +63.50 dBm | -3 | +79.44 dBm | +79.47 dBm | 251 s |
+
+Every null lies within 7 codes of centre, against the 10 required, and no trim needs the refit, so a
+fit takes three two-tone runs. The residual across the trim's direction reads +67.2 dBm or more,
+against +61.3 dBm. The term reads +56 dBm or more in five of the six, and +54.27 dBm at slow with the
+coupling crossed. Half the sum of each pair of nulls is the drawn core's own term, +1.0, +1.2 and
++0.8 codes at tt, slow and fast, and half the difference is the coupling's, +0.2, -5.8 and +3.7
+codes. The coupling's null thus moves by about 9.5 codes from slow to fast at a fixed R_lo, and the
+core's own term puts one sign of each outer corner a code further out.
+
+Two more attempts on the outer corners, as trims of slow with the coupling crossed and fast straight
+on copies:
+
+- R_lo of 260 ohm, which balances the two, reads +55.87 dBm (null +5.8) and +55.70 dBm (null +5.5).
+- XMCR, which sets V_CS, at 0.75 and 1.0 um in place of 0.85 um moves the straight nulls by under
+  0.6 code (slow -4.0 and -5.1, fast +4.5 and +4.3), so V_CS is not what sets the spread.
+
+The crossings show where the spread comes from. At 300 ohm the null of ss_bcs (+2.0) lies near that
+of fast (+2.9), while slow lies 8.7 codes from ss_bcs, whose devices it shares, and ff_wcs 4.3 codes
+from fast. The passive corner therefore moves the null by more than R_lo's own +-10 % explains (about
+1.6 codes), through the other rppd and cap_cmim of the path. The row stays open in signoff/pending with the slow, crossed figure.
 
 ## Before the phase element
 

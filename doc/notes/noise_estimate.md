@@ -96,6 +96,23 @@ One run at tt took 3.6 s of user CPU in ngspice alone and 4.9 s under `signoff s
 under `signoff sim` for the hard-switched deck before the cycle estimate was added. A run with
 `--at npts=1` took 3.0 s, so the transient costs about 1.3 s and each held point about 0.13 s.
 
+## The phase element
+
+The table above was made before ktm_quad carried the phase element. The held quad now drives its gates
+through its own copy of R_lo (XRLOP and XRLON in the deck, held at the size of XRLO1 and XRLO2 by
+tests/test_sizes.py), so the element's thermal and flicker noise reach the gates. The deck prints
+rlo_share, the element's part of the RF-side output noise at the 0.45 V hold, and the cycle estimate
+counts the element with the switches' white noise.
+
+`signoff sim signoff/keitrimmixer.toml noise --corner tt --samples 0` at 37077a2, schematic blocks,
+read nf_dsb_db 4.14 dB, nf_dsb_cycle_db 4.18 dB, lo_amp_v 0.434 V and rlo_share 2.9e-32, zero within
+the solver's precision. A gate source is common to the two switches that it drives (M3 and M6 on
+GLP), which feed IFP and IFN from CSP and CSN alike, so with equal tail currents its noise reaches
+the IF only as common mode. The estimate therefore gives the element no share. What it cannot show is
+the element's noise near the crossings, where it moves the switching instant and so modulates the
+tones' conversion, and the noise that the tail currents' imbalance converts. Both need a periodic
+noise analysis, which ngspice does not have.
+
 ## Checks
 
 These runs were made once at tt on the schematic and are not part of CI.
@@ -118,7 +135,9 @@ These runs were made once at tt on the schematic and are not part of CI.
   at each crossing and any noise that depends on them are not seen.
 - p is taken as a magnitude, so a change in the phase of the transfer near the crossing is not seen.
 - R_lb and the LO source are not in the held circuit. Their noise is common to both switch pairs, so
-  it cancels at the IF to first order.
+  it cancels at the IF to first order, as the phase element's does (rlo_share).
+- The switching instant's jitter from gate noise (the phase element's, R_lb's and the LO source's)
+  is not seen, because every point is held.
 - There is no mismatch, so the Gm pair's flicker that leaks through switch or load imbalance is not
   counted.
 - A is taken from the schematic quad with its 15 fF gate wire estimates, not from the drawn core.
