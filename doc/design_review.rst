@@ -30,10 +30,10 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - margin on iip2_trimmed
      - C_lo = 1.5 pF, R_lb = 3.3 kohm, switches 33 / 0.26 um (8.58 um\ :sup:`2`, sigma 0.188 % by
        the sizing script).
-     - ``make samples`` over 20 mismatch samples at tt (``doc/samples_tt.md``): 7 samples clip at
-       code +31 and one misses +50 dBm (+49.30 dBm), because the LO-leakage term (R11) already puts
-       the mismatch-free null near +29. Open in signoff/pending. CI runs the two samples of the
-       iip2_trimmed row.
+     - ``make samples`` on the drawn core with the phase element (R20): all 20 samples at tt meet
+       +50 dBm without clipping (+64.72 to +73.75 dBm, ``doc/samples_tt.md``), and at slow 9 of 10
+       do while sample 6 clips at +31 with +57.56 dBm (``doc/samples_slow.md``). Open in
+       signoff/pending for that clip. CI runs the two samples of the iip2_trimmed row.
    * - R3
      - The largest trim step crosses 0.04 % at ff cold with 3.2 kohm units.
      - blocks trim_step at a crossing
@@ -89,8 +89,9 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - V_CS falls at the fast corner, where M1's V_DSAT rises.
      - margin on iip3 and gain_corners
      - V_CS = 0.25 V at tt (0.251 V simulated).
-     - twotone headroom at the fast corner in CI (M1 keeps 11 mV at fast, with V_CS 0.240 V), and
-       the ff-hot crossing at 1.14 V in ``doc/crossings.md`` (M1 keeps 3 mV). Open with R17.
+     - twotone headroom at the fast corner in CI. V_CS now comes from a triode drop under the replica
+       switch (``doc/notes/vcs_replica.md``) and rises to 0.310 V at fast, where M1 keeps 95 mV on the
+       drawn core, and M1 keeps 80 mV at ff hot 1.14 V (``doc/crossings.md``).
    * - R10
      - The affine fit can round to the wrong code for nulls near the span ends.
      - margin on iip2_trimmed
@@ -108,7 +109,8 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - The GB diode worked at V_DS = V_GS while the pair sits at V_CS, so the pair carried 34.1
        times the diode current instead of 40.
      - blocked gain_typical
-     - XRGB drops 0.25 V between GB and the diode's drain (``doc/notes/gb_replica.md``).
+     - XRGB dropped 0.25 V between GB and the diode's drain. The diode now stands under four
+       fingers of the replica switch, so its drain sits at V_CS (``doc/notes/gb_replica.md``).
      - gain and twotone at every corner in CI (vcs_dc_v, bias_gb_v).
    * - F3
      - The planned pair (1.6 mA, gm/ID 15) needs 271 um and gave 9.7 to 10.0 dB at tt.
@@ -121,8 +123,7 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        than the +56 to +62 dBm of the plan. It lies along the trim's direction (out-of-phase part
        +84.5 dBm), so the trim cancels it, but its null sits at code 29 of -32..+31.
      - margin on iip2_trimmed
-     - None yet. At tt the trim reaches +80.3 dBm (sample 1, code 30) and +76.0 dBm (sample 2,
-       clipped at code 31). A corner or part whose null lies beyond +31 loses IIP2 quickly.
+     - The phase element of R20 brings the null within 7 codes of centre at every corner.
      - ``make selfmix`` and the trim rows in CI. The term is LO leakage, see R11
        (``doc/notes/lo_leakage_im2.md``).
    * - F5
@@ -140,18 +141,17 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        current and +62.0 dBm without it. The quad mixes the LO current with the tone currents, and
        the pair's own g3/g1 is -1.1 to -7.2 1/V^2 at its bias, already beside its g3 null.
      - blocks iip2_trimmed at slow, and at tt for a tenth of parts
-     - None within the four blocks. Seven attempts are recorded with their figures (wider pair, more
-       bleed with higher V_CS, L 0.13 um switches, C_lo 3 pF, CS capacitance, a larger LO at the
-       gates, wider switches), and the note's analysis finds the term out of reach within the
-       supply, power and gain. The design is unchanged.
+     - Seven attempts on the term's amplitude, bias and impedance found no cure. The term is set by
+       the leaked current's phase against the gate LO, and the phase element of R20 nulls it.
      - ``make selfmix CORNER=... CROSSED=0|1`` at three corners, tabled in
-       ``doc/notes/lo_leakage_im2.md``, and the trim rows in CI. Out of reach, in signoff/pending.
+       ``doc/notes/lo_leakage_im2.md``, and the trim rows in CI. See R20.
    * - R12
      - M1 keeps 11 mV of headroom at the fast corner on the schematic, and 21 mV on the drawn core.
      - margin on gain_corners and iip3
-     - None yet. The switches keep 184 mV there on the drawn core, so a V_CS set from a replica of
-       the pair could give M1 its 40 mV at fast, but not at the crossings of R17.
-     - twotone headroom_m1_v in CI, and ``doc/crossings.md``. Open in signoff/pending.
+     - V_CS from a triode drop under the replica switch, which follows M1's V_DSAT, and the GB diode
+       under a replica switch (``doc/notes/vcs_replica.md``).
+     - twotone in CI: M1 keeps 75, 65 and 95 mV and the switches 88, 62 and 104 mV at tt, slow and
+       fast on the drawn core (``signoff sim ... twotone --corner C --samples 0`` at b08f7df).
    * - R13
      - Trim and trimheld set the CI time, and the extracted core raises it.
      - margin on CI time
@@ -191,11 +191,10 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
    * - R17
      - No V_CS meets both headroom margins at ff hot 1.14 V with the present pair.
      - blocks the corner closure at that crossing
-     - None. The crossings confirm it: M1 keeps 3 mV at ff hot 1.14 V and 2 mV at ff devices with
-       wcs passives, where the switches keep -112 mV. A V_CS set from a replica of the pair would
-       follow M1's V_DSAT and move the whole miss to the switches, and the lower-V_DSAT pair that
-       would make room lost its gain to C_in (R11), so neither was built.
-     - ``doc/crossings.md``. Open in signoff/pending.
+     - V_CS from the replica (R12) gives M1 66 mV or more at every crossing. The switches keep -23,
+       21 and -15 mV at ss_hot, ff_hot_low and ff_wcs, where the two margins sum to 55, 101 and 68 mV
+       against the 100 mV needed, so no V_CS meets both at ss_hot and ff_wcs.
+     - ``make crossings`` on the drawn core (``doc/crossings.md``). Open in signoff/pending.
    * - R18
      - A longer channel costs the gain or the power, and a weak-inversion auxiliary pair tracks
        temperature differently.
@@ -207,7 +206,8 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - +56 dBm read at code 0 leaves little room, and code 0 holds half a step of imbalance.
      - margin on iip2_trimmed
      - The trim now prints null_code (the fitted c0) and iip2_balance_dbm (the fit at code -1/2).
-     - ``make selfmix`` at three corners and both signs, and the sample runs. Open with R11.
+     - ``make selfmix`` at three corners and both signs (nulls within 7 codes), and the sample runs.
+       The term reads +54.27 dBm at slow with the coupling crossed, open in signoff/pending.
    * - R20
      - The LO-leakage term's size goes as the sine of the leaked LO current's phase against the
        switch-gate LO, and the quad sat about 30 degrees from its null. The nulls of

@@ -36,7 +36,7 @@ LO_FREQUENCY = 2.4e9
 QUAD_SETTLE, QUAD_WINDOW = 40e-9, 200e-9
 QUAD_TOLERANCE = 1e-3  # conversion efficiency, relative
 QUAD_ITERATIONS = 8
-RLO_CAP_TOLERANCE = 0.1e-15  # F, below which a negative fit of R_lo's own capacitance is read as none
+LO_FIT_TOLERANCE = 0.05  # of the LO across R_lo, that the fitted network may leave unexplained
 LO_POINT_PASSES = 3
 
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
@@ -449,13 +449,20 @@ def fit_lo_network(run, r_lb, frequency=LO_FREQUENCY):
         raise MeasureError("the quad run's LO current through R_lo is in quadrature with the C_lo to "
                            "R_lo node, so R_lo and its own capacitance cannot be told apart")
     r_lo, charge = np.linalg.solve(matrix, [across.real, across.imag])
+    c_rlo = charge / r_lo if r_lo else 0.0
+
+    # R_lo's own capacitance cannot be negative. A fit below zero, which the rppd's capacitance spread
+    # along its body and the gate's harmonics can give, refits R_lo alone by least squares.
+    if c_rlo < 0:
+        r_lo, c_rlo = (across * through.conjugate()).real / abs(through) ** 2, 0.0
     if not (c_lo > 0 and r_lo > 0):
         raise MeasureError(f"the quad run gives C_lo = {c_lo:.4g} F and R_lo = {r_lo:.4g} ohm, "
                            f"not a series capacitor and resistor")
-    c_rlo = charge / r_lo
-    if c_rlo < -RLO_CAP_TOLERANCE:
-        raise MeasureError(f"the quad run gives R_lo a capacitance of {c_rlo:.4g} F at its C_lo end")
-    return float(c_lo), float(r_lo), max(float(c_rlo), 0.0)
+    misfit = abs(across - r_lo * through - r_lo * c_rlo * shunt) / abs(across)
+    if misfit > LO_FIT_TOLERANCE:
+        raise MeasureError(f"the quad run's LO phasors leave {misfit:.1%} of the LO across R_lo unexplained "
+                           f"by R_lo = {r_lo:.4g} ohm and a capacitance of {c_rlo:.4g} F at its C_lo end")
+    return float(c_lo), float(r_lo), float(c_rlo)
 
 
 def fit_gate_capacitance(c_lo, r_lo, c_rlo, r_lb, gate_ratio, frequency=LO_FREQUENCY):

@@ -243,8 +243,16 @@ def test_fit_lo_network_rejects_garbled_phasors():
     # a current through R_lo in quadrature with the C_lo to R_lo node leaves R_lo and c_rlo tied together
     with pytest.raises(MeasureError, match="in quadrature"):
         model.fit_lo_network(r_lb=LO_NETWORK["r_lb"], run=quad_run(0.25, 0.2, 0.1, 0.2 / LO_NETWORK["r_lb"] + 2e-3j))
-    with pytest.raises(MeasureError, match="capacitance of"):
-        model.fit_lo_network(r_lb=LO_NETWORK["r_lb"], run=quad_run(*lo_phasors(**{**LO_NETWORK, "c_rlo": -2e-15})))
+    with pytest.raises(MeasureError, match="unexplained"):
+        model.fit_lo_network(r_lb=LO_NETWORK["r_lb"], run=quad_run(*lo_phasors(**{**LO_NETWORK, "c_rlo": -60e-15})))
+
+
+def test_fit_lo_network_refits_a_negative_capacitance_as_none():
+    # a small negative capacitance at the C_lo end, as a distributed rppd can show, leaves R_lo alone
+    run = quad_run(*lo_phasors(**{**LO_NETWORK, "c_rlo": -1.5e-15}))
+    c_lo, r_lo, c_rlo = model.fit_lo_network(run, LO_NETWORK["r_lb"])
+    assert c_rlo == 0.0
+    assert r_lo == pytest.approx(350.0, rel=0.03)
 
 
 def test_fit_gate_capacitance_rejects_an_unreachable_ratio():

@@ -38,7 +38,10 @@ w = 2 pi 2.4 GHz).
 - I = j w C_lo (V_lop - V_lcp) gives C_lo.
 - V_lcp - V_glp = R_lo (I - V_lcp / R_lb - j w c_rlo V_lcp) is linear in R_lo and in R_lo c_rlo, and
   its real and imaginary parts give both. R_lb runs from the same node to LB, which carries no LO, and
-  c_rlo is the rppd's own capacitance at its C_lo end.
+  c_rlo is the rppd's own capacitance at its C_lo end. With 275 ohm the two-part fit gave c_rlo of
+  -1.4 fF at tt, because the rppd's capacitance lies along its body and the gates carry harmonics, so
+  a fit below zero is refitted with c_rlo = 0 and R_lo alone by least squares. The fit must then leave
+  under 5 % of the LO across R_lo unexplained, or the run stops.
 - C_g is then the root of |A + B C_g| = |V_lo / V_g|, with A = a, B = j w b,
   a = 1 + (j w c_rlo + 1 / R_lb) / (j w C_lo) and b = R_lo a + 1 / (j w C_lo), so that the model's
   linear gate network passes the measured share of the port LO to the gates.
