@@ -51,14 +51,19 @@ earlier fit took C_lo from the whole drop between port and gate. With R_lo in se
 as 0.19 pF, and the model's gates ran about 33 degrees ahead of the transistors' (+3.8 against
 -29.6 degrees at tt).
 
-The table gives the fitted element and the gate LO over the port LO in the runs of the agreement
-table below. The model's gate figures come from its own quad transient at the fitted c_sw.
+The table gives the fitted element and the gate LO over the port LO from `make model` at 4f24493
+(275 ohm, R_lb at LCP, the V_CS replica bias; doc/records/model_fit_*.csv). The model's gate figures
+come from its own quad transient at the fitted c_sw. c_rlo was refitted as zero at every corner.
 
 | corner | R_lo | C_lo | c_rlo | C_g | gate LO, transistors | gate LO, model |
 |---|---|---|---|---|---|---|
-| tt | 349.7 ohm | 1.511 pF | 4.52 fF | 114.4 fF | 0.762 at -26.7 deg | 0.760 at -27.0 deg |
-| slow | 381.5 ohm | 1.661 pF | 4.52 fF | 108.3 fF | 0.761 at -27.9 deg | 0.759 at -28.1 deg |
-| fast | 318.5 ohm | 1.361 pF | 4.51 fF | 123.2 fF | 0.759 at -25.6 deg | 0.757 at -26.3 deg |
+| tt | 263.1 ohm | 1.511 pF | 0 | 119.3 fF | 0.848 at -23.5 deg | 0.847 at -23.2 deg |
+| slow | 287.1 ohm | 1.661 pF | 0 | 117.3 fF | 0.844 at -25.2 deg | 0.842 at -25.0 deg |
+| fast | 239.7 ohm | 1.361 pF | 0 | 123.7 fF | 0.848 at -22.0 deg | 0.847 at -21.7 deg |
+
+In the same runs gain_err_db read 0.323, 0.403 and 0.397 dB at tt, slow and fast (transistors 10.95,
+11.58 and 9.83 dB on the drawn core), inside the 0.5 dB of model_gain but above the 0.2 dB aim. The
+agreement table below was made on the stand-in before R_lb moved to LCP and R_lo to 275 ohm.
 
 ## Agreement with the transistors
 

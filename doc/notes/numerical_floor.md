@@ -108,8 +108,14 @@ the machine:
 On the drawn core the floor run is no longer a numerical floor alone: the layout's own asymmetry
 gives a term of +65.4 dBm at zero imbalance, whose out-of-phase part the trim cannot cancel, so the
 residual reads +81.9 dBm against the +85 dBm asked of the bench's numerical floor. The convergence
-run misses the 0.5 dB bound on its second window by 0.035 dB, while the fine run holds. That miss
-stays listed in signoff/pending.
+run missed the 0.5 dB bound on its second window by 0.035 dB, while the fine run held.
+
+With the phase element and the V_CS replica bias, the same run on the core as now drawn (`make
+convergence CORNER=tt SAMPLE=1 CODE=15` at b08f7df, reduced extraction, with up to seven other runs
+on the machine) converged: base -94.583 dB, -178.54 deg (IIP2 +44.52 dBm at code 15, which lies 21
+codes from this sample's null); fine +0.226 dB, -0.05 deg; late -0.365 dB, -0.98 deg. It took 79 s of
+CPU for the base run, 169 s for the fine one and 170 s for the late one. The settling of the drawn
+core over the first window is therefore shown, and the pending row is closed.
 
 | code | base IM2 | fine: change | late: change | converged |
 |---|---|---|---|---|
