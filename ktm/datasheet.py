@@ -592,11 +592,13 @@ A pseudo-differential nMOS transconductor (ktm_gm) drives an nMOS Gilbert quad (
 rppd load (ktm_load), and a mirror bias generator (ktm_bias) is fed from the reference current at
 IREF. The load carries a signed 6-bit imbalance trim. We unbalance the load on purpose, so that the
 transconductor's common-mode IM2 becomes a differential term that cancels the IM2 leaking through
-switch and load mismatch. The trim code is fitted per part from two two-tone runs."""
+switch and load mismatch. The trim code is fitted per part from two two-tone runs. The quad drives its
+switch gates through a phase element (R_lo, 275 ohm per side), which lags the gate LO to where the
+IM2 of the LO leaking back into the RF input nulls."""
 
 PORTS = [
     ("RFP, RFN", "in", "RF input, capacitive (6 pF per side into the transconductor gates)"),
-    ("LOP, LON", "in", "LO input, capacitive (1.5 pF per side into the switch gates)"),
+    ("LOP, LON", "in", "LO input, capacitive (1.5 pF per side, then 275 ohm into the switch gates)"),
     ("IFP, IFN", "out", "differential IF output, drives 1 pF differential"),
     ("IREF", "in", "reference input, sinks 50 uA into the bias diode"),
     ("T5..T0", "in", "trim word W = c + 32 for the signed code c, CMOS levels at VDD"),
@@ -620,21 +622,19 @@ LO port sees the RF 60 dB down at 2.4 GHz with the LO source attached, and it is
 because it lies below the smallest cap_cmim. The same capacitance puts the LO on the RF input, and the
 quad mixes the LO-frequency current that the transconductor makes of it with the tone currents. This
 LO-leakage term sets the untrimmed IIP2 and lies along the trim's own direction, so the trim cancels
-it, but its null moves with the sign of the coupling (doc/notes/lo_leakage_im2.md):
+it. Its size goes as the sine of the leaked current's phase against the switch-gate LO, and the phase
+element holds the null near centre (doc/notes/lo_leakage_im2.md):
 
-- With the coupling straight, `make selfmix` on the schematic without mismatch put the null at +29.4
-  at tt and +49.8 at slow, where the code clips at +31 (runs recorded at commit 1e39518).
-- With the coupling crossed (RFP to LON, RFN to LOP), the same runs put it at -30.4 and -50.8, and
-  the term kept its size within 0.2 dB.
-- On the reduced extraction of the drawn core, the same runs put every null about 1.7 times further
-  out (+51.1 and -44.8 at tt, recorded at commit fcf2329), because the drawn trim reaches about 0.6
-  times as far per code.
-- With the coupling crossed, the trim at slow on the schematic clipped at code -32 on both mismatch
-  samples, and sample 1 reached +49.32 dBm (`make crossings` on commit 0026a8b with uncommitted
-  changes, doc/crossings.md).
+- `make selfmix` on the reduced extraction of the drawn core without mismatch put the null at +1.2,
+  -4.6 and +4.5 at tt, slow and fast with the coupling straight, and at +0.8, +7.0 and -2.9 with it
+  crossed (RFP to LON, RFN to LOP), runs recorded at commit 37077a2. No trim needed the refit.
+- Before the element the same runs put the null at +51.1 and -44.8 at tt and beyond the span at
+  slow, recorded at commit fcf2329.
+- With the coupling crossed, the trim at slow on the drawn core chose codes -2 and +8 on mismatch
+  samples 1 and 2 and reached +72.17 and +71.33 dBm (`make crossings` on commit 37077a2 with
+  uncommitted changes to its notes, doc/crossings.md).
 
-A part is trimmed in the same way for either sign. At slow its code runs to the end of the span on
-the side that the sign sets."""
+A part is trimmed in the same way for either sign."""
 
 TRIM = """\
 Each part is trimmed at its own corner. The two-tone test puts two tones of -30 dBm each at LO + 20 MHz

@@ -6,7 +6,9 @@ It runs from 1.14 to 1.26 V over -20 to 85 C. A pseudo-differential nMOS transco
 Gilbert quad into an rppd load. The load carries a signed 6-bit imbalance trim, which turns the
 transconductor's common-mode IM2 into a differential term that cancels the IM2 leaking through switch
 and load mismatch. The trim code is fitted per part from two two-tone runs, and the specification asks
-for an IIP2 of at least +50 dBm after that trim.
+for an IIP2 of at least +50 dBm after that trim. The quad drives its switch gates through a 275 ohm
+phase element, which lags the gate LO to where the IM2 of the LO leaking back into the RF input
+nulls, so the trim's null stays near centre at every corner.
 
 ```
                  VDD ──┬─────────────────────────┬──           T5..T0 (offset-binary trim word)

@@ -8,14 +8,16 @@ A pseudo-differential nMOS transconductor (ktm_gm) drives an nMOS Gilbert quad (
 rppd load (ktm_load), and a mirror bias generator (ktm_bias) is fed from the reference current at
 IREF. The load carries a signed 6-bit imbalance trim. We unbalance the load on purpose, so that the
 transconductor's common-mode IM2 becomes a differential term that cancels the IM2 leaking through
-switch and load mismatch. The trim code is fitted per part from two two-tone runs.
+switch and load mismatch. The trim code is fitted per part from two two-tone runs. The quad drives its
+switch gates through a phase element (R_lo, 275 ohm per side), which lags the gate LO to where the
+IM2 of the LO leaking back into the RF input nulls.
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
 | RFP, RFN | in | RF input, capacitive (6 pF per side into the transconductor gates) |
-| LOP, LON | in | LO input, capacitive (1.5 pF per side into the switch gates) |
+| LOP, LON | in | LO input, capacitive (1.5 pF per side, then 275 ohm into the switch gates) |
 | IFP, IFN | out | differential IF output, drives 1 pF differential |
 | IREF | in | reference input, sinks 50 uA into the bias diode |
 | T5..T0 | in | trim word W = c + 32 for the signed code c, CMOS levels at VDD |
@@ -47,21 +49,19 @@ LO port sees the RF 60 dB down at 2.4 GHz with the LO source attached, and it is
 because it lies below the smallest cap_cmim. The same capacitance puts the LO on the RF input, and the
 quad mixes the LO-frequency current that the transconductor makes of it with the tone currents. This
 LO-leakage term sets the untrimmed IIP2 and lies along the trim's own direction, so the trim cancels
-it, but its null moves with the sign of the coupling (doc/notes/lo_leakage_im2.md):
+it. Its size goes as the sine of the leaked current's phase against the switch-gate LO, and the phase
+element holds the null near centre (doc/notes/lo_leakage_im2.md):
 
-- With the coupling straight, `make selfmix` on the schematic without mismatch put the null at +29.4
-  at tt and +49.8 at slow, where the code clips at +31 (runs recorded at commit 1e39518).
-- With the coupling crossed (RFP to LON, RFN to LOP), the same runs put it at -30.4 and -50.8, and
-  the term kept its size within 0.2 dB.
-- On the reduced extraction of the drawn core, the same runs put every null about 1.7 times further
-  out (+51.1 and -44.8 at tt, recorded at commit fcf2329), because the drawn trim reaches about 0.6
-  times as far per code.
-- With the coupling crossed, the trim at slow on the schematic clipped at code -32 on both mismatch
-  samples, and sample 1 reached +49.32 dBm (`make crossings` on commit 0026a8b with uncommitted
-  changes, doc/crossings.md).
+- `make selfmix` on the reduced extraction of the drawn core without mismatch put the null at +1.2,
+  -4.6 and +4.5 at tt, slow and fast with the coupling straight, and at +0.8, +7.0 and -2.9 with it
+  crossed (RFP to LON, RFN to LOP), runs recorded at commit 37077a2. No trim needed the refit.
+- Before the element the same runs put the null at +51.1 and -44.8 at tt and beyond the span at
+  slow, recorded at commit fcf2329.
+- With the coupling crossed, the trim at slow on the drawn core chose codes -2 and +8 on mismatch
+  samples 1 and 2 and reached +72.17 and +71.33 dBm (`make crossings` on commit 37077a2 with
+  uncommitted changes to its notes, doc/crossings.md).
 
-A part is trimmed in the same way for either sign. At slow its code runs to the end of the span on
-the side that the sign sets.
+A part is trimmed in the same way for either sign.
 
 ## Trim
 
@@ -108,7 +108,7 @@ The register's pins (doc/records/trim_register_ports.csv):
 ## Results
 
 Every figure in this section comes from the sign-off run that doc/records/signoff_values.csv records as
-"signoff run signoff/keitrimmixer.toml in a clean clone at 7a14806 on ngspice-45, after make extracted and make cosim-vvp". The source column says where each bench takes its circuit from:
+"signoff run signoff/keitrimmixer.toml in a clean clone at c3023a5 on ngspice-45, after make extracted and make cosim-vvp". The source column says where each bench takes its circuit from:
 
 - extracted core: ktm_core from the reduced extraction of its layout
   (build/extracted/ktm_core_reduced.spice) with ktm_bias from its schematic, in the gain, twotone,
@@ -128,33 +128,28 @@ A number in parentheses is the mismatch sample.
 
 | row | kind | limit | tt | slow | fast | figure | source | status |
 |---|---|---|---|---|---|---|---|---|
-| gain_corners | binding | >= 8 dB | 10.40 | 10.70 | 9.65 | gain.gain_db | extracted core | met |
-| gain_typical | binding | >= 10 dB | 10.40 |  |  | gain.gain_db | extracted core | met |
-| iip2_trimmed | binding | >= +50 dBm | +60.14 (1), +50.27 (2) | +47.56 (1), +44.02 (2) | +81.64 (1), +79.15 (2) | trim.iip2_trimmed_dbm | extracted core | unmet at slow |
-| iip3 | binding | >= -10 dBm | -4.18 | -4.36 | -4.08 | twotone.iip3_dbm | extracted core | met |
+| gain_corners | binding | >= 8 dB | 10.95 | 11.58 | 9.83 | gain.gain_db | extracted core | met |
+| gain_typical | binding | >= 10 dB | 10.95 |  |  | gain.gain_db | extracted core | met |
+| iip2_trimmed | binding | >= +50 dBm | +68.74 (1), +68.33 (2) | +66.48 (1), +64.91 (2) | +71.28 (1), +72.59 (2) | trim.iip2_trimmed_dbm | extracted core | met |
+| iip3 | binding | >= -10 dBm | -5.03 | -5.43 | -4.49 | twotone.iip3_dbm | extracted core | met |
 | trim_span_pos | binding | >= 1 % | 1.161 | 1.157 | 1.158 | trimspan.span_pos_pct | schematic (ktm_load) | met |
 | trim_span_neg | binding | >= 1 % | 1.161 | 1.157 | 1.158 | trimspan.span_neg_pct | schematic (ktm_load) | met |
 | trim_step | binding | <= 0.04 % | 0.03802 | 0.0379 | 0.03794 | trimspan.step_max_pct | schematic (ktm_load) | met |
-| power | binding | <= 6 mW | 5.76 |  |  | power.pdc_mw | extracted core | met |
-| model_gain | binding | <= 0.5 dB | 0.40 | 0.18 | 0.47 | model.gain_err_db | model against extracted core | met |
+| power | binding | <= 6 mW | 5.82 |  |  | power.pdc_mw | extracted core | met |
+| model_gain | binding | <= 0.5 dB | 0.32 | 0.40 | 0.40 | model.gain_err_db | model against extracted core | met |
 | logic_bench | binding | <= 0 | 0 |  |  | logic.failures | RTL in Icarus | met |
 | logic_reset | binding | <= 0 | 0 |  |  | logic.reset_unknown_outputs | RTL in Icarus | met |
 | flow_route | binding | <= 0 | 0 |  |  | flow.route_violations | routed trim register | met |
 | flow_slack_slow | binding | >= 0 ns | 0.514 |  |  | flow.slack_slow_ns | routed trim register | met |
 | flow_slack_fast | binding | >= 0 ns | 0.110 |  |  | flow.slack_fast_ns | routed trim register | met |
-| iip2_held | stretch | >= +45 dBm |  | +47.56 (1), +44.02 (2) | +55.59 (1), +66.01 (2) | trimheld.iip2_dbm | extracted core | unmet at slow |
-| nf_dsb | stretch | <= 12 dB | 4.20 | 4.14 | 4.40 | noise.nf_dsb_db | schematic blocks | met |
-
-The rows that are not met or still pending, with the reasons that signoff/pending gives:
-
-- iip2_trimmed (unmet at slow): out of reach: best at slow +47.56 dBm (sample 1) and +44.02 dBm (sample 2) on the drawn core in the clean-clone CI run at fcf2329, both clipped at code 31 with fitted nulls +93.3 and +85.8 (schematic, 1e39518: +48.38 and +48.17 dBm); LO leaking into the RF input through C_k is mixed with the tone currents in the quad and puts the null beyond the span at slow; seven recorded attempts and the analysis in doc/notes/lo_leakage_im2.md find no cure within the supply, power and gain of the four blocks, and the design is unchanged (tt +60.14 and +50.27 dBm, both clipped; fast +81.64 and +79.15 dBm)
-- iip2_held (unmet at slow): a stretch row gates nothing, so signoff/pending has no row for it
+| iip2_held | stretch | >= +45 dBm |  | +52.92 (1), +64.53 (2) | +59.87 (1), +64.79 (2) | trimheld.iip2_dbm | extracted core | met |
+| nf_dsb | stretch | <= 12 dB | 4.14 | 3.96 | 4.49 | noise.nf_dsb_db | schematic blocks | met |
 
 nf_dsb is an estimate from .noise with the switch gates held, because ngspice has no periodic noise analysis and its devices are silent in transient. The switch noise in the transitions is not in the estimate.
 
 ![Gain and IIP3 over the corners](plots/gain_iip3_corners.png)
 
-*Gain (gain_corners) and IIP3 (iip3) at each corner, extracted core, from doc/records/signoff_values.csv ("signoff run signoff/keitrimmixer.toml in a clean clone at 7a14806 on ngspice-45, after make extracted and make cosim-vvp").*
+*Gain (gain_corners) and IIP3 (iip3) at each corner, extracted core, from doc/records/signoff_values.csv ("signoff run signoff/keitrimmixer.toml in a clean clone at c3023a5 on ngspice-45, after make extracted and make cosim-vvp").*
 
 ## Model records
 
@@ -165,55 +160,61 @@ as repeated here, and says where it holds transistor figures beside the model's.
 
 ### Model fit
 
-- tt: doc/records/model_fit_tt.csv ("Generated by python3 -m ktm.model --corner tt --nominal --core build/extracted/ktm_core_reduced.spice --record doc/records/model_fit_tt.csv --run at commit ebd3829; gain_err_db, transistor_gain_db and the block figures come from transistor runs, the rest from the Verilog-A model", "Corner tt, no mismatch, ktm_core from build/extracted/ktm_core_reduced.spice, at commit ebd3829")
-- slow: doc/records/model_fit_slow.csv ("Generated by python3 -m ktm.model --corner slow --nominal --core build/extracted/ktm_core_reduced.spice --record doc/records/model_fit_slow.csv --run at commit ebd3829; gain_err_db, transistor_gain_db and the block figures come from transistor runs, the rest from the Verilog-A model", "Corner slow, no mismatch, ktm_core from build/extracted/ktm_core_reduced.spice, at commit ebd3829")
-- fast: doc/records/model_fit_fast.csv ("Generated by python3 -m ktm.model --corner fast --nominal --core build/extracted/ktm_core_reduced.spice --record doc/records/model_fit_fast.csv --run at commit ebd3829; gain_err_db, transistor_gain_db and the block figures come from transistor runs, the rest from the Verilog-A model", "Corner fast, no mismatch, ktm_core from build/extracted/ktm_core_reduced.spice, at commit ebd3829")
+- tt: doc/records/model_fit_tt.csv ("Generated by python3 -m ktm.model --corner tt --nominal --core build/extracted/ktm_core_reduced.spice --record doc/records/model_fit_tt.csv --run at commit 4f24493; gain_err_db, transistor_gain_db and the block figures come from transistor runs, the rest from the Verilog-A model", "Corner tt, no mismatch, ktm_core from build/extracted/ktm_core_reduced.spice, at commit 4f24493")
+- slow: doc/records/model_fit_slow.csv ("Generated by python3 -m ktm.model --corner slow --nominal --core build/extracted/ktm_core_reduced.spice --record doc/records/model_fit_slow.csv --run at commit 4f24493; gain_err_db, transistor_gain_db and the block figures come from transistor runs, the rest from the Verilog-A model", "Corner slow, no mismatch, ktm_core from build/extracted/ktm_core_reduced.spice, at commit 4f24493")
+- fast: doc/records/model_fit_fast.csv ("Generated by python3 -m ktm.model --corner fast --nominal --core build/extracted/ktm_core_reduced.spice --record doc/records/model_fit_fast.csv --run at commit 4f24493; gain_err_db, transistor_gain_db and the block figures come from transistor runs, the rest from the Verilog-A model", "Corner fast, no mismatch, ktm_core from build/extracted/ktm_core_reduced.spice, at commit 4f24493")
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| gain_err_db | 0.402111 | 0.180045 | 0.46861 |
-| gain_db | 9.99662 | 10.5246 | 9.17825 |
-| transistor_gain_db | 10.3987 | 10.7047 | 9.64686 |
-| iip3_dbm | -2.71218 | -1.97467 | -4.1533 |
-| iip2_fit_lo_dbm | 43.8275 | 44.4879 | 40.8214 |
-| iip2_fit_hi_dbm | 42.6078 | 40.5547 | 46.1024 |
-| g1_ms | 23.3179 | 23.4464 | 22.5682 |
-| g2_ma_per_v2 | 74.8254 | 83.771 | 60.6909 |
-| g3_ma_per_v3 | 29.9956 | 38.3203 | 6.71543 |
-| k_rf | 1.00128 | 1.00152 | 1.00096 |
-| gx11_ms_per_v | 9.58023 | 9.1834 | 10.4523 |
-| pair_fit_err_pct | 0.224484 | 0.140475 | 0.397382 |
-| i_pair_ma | 2.25411 | 2.01156 | 2.51993 |
-| i_bleed_ma | 1.12375 | 1.05052 | 1.19363 |
+| gain_err_db | 0.322598 | 0.40336 | 0.396804 |
+| gain_db | 11.2721 | 11.986 | 10.222 |
+| transistor_gain_db | 10.9495 | 11.5826 | 9.82519 |
+| iip3_dbm | -4.61958 | -5.65583 | -4.00582 |
+| iip2_fit_lo_dbm | 48.5131 | 46.3199 | 58.4422 |
+| iip2_fit_hi_dbm | 45.9368 | 42.5034 | 47.9455 |
+| g1_ms | 23.4595 | 24.1897 | 22.0328 |
+| g2_ma_per_v2 | 74.501 | 82.5582 | 62.3664 |
+| g3_ma_per_v3 | 26.7232 | 23.6452 | 18.9014 |
+| k_rf | 1.00112 | 1.00079 | 1.00158 |
+| gx11_ms_per_v | 9.88761 | 10.2774 | 8.87654 |
+| pair_fit_err_pct | 0.281817 | 0.415859 | 0.180301 |
+| i_pair_ma | 2.2768 | 2.11991 | 2.41498 |
+| i_bleed_ma | 1.12516 | 1.05698 | 1.18826 |
 | c_rf_pf | 5.99943 | 6.59724 | 5.40168 |
-| c_in_ff | 244.164 | 241.829 | 249.675 |
-| c_gd_ff | 56.5097 | 55.0527 | 58.4707 |
-| r_g_kohm | 3.79338 | 4.06431 | 3.5672 |
-| g_out_ms | 1.56347 | 1.40073 | 1.75239 |
-| c_out_ff | 129.813 | 131.96 | 126.059 |
-| c_cs_wire_ff | 48.8522 | 48.8522 | 48.8522 |
-| core_capacitors | 67 | 67 | 67 |
+| c_in_ff | 229.949 | 230.108 | 231.163 |
+| c_gd_ff | 56.7498 | 55.9516 | 57.2818 |
+| r_g_kohm | 3.77158 | 4.05296 | 3.50618 |
+| g_out_ms | 1.60798 | 1.5549 | 1.57367 |
+| c_out_ff | 73.0195 | 75.4478 | 70.6689 |
+| c_cs_wire_ff | 48.8957 | 48.8957 | 48.8957 |
+| core_capacitors | 79 | 79 | 79 |
 | c_left_out_ff | 5048.45 | 5048.45 | 5048.45 |
-| c_if_wire_ff | 20.0679 | 20.0679 | 20.0679 |
-| c_lo_pf | 1.50852 | 1.6597 | 1.3581 |
-| c_g_ff | 124.619 | 120.263 | 130.637 |
-| switch_ispec_ma | 0.0543291 | 0.0421698 | 0.0601926 |
-| switch_slope | 1.185 | 1.165 | 1.16 |
-| switch_vt_v | 0.283 | 0.369 | 0.194 |
-| switch_fit_log_err | 0.0154385 | 0.0164658 | 0.0129759 |
-| c_sw_ff | 60.6382 | 39.5104 | 64.6319 |
-| quad_eta_transistor | 1.02045 | 1.04715 | 0.9835 |
-| quad_eta_model | 1.02032 | 1.04731 | 0.983524 |
+| c_if_wire_ff | 20.0815 | 20.0815 | 20.0815 |
+| c_lo_pf | 1.51098 | 1.66105 | 1.36087 |
+| r_lo_ohm | 263.142 | 287.052 | 239.743 |
+| c_rlo_ff | 0 | 0 | 0 |
+| c_g_ff | 119.304 | 117.329 | 123.702 |
+| lo_gate_ratio | 0.848402 | 0.84364 | 0.847756 |
+| lo_gate_ratio_model | 0.847102 | 0.842232 | 0.846577 |
+| lo_gate_phase_deg | -23.5309 | -25.1856 | -22.016 |
+| lo_gate_phase_model_deg | -23.2193 | -25.0029 | -21.7013 |
+| switch_ispec_ma | 0.0544121 | 0.0414502 | 0.0598763 |
+| switch_slope | 1.185 | 1.155 | 1.16 |
+| switch_vt_v | 0.285 | 0.375 | 0.194 |
+| switch_fit_log_err | 0.0137549 | 0.0143187 | 0.0109484 |
+| c_sw_ff | 48.3482 | 28.4249 | 50.7546 |
+| quad_eta_transistor | 1.014 | 1.03822 | 0.985712 |
+| quad_eta_model | 1.01382 | 1.03817 | 0.985747 |
 | rl_ohm | 520.177 | 567.661 | 473.734 |
 | trim_lin_pct | 0.0362317 | 0.0361218 | 0.036159 |
 | trim_cub_ppm | 0.00615511 | 0.006114 | 0.00613022 |
 | dr0_pct | 3.60953e-08 | 1.65642e-08 | 8.95031e-08 |
 | load_fit_err_pct | 3.48367e-05 | 3.44136e-05 | 3.46828e-05 |
-| vcs_v | 0.250658 | 0.253093 | 0.239541 |
-| vcs_lo_v | 0.415771 | 0.433452 | 0.385637 |
-| vcs_lo_shift_mv | -1.45313 | -2.35452 | -0.733459 |
-| vif_v | 0.757326 | 0.744802 | 0.770836 |
-| vif_lo_v | 0.612008 | 0.594455 | 0.631685 |
+| vcs_v | 0.261969 | 0.227693 | 0.310127 |
+| vcs_lo_v | 0.401726 | 0.37258 | 0.440627 |
+| vcs_lo_shift_mv | -1.45362 | -2.69242 | -0.700555 |
+| vif_v | 0.725481 | 0.67304 | 0.782291 |
+| vif_lo_v | 0.600938 | 0.536619 | 0.678858 |
 
 ### IIP2 against code
 
@@ -371,11 +372,8 @@ At tt, from doc/records/model_blocker_tt.csv ("Generated by python3 -m ktm.model
 
 Besides the rows above, signoff/pending lists these items:
 
-- r2_samples: make samples on the schematic (doc/samples_tt.md, doc/samples_slow.md): at tt 7 of 20 samples clip at code +31 and sample 3 misses +50 dBm (+49.30 dBm); at slow 6 of 10 clip and miss (+42.46 to +48.85 dBm), because the LO-leakage null sits near +29 at tt and +50 at slow before mismatch
-- crossing_headroom: doc/crossings.md, schematic: M1 keeps 3 mV at ff hot 1.14 V and 2 mV at ff with wcs passives, where the switches keep -112 mV, and the switches keep 28 mV at ss hot, against the 40 and 60 mV margins; with this pair no V_CS meets both at ff with wcs passives, so a replica-set V_CS alone would move the miss to the switches, and no redesign is made (R17)
-- crossing_trim: doc/crossings.md, schematic: the trim at slow with C_k crossed clips at code -32 on both samples, and sample 1 reaches +49.32 dBm against +50 dBm
-- lo_leakage_null: out of reach: the mismatch-free null of make selfmix lies 20 to 51 codes from centre on the schematic and 27 to 90 on the drawn core (doc/notes/lo_leakage_im2.md), against 10, and the LO-leakage term reads +40.6 to +44.7 dBm against the +56 dBm that the specification carries for self-mixing; seven recorded attempts and the analysis in that note find no cure within the supply, power and gain of the four blocks
+- r2_samples: make samples on the drawn core (doc/samples_tt.md, doc/samples_slow.md): at tt all 20 samples meet +50 dBm without clipping (+64.72 to +73.75 dBm); at slow sample 6 clips at code +31 (+57.56 dBm, still above the limit) and the other 9 meet it, because mismatch moves the slow null by up to 30 codes on the drawn core, whose trim reaches about 0.6 times as far per code as the schematic's
+- crossing_headroom: doc/crossings.md at 37077a2, drawn core: the switches keep -23 mV at ss_hot, 21 mV at ff_hot_low and -15 mV at ff_wcs against 60 mV, while M1 and M2 keep 66 mV or more at every crossing; at ss_hot and ff_wcs the two margins sum to 55 and 68 mV, less than the 100 mV needed, so no V_CS meets both there (R17, doc/notes/vcs_replica.md)
+- lo_leakage_null: make selfmix on the drawn core at 37077a2 (doc/notes/lo_leakage_im2.md): the term at code -1/2 reads +54.27 dBm at slow with the coupling crossed (null +7.0) against +56 dBm, and make crossings reads +55.65 dBm at ff_hot_low (null +4.3); the other five selfmix trims read +57.04 to +67.92 dBm, every null lies within 7 codes and every residual at +67.2 dBm or more; R_lo from 250 to 425 ohm at five corners, R_lb at the gate and at LCP, C_lo of 1.5, 2 and 3 pF and XMCR of 0.75, 0.85 and 1.0 um were tried, and the passive corner of the rest of the path sets the slow-to-fast spread of about 9.5 codes
 - extracted_label: tool: signoff prints "on the schematic" and netlist "schematic" for every row of signoff/keitrimmixer.toml, a configuration of kind models, although each run's cells.spice holds ktm_core as "extracted by the project"; the README says which figures come from the drawn core
-- convergence_drawn_core: make convergence CORNER=tt SAMPLE=1 CODE=15 on the reduced extraction: the window from 260 ns moves the IM2 by -0.535 dB against the 0.5 dB bound (the fine run holds at -0.123 dB), so the settling of the drawn core over the first window is not yet shown (doc/notes/numerical_floor.md)
-- corner_headroom: on the drawn core at fast M1 keeps 21 mV of headroom against 40 mV (twotone headroom_m1_v in the CI run at fcf2329), while the switches keep 184 mV; a V_CS set from a replica of the pair, which could give M1 that margin at fast, is not built (R12)
-- model_trim_lever: the Verilog-A model holds gain within 0.5 dB (make model: 0.40, 0.18, 0.47 dB at tt, slow, fast on the drawn core) but not the trim's lever: from code 0 to 31 at tt the transistors' IM2 falls from 20.0 to 7.9 uV and the model's rises from 19.2 to 22.0 uV, so the model's code sweep and trimmed samples (doc/records/model_*.csv) differ from the transistor trim by up to 42 dB (doc/notes/model.md)
+- model_trim_lever: the Verilog-A model carries the phase element and holds gain within 0.5 dB, but not the trim's lever, and the comparison of its mismatch-free null and residual with make selfmix is not built; its code sweep, trimmed samples and blocker sweep (doc/records/model_codes_*.csv, model_samples_*.csv, model_blocker_tt.csv) come from the model before the phase element and differ from the transistor trim by up to 42 dB (doc/notes/model.md)

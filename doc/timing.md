@@ -32,6 +32,19 @@ clean-clone CI run at fcf2329, ktm.trim printed 2088 s of CPU for 26 two-tone ru
 trimheld 1571 s for 20 runs (79 s a run), the longest runs of CI. Magic's own netlist, before the
 reduction, took 847 s for one gain run and did not finish one two-tone run in 1798 s.
 
+## Trims with the phase element
+
+With the null near centre no trim needs the refit, so a mismatch-free or mismatched trim makes three
+two-tone runs. On the drawn core with 275 ohm (b08f7df and 37077a2, the same design):
+
+| run | user CPU | wall | note |
+|---|---|---|---|
+| `make selfmix CORNER=C CROSSED=X`, six side by side | 243 to 261 s each | 271 to 314 s each | three two-tone runs, 81 to 87 s a run |
+| `make crossings JOBS=8` | 2386 s | 443 s | five selfmix trims, ten gain and two-tone runs, two crossed trims |
+| `make samples CORNER=tt SAMPLES=20 JOBS=5` | 5017 s | 1155 s | beside the slow run below |
+| `make samples CORNER=slow SAMPLES=10 JOBS=3` | 2896 s | 1006 s | beside the tt run above |
+| `make convergence CORNER=tt SAMPLE=1 CODE=15` | 418 s | not timed | the three runs' CPU as ktm.trim printed it: base 79 s, fine 169 s, late 170 s |
+
 ## Model, trim register and d_cosim benches
 
 | run | user + system CPU | wall | note |

@@ -148,6 +148,24 @@ centre. Slow needs 285 ohm or less for that, and fast 261 ohm or more, so R_lo i
 of that window. ss_bcs, whose rppd sits 10 % below the slow corner's, stays near its null across the
 range, and ff_wcs, with rppd 10 % above the fast corner's, stays within 4 codes of it up to 350 ohm.
 
+### Gate swing
+
+The element lowers the gate LO, so the two-tone bench prints its amplitude per side (gate_lo_v) and
+its lag behind the LO port (gate_lag_deg), the fundamental over the window, from its replica quad,
+which is the schematic of ktm_quad driven from the mixer's LO ports. R_lb at LCP and the smaller
+R_lo keep it above the 0.37 V that the switches need:
+
+| run | tt | slow | fast |
+|---|---|---|---|
+| 400 ohm, R_lb at the gate | 0.371 V, 32.9 deg | 0.368 V, 34.5 deg | 0.372 V, 31.4 deg |
+| 400 ohm, R_lb at LCP | 0.393 V, 35.3 deg | 0.390 V, 37.0 deg | |
+| 275 ohm, R_lb at LCP, the V_CS replica bias | 0.434 V, 26.1 deg | 0.430 V, 28.0 deg | 0.435 V, 24.4 deg |
+
+The rows are `signoff sim ... twotone --corner C --samples 0` on the drawn core (the second on a copy
+with R_lb moved in the netlist, the last at b08f7df). A copy with C_lo at 2 and 3 pF read 0.372 and
+0.375 V at slow with 400 ohm and R_lb at the gate, so C_lo buys little. `make crossings` reads 0.412
+to 0.448 V at the five crossings (doc/crossings.md).
+
 ### Spread of the element
 
 The null moves by about -0.06 codes per ohm at tt and fast and by up to -0.08 at slow (the tables
