@@ -8,7 +8,7 @@ XM6 IFN GLP CSN VSS sg13_lv_nmos w=33u l=0.26u ng=8
 
 * LO COUPLING AND GATE BIAS
 .subckt ktm_quad LOP LON LB CSP CSN IFP IFN VSS
-XCLO1 LOP LCP cap_cmim w=31.57u l=31.57u ; 1.5 pF keeps 0.45 V peak at the gates against their capacitance
+XCLO1 LOP LCP cap_cmim w=31.57u l=31.57u ; 1.5 pF, above which the gate LO grows by under 2 % (2 and 3 pF tried)
 XCLO2 LON LCN cap_cmim w=31.57u l=31.57u
 XRLO1 LCP GLP VSS rppd w=8u l=8.205u ; 275 ohm into the gate capacitance lags the gate LO to where the LO-leakage product nulls, between the slow and fast nulls
 XRLO2 LCN GLN VSS rppd w=8u l=8.205u ; 8 um wide keeps the contacts, which have no corner, near 3 % of it

@@ -56,8 +56,10 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        CI on 2 cores has not been timed; its CPU time alone needs 35 to 66 minutes there, inside the
        review's 75 minutes but over the specification's aim of 30. The trim and trimheld samples set
        it. A fourth clean-clone run at commit 1e39518, with the 6 ps step, took 858 s of wall time
-       and 3703 s of CPU while a sample run shared the machine (``doc/timing.md``). Open until CI
-       runs the extracted core.
+       and 3703 s of CPU while a sample run shared the machine (``doc/timing.md``). With the phase
+       element the trims need no refit, and the clean-clone run at 6fae0fb on the drawn core took
+       860 s of wall time and 3859 s of CPU, inside 30 minutes on 8 cores. The 2-core wall time has
+       not been measured; its CPU time needs at least 32 minutes there.
    * - R6
      - Model and noise benches drove the switch gates through AC coupling, so no commutation curve
        could be fitted and .noise saw a balanced quad.
@@ -156,12 +158,14 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - Trim and trimheld set the CI time, and the extracted core raises it.
      - margin on CI time
      - The two-tone step is 6 ps with reltol 1e-4, the cheapest setting whose floor reaches +85
-       dBm (+135.2 dBm), from the table in ``doc/notes/numerical_floor.md``. Nulls near +29 still
-       need the refit, so a fit takes five two-tone runs.
+       dBm (+135.2 dBm), from the table in ``doc/notes/numerical_floor.md``. The phase element of R20
+       keeps the nulls near centre, so a fit takes three two-tone runs.
      - CI's own times in ``doc/timing.md``: 4241 s of CPU and 918 s of wall time at fcf2329 with the
        drawn core, and 5292 s and 1079 s at ad69eba (5138 s and 1060 s at 76b879b) with the model, trim
-       register, flow, d_cosim and datasheet added, against the 6,000 CPU-seconds that fit a 2-core machine. The 2-core wall
-       time has not been measured. The fits still need the refit.
+       register, flow, d_cosim and datasheet added, against the 6,000 CPU-seconds that fit a 2-core machine.
+       With the phase element no fit needs the refit, so a trim makes three two-tone runs, and the run
+       at 6fae0fb took 3859 s of CPU and 860 s of wall time. The 2-core wall time has not been
+       measured.
    * - R14
      - The 20-sample run was serial, and the crossings had not been run.
      - blocks the corner closure

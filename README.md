@@ -26,12 +26,11 @@ nulls, so the trim's null stays near centre at every corner.
 
 ## Results
 
-Every figure below comes from the `.ci/run` in a clean clone at commit ad69eba on ngspice-45, repeated
-with the same figures at 76b879b and 8c8ed54
+Every figure below comes from the `.ci/run` in a clean clone at commit 6fae0fb on ngspice-45
 (doc/timing.md), whose sign-off values equal those of doc/records/signoff_values.csv, the snapshot that
-doc/datasheet.md is built from. In that run every bench of the mixer takes ktm_core from the reduced extraction of
-its layout (build/extracted/ktm_core_reduced.spice, doc/notes/layout.md) and ktm_bias from its
-schematic, so the gain, trim, twotone and power figures are from the drawn core. trimspan runs
+doc/datasheet.md is built from. In that run every bench of the mixer takes ktm_core from the reduced
+extraction of its layout (build/extracted/ktm_core_reduced.spice, doc/notes/layout.md) and ktm_bias
+from its schematic, so the gain, trim, twotone and power figures are from the drawn core. trimspan runs
 ktm_load alone from its schematic. The noise bench never instantiates ktm_core and builds its circuit
 from the schematics of ktm_gm, ktm_quad and ktm_load, so its figures are from the schematic
 (doc/notes/noise_estimate.md). signoff prints these rows as "on the schematic", because the
@@ -41,49 +40,53 @@ fast is ff, 1.26 V, 85 C with bcs passives. The trim rows use mismatch samples 1
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| gain_typical | >= 10 dB at tt | 10.40 dB | | | gain | met |
-| gain_corners | >= 8 dB | 10.40 dB | 10.70 dB | 9.65 dB | gain | met |
-| iip2_trimmed | >= +50 dBm | +60.14, +50.27 dBm | +47.56, +44.02 dBm | +81.64, +79.15 dBm | trim | missed at slow |
-| iip3 | >= -10 dBm | -4.18 dBm | -4.36 dBm | -4.08 dBm | twotone | met |
+| gain_typical | >= 10 dB at tt | 10.95 dB | | | gain | met |
+| gain_corners | >= 8 dB | 10.95 dB | 11.58 dB | 9.83 dB | gain | met |
+| iip2_trimmed | >= +50 dBm | +68.74, +68.33 dBm | +66.48, +64.91 dBm | +71.28, +72.59 dBm | trim | met |
+| iip3 | >= -10 dBm | -5.03 dBm | -5.43 dBm | -4.49 dBm | twotone | met |
 | trim_span_pos, trim_span_neg | >= 1 % | 1.161 % | 1.157 % | 1.158 % | trimspan (schematic) | met |
 | trim_step | <= 0.04 % | 0.0380 % | 0.0379 % | 0.0379 % | trimspan (schematic) | met |
-| power | <= 6 mW at tt, LO on | 5.76 mW | | | power | met |
-| model_gain | <= 0.5 dB | 0.40 dB | 0.18 dB | 0.47 dB | model (Verilog-A against the drawn core) | met |
+| power | <= 6 mW at tt, LO on | 5.82 mW | | | power | met |
+| model_gain | <= 0.5 dB | 0.32 dB | 0.40 dB | 0.40 dB | model (Verilog-A against the drawn core) | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | logic (RTL and gates in Icarus) | met |
 | flow_route | 0 violations | 0 | | | flow | met |
 | flow_slack_slow, flow_slack_fast | >= 0 ns, 5 % derate | 0.514 ns, 0.110 ns | | | flow | met |
-| iip2_held (stretch) | >= +45 dBm | | +47.56, +44.02 dBm | +55.59, +66.01 dBm | trimheld | missed at slow |
-| nf_dsb (stretch, estimate) | <= 12 dB | 4.20 dB | 4.14 dB | 4.40 dB | noise (schematic) | met |
+| iip2_held (stretch) | >= +45 dBm | | +52.92, +64.53 dBm | +59.87, +64.79 dBm | trimheld | met |
+| nf_dsb (stretch, estimate) | <= 12 dB | 4.14 dB | 3.96 dB | 4.49 dB | noise (schematic) | met |
 
-The trim clipped at code 31 on both samples at tt and at slow, where the fitted nulls lie at +93.3
-and +85.8, and chose codes 22 and 29 at fast. In the same run the two-tone bench read an untrimmed
-IIP2 at code 0 of +42.6, +40.7 and +43.6 dBm, and M1 kept 68, 102 and 21 mV of headroom and the
-switches 152, 121 and 184 mV at tt, slow and fast. The same rows on the schematic, with estimated wire
-loads, are in the README of commit 7c1b96b: 11.21 dB of gain at tt and trimmed IIP2 of +84.37 and
-+75.88 dBm at tt and +48.38 and +48.17 dBm at slow.
+The trim chose codes -6 and +4 at tt, -14 and +5 at slow and -2 and +2 at fast, with no code clipped
+and no refit, and its out-of-phase residual read +64.93 dBm or more. In the same run the two-tone bench
+read an untrimmed IIP2 at code 0 of +66.5, +57.9 and +57.9 dBm, and M1 kept 75, 65 and 95 mV of
+headroom and the switches 88, 62 and 104 mV at tt, slow and fast. The switch-gate LO read 0.434,
+0.430 and 0.435 V per side, lagging the LO port by 26.1, 28.0 and 24.4 degrees, and the RF reached the
+LO port 60.4 dB down.
 
 In the same run the d_cosim bench loaded code -13 through the register at each corner and read it back,
-with a gain of 10.43, 10.74 and 9.67 dB and an imbalance of 0.278, 0.256 and 0.302 % read from the IF
+with a gain of 10.96, 11.61 and 9.83 dB and an imbalance of 0.310, 0.289 and 0.329 % read from the IF
 DC (C_k left out, doc/notes/trim_register.md). The three planted faults of the main configuration
-(swapped_bit_groups, lsb_first_shift, gb_diode_fingers) were caught.
+(swapped_bit_groups, lsb_first_shift, gb_diode_fingers) were caught, and the lock compared equal.
 
 The drawn core's own configuration, signoff/ktm_core.toml, ended SIGNOFF PASS in the same run: DRC
-clean, LVS matched, and a trim step of 0.0303 to 0.0304 % on the extracted core at the three corners
-(core_dc bench, doc/notes/layout.md).
-
-The two-tone bench also prints the untrimmed IIP2 at code 0, the RF-to-LO coupling (-60.0 dB) and
-the headroom margins, which it takes from schematic copies of the pair and the switches driven from
-the mixer's own nets, so that it also runs on an extracted core.
+clean, LVS matched, the layout fault caught, and a trim step of 0.0294 to 0.0299 % on the extracted core at the
+three corners (core_dc bench, doc/notes/layout.md).
 
 The largest IM2 term is LO leakage into the RF input through the 1.3 fF coupling. The transconductor
 turns the leaked LO into an LO-frequency current, and the quad mixes that current with the tone
-currents (doc/notes/lo_leakage_im2.md). The trim cancels it, but its mismatch-free null lies near
-code 29 at tt and +50 at slow on the schematic, and near +51 and +90 on the drawn core, whose trim
-reaches about 0.6 times as far per code. Seven recorded attempts and the analysis in that note find
-no cure within the supply, power and gain of the four blocks, so iip2_trimmed at slow stays unmet
-with its best figure. Over 20 mismatch samples at tt on the schematic, 7 clip and one misses
-(doc/samples_tt.md). The crossings of process, supply, temperature and passives are in
-doc/crossings.md, and the headroom misses found there are listed in signoff/pending.
+currents. Its size goes as the sine of that current's phase against the switch-gate LO, so the quad
+drives its gates through R_lo, 275 ohm of 8 um wide rppd, with R_lb biasing the gates through it
+(doc/notes/lo_leakage_im2.md). `make selfmix` on the drawn core without mismatch puts the null at
++1.2, -4.6 and +4.5 at tt, slow and fast with the coupling straight and at +0.8, +7.0 and -2.9 with it
+crossed, and the residual across the trim's direction at +67.2 dBm or more. The term itself reads
++57.0 to +67.9 dBm, and +54.3 dBm at slow with the coupling crossed, which stays in signoff/pending as
+lo_leakage_null with the runs that sized the element. Over 20 mismatch samples at tt on the drawn core
+every sample meets the limit without clipping (+64.72 to +73.75 dBm, doc/samples_tt.md), and at slow
+9 of 10 do while sample 6 clips at +31 with +57.56 dBm (doc/samples_slow.md). The crossings of
+process, supply, temperature and passives are in doc/crossings.md, where the switches miss their
+60 mV at ss_hot, ff_hot_low and ff_wcs (listed in signoff/pending) and every trim and gate swing holds.
+
+ktm_bias sets V_CS from a triode drop under the replica switch, which follows the pair's V_DSAT over
+the corners, and holds the GB diode under a replica switch, so the pair carries its 1:10 copy at every
+corner (doc/notes/vcs_replica.md, doc/notes/gb_replica.md).
 
 ktm_core is drawn (`make layout`, doc/layout.png, doc/notes/layout.md). `make extracted` reduces
 Magic's netlist of it (layout/reduce.py merges fingers and units and lumps the couplings that no RF,
@@ -92,13 +95,14 @@ netlist. Every row that is not met stands in signoff/pending with its best figur
 
 The Verilog-A model (model/keitrimmixer.va, doc/notes/model.md) takes its parameters from block runs
 that the model bench makes at each corner, with the capacitors of the ktm_core netlist placed where
-they were drawn. It holds the gain within 0.5 dB of the drawn core at every corner, but not yet the
-trim's lever on the IM2, so its code sweep and its trimmed samples (doc/records/) differ from the
-transistor trim and are listed as model_trim_lever. The trim register ktm_trim_reg (rtl/,
-doc/notes/trim_register.md) loads the code over a 3-wire serial port. Its testbench and reset test run
-in Icarus on the RTL and on yosys' gates, the stock OpenROAD flow routes it, and a d_cosim bench loads
-a code through it into the whole mixer at each corner. doc/datasheet.md is generated by
-`make datasheet` from the limits, a snapshot of signoff's values and the model records.
+they were drawn, and its quad carries R_lo fitted from the LO phasors of the transistor quad. It holds
+the gain within 0.5 dB of the drawn core at every corner, but not yet the trim's lever on the IM2, so
+its code sweep, its trimmed samples and its blocker sweep (doc/records/), made before the phase
+element, differ from the transistor trim and are listed as model_trim_lever. The trim register
+ktm_trim_reg (rtl/, doc/notes/trim_register.md) loads the code over a 3-wire serial port. Its
+testbench and reset test run in Icarus on the RTL and on yosys' gates, the stock OpenROAD flow routes
+it, and a d_cosim bench loads a code through it into the whole mixer at each corner. doc/datasheet.md
+is generated by `make datasheet` from the limits, a snapshot of signoff's values and the model records.
 
 ## Set-up and use
 
