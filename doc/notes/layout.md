@@ -219,10 +219,10 @@ its parasitics.
 
 ## Failures met while drawing the element
 
-- R_lb of 6.6 kohm (l = 12.72 um), tried so that the gate would see less of R_lb's lead, hung 6.5 um
+- R_lb of 6.6 kohm (l = 12.72 um), tried so that the gate would see less of R_lb's phase lead, hung 6.5 um
   further below the LB track than the 3.3 kohm strip and ran into the VSS and switch wiring there:
   `make extracted` stopped on LVS with GLP and GLN shorted to VSS. Moving R_lb's foot to LCP took
-  the lead off the gate instead, and the strip kept its 6.225 um.
+  R_lb's phase lead off the gate instead, and the strip kept its 6.225 um.
 - Six `make selfmix` runs started side by side after a block file had changed each tried to rebuild
   build/extracted/ktm_core_reduced.spice, and five stopped when their extractions collided. Run `make
   extracted` once before starting trims side by side.
