@@ -244,7 +244,8 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - The element turns part of the term across the trim's direction, which the null and term do not
        show.
      - margin on iip2_trimmed
-     - The residual is part of the element's pass condition, +61.3 dBm or more.
+     - The residual is part of the element's pass condition, +61.3 dBm or more, and
+       ``sizing/budget.py`` carries the least selfmix residual as a line of its own.
      - ``make selfmix`` residual +67.24 dBm or more at three corners and both signs, and +68.64 dBm or
        more at the crossings.
    * - R24

@@ -25,6 +25,9 @@ FAST_RPPD = 0.9                  # rppd at the fast corner, share of typical
 SWING_TT = 0.13                  # V per side at -30 dBm tones
 SELF_MIXING_DBM = 56.0
 FLOOR_DBM = 75.0
+# The LO-leakage term's part across the trim's direction, which the phase element turns there: the
+# least residual of make selfmix on the drawn core at 37077a2, over three corners and both signs
+LO_LEAKAGE_ACROSS_DBM = 67.24
 IIP2_LIMIT_DBM = 50.0
 IIP2_DESIGN_DBM = 52.0
 
@@ -214,6 +217,7 @@ def budgets(sizing):
     quantization = iip2_at_imbalance(numbers, loss, h_divider, numbers["step_max"] / 2)
     add("iip2", f"quantization, half the largest step ({numbers['step_max']:.4%})", quantization, "dBm", "tables")
     add("iip2", "numerical floor of the bench", FLOOR_DBM, "dBm", "carried")
+    add("iip2", "LO-leakage term across the trim's direction, make selfmix", LO_LEAKAGE_ACROSS_DBM, "dBm", "carried")
     for name, target in (("limit", IIP2_LIMIT_DBM), ("design point", IIP2_DESIGN_DBM)):
         residual = in_phase_remainder(target, SELF_MIXING_DBM)
         out_of_phase = power_remainder(residual, quantization, FLOOR_DBM)
