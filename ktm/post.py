@@ -24,6 +24,7 @@ TWOTONE_PRODUCTS = (phasor.IM2, phasor.IF1, phasor.IF2, phasor.IM3_LOW, phasor.I
 TRIM_PINS = tuple(f"pin{bit}" for bit in range(5, -1, -1))
 COSIM_COLUMNS = ("vif", "vifp", "vifn", "supply") + TRIM_PINS
 LOGIC_MARGIN = 0.1  # share of the supply that a trim pin may lie from its rail
+QUAD_TONE_MIN = 1e-6  # V, the quad-alone deck's 20 MHz IF tone is about 0.16 V
 
 
 @dataclass(frozen=True)
@@ -180,11 +181,14 @@ def quad_leak(folder):
     record = read_wrdata(folder / RECORD)
     tone_20 = phasor.tone(record, 20e6, values["tset"], values["twin"])
     product = phasor.tone(record, 5e6, values["tset"], values["twin"])
-    if abs(tone_20) == 0:
-        raise MeasureError("the quad converts no 20 MHz tone, so the product has no reference")
+    # A record with neither shows only the DFT's own leakage, far below any simulated quad
+    if abs(tone_20) < QUAD_TONE_MIN:
+        raise MeasureError(f"the quad converts no 20 MHz tone ({abs(tone_20):.3g} V), so the product has no reference")
+    if abs(product) < 1e-9 * abs(tone_20):
+        raise MeasureError(f"the record holds no 5 MHz product ({abs(product):.3g} V), which no simulated quad gives")
     return [
         ("if_tone_v", abs(tone_20)),
-        ("product_dbc", 20 * math.log10(max(abs(product), 1e-30) / abs(tone_20))),
+        ("product_dbc", 20 * math.log10(abs(product) / abs(tone_20))),
     ]
 
 
