@@ -43,6 +43,7 @@ two-tone runs. On the drawn core with 275 ohm (b08f7df and 37077a2, the same des
 | `make crossings JOBS=8` | 2386 s | 443 s | five selfmix trims, ten gain and two-tone runs, two crossed trims |
 | `make samples CORNER=tt SAMPLES=20 JOBS=5` | 5017 s | 1155 s | beside the slow run below |
 | `make samples CORNER=slow SAMPLES=10 JOBS=3` | 2896 s | 1006 s | beside the tt run above |
+| `signoff sim signoff/keitrimmixer.toml quad_leak --corner tt --samples 0 --at phl=0,30,...,330 -j 3`, 350 ohm at be35b6c | 354 s | 129 s | twelve quad-alone transients, the run that `make quadphase` now makes |
 | `make convergence CORNER=tt SAMPLE=1 CODE=15` | 418 s | not timed | the three runs' CPU as ktm.trim printed it: base 79 s, fine 169 s, late 170 s |
 
 ## Model, trim register and d_cosim benches

@@ -80,27 +80,31 @@ power.
 `make quadphase` runs quad_leak.sp at tt with the injected LO-frequency current's phase (phl) swept
 over the cycle, on the schematic of ktm_quad, ktm_load and ktm_bias (5 ps step, 200 ns window after
 60 ns). The first column is a copy of the project at 8b31fc2, before the element, with the same deck
-and post script. The second is the 350 ohm element with R_lb still at the gate, at be35b6c with
-these files. The product is read against the 20 MHz IF tone.
+and post script. The second is the 350 ohm element with R_lb still at the gate, at be35b6c with the
+deck and post script, then uncommitted, as they were later committed. The third is the design as it
+now stands (275 ohm, R_lb at LCP, the V_CS replica bias), `make quadphase` on the design of d5445c6. The product is
+read against the 20 MHz IF tone.
 
-| phl | no element | 350 ohm element |
-|---|---|---|
-| 0 | -62.3 dBc | -81.2 dBc |
-| 30 | -76.9 dBc | -67.1 dBc |
-| 60 | -65.7 dBc | -61.5 dBc |
-| 90 | -59.7 dBc | -59.9 dBc |
-| 120 | -58.0 dBc | -60.8 dBc |
-| 150 | -58.8 dBc | -64.9 dBc |
-| 180 | -62.8 dBc | -83.1 dBc |
-| 210 | -80.4 dBc | -66.7 dBc |
-| 240 | -65.0 dBc | -61.3 dBc |
-| 270 | -59.4 dBc | -59.7 dBc |
-| 300 | -57.7 dBc | -60.6 dBc |
-| 330 | -58.5 dBc | -64.6 dBc |
+| phl | no element | 350 ohm element | 275 ohm, as built |
+|---|---|---|---|
+| 0 | -62.3 dBc | -81.2 dBc | -72.5 dBc |
+| 30 | -76.9 dBc | -67.1 dBc | -69.0 dBc |
+| 60 | -65.7 dBc | -61.5 dBc | -61.5 dBc |
+| 90 | -59.7 dBc | -59.9 dBc | -59.1 dBc |
+| 120 | -58.0 dBc | -60.8 dBc | -59.4 dBc |
+| 150 | -58.8 dBc | -64.9 dBc | -62.6 dBc |
+| 180 | -62.8 dBc | -83.1 dBc | -73.3 dBc |
+| 210 | -80.4 dBc | -66.7 dBc | -68.5 dBc |
+| 240 | -65.0 dBc | -61.3 dBc | -61.2 dBc |
+| 270 | -59.4 dBc | -59.7 dBc | -58.9 dBc |
+| 300 | -57.7 dBc | -60.6 dBc | -59.2 dBc |
+| 330 | -58.5 dBc | -64.6 dBc | -62.3 dBc |
 
 Without the element the nulls lie near 30 and 210 degrees and the phase that gm_leak.sp measured
 (70.09 degrees) reads -63.0 dBc, 20 dB above the null. The element moves both nulls by about 30
 degrees, as far as it lags the gate LO (gate_lag_deg 29.7 at tt in the two-tone bench with 350 ohm).
+The element as built moves them by about 15 to 20 degrees, between the sampled points (gate_lag_deg
+26.1 at tt in CI).
 The quad alone, fed from ideal current sinks, is no guide to the right amount of lag, because its CS
 nodes swing freely (see "Where the product is made"). The element is therefore sized in the whole
 mixer on the drawn core.
