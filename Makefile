@@ -5,7 +5,7 @@ SAMPLE ?= 1
 PYTHON ?= python3
 
 .PHONY: setup typical trim floor selfmix convergence samples crossings test check clean \
-  model model-codes model-samples model-blocker model-fault datasheet datasheet-check quadphase \
+  model model-codes transistor-codes model-samples model-blocker model-fault datasheet datasheet-check quadphase \
   logic flow cosim cosim-vvp
 
 include sizing/Makefile.inc
@@ -86,6 +86,13 @@ model-codes: setup $(EXTRACTED)
 	for corner in tt slow; do \
 	  $(PYTHON) -m ktm.modelrecords codes --corner $$corner --core $(EXTRACTED) --jobs $(JOBS) \
 	    --out doc/records/model_codes_$$corner.csv --run "$(RUN)" || exit 1; \
+	done
+
+# transistor-codes: transistor two-tone runs at codes -32, -16, 0, +15 and +31 at tt and slow, drawn core, no mismatch
+transistor-codes: setup $(EXTRACTED)
+	for corner in tt slow; do \
+	  $(PYTHON) -m ktm.coderuns --corner $$corner --core $(EXTRACTED) --jobs $(JOBS) \
+	    --out doc/records/transistor_codes_$$corner.csv --run "$(RUN)" || exit 1; \
 	done
 
 # model-samples: the model's trim of the samples of make samples, on the schematic as those runs were
