@@ -232,6 +232,48 @@ def test_check_command_fails_on_a_difference(case):
     assert "differs from its rebuild" in done.stderr
 
 
+# TEMPLATE
+
+@pytest.fixture
+def template(tmp_path, monkeypatch):
+    path = tmp_path / "datasheet_template.md"
+    shutil.copyfile(datasheet.TEMPLATE, path)
+    monkeypatch.setattr(datasheet, "TEMPLATE", path)
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("## Open items\n", "## Open items ($owner)\n", r"fragment datasheet: \$owner is not filled by ktm.datasheet"),
+    ("\n$open_items\n", "\n", r"fragment datasheet: \$open_items is filled by ktm.datasheet but not held"),
+    ("**Missing input.** The register's note, $note,", "**Missing input.** The register's note",
+     r"fragment frame_missing: \$note is filled by ktm.datasheet but not held"),
+    ("$pending lists no item", "$pending lists no item for $corner",
+     r"fragment no_open_items: \$corner is not filled"),
+    ("<!-- no_open_items -->", "<!-- open_items -->", "repeats fragment open_items"),
+    ("<!-- samples_corner -->", "<!-- sample_corner -->", "holds unknown fragment sample_corner"),
+    ("A number in parentheses", "A number ($) in parentheses", "holds a \\$ that starts no placeholder"),
+])
+def test_template_mismatch_fails(template, tmp_path, old, new, message):
+    edit(template, old, new)
+    with pytest.raises(MeasureError, match=message):
+        datasheet.build(CASE, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+    assert datasheet.main(["--root", str(CASE), "--out", str(tmp_path / "out")]) == 1
+
+
+def test_template_without_a_fragment_fails(template, tmp_path):
+    text = template.read_text()
+    template.write_text(text[:text.index("<!-- open_items -->")])
+    with pytest.raises(MeasureError, match="lacks fragment no_open_items, open_items"):
+        datasheet.Template()
+
+
+def test_missing_template_fails(template, tmp_path):
+    template.unlink()
+    with pytest.raises(MeasureError, match="template .*datasheet_template.md does not exist"):
+        datasheet.build(CASE, tmp_path / "out")
+
+
 # COMMITTED DATASHEET
 
 def test_committed_datasheet_is_rebuilt():
