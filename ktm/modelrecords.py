@@ -9,6 +9,7 @@ from pathlib import Path
 from ktm import MeasureError
 from ktm import trimfit
 from ktm.model import Simulator, compile_model, fit, model_twotone
+from ktm.records import core_name, write_csv
 from ktm.trim import LIMITS, NgspiceRunner, child_cpu_seconds, corner_table, standalone
 
 HELP = """\
@@ -65,20 +66,6 @@ def transistor_samples(root, corner):
     if not rows:
         raise MeasureError(f"{path} holds no sample rows")
     return rows, path
-
-
-def write_csv(path, comments, header, rows):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lines = [f"# {comment}" for comment in comments] + [",".join(header)]
-    lines += [",".join(row) for row in rows]
-    temporary = path.with_suffix(path.suffix + ".part")
-    temporary.write_text("\n".join(lines) + "\n")
-    temporary.replace(path)
-
-
-def core_name(core):
-    return f"ktm_core from {core}" if core else "ktm_core from its schematic, blocks/ktm_core.spice"
 
 
 def main(argv=None, environ=None):

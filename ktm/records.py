@@ -96,3 +96,18 @@ def read_figure(text, name, source="log"):
     if not math.isfinite(value):
         raise MeasureError(f"{source} prints {name} = {value}")
     return value
+
+
+def write_csv(path, comments, header, rows):
+    """A record of comment lines and CSV rows, written to a .part file and renamed."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f"# {comment}" for comment in comments] + [",".join(header)]
+    lines += [",".join(row) for row in rows]
+    temporary = path.with_suffix(path.suffix + ".part")
+    temporary.write_text("\n".join(lines) + "\n")
+    temporary.replace(path)
+
+
+def core_name(core):
+    return f"ktm_core from {core}" if core else "ktm_core from its schematic, blocks/ktm_core.spice"
