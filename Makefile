@@ -88,11 +88,11 @@ model-codes: setup $(EXTRACTED)
 	    --out doc/records/model_codes_$$corner.csv --run "$(RUN)" || exit 1; \
 	done
 
-# model-samples: the model's trim of the samples of make samples, on the schematic as those runs were
-model-samples: setup
-	$(PYTHON) -m ktm.modelrecords samples --corner tt --samples 20 --jobs $(JOBS) \
+# model-samples: the model's trim of the samples of make samples, on the drawn core as those runs are
+model-samples: setup $(EXTRACTED)
+	$(PYTHON) -m ktm.modelrecords samples --corner tt --samples 20 --core $(EXTRACTED) --jobs $(JOBS) \
 	  --out doc/records/model_samples_tt.csv --run "$(RUN)"
-	$(PYTHON) -m ktm.modelrecords samples --corner slow --samples 10 --jobs $(JOBS) \
+	$(PYTHON) -m ktm.modelrecords samples --corner slow --samples 10 --core $(EXTRACTED) --jobs $(JOBS) \
 	  --out doc/records/model_samples_slow.csv --run "$(RUN)"
 
 # model-blocker: IIP2 and IIP3 against tone power at the trimmed code, tt, drawn core

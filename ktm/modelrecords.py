@@ -139,7 +139,7 @@ def main(argv=None, environ=None):
         f"with {args.jobs} at a time",
     ]
     if args.record == "samples":
-        comments.append(f"transistor figures from {table.relative_to(root)}, trim runs on the schematic")
+        comments.append(f"transistor figures from {table.relative_to(root)}, trim runs on {core_name(args.core)}")
     write_csv(args.out, comments, header, rows)
     print(f"ktm.modelrecords: wrote {args.out}", file=sys.stderr)
     return 0
