@@ -1,4 +1,5 @@
 import argparse
+import cmath
 import csv
 import difflib
 import fnmatch
@@ -12,14 +13,16 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ktm import MeasureError
+from ktm import intercept
+from ktm import trimfit
 
 HELP = """\
 Writes doc/datasheet.md and its plots in doc/plots/ from committed inputs only: the locked limits,
-signoff/pending, the snapshot of signoff's values and the model records in doc/records/, the trim
-register's pin table and, once the register exists, its note. The text is that of
-ktm/datasheet_template.md, whose placeholders must match the generated tables and lists exactly. A
-missing or garbled input stops it with an error before anything is written. --check builds the datasheet in a scratch folder and
-compares it with the committed doc/datasheet.md."""
+signoff/pending, the snapshot of signoff's values, the model records and the transistor runs against
+code in doc/records/, the trim register's pin table and, once the register exists, its note. The text
+is that of ktm/datasheet_template.md, whose placeholders must match the generated tables and lists
+exactly. A missing or garbled input stops it with an error before anything is written. --check
+builds the datasheet in a scratch folder and compares it with the committed doc/datasheet.md."""
 
 CONFIG_NAME = "keitrimmixer"
 LIMITS = Path("signoff/keitrimmixer.limits.toml")
@@ -43,6 +46,7 @@ SAMPLES_COLUMNS = ("sample", "code", "code_clipped", "iip2_trimmed_dbm", "transi
 SAMPLES_WITH_CODES = ("sample", "code", "code_clipped", "iip2_trimmed_dbm", "transistor_code",
                       "transistor_iip2_trimmed_dbm", "difference_db")
 BLOCKER_COLUMNS = ("prf_dbm", "code", "iip2_dbm", "iip3_dbm")
+CODE_RUNS_COLUMNS = ("code", "iip2_dbm", "iip3_dbm", "im2_re_uv", "im2_im_uv", "fund_db", "power_in_dbm")
 FIT_COLUMNS = ("name", "value")
 REGISTER_COLUMNS = ("port", "direction", "description")
 
@@ -51,11 +55,14 @@ SWEEP_CORNERS = ("tt", "slow")
 BLOCKER_CORNER = "tt"
 FIT_REQUIRED = ("gain_err_db", "gain_db", "transistor_gain_db")
 DIFFERENCE_TOLERANCE = 0.015  # dB, three figures each rounded to 0.01 dB
+IIP2_TOLERANCE = 0.01  # dB, between a run's IIP2 and that of its rounded IM2 phasor
+MODEL_PENDING = "model_trim_lever"  # while pending, the model's IIP2 records do not hold for the product
 
 COMMIT = re.compile(r"\b(?:at|commit) ([0-9a-f]{7,40})\b")
 RUN = re.compile(r"(?:\b(?:at|on) )?\bcommit [0-9a-f]{7,40}\b(?: with uncommitted changes)?"
                  r"|\bat [0-9a-f]{7,40}\b(?: with uncommitted changes)?")
 WRITER = re.compile(r"\bmake [A-Za-z][\w.-]*|\bpython3 -m ktm\.\w+")
+ORIGINS = {"model": (r"\bmodel\b", "the model"), "transistor": (r"\btransistors?\b", "transistors")}
 INTEGER = re.compile(r"[+-]?\d+")
 WHERE = re.compile(r"(\S+)(?: sample (\d+))?")
 FRAGMENT = re.compile(r"^<!-- (\w+) -->$", re.MULTILINE)
@@ -299,24 +306,25 @@ def read_snapshot(root, rows):
     return record.notes[0], values
 
 
-def model_record(root, path, columns, alternative=None):
-    """A model record, whose comment lines must name the command that wrote it, its run's commit and the model."""
-    record = read_record(root, path, columns, "model record", alternative)
+def named_record(root, path, columns, origin, alternative=None):
+    """A record whose comment lines name the command that wrote it, its run's commit and its origin."""
+    what = f"{origin} record"
+    record = read_record(root, path, columns, what, alternative)
     text = " ".join(record.notes)
+    word, name = ORIGINS[origin]
     if not record.notes:
-        raise MeasureError(f"model record {path} begins with no comment line naming the command and run "
-                           f"that wrote it")
+        raise MeasureError(f"{what} {path} begins with no comment line naming the command and run that wrote it")
     if not WRITER.search(text):
-        raise MeasureError(f"model record {path}: its comment lines name no make target or python3 -m ktm command")
+        raise MeasureError(f"{what} {path}: its comment lines name no make target or python3 -m ktm command")
     if not COMMIT.search(text):
-        raise MeasureError(f"model record {path}: its comment lines name no commit of the run that wrote it")
-    if not re.search(r"\bmodel\b", WRITER.sub("", text), re.IGNORECASE):
-        raise MeasureError(f"model record {path}: its comment lines do not say that it comes from the model")
+        raise MeasureError(f"{what} {path}: its comment lines name no commit of the run that wrote it")
+    if not re.search(word, WRITER.sub("", text), re.IGNORECASE):
+        raise MeasureError(f"{what} {path}: its comment lines do not say that it comes from {name}")
     return record
 
 
 def read_codes(root, corner):
-    record = model_record(root, RECORDS / f"model_codes_{corner}.csv", CODES_COLUMNS)
+    record = named_record(root, RECORDS / f"model_codes_{corner}.csv", CODES_COLUMNS, "model")
     sweep = {}
     for number, (code, iip2, phase) in record.rows:
         code = trim_code(record, number, code)
@@ -326,6 +334,52 @@ def read_codes(root, corner):
     if len(sweep) != len(CODES):
         raise MeasureError(f"model record {record.path} holds {len(sweep)} codes, not all 64")
     return record, dict(sorted(sweep.items()))
+
+
+@dataclass(frozen=True)
+class CodeRuns:
+    """Transistor two-tone runs at a few codes, and the least-squares line through their IM2 phasors."""
+    record: Record
+    points: dict  # code -> (IIP2 in dBm, IM2 phasor in V)
+    power_dbm: float
+    fund_db: float  # mean over the runs
+    fit: trimfit.AffineFit
+
+    def iip2(self, im2):
+        return intercept.iip2_dbm(self.power_dbm, self.fund_db, im2)
+
+    @property
+    def misfit(self):
+        """Largest distance of a run's IM2 phasor from the line, in V."""
+        return max(abs(im2 - self.fit.at(code)) for code, (_, im2) in self.points.items())
+
+
+def read_code_runs(root, corner):
+    record = named_record(root, RECORDS / f"transistor_codes_{corner}.csv", CODE_RUNS_COLUMNS, "transistor")
+    points, funds, powers = {}, [], set()
+    for number, cells in record.rows:
+        code = trim_code(record, number, cells[0])
+        if code in points:
+            record.fail(number, f"code {code} is repeated")
+        iip2, _, real_uv, imaginary_uv, fund, power = (real(record, number, text, name)
+                                                       for text, name in zip(cells[1:], CODE_RUNS_COLUMNS[1:]))
+        im2 = complex(real_uv, imaginary_uv) * 1e-6
+        if not im2:
+            record.fail(number, "the IM2 phasor is zero")
+        expected = intercept.iip2_dbm(power, fund, im2)
+        if abs(iip2 - expected) > IIP2_TOLERANCE:
+            record.fail(number, f"iip2_dbm {iip2:+.3f} is not the IIP2 of the row's IM2 phasor, {expected:+.3f} dBm")
+        points[code] = (iip2, im2)
+        funds.append(fund)
+        powers.add(power)
+    if len(powers) != 1:
+        raise MeasureError(f"transistor record {record.path}: the runs are at tone powers "
+                           f"{', '.join(f'{power:g}' for power in sorted(powers))} dBm, not at one")
+    try:
+        fit = trimfit.least_squares(list(points), [im2 for _, im2 in points.values()])
+    except MeasureError as error:
+        raise MeasureError(f"transistor record {record.path}: {error}") from None
+    return CodeRuns(record, dict(sorted(points.items())), powers.pop(), sum(funds) / len(funds), fit)
 
 
 @dataclass(frozen=True)
@@ -340,7 +394,8 @@ class Sample:
 
 
 def read_samples(root, corner):
-    record = model_record(root, RECORDS / f"model_samples_{corner}.csv", SAMPLES_COLUMNS, SAMPLES_WITH_CODES)
+    record = named_record(root, RECORDS / f"model_samples_{corner}.csv", SAMPLES_COLUMNS, "model",
+                          SAMPLES_WITH_CODES)
     samples = {}
     for number, row in record.rows:
         cells = dict(zip(record.columns, row))
@@ -363,7 +418,7 @@ def read_samples(root, corner):
 
 
 def read_blocker(root, corner):
-    record = model_record(root, RECORDS / f"model_blocker_{corner}.csv", BLOCKER_COLUMNS)
+    record = named_record(root, RECORDS / f"model_blocker_{corner}.csv", BLOCKER_COLUMNS, "model")
     points = {}
     for number, cells in record.rows:
         prf = real(record, number, cells[0], "prf_dbm")
@@ -377,7 +432,7 @@ def read_blocker(root, corner):
 
 
 def read_fit(root, corner):
-    record = model_record(root, RECORDS / f"model_fit_{corner}.csv", FIT_COLUMNS)
+    record = named_record(root, RECORDS / f"model_fit_{corner}.csv", FIT_COLUMNS, "model")
     figures = {}
     for number, (name, value) in record.rows:
         if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
@@ -432,6 +487,7 @@ class Inputs:
     run: str
     values: dict
     codes: dict
+    code_runs: dict
     samples: dict
     blocker: tuple
     fits: dict
@@ -453,6 +509,7 @@ def read_inputs(root):
     return Inputs(
         corners=corners, rows=rows, pending=pending, run=run, values=values,
         codes={corner: read_codes(root, corner) for corner in SWEEP_CORNERS},
+        code_runs={corner: read_code_runs(root, corner) for corner in SWEEP_CORNERS},
         samples={corner: read_samples(root, corner) for corner in SWEEP_CORNERS},
         blocker=read_blocker(root, BLOCKER_CORNER),
         fits={corner.name: read_fit(root, corner.name) for corner in corners},
@@ -465,6 +522,7 @@ def missing_inputs(root):
     corners = [corner.name for corner in read_limits(root)[0]] if (root / LIMITS).is_file() else []
     needed = [LIMITS, PENDING, SNAPSHOT, REGISTER_PORTS, LAYOUT,
               *(RECORDS / f"model_{kind}_{corner}.csv" for kind in ("codes", "samples") for corner in SWEEP_CORNERS),
+              *(RECORDS / f"transistor_codes_{corner}.csv" for corner in SWEEP_CORNERS),
               RECORDS / f"model_blocker_{BLOCKER_CORNER}.csv",
               *(RECORDS / f"model_fit_{corner}.csv" for corner in corners)]
     return [path for path in needed if not (root / path).is_file()]
@@ -562,6 +620,10 @@ def provenance(record):
     return f"{record.path} (" + ", ".join(f'"{note}"' for note in record.notes) + ")"
 
 
+def paths(records):
+    return " and ".join(str(record.path) for record in records)
+
+
 def runs(records):
     """The commit phrase of each record's comment lines, such as 'at commit d40cc80 with uncommitted changes'."""
     return " and ".join(dict.fromkeys(RUN.search(" ".join(record.notes)).group(0) for record in records))
@@ -604,7 +666,7 @@ class Template:
 
 FRAGMENTS = ("datasheet", "frame", "frame_missing", "open_rows", "stretch_reason",
              *(f"estimate_{bench}" for bench in ESTIMATED), "codes_record", "samples_corner",
-             "open_items", "no_open_items")
+             "model_not_held", "open_items", "no_open_items")
 
 
 # RENDERING
@@ -628,15 +690,9 @@ def results_fills(inputs, template, verdicts):
         corner_sources=" and ".join(dict.fromkeys((SOURCES["gain"], SOURCES["twotone"]))))
 
 
-def model_fills(inputs, template):
-    names = [corner.name for corner in inputs.corners]
-    order = []
-    for corner in names:
-        order += [name for name in inputs.fits[corner][1] if name not in order]
-    fit_table = table(["figure", *names],
-                      [[name, *(f"{inputs.fits[corner][1][name]:.6g}" if name in inputs.fits[corner][1] else ""
-                                for corner in names)] for name in order])
-
+def code_fills(inputs, template):
+    """The model's IIP2 against code, and the transistor runs beside it with their fitted line."""
+    models = [inputs.codes[corner][0] for corner in SWEEP_CORNERS]
     codes_records = []
     for corner in SWEEP_CORNERS:
         record, sweep = inputs.codes[corner]
@@ -649,6 +705,43 @@ def model_fills(inputs, template):
     codes_table = table(header, [[signed(code), *(text for corner in SWEEP_CORNERS for text in (
         f"{inputs.codes[corner][1][code][0]:+.2f}", f"{inputs.codes[corner][1][code][1]:.1f}"))] for code in CODES])
 
+    # Transistor runs
+    measured = [inputs.code_runs[corner] for corner in SWEEP_CORNERS]
+    header = ["code"]
+    for corner in SWEEP_CORNERS:
+        header += [f"IIP2 {corner} (dBm)", f"fitted {corner} (dBm)", f"IM2 phase {corner} (deg)"]
+    rows = []
+    for code in sorted({code for transistor in measured for code in transistor.points}):
+        row = [signed(code)]
+        for transistor in measured:
+            if code not in transistor.points:
+                row += ["", "", ""]
+                continue
+            iip2, im2 = transistor.points[code]
+            row += [f"{iip2:+.2f}", f"{transistor.iip2(transistor.fit.at(code)):+.2f}",
+                    f"{math.degrees(cmath.phase(im2)):.1f}"]
+        rows.append(row)
+    fits = [[corner, f"{transistor.fit.null:+.2f}", f"{transistor.iip2(transistor.fit.residual):+.2f}",
+             f"{transistor.misfit * 1e6:.3f}"] for corner, transistor in zip(SWEEP_CORNERS, measured)]
+    return dict(
+        sweep_corners=" and ".join(SWEEP_CORNERS), codes_records=codes_records, codes_table=codes_table,
+        codes_paths=paths(models), codes_runs=runs(models),
+        transistor_records=[f"- {corner}: {provenance(transistor.record)}"
+                            for corner, transistor in zip(SWEEP_CORNERS, measured)],
+        transistor_paths=paths(transistor.record for transistor in measured),
+        transistor_runs=runs(transistor.record for transistor in measured), transistor_table=table(header, rows),
+        transistor_fits=table(["corner", "null code", "residual (dBm)", "misfit (uV)"], fits))
+
+
+def model_fills(inputs, template):
+    names = [corner.name for corner in inputs.corners]
+    order = []
+    for corner in names:
+        order += [name for name in inputs.fits[corner][1] if name not in order]
+    fit_table = table(["figure", *names],
+                      [[name, *(f"{inputs.fits[corner][1][name]:.6g}" if name in inputs.fits[corner][1] else ""
+                                for corner in names)] for name in order])
+
     samples = []
     for corner in SWEEP_CORNERS:
         record, rows = inputs.samples[corner]
@@ -660,14 +753,14 @@ def model_fills(inputs, template):
               *[signed(sample.transistor_code)] * codes, f"{sample.transistor_dbm:+.2f}",
               f"{sample.difference_db:+.2f}"] for sample in rows])))
 
+    lever = next((reason for key, reason in inputs.pending if key == MODEL_PENDING), None)
+    model_not_held = template.fill("model_not_held", pending=PENDING, key=MODEL_PENDING,
+                                   reason=(lever or "").rstrip("."))
     blocker, points = inputs.blocker
     return dict(
         fit_records=[f"- {corner}: {provenance(inputs.fits[corner][0])}" for corner in names], fit_table=fit_table,
-        codes_records=codes_records, sweep_corners=" and ".join(SWEEP_CORNERS), codes_table=codes_table,
-        codes_paths=" and ".join(str(inputs.codes[corner][0].path) for corner in SWEEP_CORNERS),
-        codes_runs=runs(inputs.codes[corner][0] for corner in SWEEP_CORNERS),
-        samples="\n\n".join(samples),
-        samples_paths=" and ".join(str(inputs.samples[corner][0].path) for corner in SWEEP_CORNERS),
+        model_not_held=model_not_held if lever is not None else "", samples="\n\n".join(samples),
+        samples_paths=paths(inputs.samples[corner][0] for corner in SWEEP_CORNERS),
         samples_runs=runs(inputs.samples[corner][0] for corner in SWEEP_CORNERS),
         blocker_corner=BLOCKER_CORNER, blocker_record=provenance(blocker), blocker_path=blocker.path,
         blocker_runs=runs([blocker]),
@@ -695,7 +788,8 @@ def render(inputs, template=None):
                       [[corner.name, corner.process, f"{corner.vdd:.2f}", f"{corner.temp:g}", corner.passives]
                        for corner in inputs.corners]),
         register_pins=table(["pin", "direction", "description"], [cells for _, cells in inputs.register.rows]),
-        **results_fills(inputs, template, verdicts), **model_fills(inputs, template))
+        **results_fills(inputs, template, verdicts), **code_fills(inputs, template),
+        **model_fills(inputs, template))
 
     # An optional block left empty leaves a run of blank lines, which is folded into one
     return re.sub(r"\n{3,}", "\n\n", text) + "\n", verdicts
@@ -752,15 +846,21 @@ def draw(inputs, verdicts, folder):
     # IIP2 against code
     figure = Figure(figsize=PLOT_SIZE)
     axes = figure.subplots()
-    for corner in SWEEP_CORNERS:
-        sweep = inputs.codes[corner][1]
-        axes.plot(list(sweep), [value[0] for value in sweep.values()], marker=".", label=f"model, {corner}")
+    for index, corner in enumerate(SWEEP_CORNERS):
+        sweep, transistor = inputs.codes[corner][1], inputs.code_runs[corner]
+        colour = f"C{index}"
+        axes.plot(list(sweep), [value[0] for value in sweep.values()], color=colour, marker=".", markersize=4,
+                  label=f"model, {corner}")
+        axes.plot(list(transistor.points), [iip2 for iip2, _ in transistor.points.values()], color=colour,
+                  marker="o", linestyle="none", zorder=3, label=f"transistors, {corner}")
+        axes.plot(CODES, [transistor.iip2(transistor.fit.at(code)) for code in CODES], color=colour,
+                  linestyle="--", label=f"transistors' fitted line, {corner}")
     if trimmed:
         axes.axhline(trimmed.row.minimum, color="tab:red", linestyle="--", label=f"limit {limit_text(trimmed.row)}")
     axes.set_xlabel("trim code")
     axes.set_ylabel("IIP2 (dBm)")
     axes.set_xlim(CODES[0] - 1, CODES[-1] + 1)
-    axes.legend()
+    axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     save(figure, "iip2_code.png")
 

@@ -93,6 +93,28 @@ def fit(code_a, phasor_a, code_b, phasor_b):
     return AffineFit(codes=(code_a, code_b), a=complex(offset), b=complex(slope))
 
 
+def least_squares(codes, phasors):
+    """Least-squares affine fit through runs at two or more codes, with the slope floor of fit()."""
+    for code in codes:
+        check_code(code)
+    for phasor in phasors:
+        if not cmath.isfinite(phasor):
+            raise MeasureError(f"IM2 phasor {phasor} is not finite")
+    if len(codes) != len(phasors) or len(set(codes)) < 2:
+        raise MeasureError(f"a least-squares fit needs runs at two or more codes, not codes {list(codes)}")
+
+    mean_code = sum(codes) / len(codes)
+    mean_phasor = sum(phasors) / len(phasors)
+    spread = sum((code - mean_code) ** 2 for code in codes)
+    slope = sum((code - mean_code) * (phasor - mean_phasor) for code, phasor in zip(codes, phasors)) / spread
+    offset = mean_phasor - slope * mean_code
+    floor = max(SLOPE_FLOOR, SLOPE_RELATIVE * abs(offset))
+    if abs(slope) < floor:
+        raise MeasureError(
+            f"IM2 slope {abs(slope):.3g} V per code is below {floor:.3g}, so the trim has no null to fit")
+    return AffineFit(codes=tuple(codes), a=complex(offset), b=complex(slope))
+
+
 def refit_codes(result):
     """Codes for the second fit when the null lies beyond the first fit's reach, else None."""
     if abs(result.null) <= REFIT_BEYOND:

@@ -110,3 +110,32 @@ def test_non_finite_phasor_is_an_error(value):
 def test_code_out_of_range_is_an_error(code):
     with pytest.raises(MeasureError):
         trimfit.fit(code, 1e-5 + 0j, 15, 2e-5 + 0j)
+
+
+def test_least_squares_recovers_the_line_under_a_balanced_error():
+    codes = (-32, -16, 0, 15, 31)
+    line = affine(3.5, out_of_phase=0.8)
+    error = (0.2e-6, -0.4e-6, 0.2e-6, 0.0, 0.0)  # sums to nothing, and so does its product with the codes
+    result = trimfit.least_squares(codes, [line(code) + each for code, each in zip(codes, error)])
+    assert result.null == pytest.approx(3.5, abs=1e-9)
+    assert result.residual == pytest.approx(0.8 * abs(SLOPE), rel=1e-9)
+    assert result.codes == codes
+
+
+def test_least_squares_through_two_codes_is_the_two_run_fit():
+    line = affine(-7.25, out_of_phase=0.3)
+    pair = trimfit.least_squares((15, -16), [line(15), line(-16)])
+    assert pair.a == pytest.approx(trimfit.fit(-16, line(-16), 15, line(15)).a)
+    assert pair.b == pytest.approx(trimfit.fit(-16, line(-16), 15, line(15)).b)
+
+
+@pytest.mark.parametrize("codes, phasors, message", [
+    ((0, 0), (1e-6, 2e-6), "two or more codes"),
+    ((0,), (1e-6,), "two or more codes"),
+    ((0, 40), (1e-6, 2e-6), "outside"),
+    ((0, 5), (1e-6, complex("nan")), "not finite"),
+    ((0, 5), (1e-6, 1e-6), "no null to fit"),
+])
+def test_least_squares_errors(codes, phasors, message):
+    with pytest.raises(MeasureError, match=message):
+        trimfit.least_squares(codes, phasors)

@@ -115,10 +115,13 @@ $estimates
 
 ## Model records
 
+$model_not_held
+
 The Verilog-A model (model/keitrimmixer.va) is fitted at each corner from block runs at that corner,
 and the model row above compares its gain with the extracted core. The records below are too long
-for sign-off and come from the model, outside it. Each names the command and the run that wrote it,
-as repeated here, and says where it holds transistor figures beside the model's.
+for sign-off and are made outside it. They come from the model, except the transistor runs against
+code and the transistor figures that a model record holds beside its own. Each names the command and
+the run that wrote it, as repeated here.
 
 ### Model fit
 
@@ -128,11 +131,29 @@ $fit_table
 
 ### IIP2 against code
 
+The model's IIP2 at every code, without mismatch:
+
 $codes_records
+
+Two-tone runs of the transistors on the extracted core at a few codes, without mismatch:
+
+$transistor_records
 
 ![IIP2 against code](plots/iip2_code.png)
 
-*IIP2 against code at $sweep_corners, from the model, $codes_paths ($codes_runs).*
+*IIP2 against code at $sweep_corners. The lines with dots are the model, from $codes_paths ($codes_runs). The circles are the transistors (extracted core), and the dashed lines the IIP2 of the least-squares line p(c) = a + b c through their IM2 phasors, from $transistor_paths ($transistor_runs).*
+
+The transistor runs, beside the IIP2 of the fitted line at the same codes:
+
+$transistor_table
+
+Each fitted line's null and residual follow the definitions of the trim above, and the residual is
+given as the IIP2 that it leaves at the null. The misfit is the largest distance of a run's IM2
+phasor from the line.
+
+$transistor_fits
+
+The model's sweep:
 
 $codes_table
 
@@ -199,6 +220,12 @@ nf_dsb is an estimate from .noise with the switch gates held, because ngspice ha
 At $corner, from $provenance:
 
 $table
+
+<!-- model_not_held -->
+
+The model's IIP2 records below (against code, over mismatch samples and against blocker power) do
+not hold for the product. Each record's provenance says where the transistor figures beside them
+come from. $pending holds the records open as $key: $reason.
 
 <!-- open_items -->
 
