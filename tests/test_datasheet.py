@@ -9,6 +9,7 @@ import pytest
 
 from ktm import MeasureError
 from ktm import datasheet
+from ktm import datasheetinputs
 
 ROOT = Path(__file__).parent.parent
 CASE = Path(__file__).parent / "cases" / "datasheet"
@@ -53,7 +54,7 @@ def test_rebuild_is_byte_for_byte(tmp_path):
 
 
 def test_results_table_rows():
-    text = datasheet.render(datasheet.read_inputs(CASE))[0]
+    text = datasheet.render(datasheetinputs.read_inputs(CASE))[0]
     rows = {line.split(" | ")[0][2:]: line for line in text.splitlines() if line.startswith("| ")}
     assert rows["iip2_trimmed"] == ("| iip2_trimmed | binding | >= +50 dBm | +60.14 (1), +50.27 (2) | +47.56 (1), "
                                     "+44.02 (2) | +81.64 (1), +79.15 (2) | trim.iip2_trimmed_dbm | extracted core "
@@ -78,17 +79,17 @@ def test_results_table_rows():
     (None, 0.5, -0.1, True),
 ])
 def test_judge_against_the_limit(minimum, maximum, value, met):
-    row = datasheet.Row("r", "b.f", "dB", minimum, maximum, False, 0, ("tt", "slow"))
-    values = [datasheet.Value("tt", None, value), datasheet.Value("slow", None, 55.0 if minimum else 0.01)]
+    row = datasheetinputs.Row("r", "b.f", "dB", minimum, maximum, False, 0, ("tt", "slow"))
+    values = [datasheetinputs.Value("tt", None, value), datasheetinputs.Value("slow", None, 55.0 if minimum else 0.01)]
     verdict = datasheet.judge(row, values, reason="pending for the test")
     assert verdict.met == met
     assert verdict.status == ("met" if met else "unmet at tt")
 
 
 def test_worst_value_in_both_orders():
-    row = datasheet.Row("r", "b.f", "dBm", 50, None, False, 0, ("tt",))
+    row = datasheetinputs.Row("r", "b.f", "dBm", 50, None, False, 0, ("tt",))
     for order in ([48.0, 61.0], [61.0, 48.0]):
-        values = [datasheet.Value("tt", None, value) for value in order]
+        values = [datasheetinputs.Value("tt", None, value) for value in order]
         assert datasheet.worst_per_corner(row, values) == {"tt": 48.0}
 
 
@@ -96,14 +97,14 @@ def test_frame_is_taken_from_the_register_note(case):
     (case / "doc" / "notes").mkdir()
     (case / "doc" / "notes" / "trim_register.md").write_text(
         "# Trim register\n\nIntro.\n\n## Serial frame\n\nsen low frames six bits, MSB first.\n\n## Reset\n\nOther.\n")
-    text = datasheet.render(datasheet.read_inputs(case))[0]
+    text = datasheet.render(datasheetinputs.read_inputs(case))[0]
     assert "The serial frame, from doc/notes/trim_register.md:\n\nsen low frames six bits, MSB first.\n" in text
     assert "Missing input" not in text
     assert "Other." not in text
 
 
 def test_missing_register_note_is_marked_while_pending():
-    text = datasheet.render(datasheet.read_inputs(CASE))[0]
+    text = datasheet.render(datasheetinputs.read_inputs(CASE))[0]
     assert "**Missing input.** The register's note, doc/notes/trim_register.md, is not written yet" in text
 
 
@@ -217,20 +218,20 @@ def test_register_note_is_needed_once_the_register_exists(case):
     (case / "rtl").mkdir()
     (case / "rtl" / "ktm_trim_reg.sv").write_text("// Trim register.\nmodule ktm_trim_reg; endmodule\n")
     with pytest.raises(MeasureError, match="trim_register.md does not exist, but"):
-        datasheet.read_inputs(case)
+        datasheetinputs.read_inputs(case)
 
 
 def test_register_note_is_needed_once_it_is_no_longer_pending(case):
     edit(case / "signoff" / "pending", "trim_register ", "trim_register_flow ")
     with pytest.raises(MeasureError, match="trim_register.md does not exist, but"):
-        datasheet.read_inputs(case)
+        datasheetinputs.read_inputs(case)
 
 
 def test_register_note_without_a_frame_section_fails(case):
     (case / "doc" / "notes").mkdir()
     (case / "doc" / "notes" / "trim_register.md").write_text("# Trim register\n\n## Reset\n\nCode 0.\n")
     with pytest.raises(MeasureError, match="no section whose heading names the frame"):
-        datasheet.read_inputs(case)
+        datasheetinputs.read_inputs(case)
 
 
 def test_command_fails_with_one_line(case):
@@ -256,17 +257,17 @@ def test_check_command_fails_on_a_difference(case):
 
 def test_fitted_line_known_answer():
     """The case's runs lie on a known line, p(c) = a + b c, plus an error that least squares removes."""
-    tt = datasheet.read_code_runs(CASE, "tt")
+    tt = datasheetinputs.read_code_runs(CASE, "tt")
     assert tt.fit.null == pytest.approx(3.5, abs=1e-6)
     assert tt.fit.residual == pytest.approx(0.8e-6, rel=1e-6)
     assert tt.fund_db == pytest.approx(-20.0)
     assert tt.iip2(tt.fit.residual) == pytest.approx(-30.0 - 20.0 - 20 * math.log10(0.8e-6), abs=1e-6)
     assert tt.misfit == pytest.approx(0.2e-6, rel=1e-6)
-    slow = datasheet.read_code_runs(CASE, "slow")
+    slow = datasheetinputs.read_code_runs(CASE, "slow")
     assert slow.fit.null == pytest.approx(-5.25, abs=1e-6)
     assert slow.iip2(slow.fit.residual) == pytest.approx(67.478, abs=1e-3)
 
-    text = datasheet.render(datasheet.read_inputs(CASE))[0]
+    text = datasheet.render(datasheetinputs.read_inputs(CASE))[0]
     assert "| tt | +3.50 | +71.94 | 0.200 |" in text
     assert "| slow | -5.25 | +67.48 | 0.200 |" in text
     assert "| 0 | +58.84 | +58.90 | -48.5 | +56.20 | +56.26 | 68.1 |" in text
@@ -305,7 +306,7 @@ LEVER = "model_trim_lever                    the model lacks the trim's lever in
 
 def test_model_records_are_marked_while_the_lever_is_pending(case):
     (case / "signoff" / "pending").write_text((case / "signoff" / "pending").read_text() + LEVER)
-    text = datasheet.render(datasheet.read_inputs(case))[0]
+    text = datasheet.render(datasheetinputs.read_inputs(case))[0]
     section = text[text.index("## Model records"):text.index("### Model fit")]
     assert section.startswith("## Model records\n\nThe model's IIP2 records below (against code, over mismatch "
                               "samples and against blocker power) do\nnot hold for the product.")
@@ -315,7 +316,7 @@ def test_model_records_are_marked_while_the_lever_is_pending(case):
 
 
 def test_model_records_are_not_marked_without_the_lever():
-    text = datasheet.render(datasheet.read_inputs(CASE))[0]
+    text = datasheet.render(datasheetinputs.read_inputs(CASE))[0]
     assert "do\nnot hold for the product" not in text
     assert "model_trim_lever" not in text
     assert text.index("## Model records\n\nThe Verilog-A model (model/keitrimmixer.va)") > 0
@@ -366,7 +367,7 @@ def test_missing_template_fails(template, tmp_path):
 # COMMITTED DATASHEET
 
 def test_committed_datasheet_is_rebuilt():
-    missing = datasheet.missing_inputs(ROOT)
+    missing = datasheetinputs.missing_inputs(ROOT)
     if missing:
         pytest.skip("inputs not committed yet: " + ", ".join(map(str, missing))
                     + "; make datasheet-check fails until they are")
@@ -374,8 +375,9 @@ def test_committed_datasheet_is_rebuilt():
 
 
 def test_missing_committed_inputs_are_listed(case):
-    assert datasheet.missing_inputs(case) == []
+    assert datasheetinputs.missing_inputs(case) == []
     (case / CODES_TT).unlink()
     (case / RUNS_SLOW).unlink()
     (case / "doc" / "records" / "model_fit_fast.csv").unlink()
-    assert datasheet.missing_inputs(case) == [Path(CODES_TT), Path(RUNS_SLOW), Path("doc/records/model_fit_fast.csv")]
+    assert datasheetinputs.missing_inputs(case) == [Path(CODES_TT), Path(RUNS_SLOW),
+                                                    Path("doc/records/model_fit_fast.csv")]
