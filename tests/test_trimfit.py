@@ -129,12 +129,22 @@ def test_least_squares_through_two_codes_is_the_two_run_fit():
     assert pair.b == pytest.approx(trimfit.fit(-16, line(-16), 15, line(15)).b)
 
 
+def test_least_squares_known_answer():
+    # Over codes 0..3 the line is 0.9 + 0.5j + 0.9 c (uV), so the null is -1 and the out-of-phase part 0.5 uV
+    result = trimfit.least_squares([0, 1, 2, 3], [1e-6, (2 + 1j) * 1e-6, (2 + 1j) * 1e-6, 4e-6])
+    assert result.a == pytest.approx((0.9 + 0.5j) * 1e-6, abs=1e-15)
+    assert result.b == pytest.approx(0.9e-6, abs=1e-15)
+    assert result.null == pytest.approx(-1.0, abs=1e-9)
+    assert result.residual == pytest.approx(0.5e-6, abs=1e-15)
+
+
 @pytest.mark.parametrize("codes, phasors, message", [
     ((0, 0), (1e-6, 2e-6), "two or more codes"),
     ((0,), (1e-6,), "two or more codes"),
     ((0, 40), (1e-6, 2e-6), "outside"),
     ((0, 5), (1e-6, complex("nan")), "not finite"),
     ((0, 5), (1e-6, 1e-6), "no null to fit"),
+    ((-16, 0, 15), (1e-6, 1e-6 + 1e-12, 1e-6), "no null to fit"),
 ])
 def test_least_squares_errors(codes, phasors, message):
     with pytest.raises(MeasureError, match=message):
