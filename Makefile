@@ -73,7 +73,7 @@ crossings: setup $(EXTRACTED)
 	$(PYTHON) -m ktm.crossings --deck benches/twotone.sp --config benches/crossings.toml --jobs $(JOBS) $(CORE_FLAG)
 
 # VERILOG-A MODEL, RECORDED OUTSIDE CI
-# model: the fit and its gain check at the three corners on the drawn core, into doc/records/model_fit_*.csv
+# model: the fit, its gain check and the null and residual beside the transistors' at the three corners, drawn core, into doc/records/model_fit_*.csv
 RUN ?= at commit $(shell git rev-parse --short HEAD 2>/dev/null)$(if $(shell git status --porcelain 2>/dev/null), with uncommitted changes)
 model: setup $(EXTRACTED)
 	for corner in tt slow fast; do \

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,6 +13,7 @@ import numpy as np
 from ktm import MeasureError
 from ktm import intercept
 from ktm import phasor
+from ktm import trimfit
 from ktm.post import RECORD, gain, read_stimulus, read_twotone, window_mean
 from ktm.records import read_columns, read_figure, read_wrdata
 from ktm.spice import ASSIGNMENT, parse_number, strip_comment
@@ -22,6 +24,7 @@ DECKS = Path("benches/model")
 GAIN_DECK = Path("benches/gain.sp")
 TRIMSPAN_DECK = Path("benches/trimspan.sp")
 TWOTONE_DECK = DECKS / "twotone.sp"
+TRANSISTOR_TWOTONE_DECK = Path("benches/twotone.sp")
 FIT_CODES = (-16, 15)  # the trim bench's first fit
 CS_NETS = ("csp", "csn")
 IF_NETS = ("ifp", "ifn")
@@ -50,8 +53,11 @@ with a current tone at CSP and CSN, whose LO phasors give C_lo, R_lo and the gat
 against which the switches' own CS capacitance is fitted. The capacitances of CSP, CSN, IFP and IFN
 are summed from the ktm_core netlist, and on a flat (extracted) netlist the block runs leave out the
 blocks' estimated wire loads. The transistor gain bench (benches/gain.sp) and the same deck on the
-model run in the same command. Prints gain_err_db, the model's gain_db, transistor_gain_db, the
-model's iip3_dbm and its iip2 at the trim's fit codes, and the fitted parameters. Under signoff the
+model run in the same command, and so do the transistor and model two-tone runs at the trim's fit codes,
+from which the mismatch-free null and residual of both are taken as the trim takes them. Prints
+gain_err_db, the model's gain_db, transistor_gain_db, the model's iip3_dbm and its iip2 at the fit
+codes, null_code and residual_dbm of the model beside transistor_null_code and transistor_residual_dbm,
+their differences null_err_codes and residual_err_db, and the fitted parameters. Under signoff the
 SIGNOFF_* variables give the header, netlist and folder; standalone, --corner with --sample or
 --nominal builds them as ktm.trim does, into build/model/."""
 
@@ -676,18 +682,46 @@ def compare(sim, root, fitted, osdi, codes=FIT_CODES):
     netlist = sim.workdir / "model.spice"
     netlist.write_text(fitted.model.netlist())
 
-    folder, _ = sim.run("gain_transistor", GAIN_DECK, records=(RECORD,))
-    transistor = gain_of(folder, folder / "deck.sp")
-    folder, _ = sim.run("gain_model", GAIN_DECK, netlist=netlist, osdi=osdi, records=(RECORD,))
-    model = gain_of(folder, folder / "deck.sp")
+    # The transistors' two-tone runs at the fit codes take longest, so they start first
+    with ThreadPoolExecutor(2) as pool:
+        transistor_runs = [pool.submit(transistor_twotone, sim, code, f"twotone_transistor_{role}")
+                           for role, code in zip(("lo", "hi"), codes)]
+        folder, _ = sim.run("gain_transistor", GAIN_DECK, records=(RECORD,))
+        transistor = gain_of(folder, folder / "deck.sp")
+        folder, _ = sim.run("gain_model", GAIN_DECK, netlist=netlist, osdi=osdi, records=(RECORD,))
+        model = gain_of(folder, folder / "deck.sp")
+        model_runs = [model_twotone(sim, netlist, osdi, code, f"twotone_model_{role}")
+                      for role, code in zip(("lo", "hi"), codes)]
+        transistor_runs = [run.result() for run in transistor_runs]
 
     figures = [("gain_err_db", abs(model - transistor)), ("gain_db", model), ("transistor_gain_db", transistor)]
-    for role, code in zip(("lo", "hi"), codes):
-        result = model_twotone(sim, netlist, osdi, code, f"twotone_model_{role}")
-        if role == "lo":
-            figures.append(("iip3_dbm", result.iip3_dbm))
-        figures.append((f"iip2_fit_{role}_dbm", result.iip2_dbm))
+    figures += [("iip3_dbm", model_runs[0].iip3_dbm), ("iip2_fit_lo_dbm", model_runs[0].iip2_dbm),
+                ("iip2_fit_hi_dbm", model_runs[1].iip2_dbm)]
+    own = null_and_residual(codes, model_runs)
+    theirs = null_and_residual(codes, transistor_runs)
+    figures += [("null_code", own[0]), ("residual_dbm", own[1]),
+                ("transistor_null_code", theirs[0]), ("transistor_residual_dbm", theirs[1]),
+                ("null_err_codes", abs(own[0] - theirs[0])), ("residual_err_db", abs(own[1] - theirs[1]))]
     return figures
+
+
+def null_and_residual(codes, runs):
+    """The trim's mismatch-free null and its out-of-phase residual as IIP2, from runs at the fit codes.
+
+    These are the figures of the trim's first fit (ktm.trim): p(c) = a + b c through the two IM2
+    phasors, the null at -Re(a b*)/|b|^2 and the residual |Im(a b*)|/|b| as an intercept.
+    """
+    line = trimfit.fit(codes[0], runs[0].im2, codes[1], runs[1].im2)
+    fund = sum(run.fund_db for run in runs) / len(runs)
+    residual = intercept.intercept_dbm(runs[0].power_in_dbm, fund, intercept.db(line.residual, "residual"), 2)
+    return line.null, residual
+
+
+def transistor_twotone(sim, code, name):
+    """The transistor two-tone bench at one code, on the netlist alone as the trim runs it."""
+    folder, _ = sim.run(name, TRANSISTOR_TWOTONE_DECK, {"code": code}, netlist=sim.netlist,
+                        records=(RECORD, "out_lo_reversed.txt"))
+    return read_twotone(folder, folder / "deck.sp")
 
 
 def model_twotone(sim, netlist, osdi, code, name, values=None):

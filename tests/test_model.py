@@ -341,3 +341,33 @@ def test_transistor_samples_missing_table_fails(tmp_path):
     (tmp_path / "doc" / "samples_tt.md").write_text("no table here\n")
     with pytest.raises(MeasureError, match="no sample rows"):
         modelrecords.transistor_samples(tmp_path, "tt")
+
+
+# NULL AND RESIDUAL
+
+class FakeTwoTone:
+    def __init__(self, im2, fund_db=-20.0, power_in_dbm=-30.0):
+        self.im2, self.fund_db, self.power_in_dbm = im2, fund_db, power_in_dbm
+
+
+def test_null_and_residual_of_a_known_line():
+    # p(c) = a + b c with a = 3 + 1j uV and b = -1 uV per code: null at +3, 1 uV left across the trim
+    a, b = complex(3e-6, 1e-6), complex(-1e-6, 0)
+    runs = [FakeTwoTone(a + b * code) for code in model.FIT_CODES]
+    null, residual = model.null_and_residual(model.FIT_CODES, runs)
+    assert null == pytest.approx(3.0)
+    # -30 dBm + (-20 dB - 20 log10(1 uV)) = +70 dBm
+    assert residual == pytest.approx(70.0)
+
+
+def test_null_and_residual_without_a_slope_fails():
+    runs = [FakeTwoTone(complex(2e-6, 0)) for _ in model.FIT_CODES]
+    with pytest.raises(MeasureError, match="no null"):
+        model.null_and_residual(model.FIT_CODES, runs)
+
+
+def test_null_and_residual_with_no_residual_fails():
+    # A line through zero leaves no out-of-phase part, which has no level in dB
+    runs = [FakeTwoTone(complex(-1e-6 * code, 0)) for code in model.FIT_CODES]
+    with pytest.raises(MeasureError, match="residual"):
+        model.null_and_residual(model.FIT_CODES, runs)
