@@ -257,6 +257,14 @@ def code_fills(inputs, template):
         transistor_fits=table(["corner", "null code", "residual (dBm)", "misfit (uV)"], fits))
 
 
+def model_cells(sample):
+    """Model code, clipped, model IIP2 and difference of one sample's row; a trim with no figure names why."""
+    if sample.model_dbm is None:
+        return ["none", "", f"no figure: {sample.note}", ""]
+    return [signed(sample.code), "yes" if sample.clipped else "no", f"{sample.model_dbm:+.2f}",
+            f"{sample.difference_db:+.2f}"]
+
+
 def model_fills(inputs, template):
     names = [corner.name for corner in inputs.corners]
     order = []
@@ -273,9 +281,8 @@ def model_fills(inputs, template):
         samples.append(template.fill("samples_corner", corner=corner, provenance=provenance(record), table=table(
             ["sample", "model code", "clipped", "model IIP2 (dBm)", *["transistor code"] * codes,
              "transistor IIP2 (dBm)", "difference (dB)"],
-            [[sample.sample, signed(sample.code), "yes" if sample.clipped else "no", f"{sample.model_dbm:+.2f}",
-              *[signed(sample.transistor_code)] * codes, f"{sample.transistor_dbm:+.2f}",
-              f"{sample.difference_db:+.2f}"] for sample in rows])))
+            [[sample.sample, *model_cells(sample)[:3], *[signed(sample.transistor_code)] * codes,
+              f"{sample.transistor_dbm:+.2f}", model_cells(sample)[3]] for sample in rows])))
 
     lever = next((reason for key, reason in inputs.pending if key == MODEL_PENDING), None)
     model_not_held = template.fill("model_not_held", pending=PENDING, key=MODEL_PENDING,
@@ -395,13 +402,15 @@ def draw(inputs, verdicts, folder):
     # Trimmed IIP2 over the samples
     figure = Figure(figsize=PLOT_SIZE)
     shown = [value for corner in SWEEP_CORNERS for sample in inputs.samples[corner][1]
-             for value in (sample.model_dbm, sample.transistor_dbm)]
+             for value in (sample.model_dbm, sample.transistor_dbm) if value is not None]
     if trimmed:
         shown.append(trimmed.row.minimum)
     for axes, corner in zip(figure.subplots(1, len(SWEEP_CORNERS), sharey=True), SWEEP_CORNERS):
         samples = inputs.samples[corner][1]
         positions = [sample.sample for sample in samples]
-        axes.bar([position - 0.2 for position in positions], [sample.model_dbm for sample in samples],
+        # A sample whose model trim gave no figure has no model bar; the table says why.
+        modelled = [sample for sample in samples if sample.model_dbm is not None]
+        axes.bar([sample.sample - 0.2 for sample in modelled], [sample.model_dbm for sample in modelled],
                  width=0.4, label="model")
         axes.bar([position + 0.2 for position in positions], [sample.transistor_dbm for sample in samples],
                  width=0.4, label="transistors")

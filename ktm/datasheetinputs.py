@@ -28,6 +28,8 @@ SAMPLES_COLUMNS = ("sample", "code", "code_clipped", "iip2_trimmed_dbm", "transi
                    "difference_db")
 SAMPLES_WITH_CODES = ("sample", "code", "code_clipped", "iip2_trimmed_dbm", "transistor_code",
                       "transistor_iip2_trimmed_dbm", "difference_db")
+# model_note is empty, or says why the model's trim of that sample gave no figure (its cells then empty)
+SAMPLES_WITH_NOTES = SAMPLES_WITH_CODES + ("model_note",)
 BLOCKER_COLUMNS = ("prf_dbm", "code", "iip2_dbm", "iip3_dbm")
 CODE_RUNS_COLUMNS = ("code", "iip2_dbm", "iip3_dbm", "im2_re_uv", "im2_im_uv", "fund_db", "power_in_dbm")
 FIT_COLUMNS = ("name", "value")
@@ -115,8 +117,8 @@ def read_text(root, path, what):
         raise MeasureError(f"{what} {path} is not text") from None
 
 
-def read_record(root, path, columns, what, alternative=None):
-    """Leading comment lines, then a CSV header with exactly these columns (or the alternative), then rows."""
+def read_record(root, path, columns, what, *alternatives):
+    """Leading comment lines, then a CSV header with exactly these columns (or an alternative), then rows."""
     lines = read_text(root, path, what).splitlines()
     while lines and not lines[-1].strip():
         lines.pop()
@@ -127,7 +129,7 @@ def read_record(root, path, columns, what, alternative=None):
     if not body:
         raise MeasureError(f"{what} {path} has no header line")
     header = tuple(cell.strip() for cell in next(csv.reader([body[0]])))
-    if header not in (columns, alternative):
+    if header not in (columns, *alternatives):
         raise MeasureError(f"{what} {path}: header {body[0]!r} is not {','.join(columns)}")
     columns = header
     rows = []
@@ -270,10 +272,10 @@ def read_snapshot(root, rows):
 
 # MODEL AND TRANSISTOR RECORDS
 
-def named_record(root, path, columns, origin, alternative=None):
+def named_record(root, path, columns, origin, *alternatives):
     """A record whose comment lines name the command that wrote it, its run's commit and its origin."""
     what = f"{origin} record"
-    record = read_record(root, path, columns, what, alternative)
+    record = read_record(root, path, columns, what, *alternatives)
     text = " ".join(record.notes)
     word, name = ORIGINS[origin]
     if not record.notes:
@@ -348,32 +350,44 @@ def read_code_runs(root, corner):
 
 @dataclass(frozen=True)
 class Sample:
+    """One sample's trim; a sample whose model trim gave no figure has None for code, clipped, model_dbm
+    and difference_db, and its note says why."""
     sample: int
-    code: int
-    clipped: bool
-    model_dbm: float
+    code: int | None
+    clipped: bool | None
+    model_dbm: float | None
     transistor_code: int | None
     transistor_dbm: float
-    difference_db: float
+    difference_db: float | None
+    note: str = ""
 
 
 def read_samples(root, corner):
     record = named_record(root, RECORDS / f"model_samples_{corner}.csv", SAMPLES_COLUMNS, "model",
-                          SAMPLES_WITH_CODES)
+                          SAMPLES_WITH_CODES, SAMPLES_WITH_NOTES)
     samples = {}
     for number, row in record.rows:
         cells = dict(zip(record.columns, row))
         sample = integer(record, number, cells["sample"], "sample")
         if sample < 1 or sample in samples:
             record.fail(number, f"sample {sample} is repeated or below 1")
+        transistor = real(record, number, cells["transistor_iip2_trimmed_dbm"], "transistor_iip2_trimmed_dbm")
+        transistor_code = trim_code(record, number, cells["transistor_code"]) if "transistor_code" in cells else None
+        note = cells.get("model_note", "")
+        model_cells = [cells[name] for name in ("code", "code_clipped", "iip2_trimmed_dbm", "difference_db")]
+        if note:
+            if any(model_cells):
+                record.fail(number, f"model_note {note!r} says the model gave no figure, but the row holds one")
+            samples[sample] = Sample(sample, None, None, None, transistor_code, transistor, None, note)
+            continue
         code = trim_code(record, number, cells["code"])
         clipped = integer(record, number, cells["code_clipped"], "code_clipped")
         if clipped not in (0, 1):
             record.fail(number, f"code_clipped is {clipped}, not 0 or 1")
         if clipped and code not in (CODES[0], CODES[-1]):
             record.fail(number, f"code {code} is marked clipped but lies inside the range")
-        model, transistor, difference = (real(record, number, cells[name], name) for name in SAMPLES_COLUMNS[3:])
-        transistor_code = trim_code(record, number, cells["transistor_code"]) if "transistor_code" in cells else None
+        model = real(record, number, cells["iip2_trimmed_dbm"], "iip2_trimmed_dbm")
+        difference = real(record, number, cells["difference_db"], "difference_db")
         if abs(difference - (model - transistor)) > DIFFERENCE_TOLERANCE:
             record.fail(number, f"difference_db {difference:+.2f} is not the model's {model:+.2f} dBm "
                                 f"less the transistors' {transistor:+.2f} dBm")

@@ -106,18 +106,26 @@ def main(argv=None, environ=None):
 
             def one(seed):
                 part = Part(root, args.corner, seed, args.core, folder / f"sample_{seed}", environ)
-                choice, confirm = part.trim()
+                try:
+                    choice, confirm = part.trim()
+                except trimfit.NoNullError as error:
+                    # The model of this sample has no null: the row says so, with no model figure.
+                    print(f"ktm.modelrecords: sample {seed}: {error}", file=sys.stderr)
+                    return seed, None, str(error)
                 return seed, choice, confirm
 
             with ThreadPoolExecutor(args.jobs) as pool:
                 results = list(pool.map(one, range(1, args.samples + 1)))
             header = ["sample", "code", "code_clipped", "iip2_trimmed_dbm", "transistor_code",
-                      "transistor_iip2_trimmed_dbm", "difference_db"]
+                      "transistor_iip2_trimmed_dbm", "difference_db", "model_note"]
             rows = []
             for seed, choice, confirm in results:
                 code, figure = transistor[seed]
+                if choice is None:
+                    rows.append([str(seed), "", "", "", str(code), f"{figure:.2f}", "", f"no null: {confirm}"])
+                    continue
                 rows.append([str(seed), str(choice.code), str(int(choice.clipped)), f"{confirm.iip2_dbm:.3f}",
-                             str(code), f"{figure:.2f}", f"{confirm.iip2_dbm - figure:.3f}"])
+                             str(code), f"{figure:.2f}", f"{confirm.iip2_dbm - figure:.3f}", ""])
         else:
             part = Part(root, args.corner, None, args.core, folder / "fit", environ)
             choice, _ = part.trim()

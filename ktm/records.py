@@ -1,3 +1,5 @@
+import csv
+import io
 import math
 import re
 from dataclasses import dataclass
@@ -102,10 +104,10 @@ def write_csv(path, comments, header, rows):
     """A record of comment lines and CSV rows, written to a .part file and renamed."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = [f"# {comment}" for comment in comments] + [",".join(header)]
-    lines += [",".join(row) for row in rows]
+    body = io.StringIO()
+    csv.writer(body, lineterminator="\n").writerows([header, *rows])  # quotes a cell that holds a comma
     temporary = path.with_suffix(path.suffix + ".part")
-    temporary.write_text("\n".join(lines) + "\n")
+    temporary.write_text("".join(f"# {comment}\n" for comment in comments) + body.getvalue())
     temporary.replace(path)
 
 

@@ -17,6 +17,10 @@ SLOPE_RELATIVE = 1e-6
 SLOPE_FLOOR = 1e-8  # V per code
 
 
+class NoNullError(MeasureError):
+    """The IM2 changes too little with the code for the trim to have a null."""
+
+
 @dataclass(frozen=True)
 class AffineFit:
     """IM2 phasor against code, p(c) = a + b c."""
@@ -88,7 +92,7 @@ def fit(code_a, phasor_a, code_b, phasor_b):
     offset = phasor_a - slope * code_a
     floor = max(SLOPE_FLOOR, SLOPE_RELATIVE * abs(offset))
     if abs(slope) < floor:
-        raise MeasureError(
+        raise NoNullError(
             f"IM2 slope {abs(slope):.3g} V per code is below {floor:.3g}, so the trim has no null to fit")
     return AffineFit(codes=(code_a, code_b), a=complex(offset), b=complex(slope))
 
@@ -110,7 +114,7 @@ def least_squares(codes, phasors):
     offset = mean_phasor - slope * mean_code
     floor = max(SLOPE_FLOOR, SLOPE_RELATIVE * abs(offset))
     if abs(slope) < floor:
-        raise MeasureError(
+        raise NoNullError(
             f"IM2 slope {abs(slope):.3g} V per code is below {floor:.3g}, so the trim has no null to fit")
     return AffineFit(codes=tuple(codes), a=complex(offset), b=complex(slope))
 
