@@ -79,6 +79,12 @@ endmodule
 // EKV channel, I = i_spec (F((vp - vs)/Ut) - F((vp - vd)/Ut)) with F(x) = ln^2(1 + e^(x/2)) and
 // vp = (vg - vt)/n, so commutation, the CS node's swing at twice the LO and triode near the LO
 // peaks follow from the node voltages. c_sw is the switches' own capacitance at each CS node.
+// Steering against the tail current: with both switches of a pair saturated, i_tail = I3 + I4 sets
+// vs through i_tail = i_spec (F3 + F4), and the P share is I3 / i_tail = F3 / (F3 + F4), with
+// Fk = F((vpk - vs)/Ut). A current at CSP at the LO frequency moves vs, and with it the share, at its
+// own phase. The law has no drain term, so the switches' output conductance (gds/gm 0.09 to 0.19 in
+// the transistors at V_CS 0.40 V) is missing; doc/notes/model.md gives the split and model_trim_lever
+// in signoff/pending keeps it open.
 module ktm_quad_va(lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss);
   inout lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss;
   electrical lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss;
