@@ -53,6 +53,36 @@ def test_rebuild_is_byte_for_byte(tmp_path):
         assert (tmp_path / "first" / "doc" / name).read_bytes() == (tmp_path / "second" / "doc" / name).read_bytes()
 
 
+NOTE_HEADER = ("sample,code,code_clipped,iip2_trimmed_dbm,transistor_code,transistor_iip2_trimmed_dbm,"
+               "difference_db,model_note")
+
+
+def test_sample_whose_model_has_no_null_is_listed_with_its_reason(case, tmp_path):
+    path = case / SAMPLES_TT
+    edit(path, "sample,code,code_clipped,iip2_trimmed_dbm,transistor_iip2_trimmed_dbm,difference_db", NOTE_HEADER)
+    edit(path, "1,29,0,77.11,75.80,1.31", '1,29,0,77.11,+29,75.80,1.31,')
+    edit(path, "2,31,1,51.02,50.27,0.75", '2,,,,+31,50.27,,"no null: IM2 slope 9.61e-09 V per code is below 1e-08"')
+    edit(path, "3,25,0,68.40,70.12,-1.72", '3,25,0,68.40,+25,70.12,-1.72,')
+    _, samples = datasheetinputs.read_samples(case, "tt")
+    assert samples[1].model_dbm is None and samples[1].difference_db is None and samples[1].code is None
+    assert samples[1].note.startswith("no null: IM2 slope 9.61e-09")
+    assert samples[0].model_dbm == 77.11 and samples[0].note == ""
+    text = datasheet.build(case, tmp_path)
+    assert ("| 2 | none |  | no figure: no null: IM2 slope 9.61e-09 V per code is below 1e-08 | +31 | +50.27 |  |"
+            in text)
+    assert png_size(tmp_path / "doc" / "plots" / "iip2_samples.png") == (600, 400)
+
+
+def test_sample_note_beside_a_model_figure_fails(case):
+    path = case / SAMPLES_TT
+    edit(path, "sample,code,code_clipped,iip2_trimmed_dbm,transistor_iip2_trimmed_dbm,difference_db", NOTE_HEADER)
+    edit(path, "1,29,0,77.11,75.80,1.31", "1,29,0,77.11,+29,75.80,1.31,no null")
+    edit(path, "2,31,1,51.02,50.27,0.75", "2,31,1,51.02,+31,50.27,0.75,")
+    edit(path, "3,25,0,68.40,70.12,-1.72", "3,25,0,68.40,+25,70.12,-1.72,")
+    with pytest.raises(MeasureError, match="says the model gave no figure, but the row holds one"):
+        datasheetinputs.read_samples(case, "tt")
+
+
 def test_results_table_rows():
     text = datasheet.render(datasheetinputs.read_inputs(CASE))[0]
     rows = {line.split(" | ")[0][2:]: line for line in text.splitlines() if line.startswith("| ")}

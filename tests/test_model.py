@@ -1,4 +1,6 @@
+import csv
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -6,6 +8,7 @@ import pytest
 from ktm import MeasureError
 from ktm import model
 from ktm import modelrecords
+from ktm import trimfit
 
 
 # DECK PARAMETERS
@@ -371,3 +374,42 @@ def test_null_and_residual_with_no_residual_fails():
     runs = [FakeTwoTone(complex(-1e-6 * code, 0)) for code in model.FIT_CODES]
     with pytest.raises(MeasureError, match="residual"):
         model.null_and_residual(model.FIT_CODES, runs)
+
+
+def test_sample_whose_model_has_no_null_is_recorded_with_its_reason(tmp_path, monkeypatch):
+    class FakePart:
+        def __init__(self, root, corner, sample, core, workdir, environ):
+            self.sample = sample
+
+        def trim(self):
+            if self.sample == 2:
+                raise trimfit.NoNullError("IM2 slope 9.61e-09 V per code is below 1e-08, so the trim has no null to fit")
+            return trimfit.Choice(code=3, clipped=False), SimpleNamespace(iip2_dbm=70.0)
+
+    monkeypatch.setattr(modelrecords, "Part", FakePart)
+    monkeypatch.setattr(modelrecords, "corner_table", lambda root, corner, limits: {"temp": "27"})
+    monkeypatch.setattr(modelrecords, "transistor_samples",
+                        lambda root, corner: ({1: (4, 68.0), 2: (-5, 66.5)}, root / "doc" / "samples_tt.md"))
+    monkeypatch.chdir(tmp_path)
+    out = tmp_path / "samples.csv"
+    assert modelrecords.main(["samples", "--corner", "tt", "--samples", "2", "--out", str(out)], environ={}) == 0
+    rows = list(csv.reader(line for line in out.read_text().splitlines() if not line.startswith("#")))
+    assert rows[0][-1] == "model_note"
+    assert rows[1] == ["1", "3", "0", "70.000", "4", "68.00", "2.000", ""]
+    assert rows[2] == ["2", "", "", "", "-5", "66.50", "",
+                       "no null: IM2 slope 9.61e-09 V per code is below 1e-08, so the trim has no null to fit"]
+
+
+def test_sample_record_still_fails_on_another_error(tmp_path, monkeypatch):
+    class FailingPart:
+        def __init__(self, *args):
+            raise MeasureError("ngspice ended with status 1")
+
+    monkeypatch.setattr(modelrecords, "Part", FailingPart)
+    monkeypatch.setattr(modelrecords, "corner_table", lambda root, corner, limits: {"temp": "27"})
+    monkeypatch.setattr(modelrecords, "transistor_samples",
+                        lambda root, corner: ({1: (4, 68.0)}, root / "doc" / "samples_tt.md"))
+    monkeypatch.chdir(tmp_path)
+    out = tmp_path / "samples.csv"
+    assert modelrecords.main(["samples", "--corner", "tt", "--samples", "1", "--out", str(out)], environ={}) == 1
+    assert not out.exists()

@@ -89,8 +89,11 @@ def test_refit_corrects_a_curved_law_near_the_ends(null, best, refit):
 
 
 def test_flat_slope_is_an_error():
-    with pytest.raises(MeasureError, match="slope"):
+    with pytest.raises(trimfit.NoNullError, match="slope"):
         trimfit.fit(-16, 1e-5 + 0j, 15, 1e-5 + 1e-13j)
+    with pytest.raises(trimfit.NoNullError, match="slope"):
+        trimfit.least_squares([-16, 0, 15], [1e-5 + 0j, 1e-5 + 0j, 1e-5 + 1e-13j])
+    assert issubclass(trimfit.NoNullError, MeasureError)
     with pytest.raises(MeasureError, match="slope"):
         trimfit.fit(-16, 1e-10 + 0j, 15, 2e-10 + 0j)
 
