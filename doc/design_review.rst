@@ -227,9 +227,15 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - The model does not hold the trim's lever, and the datasheet plots its IIP2 against code as the
        product's.
      - the model's IIP2 records
-     - Not in this change. The model's quad carries R_lo (R25), and the lever stays open in
-       signoff/pending as model_trim_lever.
-     - model_trim_lever in signoff/pending.
+     - Block swaps on copies of the model netlist split the lever: the model quad carries its error
+       (lever 493 against 1211 nV per code on the schematic core), because the EKV switch law has no
+       output conductance. Three attempts (a drain term, the switch capacitance at the gate-source,
+       a channel lag) each missed and none is in the model (``doc/notes/model.md``). The datasheet
+       plots the transistors' points at five codes with their fitted line beside the model curve,
+       and says that the model's IIP2 records do not hold while model_trim_lever is pending.
+     - ``make transistor-codes`` at tt and slow (doc/records/transistor_codes_*.csv), the model
+       bench's comparison (R25) and ``make datasheet-check`` in CI. Open in signoff/pending as
+       model_trim_lever.
    * - R22
      - R_lo follows the passive corner, so ss devices with bcs passives and ff devices with wcs
        passives pull it against the null.
@@ -259,6 +265,10 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        element, which put its gates about 30 degrees early.
      - the model's IIP2 records
      - ktm_quad_va carries R_lo, with R_lb and c_rlo at its C_lo side, fitted at each corner from the
-       LO phasors of the transistor quad transient (``doc/notes/model.md``). The null and residual
-       comparison is not built yet.
-     - model_gain in CI: 0.32, 0.40 and 0.40 dB at tt, slow and fast on the drawn core. The comparison stays with model_trim_lever in signoff/pending.
+       LO phasors of the transistor quad transient (``doc/notes/model.md``). The model bench runs
+       the transistor two-tone deck at codes -16 and +15 beside the model's and prints both
+       mismatch-free nulls and residuals with their differences.
+     - model_gain in CI: 0.32, 0.40 and 0.40 dB at tt, slow and fast on the drawn core. ``make
+       model`` at cb2596d: null -103.8, -71.2 and -29.2 against +1.24, -4.65 and +4.49, residual
+       +64.58, +63.24 and +106.36 against +69.95, +67.24 and +74.03 dBm, so the comparison misses
+       and stays with model_trim_lever in signoff/pending.

@@ -96,9 +96,12 @@ netlist. Every row that is not met stands in signoff/pending with its best figur
 The Verilog-A model (model/keitrimmixer.va, doc/notes/model.md) takes its parameters from block runs
 that the model bench makes at each corner, with the capacitors of the ktm_core netlist placed where
 they were drawn, and its quad carries R_lo fitted from the LO phasors of the transistor quad. It holds
-the gain within 0.5 dB of the drawn core at every corner, but not yet the trim's lever on the IM2, so
-its code sweep, its trimmed samples and its blocker sweep (doc/records/), made before the phase
-element, differ from the transistor trim and are listed as model_trim_lever. The trim register
+the gain within 0.5 dB of the drawn core at every corner, but not the trim's lever on the IM2: the
+model bench prints the model's mismatch-free null and residual beside the transistors', and they
+differ by 34 to 105 codes and 4.0 to 32.3 dB (`make model` at cb2596d). Its code sweep, its trimmed
+samples and its blocker sweep (doc/records/) therefore do not hold for the product and are listed
+as model_trim_lever; the transistor runs against code (`make transistor-codes`) and `make samples`
+do. The trim register
 ktm_trim_reg (rtl/, doc/notes/trim_register.md) loads the code over a 3-wire serial port. Its
 testbench and reset test run in Icarus on the RTL and on yosys' gates, the stock OpenROAD flow routes
 it, and a d_cosim bench loads a code through it into the whole mixer at each corner. doc/datasheet.md

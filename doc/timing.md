@@ -52,6 +52,10 @@ two-tone runs. On the drawn core with 275 ohm (b08f7df and 37077a2, the same des
 |---|---|---|---|
 | `python3 -m ktm.model --corner tt --nominal --core build/extracted/ktm_core_reduced.spice` | 58 s | 60 s | of which 32 s the transistor gain run and about 5 s each of four transistor quad transients; the model's own runs take 0.5 to 4 s |
 | `signoff sim signoff/keitrimmixer.toml model --corner tt` | about 60 s | 71 s | the same under signoff |
+| `python3 -m ktm.model --corner C --nominal --core build/extracted/ktm_core_reduced.spice --record ...` at cb2596d, with the null and residual comparison | 175 s (tt), 187 s (slow), 182 s (fast) | 92 s, 97 s, 90 s | the three corners side by side; the comparison adds two transistor two-tone runs at codes -16 and +15, run side by side, and the model's two |
+| `python3 -m ktm.modelrecords codes --corner C --jobs 3` at cb2596d, drawn core | 179 s (tt), 187 s (slow) | 85 s, 86 s | the two corners side by side |
+| `make model-blocker JOBS=2` at cb2596d | 57 s | 51 s | beside the two code sweeps |
+| `make model-samples JOBS=8` at 5944875, drawn core | 795 s user, 86 s system | 271 s | tt 20 samples (465 s of CPU as ktm.modelrecords printed it, 183 s wall), then slow 10 (214 s, 87 s); each sample's fit and two to five model two-tone runs |
 | `python3 -m ktm.modelrecords codes --corner tt`, 64 model two-tone runs and the fit | 293 s | 145 s | 3 at a time |
 | `python3 -m ktm.modelrecords samples --corner tt --samples 20` | 679 s | 464 s | 4 at a time, schematic |
 | `python3 -m ktm.logic` | 0.75 s | 0.75 s | yosys and four Icarus runs |

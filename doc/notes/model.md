@@ -177,48 +177,104 @@ edited copies of the reduced extraction (tt, no mismatch), removing the capacito
 csn brings the gain back to 11.17 dB, removing all of them to 11.29 dB, and dropping the drawn
 junction areas lowers it to 9.89 dB. The CS couplings, not the drawn junctions, cost the gain.
 
-## Two-tone figures
+## Two-tone figures and the comparison
 
-The model's two-tone figures are printed but bind nothing. The table sets them beside the transistors
-of the same corner without mismatch, on the drawn core: the model from `make model` at ebd3829
-(doc/records/model_fit_*.csv), the IIP3 from the twotone bench of the clean-clone CI run at ad69eba,
-and the IIP2 at the fit codes from `make selfmix CORNER=...` (the trim without mismatch) at c47e321.
+The model bench also runs the transistor two-tone deck (benches/twotone.sp) at codes -16 and +15
+without mismatch, on the same core, and fits the IM2 line p(c) = a + b c through the two in-phase
+IM2 readings of each core. The null is -a/b, and the residual is the IIP2 that the line's quadrature
+part leaves at the null. It prints null_code, residual_dbm, transistor_null_code,
+transistor_residual_dbm, null_err_codes and residual_err_db, which must stay within 2 codes and 3 dB
+(R25). The transistor figures agree with `make transistor-codes` (doc/records/transistor_codes_*.csv)
+within 0.02 codes.
 
-| corner | IIP3 model | IIP3 transistors | IIP2 at -16 model | transistors | IIP2 at +15 model | transistors |
-|---|---|---|---|---|---|---|
-| tt | -2.71 dBm | -4.18 dBm | +43.83 dBm | +40.27 dBm | +42.61 dBm | +45.59 dBm |
-| slow | -1.97 dBm | -4.36 dBm | +44.49 dBm | +39.43 dBm | +40.55 dBm | +42.27 dBm |
-| fast | -4.15 dBm | -4.08 dBm | +40.82 dBm | +39.96 dBm | +46.10 dBm | +49.41 dBm |
+`make model` at cb2596d, drawn core, no mismatch (doc/records/model_fit_*.csv; IIP3 of the
+transistors from the clean-clone CI run in doc/records/signoff_values.csv):
 
-The model's IIP3 is 1.5 and 2.4 dB optimistic at tt and slow and within 0.1 dB at fast. At the fit
-codes the model differs by -3.3 to +5.1 dB, and at tt and slow its IIP2 falls with the code where the
-transistors' rises. At code 0 without mismatch its IM2 is 19.2 uV against the transistors' 20.0 uV, so the term that
-the trim must cancel is modelled. These transistor figures come from two runs of benches/twotone.sp on
-the reduced extraction at tt without mismatch, at codes 0 and 31, made by hand outside CI with an
-uncommitted script. The trim's lever is not. From code 0 to code 31 the transistors'
-IM2 falls from 20.0 to 7.9 uV, while the model's rises from 19.2 to 22.0 uV. Over all 64 codes
-(`make model-codes`, doc/records/model_codes_tt.csv) the model's IIP2 stays between +42.1 and
-+44.7 dBm. The trimmed figures over the samples (doc/records/model_samples_tt.csv) therefore differ
-from the transistor trim by -42 to +18 dB, and they are recorded as the model's, with that difference
-beside each.
+| corner | gain_err_db | IIP3 model | IIP3 transistors | null model | null transistors | residual model | residual transistors |
+|---|---|---|---|---|---|---|---|
+| tt | 0.323 dB | -4.62 dBm | -5.03 dBm | -103.8 | +1.24 | +64.58 dBm | +69.95 dBm |
+| slow | 0.403 dB | -5.66 dBm | -5.43 dBm | -71.2 | -4.65 | +63.24 dBm | +67.24 dBm |
+| fast | 0.397 dB | -4.01 dBm | -4.49 dBm | -29.2 | +4.49 | +106.36 dBm | +74.03 dBm |
 
-The lever is the common-mode IM2 current that reaches the load. By hand, the pair's g2 alone would give about
-25 uA per side at -30 dBm tones (2 g2 U^2 with U = 13 mV at the gate), while the change of the
-transistors' IM2 over the code's change of imbalance shows about 2 uA, so the g2 term is
-mostly cancelled by the pair's response to its own CS voltage. Diagnostic runs of the model's two-tone deck at
-tt, made by hand with an uncommitted script on copies of the model netlist of the tt fit (drawn core,
-codes 0 and 31), show how fine that balance is. With the drain terms set to zero the
-IM2 goes from 13.3 to 36.1 uV, without gx21 alone from 16.3 to 19.7 uV, and without the gate-drain
-capacitance from 27.5 to 13.2 uV, which has the transistors' sign and size. The gate-drain element
-couples the CS node's ripple at twice the LO into the gate, where g2 mixes it with the tones, so it
-acts on both the gain and the lever. The model does not yet hold that balance, and the pending row
-model_trim_lever keeps it open.
+The model meets model_gain and its IIP3 lies within 0.5 dB, but its null misses by 34 to 105 codes
+and its residual by 4.0 to 32.3 dB. On the drawn core at tt its IM2 changes by 130 nV per code
+where the transistors' changes by 854 nV (doc/records/transistor_codes_tt.csv, codes -16 and +15), so
+its lever is about 0.15 of theirs, and a null that needs a lever several times as large lies beyond
+the code range. The pending row model_trim_lever holds the miss.
 
-The figures of this section come from the core as drawn before R_lo. In the runs of the agreement
-table, on the stand-in with R_lo, the model read an IIP3 of -4.99, -4.80 and -5.66 dBm at tt, slow
-and fast, and an IIP2 at codes -16 and +15 of +41.6 and +44.1 dBm at tt, +40.4 and +46.2 dBm at slow
-and +49.8 and +41.7 dBm at fast. The transistors' two-tone figures with R_lo were not run for this
-note.
+## The lever and the term, split
+
+Diagnostic runs of the two-tone deck outside CI, from uncommitted scripts, on copies of the model
+netlist with one block swapped back to transistors or to its model (schematic core, tt, no mismatch,
+codes -16 and +15, the fit of the drawn core's tt run). b is the lever in nV of in-phase IM2 per code,
+and a the term at code 0 with the bench's C_k.
+
+| core | b | a | null | residual | a without C_k |
+|---|---|---|---|---|---|
+| transistors | 1211 nV | 3.08 uV | -2.4 | +72.08 dBm | 0.62 uV (null -0.5) |
+| whole model | 490 nV | 15.26 uV | -31.1 | +72.55 dBm | 0.38 uV (null -0.8), b 479 nV |
+| model transconductor only | 1209 nV | 6.28 uV | -5.1 | +69.24 dBm | b 1212 nV |
+| model quad only | 493 nV | 13.66 uV | -27.7 | +88.75 dBm | |
+| model load only | 1173 nV | 3.92 uV | -3.3 | +72.46 dBm | |
+
+- The quad carries the lever's error and most of the term's. The transconductor keeps the lever and
+  adds about 3 uV to the term; the load changes neither.
+- The IF common mode at 5 MHz is 2.1 to 2.3 mV in every swap, so the IM2 that reaches the load in
+  common mode is about the same. The CS nodes differ: their 5 MHz common mode is
+  1107 uV with the transistor quad and 185 uV with the model quad. The transistor switches answer
+  the CS voltage at low frequency far more than the model's.
+- Without C_k both cores null near code 0 with the same lever, so the lever does not come from the
+  LO leakage. With C_k the term grows by 14.9 uV in the model and by 2.5 uV in the transistors.
+
+The quad alone, on a trimmed load with the transistors' bias (a bench of its own outside CI): a 4 uA
+common-mode current at 5 MHz into CS gives a lever, over common-mode current and imbalance, of 0.65
+with the transistor switches and 0.88 with the model's (b 492 against 671 nV per code). Differential
+tones of 0.56 mA at the CS nodes give 4194 nV per code with the transistor switches and 2661 with the
+model's. The mixer's lever is a partial cancellation of the tone path and the common-mode path, and
+the model's common-mode path is too strong where its tone path is too weak, which leaves it at 0.4 of the schematic lever and 0.15 of
+the drawn one. With the LO-frequency current injected at the CS nodes and its phase swept
+(benches/quad_leak.sp), the transistor quad nulls near 12 and 192 degrees and peaks at -59.1 dBc,
+the model quad near 0 and 180 degrees at -55.6 dBc.
+
+At the switches' DC point (V_CS 0.40 V, V_IF 0.60 V, tt) the transistor's gds/gm reads 0.087, 0.104
+and 0.193 at V_G of 0.8, 0.9 and 1.0 V, where the EKV law fitted at the LO-off point gives 0.004,
+0.027 and 0.146. An EKV law with a drain term, vp = (vg - vt + sigma (vd - vs))/n, fitted the DC
+sweep with sigma 0.08, n 1.27, V_T 0.282 V and i_spec 64.8 uA (log misfit 0.029 against 0.070
+without sigma), and gives 0.083, 0.097 and 0.175. The missing element of the switch law is that
+output conductance.
+
+## Three attempts at the lever
+
+Each attempt was run on copies of model/keitrimmixer.va and of the model bench, outside CI.
+
+1. Drain term sigma in the switch law. Quad swap on the schematic core: b from 493 to 716 nV per
+   code with sigma 0.08 (925 with 0.15), but a from 13.7 to 24.4 uV. Whole model on the schematic
+   core: null -31.1 to -38.3, residual +75.25 dBm. Whole model on the drawn core at tt: without sigma
+   null -111.0, residual +63.79 dBm, b 130 nV; sigma 0.08 null -57.8, +75.26 dBm, b 428 nV; sigma
+   0.15 null -34.2, +82.07 dBm, b 712 nV; sigma 0.08 with its own fit (n 1.27, V_T 0.282 V) null
+   -88.8, +63.37 dBm. The lever grows, but the term grows with it, and the null stays 34 codes out.
+2. Where the switch capacitance sits. With sigma 0.08, part of C_g moved to gate-source capacitors
+   c_gs of 20, 40 and 55 fF (C_g = 119.3 fF - 2 c_gs, c_sw 0): a 20.3, 9.7 and 2.6 uV, b 622, 424 and
+   262 nV, null -32.6, -23.0 and -10.1. With sigma 0.15: a 22.8, 15.6 and 9.9 uV, b 831, 692 and
+   568 nV, null -27.4, -22.5 and -17.4. c_sw of 0 and 100 fF (sigma 0.08): a 30.6 and 16.0 uV, b 798
+   and 614 nV, null -38.4 and -26.1. Placing the capacitance cuts the term but the lever with it.
+3. A lag of the channel behind its gate, tau of 0, 8 and 16 ps (sigma 0.08): a 24.4, 31.8 and 39.2
+   uV, b 716, 711 and 708 nV. The term grows with the lag, so the model would need a lead, which a
+   causal element cannot give.
+
+None of the three brought the null within 2 codes or the residual within 3 dB at tt on either core,
+so none is in the product model; none was taken through the gain comparison. The switch law stays the EKV law of
+the LO-off fit. What the split leaves is the switch's output conductance and its gate charge shared
+between gate and channel, which a charge-based switch (the quad transient fitted at both the LO and
+the IF, not only its conversion) would need; that is the open part of model_trim_lever.
+
+The records that `make model-codes` and `make model-blocker` wrote at cb2596d and `make
+model-samples` at 5944875, all on the drawn core, therefore come from a model whose lever is about
+0.15 of the drawn core's, and they do not hold for the product; doc/records/transistor_codes_*.csv
+and `make samples` do. Of the 30 model samples, 21 clip at an end of the code range and read below the
+transistors' trimmed IIP2 by 8.6 to 36.8 dB, 8 reach a null inside it and read 0.4 to 19.4 dB above, and
+in sample 17 at tt the model's IM2 changes by 9.6 nV per code, under the trim's 10 nV floor, so its
+trim has no null and the record says so.
 
 ## Deck traps met
 
