@@ -53,19 +53,14 @@ class FakeNgspice:
 
 
 @pytest.fixture
-def project(tmp_path, monkeypatch):
+def project(tmp_path, monkeypatch, stub_kit):
     (tmp_path / "benches").mkdir()
     shutil.copy(CASES / "twotone_template.sp", tmp_path / "benches" / "twotone.sp")
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "keitrimmixer.limits.toml").write_text(
         '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n\n'
         '[[corner]]\nname = "slow"\nprocess = "ss"\nvdd = 1.14\ntemp = -20\nres = "wcs"\ncap = "wcs"\nhbt = "wcs"\n')
-    (tmp_path / "blocks").mkdir()
-    (tmp_path / "blocks" / "ktm_core.spice").write_text(".subckt ktm_core a\n.ends\n")
-    (tmp_path / "blocks" / "ktm_bias.spice").write_text(".subckt ktm_bias a\n.ends\n")
-    init = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    init.mkdir(parents=True)
-    (init / ".spiceinit").write_text("osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'\n")
+    stub_kit(tmp_path)
     monkeypatch.chdir(tmp_path)
     return tmp_path
 

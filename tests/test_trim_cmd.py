@@ -293,15 +293,9 @@ def test_standalone_start_up_file(tmp_path):
 
 
 @pytest.fixture
-def kit(project):
+def kit(project, stub_kit):
     """Blocks and a start-up file for standalone runs, returning the environment they need."""
-    (project / "blocks").mkdir()
-    (project / "blocks" / "ktm_core.spice").write_text(".subckt ktm_core a\n.ends\n")
-    (project / "blocks" / "ktm_bias.spice").write_text(".subckt ktm_bias a\n.ends\n")
-    init = project / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    init.mkdir(parents=True)
-    (init / ".spiceinit").write_text("osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'\n")
-    return {"PDK_ROOT": str(project / "kit")}
+    return stub_kit(project)
 
 
 def test_standalone_run(project, kit, capsys):
