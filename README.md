@@ -27,8 +27,8 @@ nulls, so the trim's null stays near centre at every corner.
 ## Results
 
 Every figure below comes from the `.ci/run` in a clean clone at commit 6fae0fb on ngspice-45, repeated
-with the same figures at 1719d06 (doc/timing.md), whose sign-off values equal those of doc/records/signoff_values.csv, the snapshot that
-doc/datasheet.md is built from. In that run every bench of the mixer takes ktm_core from the reduced
+with the same figures at 1719d06 and at 4dc3157 (doc/timing.md), whose sign-off values equal those of
+doc/records/signoff_values.csv, the snapshot that doc/datasheet.md is built from. In that run every bench of the mixer takes ktm_core from the reduced
 extraction of its layout (build/extracted/ktm_core_reduced.spice, doc/notes/layout.md) and ktm_bias
 from its schematic, so the gain, trim, twotone and power figures are from the drawn core. trimspan runs
 ktm_load alone from its schematic. The noise bench never instantiates ktm_core and builds its circuit

@@ -108,7 +108,7 @@ The register's pins (doc/records/trim_register_ports.csv):
 ## Results
 
 Every figure in this section comes from the sign-off run that doc/records/signoff_values.csv records as
-"signoff run signoff/keitrimmixer.toml in a clean clone at c3023a5 on ngspice-45, after make extracted and make cosim-vvp". The source column says where each bench takes its circuit from:
+"signoff run signoff/keitrimmixer.toml by .ci/run in a clean clone at 4dc3157 on ngspice-45, after make extracted and make cosim-vvp; the same values as the run at c3023a5, read from each run folder of build/signoff/keitrimmixer/spec". The source column says where each bench takes its circuit from:
 
 - extracted core: ktm_core from the reduced extraction of its layout
   (build/extracted/ktm_core_reduced.spice) with ktm_bias from its schematic, in the gain, twotone,
@@ -149,7 +149,7 @@ nf_dsb is an estimate from .noise with the switch gates held, because ngspice ha
 
 ![Gain and IIP3 over the corners](plots/gain_iip3_corners.png)
 
-*Gain (gain_corners) and IIP3 (iip3) at each corner, extracted core, from doc/records/signoff_values.csv ("signoff run signoff/keitrimmixer.toml in a clean clone at c3023a5 on ngspice-45, after make extracted and make cosim-vvp").*
+*Gain (gain_corners) and IIP3 (iip3) at each corner, extracted core, from doc/records/signoff_values.csv ("signoff run signoff/keitrimmixer.toml by .ci/run in a clean clone at 4dc3157 on ngspice-45, after make extracted and make cosim-vvp; the same values as the run at c3023a5, read from each run folder of build/signoff/keitrimmixer/spec").*
 
 ## Model records
 

@@ -197,7 +197,11 @@ transistors from the clean-clone CI run in doc/records/signoff_values.csv):
 | fast | 0.397 dB | -4.01 dBm | -4.49 dBm | -29.2 | +4.49 | +106.36 dBm | +74.03 dBm |
 
 The model meets model_gain and its IIP3 lies within 0.5 dB, but its null misses by 34 to 105 codes
-and its residual by 4.0 to 32.3 dB. On the drawn core at tt its IM2 changes by 130 nV per code
+and its residual by 4.0 to 32.3 dB. The model bench of the clean-clone CI run at 4dc3157 printed
+nulls of -98.6, -69.0 and -29.2 and residuals of +68.06, +63.17 and +106.37 dBm at tt, slow and fast
+against the same transistor figures. The cause of the 5 codes and 3.5 dB between the two tt runs was
+not found; with a lever of 130 nV per code, a change of 0.7 uV in the model's term moves its null by
+5 codes. The verdict is the same. On the drawn core at tt its IM2 changes by 130 nV per code
 where the transistors' changes by 854 nV (doc/records/transistor_codes_tt.csv, codes -16 and +15), so
 its lever is about 0.15 of theirs, and a null that needs a lever several times as large lies beyond
 the code range. The pending row model_trim_lever holds the miss.
