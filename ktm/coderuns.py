@@ -45,16 +45,9 @@ def parse_codes(text):
 
 def fit_figures(runs):
     """null_code, residual_dbm and largest_misfit_uv of the runs, each a (code, TwoTone) pair."""
-    codes = [code for code, _ in runs]
-    phasors = [result.im2 for _, result in runs]
-    fit = trimfit.least_squares(codes, phasors)
-    power_in = {result.power_in_dbm for _, result in runs}
-    if len(power_in) != 1:
-        raise MeasureError(f"the runs were made at tone powers {sorted(power_in)} dBm, not one")
-    fund = sum(result.fund_db for _, result in runs) / len(runs)
-    residual = intercept.intercept_dbm(power_in.pop(), fund, intercept.db(fit.residual, "residual"), 2)
-    misfit = max(abs(phasor - fit.at(code)) for code, phasor in zip(codes, phasors))
-    return [("null_code", fit.null), ("residual_dbm", residual), ("largest_misfit_uv", misfit * 1e6)]
+    fit, null, residual = intercept.trim_line([code for code, _ in runs], [result for _, result in runs])
+    misfit = max(abs(result.im2 - fit.at(code)) for code, result in runs)
+    return [("null_code", null), ("residual_dbm", residual), ("largest_misfit_uv", misfit * 1e6)]
 
 
 # RECORD

@@ -1,6 +1,7 @@
 import math
 
 from ktm import MeasureError
+from ktm import trimfit
 
 
 def voc_peak(power_dbm, resistance):
@@ -46,3 +47,15 @@ def iip3_dbm(power_in_dbm, fund_db, im3_low, im3_high):
 def gain_db(output, power_in_dbm, resistance):
     """Voltage gain from the source's open-circuit voltage to the output phasor."""
     return db(abs(output), "IF tone") - db(voc_peak(power_in_dbm, resistance), "source voltage")
+
+
+def trim_line(codes, runs):
+    """The trim's IM2 line p(c) = a + b c through two-tone runs at these codes (least squares, which
+    is exact for two), with its null and its out-of-phase residual as an IIP2 in dBm. The runs carry
+    im2, fund_db and power_in_dbm and must share one tone power."""
+    line = trimfit.least_squares(list(codes), [run.im2 for run in runs])
+    powers = {run.power_in_dbm for run in runs}
+    if len(powers) != 1:
+        raise MeasureError(f"the runs were made at tone powers {sorted(powers)} dBm, not one")
+    fund = sum(run.fund_db for run in runs) / len(runs)
+    return line, line.null, intercept_dbm(powers.pop(), fund, db(line.residual, "residual"), 2)

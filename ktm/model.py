@@ -25,7 +25,7 @@ GAIN_DECK = Path("benches/gain.sp")
 TRIMSPAN_DECK = Path("benches/trimspan.sp")
 TWOTONE_DECK = DECKS / "twotone.sp"
 TRANSISTOR_TWOTONE_DECK = Path("benches/twotone.sp")
-FIT_CODES = (-16, 15)  # the trim bench's first fit
+FIT_CODES = trimfit.FIT_CODES  # the trim bench's first fit
 CS_NETS = ("csp", "csn")
 IF_NETS = ("ifp", "ifn")
 
@@ -706,15 +706,10 @@ def compare(sim, root, fitted, osdi, codes=FIT_CODES):
 
 
 def null_and_residual(codes, runs):
-    """The trim's mismatch-free null and its out-of-phase residual as IIP2, from runs at the fit codes.
-
-    These are the figures of the trim's first fit (ktm.trim): p(c) = a + b c through the two IM2
-    phasors, the null at -Re(a b*)/|b|^2 and the residual |Im(a b*)|/|b| as an intercept.
-    """
-    line = trimfit.fit(codes[0], runs[0].im2, codes[1], runs[1].im2)
-    fund = sum(run.fund_db for run in runs) / len(runs)
-    residual = intercept.intercept_dbm(runs[0].power_in_dbm, fund, intercept.db(line.residual, "residual"), 2)
-    return line.null, residual
+    """The trim's mismatch-free null and its out-of-phase residual as IIP2, from runs at the fit codes:
+    the figures of the trim's first fit (ktm.trim), p(c) = a + b c through the two IM2 phasors."""
+    _, null, residual = intercept.trim_line(codes, runs)
+    return null, residual
 
 
 def transistor_twotone(sim, code, name):

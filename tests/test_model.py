@@ -413,3 +413,10 @@ def test_sample_record_still_fails_on_another_error(tmp_path, monkeypatch):
     out = tmp_path / "samples.csv"
     assert modelrecords.main(["samples", "--corner", "tt", "--samples", "1", "--out", str(out)], environ={}) == 1
     assert not out.exists()
+
+
+def test_null_and_residual_at_two_tone_powers_fails():
+    runs = [FakeTwoTone(complex(3e-6 - 1e-6 * code, 1e-6), power_in_dbm=power)
+            for code, power in zip(model.FIT_CODES, (-30.0, -28.0))]
+    with pytest.raises(MeasureError, match="tone powers"):
+        model.null_and_residual(model.FIT_CODES, runs)
