@@ -32,8 +32,9 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        the sizing script).
      - ``make samples`` on the drawn core with the phase element (R20): all 20 samples at tt meet
        +50 dBm without clipping (+64.72 to +73.75 dBm, ``doc/samples_tt.md``), and at slow 9 of 10
-       do while sample 6 clips at +31 with +57.56 dBm (``doc/samples_slow.md``). Open in
-       signoff/pending for that clip. CI runs the two samples of the iip2_trimmed row.
+       do while sample 6 clips at +31 with +57.56 dBm (``doc/samples_slow.md``), still above the
+       limit. R2 asks for no clip at typical, which holds, so no row is open for it; the slow clip is
+       stated here and in the README. CI runs the two samples of the iip2_trimmed row.
    * - R3
      - The largest trim step crosses 0.04 % at ff cold with 3.2 kohm units.
      - blocks trim_step at a crossing
