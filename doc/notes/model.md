@@ -201,8 +201,9 @@ and its residual by 4.0 to 32.3 dB. The model bench of the clean-clone CI run at
 nulls of -98.6, -69.0 and -29.2 and residuals of +68.06, +63.17 and +106.37 dBm at tt, slow and fast
 against the same transistor figures. The cause of the 5 codes and 3.5 dB between the two tt runs was
 not found; with a lever of 130 nV per code, a change of 0.7 uV in the model's term moves its null by
-5 codes. The verdict is the same. On the drawn core at tt its IM2 changes by 130 nV per code
-where the transistors' changes by 854 nV (doc/records/transistor_codes_tt.csv, codes -16 and +15), so
+5 codes. The verdict is the same. On the drawn core at tt its IM2 changes by 130 nV per code (the
+two model IM2 phasors of a standalone `python3 -m ktm.model --corner tt --nominal` on the drawn core,
+the base run of the first attempt below) where the transistors' changes by 854 nV (doc/records/transistor_codes_tt.csv, codes -16 and +15), so
 its lever is about 0.15 of theirs, and a null that needs a lever several times as large lies beyond
 the code range. The pending row model_trim_lever holds the miss.
 
@@ -230,17 +231,18 @@ and a the term at code 0 with the bench's C_k.
 - Without C_k both cores null near code 0 with the same lever, so the lever does not come from the
   LO leakage. With C_k the term grows by 14.9 uV in the model and by 2.5 uV in the transistors.
 
-The quad alone, on a trimmed load with the transistors' bias (a bench of its own outside CI): a 4 uA
+The quad alone, on a trimmed load with the transistors' bias (an uncommitted deck outside CI, ktm_quad from its schematic, tt): a 4 uA
 common-mode current at 5 MHz into CS gives a lever, over common-mode current and imbalance, of 0.65
 with the transistor switches and 0.88 with the model's (b 492 against 671 nV per code). Differential
 tones of 0.56 mA at the CS nodes give 4194 nV per code with the transistor switches and 2661 with the
 model's. The mixer's lever is a partial cancellation of the tone path and the common-mode path, and
-the model's common-mode path is too strong where its tone path is too weak, which leaves it at 0.4 of the schematic lever and 0.15 of
-the drawn one. With the LO-frequency current injected at the CS nodes and its phase swept
-(benches/quad_leak.sp), the transistor quad nulls near 12 and 192 degrees and peaks at -59.1 dBc,
+the model's common-mode path is too strong where its tone path is too weak, which leaves it at 0.4 of the schematic lever and 0.15 of the drawn one. With the LO-frequency current injected at the CS nodes and its phase swept
+(copies of benches/quad_leak.sp at tt, ktm_quad from its schematic and the model quad of the tt
+fit, outside CI), the transistor quad nulls near 12 and 192 degrees and peaks at -59.1 dBc,
 the model quad near 0 and 180 degrees at -55.6 dBc.
 
-At the switches' DC point (V_CS 0.40 V, V_IF 0.60 V, tt) the transistor's gds/gm reads 0.087, 0.104
+At the switches' DC point (V_CS 0.40 V, V_IF 0.60 V, tt; DC sweeps of one switch of ktm_switches
+from its schematic, made outside CI with an uncommitted script) the transistor's gds/gm reads 0.087, 0.104
 and 0.193 at V_G of 0.8, 0.9 and 1.0 V, where the EKV law fitted at the LO-off point gives 0.004,
 0.027 and 0.146. An EKV law with a drain term, vp = (vg - vt + sigma (vd - vs))/n, fitted the DC
 sweep with sigma 0.08, n 1.27, V_T 0.282 V and i_spec 64.8 uA (log misfit 0.029 against 0.070
@@ -278,7 +280,9 @@ model-samples` at 5944875, all on the drawn core, therefore come from a model wh
 and `make samples` do. Of the 30 model samples, 21 clip at an end of the code range and read below the
 transistors' trimmed IIP2 by 8.6 to 36.8 dB, 8 reach a null inside it and read 0.4 to 19.4 dB above, and
 in sample 17 at tt the model's IM2 changes by 9.6 nV per code, under the trim's 10 nV floor, so its
-trim has no null and the record says so.
+trim has no null and the record says so. The first `make model-samples` run, at cb2596d, stopped
+at that sample with the trim's slope error and wrote no record; the record now writes such a sample
+as a row with its reason and no model figure (a0cca99), while any other failed run still ends it.
 
 ## Deck traps met
 
