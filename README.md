@@ -27,7 +27,7 @@ nulls, so the trim's null stays near centre at every corner.
 ## Results
 
 Every figure below comes from the `.ci/run` in a clean clone at commit 6fae0fb on ngspice-45, repeated
-with the same figures at 1719d06 and at 4dc3157 (doc/timing.md), whose sign-off values equal those of
+with the same figures at 1719d06, 4dc3157 and 661c3c2 (doc/timing.md), whose sign-off values equal those of
 doc/records/signoff_values.csv, the snapshot that doc/datasheet.md is built from. In that run every bench of the mixer takes ktm_core from the reduced
 extraction of its layout (build/extracted/ktm_core_reduced.spice, doc/notes/layout.md) and ktm_bias
 from its schematic, so the gain, trim, twotone and power figures are from the drawn core. trimspan runs

@@ -80,6 +80,7 @@ two-tone runs. On the drawn core with 275 ohm (b08f7df and 37077a2, the same des
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-24, commit 6fae0fb, with the phase element and the V_CS replica | 3795 s (3859 s with system) | 860 s | nothing else ran on the machine; spec 14 of 14 in 534 s, faults 3 of 3 in 26 s, signoff/ktm_core.toml spec in 125 s; both configurations ended SIGNOFF PASS; each trim made three two-tone runs, 256 to 266 s of CPU a trim as ktm.trim printed it; 449 % CPU. On 2 cores its CPU time needs at least 32 minutes, which has not been measured |
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-24, commit 1719d06 | 4197 s (4270 s with system) | 944 s | nothing else ran on the machine; the same sign-off values and verdicts as at 6fae0fb, both configurations SIGNOFF PASS; make test 392 passed |
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-24, commit 4dc3157, with the model bench's null and residual comparison | 3338 s (3396 s with system) | 699 s | nothing else ran on the machine; spec 14 of 14 in 450 s, faults 3 of 3 in 18 s, signoff/ktm_core.toml spec in 96 s; both configurations SIGNOFF PASS with the same sign-off values as doc/records/signoff_values.csv; make test 458 passed; CI printed its wall time as 699 s. The trims' 30 two-tone runs took 61.2 to 77.2 s of CPU each as ktm.trim printed it; the model bench's transistor two-tone runs at codes -16 and +15, which run side by side, printed 92.1 and 94.0 s at one corner; at the other two each printed 157 to 161 s, which also counts its neighbour's time, so the longest single run took about 94 s of CPU |
+| `.ci/run` in a clean clone with an empty HOME, 2026-12-24, commit 661c3c2 | 3230 s (3283 s with system) | 677 s | nothing else ran on the machine; both configurations SIGNOFF PASS; build/signoff/keitrimmixer/spec/values.csv equal to doc/records/signoff_values.csv row for row; the model bench printed the same nulls and residuals as at 4dc3157; make test 459 passed; CI printed its wall time as 677 s |
 
 In the run at commit fcf2329 the time from each run folder's creation to its last write, summed over
 a bench's folders, was 237 s for twotone, 94 s for gain and under 5 s for each of noise, power and
