@@ -4,7 +4,7 @@ CORNER ?= tt
 SAMPLE ?= 1
 PYTHON ?= python3
 
-.PHONY: setup typical trim floor selfmix convergence samples crossings test check clean \
+.PHONY: setup typical trim floor selfmix convergence tonesoff samples crossings test check clean \
   model model-codes transistor-codes model-samples model-blocker model-fault datasheet datasheet-check quadphase \
   logic flow cosim cosim-vvp
 
@@ -46,6 +46,14 @@ CROSSED ?= 0
 selfmix: setup $(EXTRACTED)
 	$(PYTHON) -m ktm.trim --deck benches/twotone.sp --corner $(CORNER) --nominal --set ckx=$(CROSSED) \
 	  --out build/trim/$(CORNER)_nominal_ck$(CROSSED) $(CORE_FLAG)
+
+# tonesoff: the two-tone bench with its tones off at codes -16, 0 and +15 at tt, slow and fast, drawn core, so
+# that the window reads the IF's settling tail alone, into doc/records/tonesoff_CORNER.csv
+tonesoff: setup $(EXTRACTED)
+	for corner in tt slow fast; do \
+	  $(PYTHON) -m ktm.settling --corner $$corner --core $(EXTRACTED) --jobs 3 \
+	    --out doc/records/tonesoff_$$corner.csv --run "$(RUN)" || exit 1; \
+	done
 
 # quadphase: the quad alone with the LO-frequency current at CS swept over its phase, at tt
 quadphase: setup $(EXTRACTED)

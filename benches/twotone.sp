@@ -3,7 +3,7 @@ keitrimmixer two-tone bench: IIP2, IIP3, RF-to-LO coupling, headroom
 .param code=0
 .param prf=-30 frf1=2.42e9 frf2=2.425e9 flo=2.4e9 plo=2 rsrc=100
 .param ph1=0 ph2=0 phlo=0 ck=1.3f ckx=0
-.param tset=60n twin=200n
+.param tset=220n twin=200n
 .include $ROOT/benches/mixer_fixture.inc
 .include $ROOT/benches/trim_word.inc
 
@@ -61,8 +61,10 @@ print rf_lo_coupling_db
 
 * TWO-TONE TRANSIENT
 * A 6 ps step with reltol 1e-4 holds the floor near +135 dBm, and 7 ps drops it to +84 dBm (numerical_floor.md).
-* GB and LB settle after start-up within 60 ns, so the window starts there.
-tran 10p 260n 0 6p
+* The IF DC still falls by a few uV after GB and LB have settled, and that tail reads as 5 MHz IM2 in
+* a window that opens at 60 ns (up to 1.9 uV at slow with the tones off). The window opens at 220 ns,
+* where it reads under 0.02 uV (doc/notes/settling_window.md).
+tran 10p 420n 0 6p
 linearize
 let vif = v(ifp) - v(ifn)
 set wr_singlescale
@@ -71,10 +73,10 @@ wrdata out.txt vif
 
 * HEADROOM OVER THE WINDOW
 let npts = length(time)
-let first = 6000
+let first = 22000
 let last = npts - 1
-if time[first] < 59.99e-9 | time[first] > 60.01e-9 | time[last] < 259.99e-9
-  echo "error: linearized time grid is not 10 ps from 0 to 260 ns"
+if time[first] < 219.99e-9 | time[first] > 220.01e-9 | time[last] < 419.99e-9
+  echo "error: linearized time grid is not 10 ps from 0 to 420 ns"
   quit 1
 end
 * the gate-source rise over the bias point is added to V_DSAT one for one, which overstates it
@@ -127,7 +129,7 @@ print gate_lo_v gate_lag_deg
 * mechanism is even. The measurement takes the half sum and half difference of the two records.
 alterparam lopol=-1
 reset
-tran 10p 260n 0 6p
+tran 10p 420n 0 6p
 linearize
 let vif = v(ifp) - v(ifn)
 wrdata out_lo_reversed.txt vif

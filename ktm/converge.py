@@ -16,34 +16,47 @@ from ktm.trimfit import check_code
 HELP = """\
 Convergence record of a two-tone bench setting on one mismatch sample at one code. Runs the deck as it
 is (base), with half its maximum step and reltol 1e-5 (fine), and over a second 200 ns window that
-starts at 260 ns (late). Prints the IM2 phasor of each and its change against the base run, which must
+starts where the deck's transient ends (late). Prints the IM2 phasor of each and its change against the base run, which must
 stay within 0.5 dB and 5 degrees."""
 
 LIMIT_DB = 0.5
 LIMIT_DEG = 5.0
-TRAN = re.compile(r"^tran 10p 260n 0 (\S+)$", re.MULTILINE)
+TRAN = re.compile(r"^tran 10p (\S+) 0 (\S+)$", re.MULTILINE)
+LATE_WINDOW = 200e-9  # s
 
 
 # DECK VARIANTS
 
-def variant(text, name):
-    steps = TRAN.findall(text)
-    if len(steps) != 2 or steps[0] != steps[1]:
-        found = ", ".join(f"'tran 10p 260n 0 {step}'" for step in steps) or "no 'tran 10p 260n 0 STEP'"
-        raise MeasureError(f"the deck holds {found}, {len(steps)} times, and the variants need one "
+def transient(text):
+    """Stop time and maximum step of the deck's two transients, which must be the same line."""
+    lines = TRAN.findall(text)
+    if len(lines) != 2 or lines[0] != lines[1]:
+        found = ", ".join(f"'tran 10p {stop} 0 {step}'" for stop, step in lines) or "no 'tran 10p STOP 0 STEP'"
+        raise MeasureError(f"the deck holds {found}, {len(lines)} times, and the variants need one "
                            f"such line in both passes")
-    step = steps[0]
+    try:
+        return parse_number(lines[0][0]), parse_number(lines[0][1])
+    except ValueError:
+        raise MeasureError(f"the deck's transient 'tran 10p {lines[0][0]} 0 {lines[0][1]}' is not numbers") from None
+
+
+def nanoseconds(value):
+    return f"{value * 1e9:g}n"
+
+
+def picoseconds(value):
+    return f"{value * 1e12:g}p"
+
+
+def variant(text, name):
+    stop, step = transient(text)
     if name == "base":
         return text
     if name == "fine":
-        try:
-            fine = f"{parse_number(step) / 2 * 1e12:g}p"
-        except ValueError:
-            raise MeasureError(f"the deck's maximum step {step} is not a number") from None
-        lines = TRAN.sub(f"tran 10p 260n 0 {fine}", text).splitlines()
+        lines = TRAN.sub(f"tran 10p {nanoseconds(stop)} 0 {picoseconds(step / 2)}", text).splitlines()
         return "\n".join(lines[:3] + [".option reltol=1e-5"] + lines[3:]) + "\n"
     if name == "late":
-        return TRAN.sub(f"tran 10p 460n 0 {step}", text)
+        return TRAN.sub(f"tran 10p {nanoseconds(stop + LATE_WINDOW)} 0 {picoseconds(step)}", text)
     raise MeasureError(f"no variant {name}")
 
 
@@ -55,7 +68,8 @@ def phase_change(first, second):
 
 def run_variant(name, template, code, setup, root, runner):
     if name == "late":
-        template = DeckTemplate(template.path, [("tset", "260n")])
+        stop, _ = transient(template.render(code, setup.header, setup.netlist, root))
+        template = DeckTemplate(template.path, [("tset", nanoseconds(stop))])
     folder = setup.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     for record in (RECORD, LO_REVERSED_RECORD, "ngspice.log"):

@@ -33,7 +33,7 @@ def test_fine_halves_the_step_and_tightens_reltol():
     assert lines[1:3] == [".include header.spice", ".include netlist.spice"]
 
 
-def test_late_runs_both_passes_to_440_ns():
+def test_late_runs_both_passes_200_ns_past_the_deck():
     text = variant(DECK, "late")
     assert text.count("tran 10p 460n 0 5p") == 2
 
@@ -55,3 +55,14 @@ def test_fine_follows_the_deck_step():
     text = variant(DECK.replace("0 5p", "0 6p"), "fine")
     assert text.count("tran 10p 260n 0 3p") == 2
     assert variant(DECK.replace("0 5p", "0 6p"), "late").count("tran 10p 460n 0 6p") == 2
+
+
+def test_late_follows_the_deck_stop_time():
+    deck = DECK.replace("tset=60n", "tset=220n").replace("tran 10p 260n", "tran 10p 420n")
+    assert variant(deck, "late").count("tran 10p 620n 0 5p") == 2
+    assert variant(deck, "fine").count("tran 10p 420n 0 2.5p") == 2
+
+
+def test_transient_that_is_not_numbers_fails():
+    with pytest.raises(MeasureError, match="not numbers"):
+        variant(DECK.replace("tran 10p 260n", "tran 10p 2x0n"), "late")

@@ -3,7 +3,7 @@ keitrimmixer model two-tone bench: IIP2 and IIP3 of the Verilog-A model
 .param code=0
 .param prf=-30 frf1=2.42e9 frf2=2.425e9 flo=2.4e9 plo=2 rsrc=100
 .param ph1=0 ph2=0 phlo=0 ck=1.3f ckx=0
-.param tset=60n twin=200n
+.param tset=220n twin=200n
 .include $ROOT/benches/mixer_fixture.inc
 .include $ROOT/benches/trim_word.inc
 
@@ -18,7 +18,7 @@ Vr2n r2n 0 dc 0 sin(0 {-vrf/2} {frf2} 0 0 {ph2})
 op
 let bias_gb_v = v(xdut.gb)
 print bias_gb_v
-tran 10p 260n 0 6p
+tran 10p 420n 0 6p
 linearize
 let vif = v(ifp) - v(ifn)
 set wr_singlescale
@@ -28,7 +28,7 @@ wrdata out.txt vif
 * the same run with the LO reversed, as in the transistor bench
 alterparam lopol=-1
 reset
-tran 10p 260n 0 6p
+tran 10p 420n 0 6p
 linearize
 let vif = v(ifp) - v(ifn)
 wrdata out_lo_reversed.txt vif

@@ -1,0 +1,121 @@
+import argparse
+import os
+import shlex
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ktm import MeasureError
+from ktm import phasor
+from ktm.coderuns import join_codes, parse_codes
+from ktm.post import LO_REVERSED_RECORD, RECORD, read_stimulus
+from ktm.records import core_name, read_wrdata, write_csv
+from ktm.trim import LIMITS, DeckTemplate, NgspiceRunner, check_run, child_cpu_seconds, corner_table, standalone
+
+HELP = """\
+Runs the transistor two-tone bench with its tones off (prf = -200 dBm) at a list of trim codes at one
+corner, without mismatch, JOBS runs side by side, each in its own folder WORK/code_+N. What the bench
+then reads as 5 MHz IM2 in the half sum of its two records is the IF's settling tail, not IM2. Writes
+one CSV row a code with that reading in the deck's window and in a window opening at 60 ns, and prints
+tonesoff_max_uv. Exits with status 3 when a code reads more than 0.05 uV in the deck's window."""
+
+DEFAULT_CODES = "-16,0,15"
+TONES_OFF_DBM = "-200"
+LIMIT_UV = 0.05
+EARLY_WINDOW = 60e-9  # s, where the window opened before the tail was found
+COLUMNS = ("code", "window_start_ns", "im2_re_uv", "im2_im_uv", "im2_abs_uv", "early_abs_uv")
+
+
+def reading(folder, deck):
+    """5 MHz phasor of the LO-even half sum in the deck's window and in the early window, in volts."""
+    stimulus = read_stimulus(deck, "twotone")
+    normal = read_wrdata(folder / RECORD)
+    reversed_ = read_wrdata(folder / LO_REVERSED_RECORD)
+    phasor.check_pair(normal, reversed_)
+    frequency = phasor.IM2.frequency(stimulus.frf1, stimulus.frf2, stimulus.flo)
+
+    def half_sum(tset):
+        return 0.5 * (phasor.tone(normal, frequency, tset, stimulus.twin)
+                      + phasor.tone(reversed_, frequency, tset, stimulus.twin))
+
+    return stimulus.tset, half_sum(stimulus.tset), half_sum(min(EARLY_WINDOW, stimulus.tset))
+
+
+def run_code(template, code, setup, root, runner):
+    folder = setup.workdir / f"code_{code:+d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in (RECORD, LO_REVERSED_RECORD, "ngspice.log"):
+        (folder / name).unlink(missing_ok=True)
+    deck = folder / "deck.sp"
+    deck.write_text(template.render(code, setup.header, setup.netlist, root))
+    print(f"ktm.settling: code {code:+d} in {folder}", file=sys.stderr)
+    status, log = runner(folder)
+    check_run(status, log, folder)
+    return reading(folder, deck)
+
+
+def row(code, tset, value, early):
+    return [str(code), f"{tset * 1e9:.0f}", f"{value.real * 1e6:.5f}", f"{value.imag * 1e6:.5f}",
+            f"{abs(value) * 1e6:.5f}", f"{abs(early) * 1e6:.5f}"]
+
+
+def main(argv=None, runner=None, environ=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ktm.settling", description=HELP)
+    parser.add_argument("--deck", default="benches/twotone.sp", help="two-tone deck, holding code=0 once")
+    parser.add_argument("--corner", required=True, help="corner of the limits")
+    parser.add_argument("--codes", default=DEFAULT_CODES, help=f"comma list of codes (default {DEFAULT_CODES})")
+    parser.add_argument("--core", metavar="NETLIST", help="ktm_core netlist (default the schematic)")
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--out", required=True, metavar="CSV")
+    parser.add_argument("--work", metavar="DIR", help="run folders (default build/settling/CORNER)")
+    parser.add_argument("--run", default="", help="words naming the run, such as the commit")
+    argv = join_codes(sys.argv[1:] if argv is None else argv)
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+    environ = dict(os.environ if environ is None else environ)
+    root = Path.cwd().resolve()
+    work = root / (args.work or f"build/settling/{args.corner}")
+    command = shlex.join(["python3", "-m", "ktm.settling", *argv])
+
+    try:
+        codes = parse_codes(args.codes)
+        corner_table(root, args.corner, LIMITS)
+        template = DeckTemplate(root / args.deck, [("prf", TONES_OFF_DBM)])
+        setup = standalone(environ, root, args.corner, None, work, LIMITS, args.core)
+        runner = runner or NgspiceRunner(dict(setup.environ, OMP_NUM_THREADS="1"), "ktm.settling")
+        start, before = time.monotonic(), child_cpu_seconds()
+
+        def one(code):
+            try:
+                return code, run_code(template, code, setup, root, runner), None
+            except (MeasureError, OSError) as error:
+                return code, None, error
+
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            outcomes = list(pool.map(one, codes))
+        failed = [f"code {code:+d}: {error}" for code, _, error in outcomes if error]
+        if failed:
+            raise MeasureError("; ".join(failed))
+        wall, cpu = time.monotonic() - start, child_cpu_seconds() - before
+        comments = [
+            f"Generated by {command}; transistor two-tone runs of {args.deck} with the tones off, no mismatch",
+            f"Corner {args.corner}, {core_name(args.core)}" + (f", {args.run}" if args.run else ""),
+            f"{cpu:.0f} s of CPU and {wall:.0f} s of wall time with {args.jobs} at a time",
+        ]
+        write_csv(root / args.out, comments, COLUMNS,
+                  [row(code, *figures) for code, figures, _ in outcomes])
+    except (MeasureError, OSError) as error:
+        print(f"ktm.settling: {error}", file=sys.stderr)
+        return 1
+
+    largest = max(abs(figures[1]) for _, figures, _ in outcomes) * 1e6
+    print(f"ktm.settling: wrote {args.out}, {cpu:.0f} s CPU, {wall:.0f} s wall", file=sys.stderr)
+    print(f"tonesoff_max_uv = {largest:.4f}")
+    print(f"tonesoff_early_max_uv = {max(abs(figures[2]) for _, figures, _ in outcomes) * 1e6:.4f}")
+    return 0 if largest <= LIMIT_UV else 3
+
+
+if __name__ == "__main__":
+    sys.exit(main())
