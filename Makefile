@@ -23,12 +23,17 @@ EXTRACTED := build/extracted/ktm_core_reduced.spice
 $(EXTRACTED): layout/ktm_core.py layout/reduce.py $(wildcard blocks/*.spice)
 	$(MAKE) extracted
 
+# ktm_bias runs from Magic's netlist of its layout, which is small enough to simulate as it stands
+BIAS_EXTRACTED := build/extracted/ktm_bias.spice
+$(BIAS_EXTRACTED): layout/ktm_bias.py layout/ktm_core.py blocks/ktm_bias.spice signoff/ktm_bias.toml
+	$(MAKE) extracted-bias
+
 # CORE: the ktm_core netlist of the standalone trim runs (CORE= for the schematic's blocks/ktm_core.spice)
 CORE ?= $(EXTRACTED)
 CORE_FLAG = $(if $(CORE),--core $(CORE))
 
 # MAIN JOB: gain, IIP2 and IIP3 at tt, on the drawn core
-typical: setup $(EXTRACTED)
+typical: setup $(EXTRACTED) $(BIAS_EXTRACTED)
 	signoff sim $(CONFIG) gain --corner tt --out build/typical/gain
 	signoff sim $(CONFIG) twotone --corner tt --out build/typical/twotone
 
@@ -56,7 +61,7 @@ tonesoff: setup $(EXTRACTED)
 	done
 
 # quadphase: the quad alone with the LO-frequency current at CS swept over its phase, at tt
-quadphase: setup $(EXTRACTED)
+quadphase: setup $(EXTRACTED) $(BIAS_EXTRACTED)
 	signoff sim $(CONFIG) quad_leak --corner tt --samples 0 --at phl=0,30,60,90,120,150,180,210,240,270,300,330 \
 	  -j $(JOBS) --out build/quadphase
 
@@ -140,7 +145,7 @@ $(COSIM_VVP): rtl/ktm_trim_reg.sv benches/logic/ktm_trim_reg_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s ktm_trim_reg_cosim -o $@ $^
 
-cosim: setup $(EXTRACTED) $(COSIM_VVP)
+cosim: setup $(EXTRACTED) $(BIAS_EXTRACTED) $(COSIM_VVP)
 	signoff sim $(CONFIG) cosim --corner $(CORNER) --samples 0 --out build/cosim_$(CORNER)
 
 # TESTS
@@ -156,7 +161,7 @@ datasheet-check: setup
 	$(PYTHON) -m ktm.datasheet --check
 
 # SIGN-OFF
-check: setup $(EXTRACTED) $(COSIM_VVP)
+check: setup $(EXTRACTED) $(BIAS_EXTRACTED) $(COSIM_VVP)
 	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
@@ -173,10 +178,22 @@ layout: setup
 	done
 
 # extracted: Magic's flat netlist, then fingers merged and small couplings lumped for the benches
-extracted: layout
+extracted: layout $(BIAS_EXTRACTED)
 	signoff extract signoff/ktm_core.toml
 	$(PYTHON) layout/reduce.py build/extracted/ktm_core.spice build/extracted/ktm_core_reduced.spice
 
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py \
 	  -rd gds=build/gds/ktm_core.gds -rd png=doc/layout.png
+
+# LAYOUT OF KTM_BIAS
+.PHONY: layout-bias layout-bias-png extracted-bias
+layout-bias: setup
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/ktm_bias.py --out build/gds/ktm_bias.gds
+
+extracted-bias: layout-bias
+	signoff extract signoff/ktm_bias.toml
+
+layout-bias-png: layout-bias
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py \
+	  -rd gds=build/gds/ktm_bias.gds -rd png=doc/bias_layout.png

@@ -65,9 +65,9 @@ def number(value):
 
 
 class Drawing:
-    def __init__(self, cache):
-        self.library = gdstk.Library("ktm_core", unit=1e-6, precision=1e-9)
-        self.top = self.library.new_cell("ktm_core")
+    def __init__(self, cache, name="ktm_core"):
+        self.library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        self.top = self.library.new_cell(name)
         self.cache = cache
         self.cells = {}
 
