@@ -74,8 +74,11 @@ first table in the next section is from the former 5 ps setting, and the second 
 ## Convergence
 
 `make convergence CODE=N` runs one mismatch sample at one code three times: as the bench stands
-(base), with a 2.5 ps maximum step and reltol 1e-5 (fine), and over a second window from 260 to
-460 ns (late). The IM2 phasor must hold within 0.5 dB and 5 degrees.
+(base), with half its maximum step and reltol 1e-5 (fine), and over a second 200 ns window that
+starts where the deck's transient ends (late). The IM2 phasor must hold within 0.5 dB and 5 degrees.
+The tables below were made with the window at 60 to 260 ns and the late one at 260 to 460 ns. The
+window now opens at 220 ns (settling_window.md), and the run on the settled bench is at the end of
+this section.
 
 Both runs are mismatch sample 1 at tt on the schematic.
 
@@ -123,3 +126,10 @@ core over the first window is therefore shown, and the pending row is closed.
 
 The first convergence run, with a 40 ns settle, failed on its second window and led to the GB fix in
 gb_settling.md.
+
+On the settled bench (window 220 to 420 ns, late window 420 to 620 ns), `make convergence CORNER=tt
+SAMPLE=1 CODE=15` at cf3400a on the reduced extraction converged: base -94.948 dB, -179.50 deg (IIP2
++44.88 dBm); fine +0.239 dB, -0.04 deg; late -0.005 dB, -0.005 deg. The late window, which read -0.365
+dB from the first window at 60 ns, now repeats it within 0.01 dB, so the tail of settling_window.md is
+gone from the window. It took 609 s of user CPU: 134 s for the base run, 269 s for the fine one and
+the rest for the late one, with up to six other runs on the machine.
