@@ -273,3 +273,15 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        model`` at cb2596d: null -103.8, -71.2 and -29.2 against +1.24, -4.65 and +4.49, residual
        +64.58, +63.24 and +106.36 against +69.95, +67.24 and +74.03 dBm, so the comparison misses
        and stays with model_trim_lever in signoff/pending.
+   * - R33
+     - The two-tone window opened at 60 ns while the IF DC was still settling. With the tones off the
+       bench read 0.47 to 1.17 uV of 5 MHz IM2 at tt and up to 1.91 uV at slow, about a code of the
+       trim.
+     - the null to a code, IIP2 readings above +65 dBm, the blocker sweep
+     - The window opens at 220 ns and both transients run to 420 ns, in the transistor bench and in
+       the model's. A fitted exponential tail did not remove it (``doc/notes/settling_window.md``).
+       ``make convergence`` takes its late window from the deck's stop time.
+     - ``make tonesoff`` at e08e76d on the drawn core: at most 0.0064, 0.0193 and 0.0020 uV at tt,
+       slow and fast over codes -16, 0 and +15 (doc/records/tonesoff_*.csv). ``make convergence
+       CORNER=tt SAMPLE=1 CODE=15`` at cf3400a: late window -0.005 dB, -0.005 deg. ``make
+       transistor-codes`` and the sign-off snapshot were rerun on the settled bench.
