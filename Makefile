@@ -5,7 +5,7 @@ SAMPLE ?= 1
 PYTHON ?= python3
 
 .PHONY: setup typical trim floor selfmix convergence tonesoff samples crossings test check clean \
-  model model-codes transistor-codes model-samples model-blocker model-fault datasheet datasheet-check quadphase \
+  model model-codes transistor-codes model-samples model-blocker model-yield model-fault datasheet datasheet-check quadphase \
   logic flow cosim cosim-vvp
 
 include sizing/Makefile.inc
@@ -119,6 +119,14 @@ model-samples: setup $(EXTRACTED)
 model-blocker: setup $(EXTRACTED)
 	$(PYTHON) -m ktm.modelrecords blocker --corner tt --core $(EXTRACTED) --jobs $(JOBS) \
 	  --out doc/records/model_blocker_tt.csv --run "$(RUN)"
+
+# model-yield: the model's trim of samples 1 to 200 at tt and 1 to 100 at slow, drawn core, with the transistor
+# trims of the three worst samples at each corner beside it
+model-yield: setup $(EXTRACTED)
+	$(PYTHON) -m ktm.modelrecords yield --corner tt --samples 200 --core $(EXTRACTED) --jobs $(JOBS) \
+	  --out doc/records/model_yield_tt.csv --run "$(RUN)"
+	$(PYTHON) -m ktm.modelrecords yield --corner slow --samples 100 --core $(EXTRACTED) --jobs $(JOBS) \
+	  --out doc/records/model_yield_slow.csv --run "$(RUN)"
 
 # model-fault: the model fitted on a copy with the planted GB-diode fault, to show what it moves
 model-fault: setup $(EXTRACTED)

@@ -139,6 +139,7 @@ On a fresh machine, these two commands do all the set-up:
 | `make model` | fits the model at tt, slow and fast on the drawn core and compares its gain, into doc/records/model_fit_*.csv |
 | `make model-codes`, `make model-samples`, `make model-blocker` | the model's IIP2 over the 64 codes, its trim of the mismatch samples and its IIP2 against tone power, into doc/records/ |
 | `make transistor-codes` | transistor two-tone runs at codes -32, -16, 0, +15 and +31 at tt and slow on the drawn core without mismatch, into doc/records/transistor_codes_*.csv, and the fit's null and residual printed |
+| `make model-yield` | the model's trim of 200 mismatch samples at tt and 100 at slow, its share at +50 dBm or more, its share clipped and its code histogram, with the transistor trims of the three worst samples, into doc/records/model_yield_*.csv |
 | `make model-fault` | the model fitted on a copy with the planted GB-diode fault |
 | `make logic` | the trim register's testbench and reset test in Icarus, on the RTL and on gates |
 | `make flow` | the stock OpenROAD flow on the trim register, then its slack at slow and fast |
