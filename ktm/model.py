@@ -5,7 +5,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +13,7 @@ import numpy as np
 from ktm import MeasureError
 from ktm import intercept
 from ktm import phasor
+from ktm import switchlaw
 from ktm import trimfit
 from ktm.post import RECORD, gain, read_stimulus, read_twotone, window_mean
 from ktm.records import read_columns, read_figure, read_wrdata
@@ -41,6 +42,9 @@ QUAD_TOLERANCE = 1e-3  # conversion efficiency, relative
 QUAD_ITERATIONS = 8
 LO_FIT_TOLERANCE = 0.05  # of the LO across R_lo, that the fitted network may leave unexplained
 LO_POINT_PASSES = 3
+GATE_TOLERANCE = 0.005  # of the gate LO, between model and transistors, before C_g is refitted
+GATE_PASSES = 2
+SWITCH_LAWS = ("charge", "plain")
 
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 
@@ -48,18 +52,21 @@ HELP = """\
 Fits the Verilog-A model of keitrimmixer (model/keitrimmixer.va) from block runs at one corner and
 compares its conversion gain with the transistors'. The block runs are: the whole mixer's operating
 point, an AC run of ktm_gm through the source with CS held, DC sweeps of ktm_pair and of each switch of
-ktm_switches, ktm_load over its 64 codes (the trimspan deck), and an LO-driven transient of ktm_quad
-with a current tone at CSP and CSN, whose LO phasors give C_lo, R_lo and the gate capacitance and
-against which the switches' own CS capacitance is fitted. The capacitances of CSP, CSN, IFP and IFN
-are summed from the ktm_core netlist, and on a flat (extracted) netlist the block runs leave out the
-blocks' estimated wire loads. The transistor gain bench (benches/gain.sp) and the same deck on the
-model run in the same command, and so do the transistor and model two-tone runs at the trim's fit codes,
-from which the mismatch-free null and residual of both are taken as the trim takes them. Prints
-gain_err_db, the model's gain_db, transistor_gain_db, the model's iip3_dbm and its iip2 at the fit
-codes, null_code and residual_dbm of the model beside transistor_null_code and transistor_residual_dbm,
-their differences null_err_codes and residual_err_db, and the fitted parameters. Under signoff the
-SIGNOFF_* variables give the header, netlist and folder; standalone, --corner with --sample or
---nominal builds them as ktm.trim does, into build/model/."""
+ktm_switches, ktm_load over its 64 codes (the trimspan deck), an LO-driven transient of ktm_quad with a
+current tone at CSP and CSN, whose LO phasors give C_lo, R_lo and the gate capacitance and against
+which the switches' own CS capacitance is fitted, and, for the charge-based switch law, a sweep of one
+switch over gate and drain at three source voltages with its gate capacitance
+(benches/model/switch_2d.sp). --switch-law plain fits the EKV channel of the LO-off sweep instead. The
+capacitances of CSP, CSN, IFP and IFN are summed from the ktm_core netlist, and on a flat (extracted)
+netlist the block runs leave out the blocks' estimated wire loads. The transistor gain bench
+(benches/gain.sp) and the same deck on the model run in the same command, and so do the transistor and
+model two-tone runs at the trim's fit codes, from which the mismatch-free null and residual of both are
+taken as the trim takes them. Prints gain_err_db, the model's gain_db, transistor_gain_db, the model's
+iip3_dbm and its iip2 at the fit codes, null_code and residual_dbm of the model beside
+transistor_null_code and transistor_residual_dbm, their differences null_err_codes and residual_err_db,
+the slopes of both IM2 lines (lever_nv_per_code and transistor_lever_nv_per_code), and the fitted
+parameters. Under signoff the SIGNOFF_* variables give the header, netlist and folder; standalone,
+--corner with --sample or --nominal builds them as ktm.trim does, into build/model/."""
 
 
 # DECKS
@@ -497,7 +504,9 @@ def fit_gate_capacitance(c_lo, r_lo, c_rlo, r_lb, gate_ratio, frequency=LO_FREQU
     return c_g
 
 
-def fit(sim, root, corner, temperature, osdi):
+def fit(sim, root, corner, temperature, osdi, switch_law="charge"):
+    if switch_law not in SWITCH_LAWS:
+        raise MeasureError(f"switch law {switch_law!r} is not one of {', '.join(SWITCH_LAWS)}")
     model = Model(corner)
     figures = []
     ut = BOLTZMANN_OVER_Q * (temperature + 273.15)
@@ -579,13 +588,32 @@ def fit(sim, root, corner, temperature, osdi):
     eta, vcs_final = quad.conversion, quad.vcs_mean
     r_lb = gm_ac["r_g_ohm"]  # the same rppd as R_g
     c_lo, r_lo, c_rlo = fit_lo_network(quad, r_lb)
-    c_g = fit_gate_capacitance(c_lo, r_lo, c_rlo, r_lb, quad.gate_ratio)
-    model.quad = {"c_lo": c_lo, "r_lo": r_lo, "c_rlo": c_rlo, "c_g": c_g, "r_lb": r_lb, "i_spec": ispec,
+    c_gate = fit_gate_capacitance(c_lo, r_lo, c_rlo, r_lb, quad.gate_ratio)
+    model.quad = {"c_lo": c_lo, "r_lo": r_lo, "c_rlo": c_rlo, "c_g": c_gate, "r_lb": r_lb, "i_spec": ispec,
                   "n_slope": slope, "vt3": thresholds["m3"], "vt4": thresholds["m4"], "vt5": thresholds["m5"],
                   "vt6": thresholds["m6"], "c_sw": 0.0}
-    c_sw, quad_model = fit_switch_capacitance(sim, model, values, eta, osdi)
+    law_figures = []
+    if switch_law == "charge":
+        switches, law_figures = charge_switches(sim, folder, vcs_lo, vif_lo, point, currents, ut)
+        model.quad.update(switches)
+        model.quad["c_g"] = c_gate - model.quad.pop("c_channel")
+        if model.quad["c_g"] < 0:
+            raise MeasureError(f"the switch channels carry more than the gate network's {c_gate * 1e15:.4g} fF")
+
+    # The gate network's C_g holds the channels' share at the LO fundamental only, so a model gate LO
+    # that still misses the transistors' moves the linear C_g by the difference and refits c_sw.
+    for gate_pass in range(GATE_PASSES):
+        c_sw, quad_model = fit_switch_capacitance(sim, model, values, eta, osdi, f"quad_model_{gate_pass}")
+        model.quad["c_sw"] = c_sw
+        if abs(quad_model.gate_ratio / quad.gate_ratio - 1) < GATE_TOLERANCE or gate_pass == GATE_PASSES - 1:
+            break
+        model.quad["c_g"] += c_gate - fit_gate_capacitance(c_lo, r_lo, c_rlo, r_lb, quad_model.gate_ratio)
+        if model.quad["c_g"] < 0:
+            raise MeasureError("the model's gate LO needs a negative linear gate capacitance")
     eta_model = quad_model.conversion
-    model.quad["c_sw"] = c_sw
+    c_g = model.quad["c_g"]
+    slope, ispec = model.quad["n_slope"], model.quad["i_spec"]
+    thresholds = {name: model.quad[f"vt{name[1]}"] for name in thresholds}
 
     figures += [
         ("g1_ms", g1 * 1e3), ("g2_ma_per_v2", (terms["p"]["g2"] + terms["n"]["g2"]) / 2 * 1e3),
@@ -598,7 +626,8 @@ def fit(sim, root, corner, temperature, osdi):
         ("c_out_ff", model.gm["c_out"] * 1e15), ("c_cs_wire_ff", c_cs_wire * 1e15),
         ("core_capacitors", len(model.capacitors)), ("c_left_out_ff", left_out * 1e15),
         ("c_if_wire_ff", c_if_wire * 1e15), ("c_lo_pf", c_lo * 1e12), ("r_lo_ohm", r_lo),
-        ("c_rlo_ff", c_rlo * 1e15), ("c_g_ff", c_g * 1e15), ("lo_gate_ratio", quad.gate_ratio),
+        ("c_rlo_ff", c_rlo * 1e15), ("c_g_ff", c_g * 1e15), ("c_gate_ff", c_gate * 1e15),
+        ("lo_gate_ratio", quad.gate_ratio),
         ("lo_gate_ratio_model", quad_model.gate_ratio), ("lo_gate_phase_deg", quad.gate_phase_deg),
         ("lo_gate_phase_model_deg", quad_model.gate_phase_deg),
         ("switch_ispec_ma", ispec * 1e3), ("switch_slope", slope),
@@ -607,8 +636,51 @@ def fit(sim, root, corner, temperature, osdi):
         ("rl_ohm", rl), ("trim_lin_pct", lin * 100), ("trim_cub_ppm", cub * 1e6), ("dr0_pct", dr0 * 100),
         ("load_fit_err_pct", load_misfit * 100), ("vcs_v", point["vcs_v"]), ("vcs_lo_v", vcs_lo),
         ("vcs_lo_shift_mv", (vcs_final - vcs_lo) * 1e3), ("vif_v", point["vif_v"]), ("vif_lo_v", vif_lo),
-    ]
+    ] + law_figures
     return Fit(model, figures, eta, eta_model)
+
+
+def charge_switches(sim, quad_folder, vcs, vif, point, currents, ut):
+    """The charge-based switch law from the 2D sweep of M3 with the source at the CS voltage that the
+    LO sets, thresholds of M4 to M6 offset from M3's by the LO-off sweeps, and the capacitance that the
+    channels and overlaps of one gate's two switches show the LO fundamental (c_channel)."""
+    waves = read_columns(quad_folder / "quad_out.txt", ("vglp", "vcs"))
+    start = int(round(QUAD_SETTLE / waves["vglp"].step))
+    region = switchlaw.visited(waves["vglp"].values[start:], waves["vcs"].values[start:], vif)
+    folder, _ = sim.run("switch_2d", DECKS / "switch_2d.sp", {"vcs": vcs},
+                        records=switchlaw.DC_RECORDS + (switchlaw.CAP_RECORD,))
+    sweeps = switchlaw.read_sweeps(folder)
+    law, log_error, gds_error = switchlaw.fit_law(sweeps, region, ut)
+    charge, cap_error = switchlaw.fit_charge(law, switchlaw.read_capacitance(folder), vcs, ut, region)
+
+    # Each switch's offset from M3 in the LO-off sweeps, at that sweep's own source and drain
+    offsets = {}
+    threshold_error = 0.0
+    for name, (gate, current) in currents.items():
+        offsets[name], error = switchlaw.fit_threshold(law, gate, current, point["vcs_v"], point["vif_v"], ut)
+        threshold_error = max(threshold_error, error)
+    thresholds = {name: law.vt + offsets[name] - offsets["m3"] for name in offsets}
+
+    # The CS nodes ripple alike at twice the LO, so CSP's waveform stands for both sources
+    def fundamental(samples):
+        return phasor.tone(replace(waves["vglp"], values=samples), LO_FREQUENCY, QUAD_SETTLE, QUAD_WINDOW)
+
+    c_lo_switch, c_lo_loss = switchlaw.lo_capacitance(law, charge, waves["vglp"].values, waves["vcs"].values,
+                                                      vif, ut, fundamental)
+    switches = {"i_spec": law.ispec, "n_slope": law.slope, "sigma": law.sigma, "lambda": law.lam,
+                "theta": law.theta, "c_ch": charge.c_ch, "c_ov": charge.c_ov,
+                **{f"vt{name[1]}": value for name, value in thresholds.items()},
+                "c_channel": 2 * c_lo_switch}
+    figures = [
+        ("switch_sigma", law.sigma), ("switch_lambda_per_v", law.lam), ("switch_log_err_2d", log_error),
+        ("switch_gds_err_pct", gds_error * 100), ("switch_cap_err_ff", cap_error * 1e15),
+        ("switch_vt_offset_err", threshold_error), ("c_ch_ff", charge.c_ch * 1e15),
+        ("c_ov_ff", charge.c_ov * 1e15), ("c_gb_ff", charge.c_gb * 1e15),
+        ("c_channel_ff", 2 * c_lo_switch * 1e15), ("c_channel_loss_ff", 2 * c_lo_loss * 1e15),
+        ("lo_gate_min_v", region.gate[0]), ("lo_gate_max_v", region.gate[1]),
+        ("lo_vds_min_v", region.drain[0]), ("lo_vds_max_v", region.drain[1]),
+    ]
+    return switches, figures
 
 
 def transconductor(sim, gb, vcs):
@@ -633,15 +705,15 @@ def quad_values(gm_ac, point, vcs, vif, c_cs_wire):
             "c_cs": gm_ac["c_out_f"] + c_cs_wire, "g_out": max(gm_ac["g_out_s"], 1e-9)}
 
 
-def fit_switch_capacitance(sim, model, values, target, osdi):
+def fit_switch_capacitance(sim, model, values, target, osdi, name="quad_model"):
     """c_sw at which the model's quad converts as the transistors' does, by secant on its log, and its run."""
 
     runs = {}
 
     def efficiency(c_sw, step):
-        netlist = sim.workdir / f"model_quad_{step}.spice"
+        netlist = sim.workdir / f"{name}_{step}.spice"
         netlist.write_text(model.netlist({"c_sw": c_sw}))
-        folder, _ = sim.run(f"quad_model_{step}", DECKS / "quad_conv.sp", values, netlist=netlist,
+        folder, _ = sim.run(f"{name}_{step}", DECKS / "quad_conv.sp", values, netlist=netlist,
                             osdi=osdi, records=("quad_out.txt",))
         runs[c_sw] = quad_conversion(folder)
         return runs[c_sw].conversion
@@ -697,11 +769,12 @@ def compare(sim, root, fitted, osdi, codes=FIT_CODES):
     figures = [("gain_err_db", abs(model - transistor)), ("gain_db", model), ("transistor_gain_db", transistor)]
     figures += [("iip3_dbm", model_runs[0].iip3_dbm), ("iip2_fit_lo_dbm", model_runs[0].iip2_dbm),
                 ("iip2_fit_hi_dbm", model_runs[1].iip2_dbm)]
-    own = null_and_residual(codes, model_runs)
-    theirs = null_and_residual(codes, transistor_runs)
-    figures += [("null_code", own[0]), ("residual_dbm", own[1]),
-                ("transistor_null_code", theirs[0]), ("transistor_residual_dbm", theirs[1]),
-                ("null_err_codes", abs(own[0] - theirs[0])), ("residual_err_db", abs(own[1] - theirs[1]))]
+    own = intercept.trim_line(codes, model_runs)
+    theirs = intercept.trim_line(codes, transistor_runs)
+    figures += [("null_code", own[1]), ("residual_dbm", own[2]),
+                ("transistor_null_code", theirs[1]), ("transistor_residual_dbm", theirs[2]),
+                ("null_err_codes", abs(own[1] - theirs[1])), ("residual_err_db", abs(own[2] - theirs[2])),
+                ("lever_nv_per_code", abs(own[0].b) * 1e9), ("transistor_lever_nv_per_code", abs(theirs[0].b) * 1e9)]
     return figures
 
 
@@ -744,6 +817,8 @@ def main(argv=None, environ=None):
     parser.add_argument("--out", metavar="DIR", help="standalone run folder")
     parser.add_argument("--record", metavar="CSV", help="also write the figures to this CSV, named as a record")
     parser.add_argument("--run", default="", help="words naming the run in the record, such as the commit")
+    parser.add_argument("--switch-law", choices=SWITCH_LAWS, default="charge",
+                        help="charge-based switch law from the 2D sweep (default) or the plain EKV channel")
     args = parser.parse_args(argv)
     if (args.corner is None) != (args.sample is None and not args.nominal):
         if args.corner is None:
@@ -771,7 +846,7 @@ def main(argv=None, environ=None):
             name = environ.get("SIGNOFF_CORNER", "signoff")
         osdi = compile_model(root, setup.workdir)
         sim = Simulator(root, setup.header, setup.netlist, setup.workdir, NgspiceRunner(setup.environ, "ktm.model"))
-        fitted = fit(sim, root, name, temperature, osdi)
+        fitted = fit(sim, root, name, temperature, osdi, args.switch_law)
         figures = compare(sim, root, fitted, osdi) + fitted.figures
     except (MeasureError, OSError, ValueError) as error:
         print(f"ktm.model: {error}", file=sys.stderr)

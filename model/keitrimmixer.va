@@ -75,16 +75,13 @@ endmodule
 // SWITCHING QUAD
 // Each LO side: C_lo, then R_lo into the gates, which sit on C_g. R_lb biases the node between C_lo
 // and R_lo from LB, and c_rlo is the rppd's own capacitance there. R_lo lags the gate LO behind the
-// port. The node between C_lo and R_lo is a port, so the drawn capacitors of that net can be placed on it. Each switch is an
-// EKV channel, I = i_spec (F((vp - vs)/Ut) - F((vp - vd)/Ut)) with F(x) = ln^2(1 + e^(x/2)) and
-// vp = (vg - vt)/n, so commutation, the CS node's swing at twice the LO and triode near the LO
-// peaks follow from the node voltages. c_sw is the switches' own capacitance at each CS node.
-// Steering against the tail current: with both switches of a pair saturated, i_tail = I3 + I4 sets
-// vs through i_tail = i_spec (F3 + F4), and the P share is I3 / i_tail = F3 / (F3 + F4), with
-// Fk = F((vpk - vs)/Ut). A current at CSP at the LO frequency moves vs, and with it the share, at its
-// own phase. The law has no drain term, so the switches' output conductance (gds/gm 0.09 to 0.19 in
-// the transistors at V_CS 0.40 V) is missing; doc/notes/model.md gives the split and model_trim_lever
-// in signoff/pending keeps it open.
+// port. The node between C_lo and R_lo is a port, so the drawn capacitors of that net can be placed on
+// it. c_sw is the switches' own capacitance at each CS node.
+// Each switch is a charge-based EKV channel, so commutation, the CS node's swing at twice the LO,
+// triode near the LO peaks and the output conductance follow from the node voltages. Its inversion
+// charge is split between source and drain by Ward-Dutton, and the gate holds 1/n of it, so C_gs and
+// C_gd follow the LO. The rest of the gate capacitance, to bulk, is linear and stays in C_g. With
+// sigma, lambda, theta, c_ch and c_ov at zero the law is the plain EKV channel of the LO-off fit.
 module ktm_quad_va(lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss);
   inout lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss;
   electrical lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss;
@@ -100,6 +97,11 @@ module ktm_quad_va(lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss);
   parameter real vt4 = 0.4;
   parameter real vt5 = 0.4;
   parameter real vt6 = 0.4;
+  parameter real sigma = 0.0;                    // drain term of the pinch-off voltage (DIBL)
+  parameter real lambda = 0.0;                   // 1/V, drain term of the current, below zero for velocity saturation
+  parameter real theta = 0.0 from [0:inf);       // mobility loss with inversion
+  parameter real c_ch = 0.0 from [0:inf);        // gate to channel in strong inversion, each switch
+  parameter real c_ov = 0.0 from [0:inf);        // overlap to source and to drain, each
   parameter real c_sw = 0.1e-12 from [0:inf);    // switch capacitance at each CS node
 
   real ut;
@@ -115,14 +117,53 @@ module ktm_quad_va(lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss);
     end
   endfunction
 
-  analog function real channel;
-    input vg, vs, vd, vt, ispec, n, ut;
-    real vg, vs, vd, vt, ispec, n, ut, vp, f, r;
+  // q = (sqrt(1 + 4 i) - 1)/2, written so that it keeps its digits at small i
+  analog function real inversion;
+    input i;
+    real i;
     begin
-      vp = (vg - vt)/n;
+      inversion = 2*i/(sqrt(1 + 4*i) + 1);
+    end
+  endfunction
+
+  // I = i_spec (i_f - i_r)(1 + lambda (vd - vs)) / (1 + theta (q_f + q_r))
+  analog function real channel;
+    input vg, vs, vd, vt, ispec, n, sigma, lambda, theta, ut;
+    real vg, vs, vd, vt, ispec, n, sigma, lambda, theta, ut, vp, f, r, i_f, i_r;
+    begin
+      vp = (vg - vt + sigma*(vd - vs))/n;        // vp = (vg - vt + sigma (vd - vs))/n
       f = softplus((vp - vs)/(2*ut));
       r = softplus((vp - vd)/(2*ut));
-      channel = ispec*(f*f - r*r);
+      i_f = f*f;                                 // i_f = F((vp - vs)/Ut), F(x) = ln^2(1 + e^(x/2))
+      i_r = r*r;                                 // i_r = F((vp - vd)/Ut)
+      channel = ispec*(i_f - i_r)*(1 + lambda*(vd - vs))/(1 + theta*(inversion(i_f) + inversion(i_r)));
+    end
+  endfunction
+
+  // Charge per farad of c_ch: part 0 is the gate's Q_c/n, 1 the source's Q_s and 2 the drain's Q_d,
+  // with x = q + 1/2 for the forward and reverse charges:
+  //   Q_c = n Ut (4/3 (x_f^2 + x_f x_r + x_r^2)/(x_f + x_r) - 1)
+  //   Q_s = n Ut (4/15 (3 x_f^3 + 6 x_f^2 x_r + 4 x_f x_r^2 + 2 x_r^3)/(x_f + x_r)^2 - 1/2)
+  //   Q_d = Q_c - Q_s
+  analog function real charge;
+    input part, vg, vs, vd, vt, n, sigma, ut;
+    integer part;
+    real vg, vs, vd, vt, n, sigma, ut, vp, f, r, x_f, x_r, total, source;
+    begin
+      vp = (vg - vt + sigma*(vd - vs))/n;
+      f = softplus((vp - vs)/(2*ut));
+      r = softplus((vp - vd)/(2*ut));
+      x_f = inversion(f*f) + 0.5;
+      x_r = inversion(r*r) + 0.5;
+      total = n*ut*(4.0/3*(x_f*x_f + x_f*x_r + x_r*x_r)/(x_f + x_r) - 1);
+      source = n*ut*(4.0/15*(3*x_f*x_f*x_f + 6*x_f*x_f*x_r + 4*x_f*x_r*x_r + 2*x_r*x_r*x_r)
+               /((x_f + x_r)*(x_f + x_r)) - 0.5);
+      if (part == 0)
+        charge = total/n;
+      else if (part == 1)
+        charge = source;
+      else
+        charge = total - source;
     end
   endfunction
 
@@ -138,13 +179,38 @@ module ktm_quad_va(lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss);
     I(gln, vss) <+ c_g*ddt(V(gln, vss));
     I(lcp, lb) <+ V(lcp, lb)/r_lb;
     I(lcn, lb) <+ V(lcn, lb)/r_lb;
-
-    I(ifp, csp) <+ channel(V(glp, vss), V(csp, vss), V(ifp, vss), vt3, i_spec, n_slope, ut);
-    I(ifn, csp) <+ channel(V(gln, vss), V(csp, vss), V(ifn, vss), vt4, i_spec, n_slope, ut);
-    I(ifp, csn) <+ channel(V(gln, vss), V(csn, vss), V(ifp, vss), vt5, i_spec, n_slope, ut);
-    I(ifn, csn) <+ channel(V(glp, vss), V(csn, vss), V(ifn, vss), vt6, i_spec, n_slope, ut);
     I(csp, vss) <+ c_sw*ddt(V(csp, vss));
     I(csn, vss) <+ c_sw*ddt(V(csn, vss));
+
+    // channel currents
+    I(ifp, csp) <+ channel(V(glp, vss), V(csp, vss), V(ifp, vss), vt3, i_spec, n_slope, sigma, lambda, theta, ut);
+    I(ifn, csp) <+ channel(V(gln, vss), V(csp, vss), V(ifn, vss), vt4, i_spec, n_slope, sigma, lambda, theta, ut);
+    I(ifp, csn) <+ channel(V(gln, vss), V(csn, vss), V(ifp, vss), vt5, i_spec, n_slope, sigma, lambda, theta, ut);
+    I(ifn, csn) <+ channel(V(glp, vss), V(csn, vss), V(ifn, vss), vt6, i_spec, n_slope, sigma, lambda, theta, ut);
+
+    // channel charges: gate +c_ch Q_c/n, source -c_ch Q_s, drain -c_ch Q_d, bulk the rest
+    I(glp, vss) <+ c_ch*ddt(charge(0, V(glp, vss), V(csp, vss), V(ifp, vss), vt3, n_slope, sigma, ut)
+                           + charge(0, V(glp, vss), V(csn, vss), V(ifn, vss), vt6, n_slope, sigma, ut));
+    I(gln, vss) <+ c_ch*ddt(charge(0, V(gln, vss), V(csp, vss), V(ifn, vss), vt4, n_slope, sigma, ut)
+                           + charge(0, V(gln, vss), V(csn, vss), V(ifp, vss), vt5, n_slope, sigma, ut));
+    I(csp, vss) <+ -c_ch*ddt(charge(1, V(glp, vss), V(csp, vss), V(ifp, vss), vt3, n_slope, sigma, ut)
+                            + charge(1, V(gln, vss), V(csp, vss), V(ifn, vss), vt4, n_slope, sigma, ut));
+    I(csn, vss) <+ -c_ch*ddt(charge(1, V(gln, vss), V(csn, vss), V(ifp, vss), vt5, n_slope, sigma, ut)
+                            + charge(1, V(glp, vss), V(csn, vss), V(ifn, vss), vt6, n_slope, sigma, ut));
+    I(ifp, vss) <+ -c_ch*ddt(charge(2, V(glp, vss), V(csp, vss), V(ifp, vss), vt3, n_slope, sigma, ut)
+                            + charge(2, V(gln, vss), V(csn, vss), V(ifp, vss), vt5, n_slope, sigma, ut));
+    I(ifn, vss) <+ -c_ch*ddt(charge(2, V(gln, vss), V(csp, vss), V(ifn, vss), vt4, n_slope, sigma, ut)
+                            + charge(2, V(glp, vss), V(csn, vss), V(ifn, vss), vt6, n_slope, sigma, ut));
+
+    // overlaps, c_ov from each gate to each source and drain
+    I(glp, csp) <+ c_ov*ddt(V(glp, csp));
+    I(glp, ifp) <+ c_ov*ddt(V(glp, ifp));
+    I(glp, csn) <+ c_ov*ddt(V(glp, csn));
+    I(glp, ifn) <+ c_ov*ddt(V(glp, ifn));
+    I(gln, csp) <+ c_ov*ddt(V(gln, csp));
+    I(gln, ifn) <+ c_ov*ddt(V(gln, ifn));
+    I(gln, csn) <+ c_ov*ddt(V(gln, csn));
+    I(gln, ifp) <+ c_ov*ddt(V(gln, ifp));
   end
 endmodule
 

@@ -1,5 +1,7 @@
 import csv
 import math
+import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -8,6 +10,7 @@ import pytest
 from ktm import MeasureError
 from ktm import model
 from ktm import modelrecords
+from ktm import switchlaw
 from ktm import trimfit
 
 
@@ -76,6 +79,96 @@ def test_fit_switch_without_conduction_fails():
     vg = np.arange(0, 1.3, 0.01)
     with pytest.raises(MeasureError, match="points above"):
         model.fit_switch(vg, np.full_like(vg, 1e-9), 0.3, 0.75, 0.0259)
+
+
+# CHARGE-BASED SWITCH LAW
+
+UT = 0.02585
+SWITCH_LAW = switchlaw.Law(vt=0.32, slope=1.15, ispec=5e-5, sigma=0.08, lam=-0.12)
+SWITCH_CHARGE = switchlaw.Charge(c_ch=72e-15, c_ov=13e-15, c_gb=9e-15)
+LO_REGION = switchlaw.Region((0.3, 1.23), (0.12, 0.3))
+
+
+def write_switch_sweeps(folder, law, sources=(0.32, 0.40, 0.48)):
+    gate = np.arange(0, 1.3001, 0.05)
+    drain = np.arange(0, 0.5001, 0.02)
+    for name, source in zip(switchlaw.DC_RECORDS, sources):
+        rows = [" v-sweep vgate vdrain vsource id"]
+        for vd in source + drain:
+            for vg in gate:
+                rows.append(f" {vg:.6e} {vg:.6e} {vd:.6e} {source:.6e} {switchlaw.current(law, vg, source, vd, UT):.9e}")
+        (folder / name).write_text("\n".join(rows) + "\n")
+
+
+def test_switch_law_with_defaults_is_the_plain_channel():
+    vg = np.arange(0, 1.3001, 0.1)
+    plain = switchlaw.Law(vt=0.32, slope=1.15, ispec=5e-5)
+    assert switchlaw.current(plain, vg, 0.4, 0.6, UT) == pytest.approx(model.ekv(vg, 0.4, 0.6, 0.32, 5e-5, 1.15, UT),
+                                                                       rel=1e-12, abs=1e-30)
+
+
+def test_fit_law_recovers_a_synthetic_sweep(tmp_path):
+    write_switch_sweeps(tmp_path, SWITCH_LAW)
+    sweeps = switchlaw.read_sweeps(tmp_path)
+    law, log_error, gds_error = switchlaw.fit_law(sweeps, LO_REGION, UT)
+    assert law.vt == pytest.approx(0.32, abs=2e-3)
+    assert law.slope == pytest.approx(1.15, abs=5e-3)
+    assert law.ispec == pytest.approx(5e-5, rel=0.02)
+    assert law.sigma == pytest.approx(0.08, abs=2e-3)
+    assert law.lam == pytest.approx(-0.12, abs=5e-3)
+    assert log_error < 1e-3 and gds_error < 1e-3
+
+
+def test_fit_charge_recovers_the_overlaps_and_channel():
+    vg = np.tile(np.arange(0, 1.3001, 0.05), 3)
+    vd = 0.4 + np.repeat([0.0, 0.14, 0.3], len(vg) // 3)
+    gg, sg, dg = switchlaw.capacitances(SWITCH_LAW, SWITCH_CHARGE, vg, 0.4, vd, UT)
+    data = {"cgate": vg, "cdrain": vd, "cgg": gg, "csg": sg, "cdg": dg}
+    charge, misfit = switchlaw.fit_charge(SWITCH_LAW, data, 0.4, UT, LO_REGION)
+    assert charge.c_ch == pytest.approx(72e-15, rel=1e-6)
+    assert charge.c_ov == pytest.approx(13e-15, rel=1e-6)
+    assert charge.c_gb == pytest.approx(9e-15, rel=1e-6)
+    assert misfit < 1e-20
+
+
+def test_lo_capacitance_of_the_overlaps_alone():
+    # with no channel charge the gate sees exactly both overlaps
+    t = np.arange(1000) / 1000
+    gate = 0.77 + 0.46 * np.cos(2 * math.pi * 10 * t)
+    tone = lambda samples: 2 * np.mean(samples * np.exp(-2j * math.pi * 10 * t))
+    charge = switchlaw.Charge(c_ch=0.0, c_ov=13e-15, c_gb=9e-15)
+    real, imaginary = switchlaw.lo_capacitance(SWITCH_LAW, charge, gate, 0.4 + 0 * t, 0.6, UT, tone)
+    assert real == pytest.approx(26e-15, rel=1e-9)
+    assert abs(imaginary) < 1e-24
+
+
+def test_switch_sweep_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError, match="switch_2d_0.txt does not exist"):
+        switchlaw.read_sweeps(tmp_path)
+    write_switch_sweeps(tmp_path, SWITCH_LAW)
+    record = tmp_path / switchlaw.DC_RECORDS[1]
+    lines = record.read_text().splitlines()
+    record.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="not a grid"):
+        switchlaw.read_sweeps(tmp_path)
+    record.write_text("\n".join(lines[:5] + [lines[5].replace("e", "x", 1)] + lines[6:]) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        switchlaw.read_sweeps(tmp_path)
+    record.write_text("\n".join([lines[0].replace(" id", " idd")] + lines[1:]) + "\n")
+    with pytest.raises(MeasureError, match="lacks id"):
+        switchlaw.read_sweeps(tmp_path)
+
+
+def test_switch_sweep_of_an_open_switch_fails(tmp_path):
+    write_switch_sweeps(tmp_path, switchlaw.Law(vt=3.0, slope=1.15, ispec=5e-5))
+    with pytest.raises(MeasureError, match="too few conducting points"):
+        switchlaw.fit_law(switchlaw.read_sweeps(tmp_path), LO_REGION, UT)
+
+
+def test_new_switch_parameters_default_to_the_plain_law():
+    source = (Path(__file__).parent.parent / "model" / "keitrimmixer.va").read_text()
+    for name in ("sigma", "lambda", "theta", "c_ch", "c_ov"):
+        assert re.search(rf"parameter real {name} = 0\.0\b", source), name
 
 
 # LOAD

@@ -284,6 +284,120 @@ trim has no null and the record says so. The first `make model-samples` run, at 
 at that sample with the trim's slope error and wrote no record; the record now writes such a sample
 as a row with its reason and no model figure (a0cca99), while any other failed run still ends it.
 
+## Charge-based switch law
+
+Each switch of ktm_quad_va is now a charge-based EKV channel. The LO-off EKV law above remains
+available, because every new parameter defaults to zero (`python3 -m ktm.model --switch-law plain`
+fits it).
+
+- Pinch-off voltage vp = (vg - vt + sigma (vd - vs)) / n, with sigma the drain term (DIBL).
+- Normalised currents i_f = F((vp - vs)/Ut) and i_r = F((vp - vd)/Ut), F(x) = ln^2(1 + e^(x/2)),
+  and charges q = (sqrt(1 + 4 i) - 1)/2.
+- I = i_spec (i_f - i_r)(1 + lambda (vd - vs)) / (1 + theta (q_f + q_r)).
+- With x = q + 1/2, the inversion charge is Q_c = c_ch n Ut (4/3 (x_f^2 + x_f x_r + x_r^2)/(x_f + x_r) - 1).
+  Ward-Dutton gives its source part Q_s = c_ch n Ut (4/15 (3 x_f^3 + 6 x_f^2 x_r + 4 x_f x_r^2 + 2 x_r^3)/(x_f + x_r)^2 - 1/2),
+  and Q_d = Q_c - Q_s. The gate holds Q_c / n, and the bulk (VSS) holds the rest. c_ch is the
+  gate-to-channel capacitance in strong inversion.
+- c_ov is a fixed overlap from each gate to each source and drain.
+- The linear gate capacitance of constant n, C_ox (n - 1)/n, stays in C_g to ground. C_g is the
+  gate network's fit (C_gate, the former C_g) less c_channel. c_channel is the capacitance that the
+  channel charge and the overlaps of one gate's two switches show the LO fundamental,
+  Re(Q_1 / V_1). It is taken from the gate and CSP waveforms of the transistor quad transient, with
+  CSP standing for both CS nodes, because they ripple alike at twice the LO. If the model's gate LO
+  then misses the transistors' by more than 0.5 %, C_g is moved by the difference in equivalent gate
+  capacitance and c_sw is refitted. At no corner was that needed.
+
+A free theta fitted below zero (-0.025 at tt), which is a mobility that rises with inversion and
+divides by zero near a 1.9 V gate, so theta is held at zero. lambda fits below zero and stands for
+velocity saturation, since (1 + lambda V_DS) with lambda < 0 is the first-order form of
+1 / (1 + V_DS / (E_c L)).
+
+### The fit
+
+benches/model/switch_2d.sp sweeps M3 of ktm_switches (block file without its wire estimates on a
+flat core). The gate runs from 0 to 1.3 V in 20 mV steps, and the drain from 0 to 0.5 V above the
+source in 10 mV steps. The source is held at the CS voltage that the LO sets (vcs_lo) and at 80 mV
+either side, which covers the CS swing at twice the LO. An AC run at 10 MHz then gives C_gg, C_sg and
+C_dg of one switch at 27 gate voltages and V_DS of 0, 0.14, 0.22 and 0.30 V, with the source at
+vcs_lo. The deck takes 1.0 s of CPU.
+
+ktm.switchlaw fits vt, n, i_spec, sigma and lambda by Levenberg-Marquardt (numpy only, since scipy is
+not installed) to the log current above 1 uA and to the relative error of gds above 10 uA. gds is the
+derivative of the swept current over the drain for both the transistor and the law. Points inside
+the gate and V_DS ranges that the LO visits in the transistor quad transient, with a 50 mV margin,
+weigh 1, and the rest weigh 0.1. At tt that range is 0.30 to 1.23 V at the gate and 0.13 to 0.30 V
+across the switch. c_ch, c_ov and the linear rest c_gb then follow from the capacitance sweep by
+linear least squares, with the law's vt and n. M4 to M6 keep thresholds of their own, offset from
+M3's by the LO-off sweeps of switch_dc.sp, which are fitted with the rest of the new law held.
+
+The fits below come from `python3 -m ktm.model --corner CORNER --nominal --core
+build/extracted/ktm_core_reduced.spice` on the drawn core, with the working tree at 823fde9 and
+uncommitted changes. The tt run was made from a copy of ktm/ and model/keitrimmixer.va identical to
+the files now in place. All runs went through a wrapper that runs the two transistor two-tone runs
+one after the other, which changes no figure. The misfits are the rms of log current, the rms
+relative gds error and the rms capacitance error over the weighted points.
+
+| corner | vt | n | i_spec | sigma | lambda | log misfit | gds misfit | c_ch | c_ov | c_gb | cap misfit |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.322 V | 1.150 | 50.5 uA | 0.085 | -0.125 /V | 0.077 | 14.7 % | 72.6 fF | 13.4 fF | 9.4 fF | 1.58 fF |
+| slow | 0.403 V | 1.150 | 41.9 uA | 0.080 | -0.160 /V | 0.099 | 18.3 % | 71.7 fF | 13.4 fF | 8.9 fF | 1.57 fF |
+| fast | 0.234 V | 1.144 | 58.6 uA | 0.093 | -0.132 /V | 0.058 | 12.3 % | 74.0 fF | 13.5 fF | 9.6 fF | 1.57 fF |
+
+At V_CS 0.40 V and V_IF 0.60 V (tt) the law gives gds/gm of 0.082, 0.092 and 0.194 at V_G of 0.8,
+0.9 and 1.0 V, where the transistor sweep reads 0.086, 0.100 and 0.180. With sigma and lambda held
+at zero the same fit of the tt sweep misses by 0.163 in log current and by 60 % in gds.
+
+| corner | C_gate | c_channel | C_g | c_sw | gate LO, transistors | gate LO, model | conversion, transistors | conversion, model |
+|---|---|---|---|---|---|---|---|---|
+| tt | 119.3 fF | 94.1 fF | 25.2 fF | 0 | 0.848 at -23.5 deg | 0.850 at -23.5 deg | 1.0140 | 1.0126 |
+| slow | 117.3 fF | 92.1 fF | 25.3 fF | 0 | 0.844 at -25.2 deg | 0.844 at -25.3 deg | 1.0382 | 1.0344 |
+| fast | 123.7 fF | 98.6 fF | 25.1 fF | 3.3 fF | 0.848 at -22.0 deg | 0.849 at -22.0 deg | 0.9857 | 0.9858 |
+
+The 25 fF left in C_g is close to the two switches' c_gb (19 fF). The gates now carry harmonics as
+the transistors' do. In the quad transients at tt the second and third harmonics at GLP read 39.7 and
+4.6 mV with the transistors, 36.5 and 7.8 mV with the charge law and none with the plain law, and the
+CS nodes carry 84.5, 81.1 and 77.9 mV at twice the LO. At slow the charge law gives 38.8 and 5.4 mV
+against 42.2 and 3.0 mV, and at fast 34.9 and 10.4 mV against 37.9 and 6.8 mV.
+
+### Agreement
+
+Same runs as above. The plain row is `python3 -m ktm.model --corner tt --nominal --core
+build/extracted/ktm_core_reduced.spice --switch-law plain` on the same tree. b is the magnitude of
+the IM2 line's slope in nV per code. The transistor nulls come from the two-tone bench with its
+window at 220 ns and may be off by about a code.
+
+| corner, law | gain_err_db | null model | null transistors | residual model | residual transistors | b model | b transistors |
+|---|---|---|---|---|---|---|---|
+| tt, plain | 0.323 dB | -100.9 | +2.15 | +66.77 dBm | +74.04 dBm | 136 nV | 835 nV |
+| tt, charge | 0.023 dB | -50.4 | +2.15 | +88.15 dBm | +74.04 dBm | 250 nV | 835 nV |
+| slow, charge | 0.034 dB | -115.3 | -3.02 | +68.99 dBm | +71.52 dBm | 184 nV | 841 nV |
+| fast, charge | 0.033 dB | -16.8 | +4.96 | +83.32 dBm | +77.80 dBm | 340 nV | 747 nV |
+
+- The charge law brings model_gain within 0.035 dB at every corner, against 0.32 to 0.40 dB with the
+  plain law.
+- The lever nearly doubles at tt (136 to 250 nV per code), but it is still 0.22 to 0.45 of the
+  transistors'. The null misses by 52, 112 and 22 codes at tt, slow and fast, and the residual by
+  14.1, 2.5 and 5.5 dB, so model_trim_lever stays open.
+- The model's two-tone runs take 7 to 8 s of CPU each, where the plain law took 4 s. A model bench
+  run took 358, 323 and 309 s of CPU at tt, slow and fast, most of it in the two transistor two-tone
+  runs (122 to 150 s wall each).
+
+### Design failures met
+
+- A free mobility term fitted below zero. Likely cause: a law with constant n cannot follow the
+  transistor's current over both moderate and strong inversion, and a denominator that falls with
+  inversion took up part of the difference. Fix: theta is held at zero, and the law carries the
+  misfit in the table.
+- c_sw fits to zero at tt and slow, and the model quad converts 0.14 % and 0.37 % less than the
+  transistors'. Cause: the overlaps alone place 27 fF on each CS node, and the source share of the
+  channel charge adds to it. Together they take the place of the 48 fF that c_sw held with the plain
+  law and slightly more, and c_sw cannot go below zero. Fix: none so far.
+  The shortfall costs under 0.04 dB of gain.
+- The lever still misses. Cause not found. The charge law adds the output conductance and the gate
+  charge, and the lever rises, but by far less than the transistors' and unevenly across corners.
+  The next split is the same quad-alone comparison as above (common-mode and differential paths)
+  with the charge law.
+
 ## Deck traps met
 
 - `gt` is ngspice's greater-than operator in control expressions, so a vector of that name gave
