@@ -5,7 +5,7 @@ SAMPLE ?= 1
 PYTHON ?= python3
 
 .PHONY: setup typical trim floor selfmix convergence tonesoff samples crossings test check clean \
-  model model-codes transistor-codes model-samples model-blocker model-yield model-fault datasheet datasheet-check quadphase \
+  model model-codes transistor-codes model-samples model-blocker model-yield model-fault quad-alone datasheet datasheet-check quadphase \
   logic flow cosim cosim-vvp
 
 include sizing/Makefile.inc
@@ -136,6 +136,15 @@ model-fault: setup $(EXTRACTED)
 	cd build/model_fault && patch -p1 < tests/faults/gb_diode_fingers.patch && \
 	  $(PYTHON) -m ktm.model --corner tt --nominal --core $(EXTRACTED) \
 	    --record $(CURDIR)/doc/records/model_fault_tt.csv --run "$(RUN), gb_diode_fingers.patch applied"
+
+# quad-alone: ktm_quad alone on the trim load, the transistor quad against the model quad of the same fit, with
+# the tones-off floor, at the three corners, drawn core, into doc/records/quad_alone_CORNER.csv
+QUAD_JOBS ?= 2
+quad-alone: setup $(EXTRACTED)
+	for corner in tt slow fast; do \
+	  $(PYTHON) -m ktm.quadalone --compare --floor --corner $$corner --core $(EXTRACTED) --jobs $(QUAD_JOBS) \
+	    --record doc/records/quad_alone_$$corner.csv --run "$(RUN)" || exit 1; \
+	done
 
 # TRIM REGISTER
 # logic: the self-checking testbench and the reset test in Icarus, on the RTL and on yosys' gates
