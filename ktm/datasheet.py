@@ -11,15 +11,14 @@ from pathlib import Path
 
 from ktm import MeasureError
 from ktm.datasheetinputs import (BLOCKER_CORNER, CODES, LIMITS, PENDING, REGISTER_NOTE, REGISTER_PORTS,
-                                 SNAPSHOT, SUMMARY_LINE, SWEEP_CORNERS, YIELD_ROW, Row, covers, pending_row,
-                                 read_inputs, read_text)
+                                 SNAPSHOT, SWEEP_CORNERS, Row, covers, pending_row, read_inputs, read_text)
 
 HELP = """\
 Writes doc/datasheet.md and its plots in doc/plots/ from committed inputs only: the locked limits,
-signoff/pending, the snapshot of signoff's values, the model records (with the yield over mismatch
-samples) and the transistor runs against code in doc/records/, the trim register's pin table and, once
-the register exists, its note. The text is that of ktm/datasheet_template.md, whose placeholders must
-match the generated tables and lists exactly. A missing or garbled input stops it with an error before anything is written. --check
+signoff/pending, the snapshot of signoff's values, the model records and the transistor runs against
+code in doc/records/, the trim register's pin table and, once the register exists, its note. The text
+is that of ktm/datasheet_template.md, whose placeholders must match the generated tables and lists
+exactly. A missing or garbled input stops it with an error before anything is written. --check
 builds the datasheet in a scratch folder and compares it with the committed doc/datasheet.md."""
 
 DATASHEET = Path("doc/datasheet.md")
@@ -191,7 +190,7 @@ class Template:
 
 FRAGMENTS = ("datasheet", "frame", "frame_missing", "open_rows", "stretch_reason",
              *(f"estimate_{bench}" for bench in ESTIMATED), "codes_record", "samples_corner",
-             "model_not_held", "yield_not_held", "yield_corner", "open_items", "no_open_items")
+             "model_not_held", "open_items", "no_open_items")
 
 
 # RENDERING
@@ -266,11 +265,6 @@ def model_cells(sample):
             f"{sample.difference_db:+.2f}"]
 
 
-def model_lever(inputs):
-    """The reason that signoff/pending gives for the model's lever, or None once it is no longer pending."""
-    return next((reason for key, reason in inputs.pending if key == MODEL_PENDING), None)
-
-
 def model_fills(inputs, template):
     names = [corner.name for corner in inputs.corners]
     order = []
@@ -290,7 +284,7 @@ def model_fills(inputs, template):
             [[sample.sample, *model_cells(sample)[:3], *[signed(sample.transistor_code)] * codes,
               f"{sample.transistor_dbm:+.2f}", model_cells(sample)[3]] for sample in rows])))
 
-    lever = model_lever(inputs)
+    lever = next((reason for key, reason in inputs.pending if key == MODEL_PENDING), None)
     model_not_held = template.fill("model_not_held", pending=PENDING, key=MODEL_PENDING,
                                    reason=(lever or "").rstrip("."))
     blocker, points = inputs.blocker
@@ -330,103 +324,10 @@ def render(inputs, template=None):
                        for corner in inputs.corners]),
         register_pins=table(["pin", "direction", "description"], [cells for _, cells in inputs.register.rows]),
         **results_fills(inputs, template, verdicts), **code_fills(inputs, template),
-        **model_fills(inputs, template), **yield_fills(inputs, template))
+        **model_fills(inputs, template))
 
     # An optional block left empty leaves a run of blank lines, which is folded into one
     return re.sub(r"\n{3,}", "\n\n", text) + "\n", verdicts
-
-
-# YIELD
-
-def share(count, total):
-    return f"{count} ({100 * count / total:.1f} %)"
-
-
-def yield_code(code, clipped):
-    return f"{signed(code)}, clipped" if clipped else signed(code)
-
-
-def worst_cells(sample):
-    """Model and transistor code, then model and transistor IIP2, of one of the worst samples."""
-    if sample.model_dbm is None:
-        model = ["none", f"no figure: {sample.note}"]
-    else:
-        model = [yield_code(sample.code, sample.clipped), f"{sample.model_dbm:+.3f}"]
-    if sample.transistor_dbm is None:
-        transistor = [sample.transistor_note, sample.transistor_note]
-    else:
-        transistor = [yield_code(sample.transistor_code, sample.transistor_clipped), f"{sample.transistor_dbm:+.3f}"]
-    return [model[0], transistor[0], model[1], transistor[1]]
-
-
-def yield_provenance(record):
-    """The record's comment lines without its summary lines, which the tables give again."""
-    notes = [note for note in record.notes if not SUMMARY_LINE.fullmatch(note)]
-    return f"{record.path} (" + ", ".join(f'"{note}"' for note in notes) + ")"
-
-
-def yield_fills(inputs, template):
-    records = [inputs.yields[corner].record for corner in SWEEP_CORNERS]
-    limit = f"{inputs.yields[SWEEP_CORNERS[0]].limit:+g} dBm"
-    summary = table(
-        ["corner", "samples", f"at {limit} or more", "clipped", "no null"],
-        [[corner, len(result.samples), share(result.met, len(result.samples)),
-          share(result.clipped, len(result.samples)), result.no_null]
-         for corner, result in inputs.yields.items()])
-
-    corners = []
-    for corner in SWEEP_CORNERS:
-        result = inputs.yields[corner]
-        corners.append(template.fill("yield_corner", corner=corner, provenance=yield_provenance(result.record),
-                                     table=table(["worst", "sample", "model code", "transistor code",
-                                                  "model IIP2 (dBm)", "transistor IIP2 (dBm)"],
-                                                 [[sample.rank, sample.sample, *worst_cells(sample)]
-                                                  for sample in result.worst])))
-
-    lever = model_lever(inputs)
-    not_held = template.fill("yield_not_held", pending=PENDING, key=MODEL_PENDING)
-    return dict(
-        yield_not_held=not_held if lever is not None else "", yield_limit=limit, yield_row=YIELD_ROW,
-        yield_summary=summary, yield_corners="\n\n".join(corners), yield_paths=paths(records),
-        yield_runs=runs(records))
-
-
-def draw_yield(inputs, folder, save):
-    """Sorted trimmed IIP2 of the model with the transistor trims of the worst samples, and the code histogram."""
-    from matplotlib.figure import Figure
-    figure = Figure(figsize=PLOT_SIZE)
-    spread, histogram = figure.subplots(1, 2, gridspec_kw={"width_ratios": (3, 2)})
-    width = 0.8 / len(SWEEP_CORNERS)
-    for index, corner in enumerate(SWEEP_CORNERS):
-        result = inputs.yields[corner]
-        colour = f"C{index}"
-        total = len(result.samples)
-
-        # A sample without a null ranks below every figure, so the curve starts at their share
-        ranked = sorted(result.samples, key=lambda sample: (sample.model_dbm is not None, sample.model_dbm or 0.0,
-                                                            sample.sample))
-        position = {sample.sample: 100 * (place + 0.5) / total for place, sample in enumerate(ranked)}
-        modelled = [sample for sample in ranked if sample.model_dbm is not None]
-        spread.plot([position[sample.sample] for sample in modelled], [sample.model_dbm for sample in modelled],
-                    color=colour, label=f"model, {corner}")
-        measured = [sample for sample in result.worst if sample.transistor_dbm is not None]
-        spread.plot([position[sample.sample] for sample in measured], [sample.transistor_dbm for sample in measured],
-                    color=colour, marker="o", linestyle="none", zorder=3,
-                    label=f"transistors, worst of {corner}")
-
-        counts = [result.histogram.get(code, 0) for code in CODES]
-        histogram.bar([code + (index - (len(SWEEP_CORNERS) - 1) / 2) * width for code in CODES],
-                      [100 * count / total for count in counts], width=width, color=colour)
-    spread.axhline(inputs.yields[SWEEP_CORNERS[0]].limit, color="tab:red", linestyle="--", label="limit")
-    spread.set_xlim(0, 100)
-    spread.set_xlabel("samples at or below (%)")
-    spread.set_ylabel("trimmed IIP2 (dBm)")
-    spread.grid(alpha=0.3)
-    histogram.set_xlim(CODES[0] - 1, CODES[-1] + 1)
-    histogram.set_xlabel("model's trim code")
-    histogram.set_ylabel("samples (%)")
-    figure.legend(*spread.get_legend_handles_labels(), loc="upper center", ncol=3, fontsize=7)
-    save(figure, "model_yield.png", top=0.86)
 
 
 # PLOTS
@@ -537,8 +438,6 @@ def draw(inputs, verdicts, folder):
     axes.legend()
     axes.grid(alpha=0.3)
     save(figure, "iip2_blocker.png")
-
-    draw_yield(inputs, folder, save)
 
 
 # BUILD AND CHECK

@@ -3,7 +3,6 @@ import fnmatch
 import math
 import re
 import tomllib
-from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -35,12 +34,6 @@ BLOCKER_COLUMNS = ("prf_dbm", "code", "iip2_dbm", "iip3_dbm")
 CODE_RUNS_COLUMNS = ("code", "iip2_dbm", "iip3_dbm", "im2_re_uv", "im2_im_uv", "fund_db", "power_in_dbm")
 FIT_COLUMNS = ("name", "value")
 REGISTER_COLUMNS = ("port", "direction", "description")
-YIELD_COLUMNS = ("sample", "code", "code_clipped", "iip2_trimmed_dbm", "meets_limit", "worst_rank",
-                 "transistor_code", "transistor_code_clipped", "transistor_iip2_trimmed_dbm", "model_note",
-                 "transistor_note")
-TRANSISTOR_CELLS = ("transistor_code", "transistor_code_clipped", "transistor_iip2_trimmed_dbm")
-SUMMARY_NAMES = ("samples", "met_count", "yield_share", "clipped_count", "clipped_share", "no_null_count",
-                 "worst_samples", "code_histogram")
 
 CODES = tuple(range(trimfit.CODE_MIN, trimfit.CODE_MAX + 1))
 SWEEP_CORNERS = ("tt", "slow")
@@ -48,18 +41,12 @@ BLOCKER_CORNER = "tt"
 FIT_REQUIRED = ("gain_err_db", "gain_db", "transistor_gain_db")
 DIFFERENCE_TOLERANCE = 0.015  # dB, three figures each rounded to 0.01 dB
 IIP2_TOLERANCE = 0.01  # dB, between a run's IIP2 and that of its rounded IM2 phasor
-ROUNDING_DB = 0.0005  # a yield record's IIP2 is written to 1 mdB
-SHARE_ROUNDING = 0.00005  # and its shares to four places
-YIELD_ROW = "iip2_trimmed"  # the row whose minimum a yield sample meets
-WORST = 3  # worst samples of a yield record that are also trimmed on transistors
 
 COMMIT = re.compile(r"\b(?:at|commit) ([0-9a-f]{7,40})\b")
 WRITER = re.compile(r"\bmake [A-Za-z][\w.-]*|\bpython3 -m ktm\.\w+")
 ORIGINS = {"model": (r"\bmodel\b", "the model"), "transistor": (r"\btransistors?\b", "transistors")}
 INTEGER = re.compile(r"[+-]?\d+")
 WHERE = re.compile(r"(\S+)(?: sample (\d+))?")
-SUMMARY_LINE = re.compile(r"(\w+) = (.*)")
-CORNER_FLAG = re.compile(r"--corner (\w+)")
 
 
 # CORNERS, ROWS AND VALUES
@@ -437,220 +424,6 @@ def read_fit(root, corner):
     return record, figures
 
 
-# YIELD
-
-@dataclass(frozen=True)
-class YieldSample:
-    """One sample of a yield record. A sample whose model trim has no null has None for code, clipped and
-    model_dbm, and its note says why. The transistor figures stand only on the worst samples, and are None
-    where transistor_note reads "not run"."""
-    sample: int
-    code: int | None
-    clipped: bool | None
-    model_dbm: float | None
-    meets: bool
-    rank: int | None
-    transistor_code: int | None
-    transistor_clipped: bool | None
-    transistor_dbm: float | None
-    note: str
-    transistor_note: str
-
-
-@dataclass(frozen=True)
-class Yield:
-    record: Record
-    limit: float
-    samples: tuple  # YieldSample, by sample
-    histogram: dict  # code -> samples, occupied codes only
-
-    @property
-    def met(self):
-        return sum(sample.meets for sample in self.samples)
-
-    @property
-    def clipped(self):
-        return sum(bool(sample.clipped) for sample in self.samples)
-
-    @property
-    def no_null(self):
-        return sum(sample.model_dbm is None for sample in self.samples)
-
-    @property
-    def worst(self):
-        return tuple(sorted((sample for sample in self.samples if sample.rank), key=lambda sample: sample.rank))
-
-
-def yield_limit(rows):
-    row = next((row for row in rows if row.name == YIELD_ROW), None)
-    if row is None or row.minimum is None:
-        raise MeasureError(f"the yield records are counted against the minimum of row {YIELD_ROW}, "
-                           f"which {LIMITS} does not hold")
-    return row.minimum
-
-
-def flag(record, number, text, name):
-    value = integer(record, number, text, name)
-    if value not in (0, 1):
-        record.fail(number, f"{name} is {value}, not 0 or 1")
-    return bool(value)
-
-
-def clipped_code(record, number, cells, prefix=""):
-    code = trim_code(record, number, cells[f"{prefix}code"])
-    clipped = flag(record, number, cells[f"{prefix}code_clipped"], f"{prefix}code_clipped")
-    if clipped and code not in (CODES[0], CODES[-1]):
-        record.fail(number, f"{prefix}code {code} is marked clipped but lies inside the range")
-    return code, clipped
-
-
-def yield_sample(record, number, cells, limit):
-    sample = integer(record, number, cells["sample"], "sample")
-    meets = flag(record, number, cells["meets_limit"], "meets_limit")
-    rank = integer(record, number, cells["worst_rank"], "worst_rank") if cells["worst_rank"] else None
-    if rank is not None and not 1 <= rank <= WORST:
-        record.fail(number, f"worst_rank {rank} is not 1 to {WORST}")
-
-    # Model trim
-    note = cells["model_note"]
-    model = [cells[name] for name in ("code", "code_clipped", "iip2_trimmed_dbm")]
-    if note:
-        if any(model):
-            record.fail(number, f"model_note {note!r} says the model gave no figure, but the row holds one")
-        if meets:
-            record.fail(number, "meets_limit is 1 for a sample without a model figure")
-        code, clipped, figure = None, None, None
-    else:
-        code, clipped = clipped_code(record, number, cells)
-        figure = real(record, number, cells["iip2_trimmed_dbm"], "iip2_trimmed_dbm")
-        # meets_limit was decided on the unrounded figure, so a figure within rounding of the limit may read either way
-        if meets != (figure >= limit) and abs(figure - limit) > ROUNDING_DB:
-            record.fail(number, f"meets_limit is {int(meets)}, but {figure:+.3f} dBm against the limit of "
-                                f"{limit:+g} dBm says {int(not meets)}")
-
-    # Transistor trim of a worst sample
-    transistor = [cells[name] for name in TRANSISTOR_CELLS]
-    transistor_note = cells["transistor_note"]
-    if transistor_note not in ("", "not run"):
-        record.fail(number, f"transistor_note {transistor_note!r} is neither empty nor 'not run'")
-    if rank is None and (any(transistor) or transistor_note):
-        record.fail(number, f"sample {sample} is not one of the worst {WORST} but holds a transistor figure or note")
-    if transistor_note and any(transistor):
-        record.fail(number, "transistor_note reads 'not run', but the row holds a transistor figure")
-    if rank is not None and not transistor_note:
-        absent = [name for name, text in zip(TRANSISTOR_CELLS, transistor) if not text]
-        if absent:
-            record.fail(number, f"sample {sample} is worst {rank}, but {', '.join(absent)} is empty and "
-                                f"transistor_note does not read 'not run'")
-    transistor_code, transistor_clipped, transistor_dbm = None, None, None
-    if any(transistor):
-        transistor_code, transistor_clipped = clipped_code(record, number, cells, "transistor_")
-        transistor_dbm = real(record, number, cells["transistor_iip2_trimmed_dbm"], "transistor_iip2_trimmed_dbm")
-    return YieldSample(sample, code, clipped, figure, meets, rank, transistor_code, transistor_clipped,
-                       transistor_dbm, note, transistor_note)
-
-
-def summary_lines(record):
-    summary = {}
-    for note in record.notes:
-        match = SUMMARY_LINE.fullmatch(note)
-        if match:
-            if match.group(1) in summary:
-                raise MeasureError(f"model record {record.path}: summary line {match.group(1)} is repeated")
-            summary[match.group(1)] = match.group(2)
-    missing = [name for name in SUMMARY_NAMES if name not in summary]
-    if missing:
-        raise MeasureError(f"model record {record.path}: its comment lines lack the summary line "
-                           f"{', '.join(missing)}")
-    return summary
-
-
-def summary_value(record, name, text):
-    """A summary line's value as the rows would give it, or None if it does not read as one."""
-    if name == "code_histogram":
-        if text == "none":
-            return {}
-        pairs = [re.fullmatch(r"([+-]?\d+):(\d+)", part.strip()) for part in text.split(",")]
-        if not all(pairs) or len({int(pair.group(1)) for pair in pairs}) != len(pairs):
-            raise MeasureError(f"model record {record.path}: code_histogram {text!r} is not a list of CODE:COUNT "
-                               f"with each code once")
-        return {int(pair.group(1)): int(pair.group(2)) for pair in pairs}
-    if name == "worst_samples":
-        return [int(part) for part in text.split(",")] if re.fullmatch(r"\d+(,\d+)*", text) else None
-    if name.endswith("_share"):
-        return float(text) if re.fullmatch(r"\d+(\.\d+)?", text) else None
-    return int(text) if text.isdigit() else None
-
-
-def summary_text(name, value):
-    if name == "code_histogram":
-        return ",".join(f"{code:+d}:{count}" for code, count in value.items()) or "none"
-    if name == "worst_samples":
-        return ",".join(map(str, value))
-    if name.endswith("_share"):
-        return f"{value:.4f}"
-    return str(value)
-
-
-def check_summary(result):
-    """Compare every summary line with the same figure counted from the rows."""
-    record = result.record
-    summary = summary_lines(record)
-    count = len(result.samples)
-    counted = {
-        "samples": count, "met_count": result.met, "yield_share": result.met / count,
-        "clipped_count": result.clipped, "clipped_share": result.clipped / count, "no_null_count": result.no_null,
-        "worst_samples": [sample.sample for sample in result.worst], "code_histogram": result.histogram,
-    }
-    for name, value in counted.items():
-        written = summary_value(record, name, summary[name])
-        if name.endswith("_share") and written is not None and abs(written - value) <= SHARE_ROUNDING:
-            continue
-        if written != value:
-            raise MeasureError(f"model record {record.path}: summary line {name} = {summary[name]}, but its rows "
-                               f"give {summary_text(name, value)}")
-
-
-def check_ranks(record, samples):
-    """The worst ranks run 1, 2, 3 over the samples of lowest figure, a sample without a figure lowest."""
-    ranked = sorted((sample for sample in samples if sample.rank), key=lambda sample: sample.rank)
-    ranks = [sample.rank for sample in ranked]
-    if ranks != list(range(1, min(WORST, len(samples)) + 1)):
-        raise MeasureError(f"model record {record.path}: the worst ranks read {ranks}, not 1 to "
-                           f"{min(WORST, len(samples))} once each")
-
-    def key(sample):
-        return (sample.model_dbm is not None, sample.model_dbm or 0.0)
-
-    order = [key(sample) for sample in ranked]
-    better = [sample for sample in samples if not sample.rank and key(sample) < order[-1]]
-    if order != sorted(order) or better:
-        raise MeasureError(f"model record {record.path}: the worst ranks do not follow the trimmed IIP2"
-                           + (f" (sample {better[0].sample} lies below worst {ranks[-1]})" if better else ""))
-
-
-def read_yield(root, corner, limit):
-    record = named_record(root, RECORDS / f"model_yield_{corner}.csv", YIELD_COLUMNS, "model")
-    named = CORNER_FLAG.findall(" ".join(record.notes))
-    if set(named) != {corner}:
-        raise MeasureError(f"model record {record.path}: its comment lines name corner "
-                           f"{', '.join(dict.fromkeys(named)) or 'none'}, not {corner}")
-    samples = {}
-    for number, row in record.rows:
-        sample = yield_sample(record, number, dict(zip(record.columns, row)), limit)
-        if sample.sample in samples:
-            record.fail(number, f"sample {sample.sample} is repeated")
-        samples[sample.sample] = sample
-    if sorted(samples) != list(range(1, len(samples) + 1)):
-        raise MeasureError(f"model record {record.path}: the samples are not 1 to {len(samples)}")
-    ordered = tuple(samples[key] for key in sorted(samples))
-    histogram = dict(sorted(Counter(sample.code for sample in ordered if sample.code is not None).items()))
-    result = Yield(record, limit, ordered, histogram)
-    check_ranks(record, ordered)
-    check_summary(result)
-    return result
-
-
 # REGISTER
 
 def read_register(root, pending):
@@ -700,7 +473,6 @@ class Inputs:
     samples: dict
     blocker: tuple
     fits: dict
-    yields: dict
     register: Record
     frame: str | None
 
@@ -713,7 +485,6 @@ def read_inputs(root):
     if not (root / LAYOUT).is_file():
         raise MeasureError(f"layout picture {LAYOUT} does not exist")
     register, frame = read_register(root, pending)
-    limit = yield_limit(rows)
     return Inputs(
         corners=corners, rows=rows, pending=pending, run=run, values=values,
         codes={corner: read_codes(root, corner) for corner in SWEEP_CORNERS},
@@ -721,7 +492,6 @@ def read_inputs(root):
         samples={corner: read_samples(root, corner) for corner in SWEEP_CORNERS},
         blocker=read_blocker(root, BLOCKER_CORNER),
         fits={corner.name: read_fit(root, corner.name) for corner in corners},
-        yields={corner: read_yield(root, corner, limit) for corner in SWEEP_CORNERS},
         register=register, frame=frame)
 
 
@@ -730,8 +500,7 @@ def missing_inputs(root):
     root = Path(root)
     corners = [corner.name for corner in read_limits(root)[0]] if (root / LIMITS).is_file() else []
     needed = [LIMITS, PENDING, SNAPSHOT, REGISTER_PORTS, LAYOUT,
-              *(RECORDS / f"model_{kind}_{corner}.csv" for kind in ("codes", "samples", "yield")
-                for corner in SWEEP_CORNERS),
+              *(RECORDS / f"model_{kind}_{corner}.csv" for kind in ("codes", "samples") for corner in SWEEP_CORNERS),
               *(RECORDS / f"transistor_codes_{corner}.csv" for corner in SWEEP_CORNERS),
               RECORDS / f"model_blocker_{BLOCKER_CORNER}.csv",
               *(RECORDS / f"model_fit_{corner}.csv" for corner in corners)]

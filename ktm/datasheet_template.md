@@ -167,25 +167,6 @@ $samples
 
 *Trimmed IIP2 per mismatch sample, model and transistors side by side, from $samples_paths ($samples_runs).*
 
-### Yield over mismatch samples
-
-$yield_not_held
-
-The model's trim of many mismatch samples estimates the share of parts that reach the limit of
-$yield_row ($yield_limit or more) after the trim. Each sample is trimmed as above, and shares are of
-all samples. A sample whose model has no null neither meets the limit nor counts as clipped. The
-three worst samples of each corner are trimmed once more on transistors (ktm.trim on the core that
-the record names), and their figures stand beside the model's. The counts below are taken from the
-records' rows and agree with the summary lines that each record carries.
-
-$yield_summary
-
-$yield_corners
-
-![Yield over mismatch samples](plots/model_yield.png)
-
-*Left, the model's trimmed IIP2 over the samples in rising order, with the transistor trims of the worst samples as circles. Right, the share of samples at each of the model's trim codes. From $yield_paths ($yield_runs).*
-
 ### IIP2 against blocker power
 
 At $blocker_corner, from $blocker_record:
@@ -242,20 +223,9 @@ $table
 
 <!-- model_not_held -->
 
-The model's IIP2 records below (against code, over mismatch samples, the yield over mismatch
-samples and against blocker power) do not hold for the product. Each record's provenance says
-where the transistor figures beside them come from. $pending holds the records open as $key: $reason.
-
-<!-- yield_not_held -->
-
-The yield below is the model's, and like the model's other IIP2 records it does not hold for the
-product while $pending holds $key open.
-
-<!-- yield_corner -->
-
-The worst samples at $corner, from $provenance:
-
-$table
+The model's IIP2 records below (against code, over mismatch samples and against blocker power) do
+not hold for the product. Each record's provenance says where the transistor figures beside them
+come from. $pending holds the records open as $key: $reason.
 
 <!-- open_items -->
 
