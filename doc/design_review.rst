@@ -231,7 +231,10 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - Block swaps on copies of the model netlist split the lever: the model quad carries its error
        (lever 493 against 1211 nV per code on the schematic core), because the EKV switch law has no
        output conductance. Three attempts (a drain term, the switch capacitance at the gate-source,
-       a channel lag) each missed and none is in the model (``doc/notes/model.md``). The datasheet
+       a channel lag) each missed. The switch is now a charge-based EKV channel with DIBL and
+       channel-length modulation, fitted on a two-dimensional sweep on current, gds and gate
+       capacitance, which raises the lever to 250 nV per code at tt but not to the transistors' 835
+       (``doc/notes/model.md``). The datasheet
        plots the transistors' points at five codes with their fitted line beside the model curve,
        and says that the model's IIP2 records do not hold while model_trim_lever is pending.
      - ``make transistor-codes`` at tt and slow (doc/records/transistor_codes_*.csv), the model
@@ -269,10 +272,22 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        LO phasors of the transistor quad transient (``doc/notes/model.md``). The model bench runs
        the transistor two-tone deck at codes -16 and +15 beside the model's and prints both
        mismatch-free nulls and residuals with their differences.
-     - model_gain in CI: 0.32, 0.40 and 0.40 dB at tt, slow and fast on the drawn core. ``make
-       model`` at cb2596d: null -103.8, -71.2 and -29.2 against +1.24, -4.65 and +4.49, residual
-       +64.58, +63.24 and +106.36 against +69.95, +67.24 and +74.03 dBm, so the comparison misses
-       and stays with model_trim_lever in signoff/pending.
+     - ``make model`` at 09ad02e with the charge-based law (drawn core, settled window):
+       gain_err_db 0.023, 0.034 and 0.033 dB at tt, slow and fast; null -50.4, -115.3 and -16.8
+       against +2.15, -3.02 and +4.96, residual +88.15, +68.99 and +83.32 against +74.04, +71.52
+       and +77.80 dBm, so the comparison misses and stays with model_trim_lever in signoff/pending.
+       The EKV law before it (``make model`` at cb2596d) read null -103.8, -71.2 and -29.2.
+   * - R31
+     - One degree of gate lag moves the null by 0.8 to 1 code, so a quad model within 5 degrees of the
+       transistors' null angle can leave the whole model 4 to 5 codes off.
+     - the model's comparison
+     - The quad-alone bench (``benches/quad_alone.sp``, ``ktm/quadalone.py``) measures the null angle
+       of the LO-frequency CS current from a four-phase sweep with the LO reversed, beside the
+       common-mode lever, the tone lever and the CS ripple at twice the LO, on the transistor quad and
+       the model quad of the same fit, against 2 degrees (``doc/notes/quad_alone.md``).
+     - ``make quad-alone`` at three corners (doc/records/quad_alone_*.csv): the charge-based law
+       misses by 23.8, 23.6 and 19.8 degrees at tt, slow and fast, so the model's comparison stays
+       open as model_trim_lever in signoff/pending.
    * - R33
      - The two-tone window opened at 60 ns while the IF DC was still settling. With the tones off the
        bench read 0.47 to 1.17 uV of 5 MHz IM2 at tt and up to 1.91 uV at slow, about a code of the

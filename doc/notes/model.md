@@ -14,7 +14,7 @@ pre_osdi.
 | module | equations | parameters from |
 |---|---|---|
 | ktm_gm_va | C_rf into the gate, C_in and C_gd at the gate, R_g to GB; drain current a polynomial in the gate excursion u (g1, g2, g3 per side) and the CS excursion w (go1 to go3, gx11 to gx13, gx21), less the bleed | AC run of ktm_gm through the 100 ohm source with CS held (C_rf, C_in, C_gd, R_g, k_rf, output admittance less the current that the pair's gm adds through C_gd), 2D DC sweep of ktm_pair (u +-40 mV, w -200 to +150 mV) |
-| ktm_quad_va | C_lo, then R_lo with its own capacitance c_rlo and R_lb to LB at the C_lo end, into the gates, which sit on C_g; each switch an EKV channel (i_spec, n, V_T each) | DC sweep of each switch of ktm_switches, LO-driven transient of ktm_quad with a 20 uA tone at the CS nodes (C_lo, R_lo, c_rlo and C_g from its LO phasors, c_sw fitted to the conversion) |
+| ktm_quad_va | C_lo, then R_lo with its own capacitance c_rlo and R_lb to LB at the C_lo end, into the gates, which sit on C_g; each switch a charge-based EKV channel with DIBL and channel-length modulation, its gate charge the inversion charge of the same law (Ward-Dutton) with overlaps | two-dimensional DC sweep and 10 MHz AC capacitance sweep of one switch of ktm_switches (benches/model/switch_2d.sp), LO-off DC sweeps of each switch for the thresholds, LO-driven transient of ktm_quad with a 20 uA tone at the CS nodes (C_lo, R_lo, c_rlo and the gate capacitance from its LO phasors, c_sw fitted to the conversion) |
 | ktm_load_va | R(IFP) - R(IFN) = rl (dr0 - trim_lin x - trim_cub x^3), x = c + 1/2 | ktm_load over its 64 codes (the trimspan deck's per-code record) |
 
 The LO-leakage path of R11 needs no element of its own. The bench's C_k puts LO on the RF ports, and
@@ -269,8 +269,8 @@ Each attempt was run on copies of model/keitrimmixer.va and of the model bench, 
    causal element cannot give.
 
 None of the three brought the null within 2 codes or the residual within 3 dB at tt on either core,
-so none is in the product model; none was taken through the gain comparison. The switch law stays the EKV law of
-the LO-off fit. What the split leaves is the switch's output conductance and its gate charge shared
+so none is in the product model; none was taken through the gain comparison. The switch law stayed the EKV law of
+the LO-off fit until the charge-based law below replaced it. What the split leaves is the switch's output conductance and its gate charge shared
 between gate and channel, which a charge-based switch (the quad transient fitted at both the LO and
 the IF, not only its conversion) would need; that is the open part of model_trim_lever.
 
@@ -395,8 +395,36 @@ window at 220 ns and may be off by about a code.
   The shortfall costs under 0.04 dB of gain.
 - The lever still misses. Cause not found. The charge law adds the output conductance and the gate
   charge, and the lever rises, but by far less than the transistors' and unevenly across corners.
-  The next split is the same quad-alone comparison as above (common-mode and differential paths)
-  with the charge law.
+  The quad-alone bench (quad_alone.md) then split it at the three corners: the charge law holds the
+  common-mode lever and the CS ripple at twice the LO, but its tone lever is 0.08 to 0.39 of the
+  transistors' (with the wrong sign at slow) and its null angle of the LO-frequency CS current lies 20
+  to 24 degrees from theirs. The missing part is therefore the 5 MHz common-mode current that the
+  switches make from the differential tone currents, not the conversion of that current by the load.
+- The model's yield record (`make model-yield` at 09ad02e) stopped at tt sample 7: the model's
+  two-tone run at code +15 ended with 'timestep too small' at 109 ps, on node rfp, with the default
+  options of the project (gear, reltol 1e-4). Ten samples had trimmed before it, every one clipped
+  at -32 or +31. Cause not found; the channel charge's derivative near the cut-off of one switch is
+  the first suspect. Fix: none yet, so the record is not written and model_yield stands in
+  signoff/pending.
+
+### Laws compared on the quad alone
+
+| law | corner | common-mode lever | tone lever | null angle | CS ripple at 2 LO |
+|---|---|---|---|---|---|
+| transistors | tt | 0.206 | 586.8 nV per code | 16.3 deg | 50.65 mV |
+| EKV of the LO-off fit | tt | 0.316 (53 % off) | 107 nV per code at 24 deg (117 % off) | 3.8 deg | 0.1 % off |
+| charge-based EKV | tt | 0.215 (4.4 %) | 48.7 nV per code (92 %) | 172.5 deg (23.8 deg off) | 50.08 mV (1.1 %) |
+| transistors | slow | 0.174 | 486.9 nV per code | 4.9 deg | 47.17 mV |
+| charge-based EKV | slow | 0.186 (6.7 %) | 123.3 nV per code at -6 deg (125 %) | 161.3 deg (23.6 deg off) | 46.50 mV (1.4 %) |
+| transistors | fast | 0.251 | 713.8 nV per code | 30.8 deg | 52.73 mV |
+| charge-based EKV | fast | 0.258 (2.6 %) | 276.6 nV per code (61 %) | 11.0 deg (19.8 deg off) | 52.08 mV (1.2 %) |
+
+The rows come from `make quad-alone` (doc/records/quad_alone_*.csv, drawn core's fit, no mismatch,
+working tree at d80639b and 823fde9 with the charge law uncommitted, the same law as 6c4e8e4), and
+the EKV row from the first tt call of the same target on the law then committed (quad_alone.md). The
+agreement asked is 10 %, 10 %, 2 degrees and 10 %. Only two laws have quad-alone figures: the three
+narrow attempts above were made before the bench existed, and a third law or a fitted term that
+carries the tone path has not been tried.
 
 ## Deck traps met
 
