@@ -398,9 +398,7 @@ def test_missing_template_fails(template, tmp_path):
 
 def test_committed_datasheet_is_rebuilt():
     missing = datasheetinputs.missing_inputs(ROOT)
-    if missing:
-        pytest.skip("inputs not committed yet: " + ", ".join(map(str, missing))
-                    + "; make datasheet-check fails until they are")
+    assert not missing, "inputs not committed: " + ", ".join(map(str, missing))
     assert datasheet.check(ROOT) == []
 
 

@@ -86,7 +86,21 @@ process, supply, temperature and passives are in doc/crossings.md, where the swi
 
 ktm_bias sets V_CS from a triode drop under the replica switch, which follows the pair's V_DSAT over
 the corners, and holds the GB diode under a replica switch, so the pair carries its 1:10 copy at every
-corner (doc/notes/vcs_replica.md, doc/notes/gb_replica.md).
+corner (doc/notes/vcs_replica.md, doc/notes/gb_replica.md). ktm_bias is drawn too (`make
+layout-bias`, doc/bias_layout.png, doc/notes/bias_layout.md), with its mirrors common-centroid with
+dummies and its replicas in the orientation of the devices that they copy. Its own configuration,
+signoff/ktm_bias.toml, checks DRC, LVS, a planted layout slip and V_CS between 0.21 and 0.35 V at the
+corners on the extracted block (0.265, 0.232 and 0.313 V). The main configuration simulates Magic's
+netlist of it, which reads the same gain (10.9493 against 10.9495 dB) and power (5.8231 mW) at tt as
+the schematic (`signoff sim` of gain and power on the drawn core, run before 53e2ea7 committed the
+layout keys).
+
+The two-tone bench measures over one 5 MHz period from 220 to 420 ns. With its window at 60 ns the
+IF's settling tail read as up to 1.9 uV of IM2 with the tones off, about two codes at slow
+(doc/notes/settling_window.md). `make tonesoff` at e08e76d now reads at most 0.0064, 0.0193 and
+0.0020 uV at tt, slow and fast over codes -16, 0 and +15 on the drawn core. The settled bench moved
+the mismatch-free nulls of `make transistor-codes` from +1.23 to +2.13 at tt and from -4.61 to -3.05
+at slow, with residuals of +74.07 and +71.38 dBm (doc/records/transistor_codes_*.csv at cf3400a).
 
 ktm_core is drawn (`make layout`, doc/layout.png, doc/notes/layout.md). `make extracted` reduces
 Magic's netlist of it (layout/reduce.py merges fingers and units and lumps the couplings that no RF,
@@ -95,13 +109,19 @@ netlist. Every row that is not met stands in signoff/pending with its best figur
 
 The Verilog-A model (model/keitrimmixer.va, doc/notes/model.md) takes its parameters from block runs
 that the model bench makes at each corner, with the capacitors of the ktm_core netlist placed where
-they were drawn, and its quad carries R_lo fitted from the LO phasors of the transistor quad. It holds
-the gain within 0.5 dB of the drawn core at every corner, but not the trim's lever on the IM2: the
-model bench prints the model's mismatch-free null and residual beside the transistors', and they
-differ by 34 to 105 codes and 4.0 to 32.3 dB (`make model` at cb2596d). Its code sweep, its trimmed
-samples and its blocker sweep (doc/records/) therefore do not hold for the product and are listed
-as model_trim_lever; the transistor runs against code (`make transistor-codes`) and `make samples`
-do. The trim register
+they were drawn, and its quad carries R_lo fitted from the LO phasors of the transistor quad. Each
+switch is a charge-based EKV channel with DIBL and channel-length modulation, fitted on a
+two-dimensional sweep of one switch on current, gds and gate capacitance. It holds the gain within
+0.035 dB of the drawn core at every corner (`make model` at 09ad02e), but not the trim's lever on
+the IM2: the model bench prints the model's mismatch-free null and residual beside the transistors',
+and they differ by 22 to 112 codes and 2.5 to 14.1 dB. On the quad alone (`make quad-alone`,
+doc/notes/quad_alone.md) the law holds the common-mode lever and the CS ripple but makes too little
+IM2 from the tone currents and puts the null angle of the LO-frequency CS current 20 to 24 degrees
+off. Its code sweep (`make model-codes` at 09ad02e), trimmed samples and blocker sweep (doc/records/,
+the last two still from the earlier law) therefore do not hold for the product and are listed as
+model_trim_lever, and the yield record (`make model-yield`) is listed as model_yield, because a model
+run of it stopped on its time step. The transistor runs against code (`make transistor-codes`) and
+`make samples` hold. The trim register
 ktm_trim_reg (rtl/, doc/notes/trim_register.md) loads the code over a 3-wire serial port. Its
 testbench and reset test run in Icarus on the RTL and on yosys' gates, the stock OpenROAD flow routes
 it, and a d_cosim bench loads a code through it into the whole mixer at each corner. doc/datasheet.md
@@ -130,12 +150,15 @@ On a fresh machine, these two commands do all the set-up:
 | `make test` | the tests under tests/ |
 | `make check` | `signoff run` on the whole configuration, then prints signoff/pending |
 | `make layout` | draws ktm_core into build/gds/ktm_core.gds from layout/ktm_core.py (`make layout-png` for the picture) |
-| `make extracted` | extracts the drawn core and writes its reduced netlist, build/extracted/ktm_core_reduced.spice |
+| `make extracted` | extracts the drawn core and writes its reduced netlist, build/extracted/ktm_core_reduced.spice, and extracts the drawn bias block |
+| `make layout-bias`, `make extracted-bias` | draws ktm_bias into build/gds/ktm_bias.gds from layout/ktm_bias.py and extracts it into build/extracted/ktm_bias.spice (`make layout-bias-png` for the picture) |
 | `make selfmix CORNER=slow CROSSED=1` | the mismatch-free trim with C_k, straight or crossed, so the fit shows the LO-leakage term |
 | `make samples CORNER=tt SAMPLES=20` | the trim over mismatch samples on the drawn core, side by side, tabled in doc/samples_CORNER.md (`CROSSED=1` crosses C_k) |
 | `make crossings` | gain, two-tone, the mismatch-free trim and the crossed-coupling trim at the crossings, tabled in doc/crossings.md |
 | `make quadphase` | the quad alone with the LO-frequency current at CS swept over its phase (doc/notes/lo_leakage_im2.md) |
 | `make floor`, `make convergence` | recorded design runs outside CI |
+| `make tonesoff` | the two-tone bench with its tones off at codes -16, 0 and +15 at three corners, drawn core, so that its window reads only the IF's settling tail, into doc/records/tonesoff_*.csv |
+| `make quad-alone` | ktm_quad alone on the trimmed load, transistor quad against model quad, four figures at three corners, into doc/records/quad_alone_*.csv |
 | `make model` | fits the model at tt, slow and fast on the drawn core and compares its gain, into doc/records/model_fit_*.csv |
 | `make model-codes`, `make model-samples`, `make model-blocker` | the model's IIP2 over the 64 codes, its trim of the mismatch samples and its IIP2 against tone power, into doc/records/ |
 | `make transistor-codes` | transistor two-tone runs at codes -32, -16, 0, +15 and +31 at tt and slow on the drawn core without mismatch, into doc/records/transistor_codes_*.csv, and the fit's null and residual printed |
@@ -164,7 +187,7 @@ that check them.
 
 | folder | contents |
 |---|---|
-| layout/ | the gdstk script that draws ktm_core, the reduction of its extracted netlist, and the PNG writer |
+| layout/ | the gdstk scripts that draw ktm_core and ktm_bias, the reduction of the core's extracted netlist, and the PNG writer |
 | blocks/ | one SPICE subcircuit a file: ktm_gm, ktm_quad, ktm_load, ktm_bias, ktm_core, keitrimmixer |
 | rtl/ | the trim register, ktm_trim_reg |
 | flow/ | the OpenROAD flow's configuration and constraints for the trim register |
