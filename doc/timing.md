@@ -63,6 +63,26 @@ two-tone runs. On the drawn core with 275 ohm (b08f7df and 37077a2, the same des
 | `signoff sim signoff/keitrimmixer.toml cosim --corner tt --samples 0` | 92 s | 93 s | drawn core, 360 ns transient; slow 99 s and fast 89 s, the three side by side |
 | `signoff run signoff/keitrimmixer.toml` in a clean clone at 7a14806 | 4790 s | 823 s | after make extracted and make cosim-vvp, the run whose values doc/records/signoff_values.csv holds; spec 13 of 14 in 799 s, faults 3 of 3 in 23 s |
 
+## The settled window, the charge-based model, the quad alone and the drawn bias
+
+Each two-tone transient now runs to 420 ns instead of 260 ns (notes/settling_window.md), so a
+two-tone run costs about 1.6 to 1.8 times its former CPU. The runs below were made while other runs
+of this project shared the machine, which inflates each figure by an amount that was not measured.
+
+| run | user CPU | wall | note |
+|---|---|---|---|
+| `make tonesoff` at e08e76d | 1308 s | 456 s | nine tones-off two-tone runs, three at a time, 138 to 158 s each |
+| `make convergence CORNER=tt SAMPLE=1 CODE=15` at cf3400a | 609 s | 626 s | base 134 s, fine (3 ps) 269 s, late (to 620 ns) about 200 s |
+| `make transistor-codes JOBS=5` at cf3400a | 1477 s | 319 s | ten two-tone runs, 146 to 150 s each as the records give them |
+| `python3 -m ktm.coderuns --codes -16,15 --set prf=-40` (and -20) at tt, at 6c4e8e4's parent | 280 s and 275 s | 148 s and 142 s | two two-tone runs each, side by side |
+| `make model` at 09ad02e, charge-based law | 958 s | 467 s | three corners one after the other; model two-tone runs 7 to 8 s each against 4 s with the EKV law |
+| `make model-codes JOBS=2` at 09ad02e | 948 s | 576 s | 128 model two-tone runs and two fits |
+| `make quad-alone` (QUAD_JOBS=2) | 3781 s | 1964 s | ten runs per quad and corner, about 60 s of CPU a run, working tree with the charge law uncommitted |
+| `signoff run signoff/ktm_bias.toml` | 15.9 s | 9.2 s | DRC, LVS, extraction, bias_dc at three corners, the layout fault |
+| `signoff sim signoff/ktm_bias.toml bias_dc --corner tt --samples 0`, extracted bias | 2.1 s | | one run of the new netlist |
+| `signoff sim signoff/keitrimmixer.toml gain --corner tt --samples 0` on the extracted bias | 40.8 s | | 30.9 s on the schematic bias |
+| `python3 -m ktm.modelrecords yield --corner tt --samples 4 --jobs 2 --no-transistor` | 194 s | 136 s | 47.8 s of CPU a sample |
+
 ## Whole sign-off
 
 | run | user CPU | wall | note |
