@@ -806,6 +806,14 @@ def corner_temperature(environ, corner):
     return float(corner["temp"])
 
 
+def signoff_setup(environ, root):
+    """Run folder, temperature and corner name of a command bench under signoff."""
+    setup = from_signoff(environ, root)
+    if not environ.get("SIGNOFF_TEMP"):
+        raise MeasureError("environment lacks SIGNOFF_TEMP")
+    return setup, float(environ["SIGNOFF_TEMP"]), environ.get("SIGNOFF_CORNER", "signoff")
+
+
 def main(argv=None, environ=None):
     parser = argparse.ArgumentParser(prog="python3 -m ktm.model", description=HELP,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -839,11 +847,7 @@ def main(argv=None, environ=None):
             temperature = float(corner["temp"])
             name = args.corner
         else:
-            setup = from_signoff(environ, root)
-            if not environ.get("SIGNOFF_TEMP"):
-                raise MeasureError("environment lacks SIGNOFF_TEMP")
-            temperature = float(environ["SIGNOFF_TEMP"])
-            name = environ.get("SIGNOFF_CORNER", "signoff")
+            setup, temperature, name = signoff_setup(environ, root)
         osdi = compile_model(root, setup.workdir)
         sim = Simulator(root, setup.header, setup.netlist, setup.workdir, NgspiceRunner(setup.environ, "ktm.model"))
         fitted = fit(sim, root, name, temperature, osdi, args.switch_law)

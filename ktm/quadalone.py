@@ -17,7 +17,7 @@ from ktm import phasor
 from ktm import trimfit
 from ktm.records import Waveform, core_name, read_columns, write_csv
 from ktm.spice import deck_params
-from ktm.trim import LIMITS, NgspiceRunner, child_cpu_seconds, corner_table, from_signoff, standalone
+from ktm.trim import LIMITS, NgspiceRunner, child_cpu_seconds, corner_table, standalone
 
 DECK = Path("benches/quad_alone.sp")
 LEAK_DECK = Path("benches/quad_leak.sp")  # tone and LO-frequency currents that gm_leak.sp measured at tt
@@ -479,11 +479,7 @@ def main(argv=None, environ=None):
                 setup = standalone(environ, root, args.corner, None, workdir, LIMITS, args.core)
                 temperature, name = float(corner["temp"]), args.corner
             else:
-                setup = from_signoff(environ, root)
-                if not environ.get("SIGNOFF_TEMP"):
-                    raise MeasureError("environment lacks SIGNOFF_TEMP")
-                temperature = float(environ["SIGNOFF_TEMP"])
-                name = environ.get("SIGNOFF_CORNER", "signoff")
+                setup, temperature, name = modelfit.signoff_setup(environ, root)
             figures = run_quads(root, setup, name, temperature, quads, args.jobs, args.floor)
     except (MeasureError, OSError, ValueError) as error:
         print(f"ktm.quadalone: {error}", file=sys.stderr)
