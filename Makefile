@@ -23,9 +23,9 @@ EXTRACTED := build/extracted/ktm_core_reduced.spice
 $(EXTRACTED): layout/ktm_core.py layout/reduce.py $(wildcard blocks/*.spice)
 	$(MAKE) extracted
 
-# ktm_bias runs from Magic's netlist of its layout, which is small enough to simulate as it stands
-BIAS_EXTRACTED := build/extracted/ktm_bias.spice
-$(BIAS_EXTRACTED): layout/ktm_bias.py layout/ktm_core.py blocks/ktm_bias.spice signoff/ktm_bias.toml
+# ktm_bias runs from Magic's netlist of its layout with the fingers merged and the dummies dropped
+BIAS_EXTRACTED := build/extracted/ktm_bias_reduced.spice
+$(BIAS_EXTRACTED): layout/ktm_bias.py layout/ktm_core.py layout/reduce.py blocks/ktm_bias.spice signoff/ktm_bias.toml
 	$(MAKE) extracted-bias
 
 # CORE: the ktm_core netlist of the standalone trim runs (CORE= for the schematic's blocks/ktm_core.spice)
@@ -210,6 +210,7 @@ layout-bias: setup
 
 extracted-bias: layout-bias
 	signoff extract signoff/ktm_bias.toml
+	$(PYTHON) layout/reduce.py build/extracted/ktm_bias.spice $(BIAS_EXTRACTED)
 
 layout-bias-png: layout-bias
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py \

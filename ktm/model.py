@@ -750,9 +750,15 @@ def gain_of(folder, deck):
     return gain(stimulus, read_wrdata(folder / RECORD))
 
 
-def compare(sim, root, fitted, osdi, codes=FIT_CODES):
+def compare(sim, root, fitted, osdi, codes=FIT_CODES, twotone=True):
     netlist = sim.workdir / "model.spice"
     netlist.write_text(fitted.model.netlist())
+    if not twotone:
+        folder, _ = sim.run("gain_transistor", GAIN_DECK, records=(RECORD,))
+        transistor = gain_of(folder, folder / "deck.sp")
+        folder, _ = sim.run("gain_model", GAIN_DECK, netlist=netlist, osdi=osdi, records=(RECORD,))
+        model = gain_of(folder, folder / "deck.sp")
+        return [("gain_err_db", abs(model - transistor)), ("gain_db", model), ("transistor_gain_db", transistor)]
 
     # The transistors' two-tone runs at the fit codes take longest, so they start first
     with ThreadPoolExecutor(2) as pool:
@@ -825,6 +831,8 @@ def main(argv=None, environ=None):
     parser.add_argument("--out", metavar="DIR", help="standalone run folder")
     parser.add_argument("--record", metavar="CSV", help="also write the figures to this CSV, named as a record")
     parser.add_argument("--run", default="", help="words naming the run in the record, such as the commit")
+    parser.add_argument("--gain-only", action="store_true",
+                        help="compare the gain alone, without the two-tone runs of the null and residual comparison")
     parser.add_argument("--switch-law", choices=SWITCH_LAWS, default="charge",
                         help="charge-based switch law from the 2D sweep (default) or the plain EKV channel")
     args = parser.parse_args(argv)
@@ -851,7 +859,7 @@ def main(argv=None, environ=None):
         osdi = compile_model(root, setup.workdir)
         sim = Simulator(root, setup.header, setup.netlist, setup.workdir, NgspiceRunner(setup.environ, "ktm.model"))
         fitted = fit(sim, root, name, temperature, osdi, args.switch_law)
-        figures = compare(sim, root, fitted, osdi) + fitted.figures
+        figures = compare(sim, root, fitted, osdi, twotone=not args.gain_only) + fitted.figures
     except (MeasureError, OSError, ValueError) as error:
         print(f"ktm.model: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
-"""Reduce Magic's flat extraction of ktm_core to a netlist that simulates in step with the schematic.
+"""Reduce Magic's flat extraction of a drawn block to a netlist that simulates in step with the schematic.
 
-Parallel fingers and resistor units on the same nets and sizes become one instance with m. A coupling
+Parallel fingers and resistor units on the same nets and sizes become one instance with m. A dummy
+MOS whose four terminals are one net carries no current and no charge, so it is dropped. A coupling
 capacitor stays as drawn when both its nets carry RF, LO, CS or IF, or when one does and it holds
 0.5 fF or more; every other coupling is lumped to ground on both sides, so each net keeps its total
 capacitance. Nets that no device or port reaches (Magic's pieces over the resistor bodies, each held
@@ -58,7 +59,7 @@ def reduce(lines):
     ground = OrderedDict()
     coupling = OrderedDict()
     total_in = 0.0
-    count_in = {"mos": 0, "cap": 0, "resistor": 0}
+    count_in = {"mos": 0, "dummy": 0, "cap": 0, "resistor": 0}
     inside = False
     connected = set(GROUND)
     capacitors = []
@@ -115,6 +116,9 @@ def reduce(lines):
                 raise NetlistError(f"{where}: a MOS needs four nodes")
             count_in["mos"] += 1
             drain, gate, source, bulk = nodes
+            if drain == gate == source == bulk:
+                count_in["dummy"] += 1
+                continue
             if source < drain:
                 drain, source = source, drain
                 values["ad"], values["as"] = values.get("as", "0"), values.get("ad", "0")
@@ -198,7 +202,7 @@ def reduce(lines):
         body.append(f"CG{index} {net} VSS {farads:.6g}")
 
     total_out = 2 * sum(kept.values()) + sum(ground.values())
-    summary = {"mos_in": count_in["mos"], "mos_out": len(mos), "cap_in": count_in["cap"],
+    summary = {"mos_in": count_in["mos"], "mos_out": len(mos), "dummies": count_in["dummy"], "cap_in": count_in["cap"],
                "floating": len(floating), "resistor_in": count_in["resistor"], "resistor_out": len(units),
                "coupling_kept": len(kept), "ground_caps": len(ground),
                "total_in_fF": total_in * 1e15, "total_out_fF": total_out * 1e15}
@@ -223,7 +227,7 @@ def main(argv=None):
     temporary = args.out.with_suffix(".tmp")
     temporary.write_text(text)
     temporary.replace(args.out)
-    print("reduce: {mos_in} MOS fingers into {mos_out} instances, {resistor_in} resistor units into "
+    print("reduce: {mos_in} MOS fingers into {mos_out} instances with {dummies} dummy fingers dropped, {resistor_in} resistor units into "
           "{resistor_out}, {floating} floating nets dropped, "
           "{cap_in} capacitors into "
           "{coupling_kept} couplings and {ground_caps} to ground, net capacitance {total_in_fF:.1f} fF "

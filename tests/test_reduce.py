@@ -130,3 +130,12 @@ def test_lo_series_node_keeps_its_couplings():
     assert any(line.startswith("CK") and "xquad_glp xquad_lcp" in line for line in lines)
     assert any(line.startswith("CK") and "VDD xquad_lcp" in line for line in lines)
     assert grounds(lines)["xquad_lcp"] == pytest.approx(3.8e-17)
+
+
+def test_dummy_with_every_terminal_on_one_net_is_dropped():
+    dummy = "X7 VSS VSS VSS VSS sg13_lv_nmos w=3.3u l=0.2u ad=1e-12 as=1e-12 pd=1e-6 ps=1e-6\n"
+    text = CASE.read_text().replace("Cw0 RFP", dummy + "Cw0 RFP")
+    lines, summary = reduce.reduce(text.splitlines())
+    assert not any(" VSS VSS VSS VSS sg13_lv_nmos" in line for line in lines)
+    assert summary["dummies"] == 1
+    assert summary["mos_out"] == reduce.reduce(CASE.read_text().splitlines())[1]["mos_out"]

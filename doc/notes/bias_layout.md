@@ -63,8 +63,12 @@ current.
 
 `make extracted-bias` writes Magic's netlist to build/extracted/ktm_bias.spice (2.0 s of user CPU).
 It holds 28 MOS (one a finger, 8 of them dummy fingers with every terminal on one supply), the two
-cmim and 23 capacitors. That is small enough to simulate as it stands, so it is not reduced, and the
-main configuration names it as ktm_bias's `extracted` netlist. `make extracted` now builds it too,
+cmim and 23 capacitors. layout/reduce.py then merges the fingers into 9 instances with m, drops the
+dummies (a MOS with every terminal on one net carries no current and no charge) and lumps the 23
+capacitors into 7 to ground, into build/extracted/ktm_bias_reduced.spice, which the main
+configuration names as ktm_bias's `extracted` netlist. Magic's netlist as it stands cost a gain run
+at tt 40.8 s of CPU against 30.9 s with the schematic bias, and the clean-clone CI run at 46e506d,
+whose benches ran it, took 8113 s of CPU (timing.md), so the reduction is needed. `make extracted` now builds it too,
 and the bias netlist is a prerequisite of `typical`, `quadphase`, `cosim` and `check`, whose benches
 run the main configuration.
 
