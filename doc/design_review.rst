@@ -269,9 +269,11 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        element, which put its gates about 30 degrees early.
      - the model's IIP2 records
      - ktm_quad_va carries R_lo, with R_lb and c_rlo at its C_lo side, fitted at each corner from the
-       LO phasors of the transistor quad transient (``doc/notes/model.md``). The model bench runs
+       LO phasors of the transistor quad transient (``doc/notes/model.md``). ``make model`` runs
        the transistor two-tone deck at codes -16 and +15 beside the model's and prints both
-       mismatch-free nulls and residuals with their differences.
+       mismatch-free nulls and residuals with their differences. The model bench in CI compares the
+       gain alone (``--gain-only``), because the settled two-tone window doubled the CPU of those
+       runs (timing.md).
      - ``make model`` at 09ad02e with the charge-based law (drawn core, settled window):
        gain_err_db 0.023, 0.034 and 0.033 dB at tt, slow and fast; null -50.4, -115.3 and -16.8
        against +2.15, -3.02 and +4.96, residual +88.15, +68.99 and +83.32 against +74.04, +71.52

@@ -113,7 +113,7 @@ they were drawn, and its quad carries R_lo fitted from the LO phasors of the tra
 switch is a charge-based EKV channel with DIBL and channel-length modulation, fitted on a
 two-dimensional sweep of one switch on current, gds and gate capacitance. It holds the gain within
 0.035 dB of the drawn core at every corner (`make model` at 09ad02e), but not the trim's lever on
-the IM2: the model bench prints the model's mismatch-free null and residual beside the transistors',
+the IM2: `make model` prints the model's mismatch-free null and residual beside the transistors',
 and they differ by 22 to 112 codes and 2.5 to 14.1 dB. On the quad alone (`make quad-alone`,
 doc/notes/quad_alone.md) the law holds the common-mode lever and the CS ripple but makes too little
 IM2 from the tone currents and puts the null angle of the LO-frequency CS current 20 to 24 degrees

@@ -179,7 +179,8 @@ junction areas lowers it to 9.89 dB. The CS couplings, not the drawn junctions, 
 
 ## Two-tone figures and the comparison
 
-The model bench also runs the transistor two-tone deck (benches/twotone.sp) at codes -16 and +15
+`make model` (ktm.model without --gain-only; the model bench in CI passes --gain-only since the
+settled window doubled the cost of these runs) also runs the transistor two-tone deck (benches/twotone.sp) at codes -16 and +15
 without mismatch, on the same core, and fits the IM2 line p(c) = a + b c through the two in-phase
 IM2 readings of each core. The null is -a/b, and the residual is the IIP2 that the line's quadrature
 part leaves at the null. It prints null_code, residual_dbm, transistor_null_code,
