@@ -26,37 +26,37 @@ nulls, so the trim's null stays near centre at every corner.
 
 ## Results
 
-Every figure below comes from the `.ci/run` in a clean clone at commit 6fae0fb on ngspice-45, repeated
-with the same figures at 1719d06, 4dc3157 and 661c3c2 (doc/timing.md), whose sign-off values equal those of
-doc/records/signoff_values.csv, the snapshot that doc/datasheet.md is built from. In that run every bench of the mixer takes ktm_core from the reduced
-extraction of its layout (build/extracted/ktm_core_reduced.spice, doc/notes/layout.md) and ktm_bias
-from its schematic, so the gain, trim, twotone and power figures are from the drawn core. trimspan runs
-ktm_load alone from its schematic. The noise bench never instantiates ktm_core and builds its circuit
-from the schematics of ktm_gm, ktm_quad and ktm_load, so its figures are from the schematic
-(doc/notes/noise_estimate.md). signoff prints these rows as "on the schematic", because the
-configuration is of kind models, and each run's cells.spice names ktm_core as extracted by the
-project (listed as extracted_label in signoff/pending). Slow is ss, 1.14 V, -20 C with wcs passives;
-fast is ff, 1.26 V, 85 C with bcs passives. The trim rows use mismatch samples 1 and 2.
+Every figure below comes from the `.ci/run` in a clean clone at commit 0ea7708 on ngspice-45
+(doc/timing.md), whose sign-off values are the snapshot doc/records/signoff_values.csv that
+doc/datasheet.md is built from. In that run every bench of the mixer takes ktm_core and ktm_bias from
+the reduced extractions of their layouts (build/extracted/ktm_core_reduced.spice and
+ktm_bias_reduced.spice, doc/notes/layout.md and doc/notes/bias_layout.md), so the gain, trim, twotone
+and power figures are from the drawn blocks, and signoff names their netlist "configured". trimspan
+runs ktm_load alone from its schematic. The noise bench never instantiates ktm_core and builds its
+circuit from the schematics of ktm_gm, ktm_quad and ktm_load, so its figures are from the schematic
+(doc/notes/noise_estimate.md). The two-tone benches measure from 220 to 420 ns
+(doc/notes/settling_window.md). Slow is ss, 1.14 V, -20 C with wcs passives; fast is ff, 1.26 V, 85 C
+with bcs passives. The trim rows use mismatch samples 1 and 2.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
 | gain_typical | >= 10 dB at tt | 10.95 dB | | | gain | met |
 | gain_corners | >= 8 dB | 10.95 dB | 11.58 dB | 9.83 dB | gain | met |
-| iip2_trimmed | >= +50 dBm | +68.74, +68.33 dBm | +66.48, +64.91 dBm | +71.28, +72.59 dBm | trim | met |
-| iip3 | >= -10 dBm | -5.03 dBm | -5.43 dBm | -4.49 dBm | twotone | met |
+| iip2_trimmed | >= +50 dBm | +69.35, +73.31 dBm | +68.56, +69.62 dBm | +72.04, +76.07 dBm | trim | met |
+| iip3 | >= -10 dBm | -5.06 dBm | -5.50 dBm | -4.48 dBm | twotone | met |
 | trim_span_pos, trim_span_neg | >= 1 % | 1.161 % | 1.157 % | 1.158 % | trimspan (schematic) | met |
 | trim_step | <= 0.04 % | 0.0380 % | 0.0379 % | 0.0379 % | trimspan (schematic) | met |
 | power | <= 6 mW at tt, LO on | 5.82 mW | | | power | met |
-| model_gain | <= 0.5 dB | 0.32 dB | 0.40 dB | 0.40 dB | model (Verilog-A against the drawn core) | met |
+| model_gain | <= 0.5 dB | 0.023 dB | 0.034 dB | 0.033 dB | model (Verilog-A against the drawn core) | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | logic (RTL and gates in Icarus) | met |
 | flow_route | 0 violations | 0 | | | flow | met |
 | flow_slack_slow, flow_slack_fast | >= 0 ns, 5 % derate | 0.514 ns, 0.110 ns | | | flow | met |
-| iip2_held (stretch) | >= +45 dBm | | +52.92, +64.53 dBm | +59.87, +64.79 dBm | trimheld | met |
+| iip2_held (stretch) | >= +45 dBm | | +63.13, +59.34 dBm | +67.21, +64.24 dBm | trimheld | met |
 | nf_dsb (stretch, estimate) | <= 12 dB | 4.14 dB | 3.96 dB | 4.49 dB | noise (schematic) | met |
 
-The trim chose codes -6 and +4 at tt, -14 and +5 at slow and -2 and +2 at fast, with no code clipped
-and no refit, and its out-of-phase residual read +64.93 dBm or more. In the same run the two-tone bench
-read an untrimmed IIP2 at code 0 of +66.5, +57.9 and +57.9 dBm, and M1 kept 75, 65 and 95 mV of
+The trim chose codes -5 and -3 at tt, -7 and -7 at slow and -6 and -1 at fast, with no code clipped
+and no refit, and its out-of-phase residual read +68.48 dBm or more. In the same run the two-tone bench
+read an untrimmed IIP2 at code 0 of +64.2, +61.8 and +57.3 dBm, and M1 kept 75, 65 and 95 mV of
 headroom and the switches 88, 62 and 104 mV at tt, slow and fast. The switch-gate LO read 0.434,
 0.430 and 0.435 V per side, lagging the LO port by 26.1, 28.0 and 24.4 degrees, and the RF reached the
 LO port 60.4 dB down.
@@ -64,11 +64,13 @@ LO port 60.4 dB down.
 In the same run the d_cosim bench loaded code -13 through the register at each corner and read it back,
 with a gain of 10.96, 11.61 and 9.83 dB and an imbalance of 0.310, 0.289 and 0.329 % read from the IF
 DC (C_k left out, doc/notes/trim_register.md). The three planted faults of the main configuration
-(swapped_bit_groups, lsb_first_shift, gb_diode_fingers) were caught, and the lock compared equal.
+(swapped_bit_groups, lsb_first_shift, and gb_diode_fingers, now drawn in the bias layout too) were
+caught, and the lock compared equal. The run took 5914 s of user CPU and 1275 s of wall time.
 
 The drawn core's own configuration, signoff/ktm_core.toml, ended SIGNOFF PASS in the same run: DRC
 clean, LVS matched, the layout fault caught, and a trim step of 0.0294 to 0.0299 % on the extracted core at the
-three corners (core_dc bench, doc/notes/layout.md).
+three corners (core_dc bench, doc/notes/layout.md). So did signoff/ktm_bias.toml, with V_CS of the
+extracted bias inside 0.21 to 0.35 V at the three corners and its layout fault caught.
 
 The largest IM2 term is LO leakage into the RF input through the 1.3 fF coupling. The transconductor
 turns the leaked LO into an LO-frequency current, and the quad mixes that current with the tone

@@ -108,7 +108,7 @@ The register's pins (doc/records/trim_register_ports.csv):
 ## Results
 
 Every figure in this section comes from the sign-off run that doc/records/signoff_values.csv records as
-"signoff run signoff/keitrimmixer.toml by .ci/run in a clean clone at 4dc3157 on ngspice-45, after make extracted and make cosim-vvp; the same values as the run at c3023a5, read from each run folder of build/signoff/keitrimmixer/spec". The source column says where each bench takes its circuit from:
+"signoff run signoff/keitrimmixer.toml by .ci/run in a clean clone at 0ea7708 on ngspice-45, after make extracted and make cosim-vvp, read from build/signoff/keitrimmixer/spec/values.csv; the two-tone window at 220 ns, ktm_core and ktm_bias from their reduced extractions, the model's charge-based switch law". The source column says where each bench takes its circuit from:
 
 - extracted core: ktm_core from the reduced extraction of its layout
   (build/extracted/ktm_core_reduced.spice) with ktm_bias from its schematic, in the gain, twotone,
@@ -128,28 +128,28 @@ A number in parentheses is the mismatch sample.
 
 | row | kind | limit | tt | slow | fast | figure | source | status |
 |---|---|---|---|---|---|---|---|---|
-| gain_corners | binding | >= 8 dB | 10.95 | 11.58 | 9.83 | gain.gain_db | extracted core | met |
+| gain_corners | binding | >= 8 dB | 10.95 | 11.58 | 9.82 | gain.gain_db | extracted core | met |
 | gain_typical | binding | >= 10 dB | 10.95 |  |  | gain.gain_db | extracted core | met |
-| iip2_trimmed | binding | >= +50 dBm | +68.74 (1), +68.33 (2) | +66.48 (1), +64.91 (2) | +71.28 (1), +72.59 (2) | trim.iip2_trimmed_dbm | extracted core | met |
-| iip3 | binding | >= -10 dBm | -5.03 | -5.43 | -4.49 | twotone.iip3_dbm | extracted core | met |
+| iip2_trimmed | binding | >= +50 dBm | +69.35 (1), +73.31 (2) | +68.56 (1), +69.62 (2) | +72.04 (1), +76.07 (2) | trim.iip2_trimmed_dbm | extracted core | met |
+| iip3 | binding | >= -10 dBm | -5.06 | -5.50 | -4.48 | twotone.iip3_dbm | extracted core | met |
 | trim_span_pos | binding | >= 1 % | 1.161 | 1.157 | 1.158 | trimspan.span_pos_pct | schematic (ktm_load) | met |
 | trim_span_neg | binding | >= 1 % | 1.161 | 1.157 | 1.158 | trimspan.span_neg_pct | schematic (ktm_load) | met |
 | trim_step | binding | <= 0.04 % | 0.03802 | 0.0379 | 0.03794 | trimspan.step_max_pct | schematic (ktm_load) | met |
 | power | binding | <= 6 mW | 5.82 |  |  | power.pdc_mw | extracted core | met |
-| model_gain | binding | <= 0.5 dB | 0.32 | 0.40 | 0.40 | model.gain_err_db | model against extracted core | met |
+| model_gain | binding | <= 0.5 dB | 0.02 | 0.03 | 0.03 | model.gain_err_db | model against extracted core | met |
 | logic_bench | binding | <= 0 | 0 |  |  | logic.failures | RTL in Icarus | met |
 | logic_reset | binding | <= 0 | 0 |  |  | logic.reset_unknown_outputs | RTL in Icarus | met |
 | flow_route | binding | <= 0 | 0 |  |  | flow.route_violations | routed trim register | met |
 | flow_slack_slow | binding | >= 0 ns | 0.514 |  |  | flow.slack_slow_ns | routed trim register | met |
 | flow_slack_fast | binding | >= 0 ns | 0.110 |  |  | flow.slack_fast_ns | routed trim register | met |
-| iip2_held | stretch | >= +45 dBm |  | +52.92 (1), +64.53 (2) | +59.87 (1), +64.79 (2) | trimheld.iip2_dbm | extracted core | met |
+| iip2_held | stretch | >= +45 dBm |  | +63.13 (1), +59.34 (2) | +67.21 (1), +64.24 (2) | trimheld.iip2_dbm | extracted core | met |
 | nf_dsb | stretch | <= 12 dB | 4.14 | 3.96 | 4.49 | noise.nf_dsb_db | schematic blocks | met |
 
 nf_dsb is an estimate from .noise with the switch gates held, because ngspice has no periodic noise analysis and its devices are silent in transient. The switch noise in the transitions is not in the estimate.
 
 ![Gain and IIP3 over the corners](plots/gain_iip3_corners.png)
 
-*Gain (gain_corners) and IIP3 (iip3) at each corner, extracted core, from doc/records/signoff_values.csv ("signoff run signoff/keitrimmixer.toml by .ci/run in a clean clone at 4dc3157 on ngspice-45, after make extracted and make cosim-vvp; the same values as the run at c3023a5, read from each run folder of build/signoff/keitrimmixer/spec").*
+*Gain (gain_corners) and IIP3 (iip3) at each corner, extracted core, from doc/records/signoff_values.csv ("signoff run signoff/keitrimmixer.toml by .ci/run in a clean clone at 0ea7708 on ngspice-45, after make extracted and make cosim-vvp, read from build/signoff/keitrimmixer/spec/values.csv; the two-tone window at 220 ns, ktm_core and ktm_bias from their reduced extractions, the model's charge-based switch law").*
 
 ## Model records
 
@@ -431,6 +431,5 @@ Besides the rows above, signoff/pending lists these items:
 
 - crossing_headroom: doc/crossings.md at 37077a2, drawn core: the switches keep -23 mV at ss_hot, 21 mV at ff_hot_low and -15 mV at ff_wcs against 60 mV, while M1 and M2 keep 66 mV or more at every crossing; at ss_hot and ff_wcs the two margins sum to 55 and 68 mV, less than the 100 mV needed, so no V_CS meets both there (R17, doc/notes/vcs_replica.md)
 - lo_leakage_null: make selfmix on the drawn core at 37077a2 (doc/notes/lo_leakage_im2.md): the term at code -1/2 reads +54.27 dBm at slow with the coupling crossed (null +7.0) against +56 dBm, and make crossings reads +55.65 dBm at ff_hot_low (null +4.3); the other five selfmix trims read +57.04 to +67.92 dBm, every null lies within 7 codes and every residual at +67.2 dBm or more; R_lo from 250 to 425 ohm at five corners, R_lb at the gate and at LCP, C_lo of 1.5, 2 and 3 pF and XMCR of 0.75, 0.85 and 1.0 um were tried, and the passive corner of the rest of the path sets the slow-to-fast spread of about 9.5 codes
-- extracted_label: tool: signoff prints "on the schematic" and netlist "schematic" for every row of signoff/keitrimmixer.toml, a configuration of kind models, although each run's cells.spice holds ktm_core and ktm_bias as "extracted by the project"; the README says which figures come from the drawn core
 - model_trim_lever: the model bench's comparison (make model at 09ad02e, drawn core, no mismatch, charge-based switch law, doc/records/model_fit_*.csv) misses: null -50.4 against +2.15 at tt, -115.3 against -3.02 at slow and -16.8 against +4.96 at fast (2 codes allowed), residual +88.15 against +74.04, +68.99 against +71.52 and +83.32 against +77.80 dBm (3 dB allowed); its lever is 250, 184 and 340 nV per code against the transistors' 835, 841 and 747; on the quad alone (make quad-alone, doc/records/quad_alone_*.csv) the charge law holds the common-mode lever (2.6 to 6.7 %) and the CS ripple at twice the LO (1.1 to 1.4 %) but misses the tone lever (48.7 against 586.8 nV per code at tt, 61 to 125 % off) and the null angle (19.8 to 23.8 degrees off against 2); the EKV law of the LO-off fit missed all but the ripple at tt (doc/notes/quad_alone.md); the laws and terms tried are in doc/notes/model.md, so the model's code sweep, trimmed samples and blocker sweep (doc/records/model_codes_*.csv, model_samples_*.csv, model_blocker_tt.csv) do not hold for the product
 - model_yield: make model-yield (200 samples at tt, 100 at slow) is not recorded: with the charge-based switch law the model's two-tone run of tt sample 7 at code +15 stopped with 'timestep too small' at 109 ps (build/modelrecords at 09ad02e), which ends the record; the record command (ktm/modelrecords.py yield) and its datasheet section (09ad02e, taken out again in d39e78c until the record exists) are built, the model's convergence is not
