@@ -279,6 +279,27 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        against +2.15, -3.02 and +4.96, residual +88.15, +68.99 and +83.32 against +74.04, +71.52
        and +77.80 dBm, so the comparison misses and stays with model_trim_lever in signoff/pending.
        The EKV law before it (``make model`` at cb2596d) read null -103.8, -71.2 and -29.2.
+   * - R26, R27
+     - The twin's cross-leak moves the I null beyond the span, and its second transconductor costs
+       1.2 dB of gain.
+     - the twin's trimmed IIP2 and gain
+     - Not built: keitrimmixer_iq, its 8-bit load and its transconductor do not exist yet.
+     - None yet.
+   * - R28, R29, R32, R34
+     - The loop's accuracy, its refusals, a host frame during calibration and the aliases of the LO
+       band in its samples.
+     - the loop's code
+     - Not built: ktm_trim_cal and its benches do not exist yet. The offline trim that the loop must
+       match now uses the settled window (R33).
+     - None yet.
+   * - R30
+     - The twin's and the loop's runs take CI past 6,000 CPU-s.
+     - CI's budget
+     - The settled window doubled the CPU of a two-tone run. The bias extraction is reduced and the
+       CI model bench compares the gain alone, so CI stays within the budget without the twin and the
+       loop.
+     - ``.ci/run`` in a clean clone at 0ea7708: 5914 s of user CPU, 5997 s with system, 1275 s of
+       wall time (``doc/timing.md``). No room is left for the twin or the loop.
    * - R31
      - One degree of gate lag moves the null by 0.8 to 1 code, so a quad model within 5 degrees of the
        transistors' null angle can leave the whole model 4 to 5 codes off.

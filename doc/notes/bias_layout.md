@@ -127,3 +127,13 @@ a gain run.
 
 The two-tone, trim, noise and model benches, mismatch samples and the crossings were not run with
 the drawn bias, and no corner other than tt was run on the mixer with it.
+
+## Planted fault on the drawn bias
+
+The first clean-clone CI run with the drawn bias (46e506d) could not run the main configuration's
+gb_diode_fingers fault. Its patch changed only blocks/ktm_bias.spice, while the benches simulate the
+extraction of the unchanged layout, so signoff stopped on a netlist that is no extraction of the
+patched cell, and the fault counted as failed. Fix: the patch now draws the eight-finger GB diode in
+layout/ktm_bias.py's size table too, and the fault rebuilds the extraction (build = "make
+extracted-bias"). With the patch, gain at tt reads 8.85 dB (`signoff sim` of gain on a patched clone),
+and CI at 0ea7708 caught it through gain_typical.

@@ -421,7 +421,9 @@ window at 220 ns and may be off by about a code.
 | charge-based EKV | fast | 0.258 (2.6 %) | 276.6 nV per code (61 %) | 11.0 deg (19.8 deg off) | 52.08 mV (1.2 %) |
 
 The rows come from `make quad-alone` (doc/records/quad_alone_*.csv, drawn core's fit, no mismatch,
-working tree at d80639b and 823fde9 with the charge law uncommitted, the same law as 6c4e8e4), and
+working tree at d80639b and 823fde9 with the charge law uncommitted: the Verilog-A file of 6c4e8e4,
+and a ktm/model.py that differs from 6c4e8e4's in its help text and the floor of its threshold fit,
+which was not rerun), and
 the EKV row from the first tt call of the same target on the law then committed (quad_alone.md). The
 agreement asked is 10 %, 10 %, 2 degrees and 10 %. Only two laws have quad-alone figures: the three
 narrow attempts above were made before the bench existed, and a third law or a fitted term that
