@@ -65,7 +65,8 @@ In the same run the d_cosim bench loaded code -13 through the register at each c
 with a gain of 10.96, 11.61 and 9.83 dB and an imbalance of 0.310, 0.289 and 0.329 % read from the IF
 DC (C_k left out, doc/notes/trim_register.md). The three planted faults of the main configuration
 (swapped_bit_groups, lsb_first_shift, and gb_diode_fingers, now drawn in the bias layout too) were
-caught, and the lock compared equal. The run took 5914 s of user CPU and 1275 s of wall time.
+caught, and the lock compared equal. The run took 5914 s of user CPU and 1275 s of wall time, and
+the run at 16268de repeated every sign-off value in 5476 s and 1234 s.
 
 The drawn core's own configuration, signoff/ktm_core.toml, ended SIGNOFF PASS in the same run: DRC
 clean, LVS matched, the layout fault caught, and a trim step of 0.0294 to 0.0299 % on the extracted core at the

@@ -103,6 +103,7 @@ of this project shared the machine, which inflates each figure by an amount that
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-24, commit 661c3c2 | 3230 s (3283 s with system) | 677 s | nothing else ran on the machine; both configurations SIGNOFF PASS; build/signoff/keitrimmixer/spec/values.csv equal to doc/records/signoff_values.csv row for row; the model bench printed the same nulls and residuals as at 4dc3157; make test 459 passed; CI printed its wall time as 677 s |
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-24, commit 46e506d, first run with the settled window and the drawn bias | 8113 s | 1541 s | nothing else ran on the machine for most of it; spec 14 of 14 in 1184 s; the gb_diode_fingers fault failed to run, because its patch changed the bias schematic but not the drawn bias that the benches now simulate; trim's two-tone runs took 176 to 183 s of CPU each and Magic's unreduced bias netlist cost a gain run 40.8 s against 30.9 s |
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-24, commit 0ea7708, reduced bias extraction, model bench on gain alone | 5914 s (5997 s with system) | 1275 s | nothing else ran on the machine; both configurations and signoff/ktm_bias.toml SIGNOFF PASS; spec 14 of 14 in 878 s, faults 3 of 3 in 30 s; the trims' 18 two-tone runs took 139.9 to 168.0 s of CPU each as ktm.trim printed it, the longest run of CI; make test 505 passed; CI printed its wall time as 1275 s. It is within the 6,000 CPU-s by 3 s with system time, so the twin and the loop cannot be added to CI without a cheaper two-tone run |
+| `.ci/run` in a clean clone with an empty HOME, 2026-12-24, commit 16268de | 5476 s (5552 s with system) | 1234 s | nothing else ran on the machine; the same sign-off values as doc/records/signoff_values.csv (the run at 0ea7708) row for row; all three configurations SIGNOFF PASS; spec 14 of 14 in 842 s, faults 3 of 3; the trims' two-tone runs took 122.6 to 156.6 s of CPU each as ktm.trim printed it; make test 505 passed |
 
 In the run at commit fcf2329 the time from each run folder's creation to its last write, summed over
 a bench's folders, was 237 s for twotone, 94 s for gain and under 5 s for each of noise, power and
