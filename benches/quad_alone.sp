@@ -3,7 +3,10 @@ keitrimmixer quad alone on the trim load, fed with the pair's currents at the CS
 .include $ROOT/blocks/ktm_load.spice
 .include $ROOT/blocks/ktm_bias.spice
 .param code=0
-.param rdiff=0 ; R(IFP) - R(IFN) at the code from the load fit, for the post only
+.param rdiff=0 ; R(IFP) - R(IFN) at the code from the load fit, which the resistor load also takes
+* IF LOAD: 0 is ktm_load at the code, 1 two resistors of rl +- rdiff/2, 2 the IF held through rhold per
+* side to sources vhold +- vofs/2
+.param ifload=0 rl=509.7 rhold=51 vhold=0.6717 vofs=0
 .param rsrc=100 flo=2.4e9 plo=2 phlo=0
 .param idc=1.15m vcs=0.40 gcs=1.6m ccs=178f
 .param it=0.5594m pht=-14.4 ftone1=2.42e9 ftone2=2.425e9
@@ -40,9 +43,19 @@ Vcsr csr 0 {vcs}
 Rcsp csp csr {1/gcs}
 Rcsn csn csr {1/gcs}
 
-* QUAD, TRIM LOAD AND THE FIXTURE'S 1 PF
+* QUAD, IF LOAD AND THE FIXTURE'S 1 PF
 Xquad lop lon lb csp csn ifp ifn 0 ktm_quad
+.if (ifload == 0)
 Xload ifp ifn t5 t4 t3 t2 t1 t0 vdd 0 ktm_load
+.elseif (ifload == 1)
+Rlp vdd ifp {rl+rdiff/2}
+Rln vdd ifn {rl-rdiff/2}
+.else
+Vhp ifhp 0 {vhold+vofs/2}
+Vhn ifhn 0 {vhold-vofs/2}
+Rhp ifhp ifp {rhold}
+Rhn ifhn ifn {rhold}
+.endif
 Cl ifp ifn 1p
 
 .save v(ifp) v(ifn) v(csp) v(csn)

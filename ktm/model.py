@@ -44,7 +44,7 @@ LO_FIT_TOLERANCE = 0.05  # of the LO across R_lo, that the fitted network may le
 LO_POINT_PASSES = 3
 GATE_TOLERANCE = 0.005  # of the gate LO, between model and transistors, before C_g is refitted
 GATE_PASSES = 2
-SWITCH_LAWS = ("charge", "plain")
+SWITCH_LAWS = ("charge", "velocity", "plain")
 
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 
@@ -56,7 +56,10 @@ ktm_switches, ktm_load over its 64 codes (the trimspan deck), an LO-driven trans
 current tone at CSP and CSN, whose LO phasors give C_lo, R_lo and the gate capacitance and against
 which the switches' own CS capacitance is fitted, and, for the charge-based switch law, a sweep of one
 switch over gate and drain at three source voltages with its gate capacitance
-(benches/model/switch_2d.sp). --switch-law plain fits the EKV channel of the LO-off sweep instead. The
+(benches/model/switch_2d.sp). --switch-law velocity refits that law with velocity saturation on the
+switch's current, gds and curvature in drain and source from the same deck's source sweeps, and
+--switch-law plain fits the EKV channel of the LO-off sweep instead. --drain-term gives the quad the
+drain term that ktm.drainterm fitted at the same corner. The
 capacitances of CSP, CSN, IFP and IFN are summed from the ktm_core netlist, and on a flat (extracted)
 netlist the block runs leave out the blocks' estimated wire loads. The transistor gain bench
 (benches/gain.sp) and the same deck on the model run in the same command, and so do the transistor and
@@ -593,8 +596,9 @@ def fit(sim, root, corner, temperature, osdi, switch_law="charge"):
                   "n_slope": slope, "vt3": thresholds["m3"], "vt4": thresholds["m4"], "vt5": thresholds["m5"],
                   "vt6": thresholds["m6"], "c_sw": 0.0}
     law_figures = []
-    if switch_law == "charge":
-        switches, law_figures = charge_switches(sim, folder, vcs_lo, vif_lo, point, currents, ut)
+    if switch_law in ("charge", "velocity"):
+        switches, law_figures = charge_switches(sim, folder, vcs_lo, vif_lo, point, currents, ut,
+                                                curvature=switch_law == "velocity")
         model.quad.update(switches)
         model.quad["c_g"] = c_gate - model.quad.pop("c_channel")
         if model.quad["c_g"] < 0:
@@ -640,7 +644,7 @@ def fit(sim, root, corner, temperature, osdi, switch_law="charge"):
     return Fit(model, figures, eta, eta_model)
 
 
-def charge_switches(sim, quad_folder, vcs, vif, point, currents, ut):
+def charge_switches(sim, quad_folder, vcs, vif, point, currents, ut, curvature=False):
     """The charge-based switch law from the 2D sweep of M3 with the source at the CS voltage that the
     LO sets, thresholds of M4 to M6 offset from M3's by the LO-off sweeps, and the capacitance that the
     channels and overlaps of one gate's two switches show the LO fundamental (c_channel)."""
@@ -648,9 +652,16 @@ def charge_switches(sim, quad_folder, vcs, vif, point, currents, ut):
     start = int(round(QUAD_SETTLE / waves["vglp"].step))
     region = switchlaw.visited(waves["vglp"].values[start:], waves["vcs"].values[start:], vif)
     folder, _ = sim.run("switch_2d", DECKS / "switch_2d.sp", {"vcs": vcs},
-                        records=switchlaw.DC_RECORDS + (switchlaw.CAP_RECORD,))
+                        records=switchlaw.DC_RECORDS + switchlaw.SOURCE_RECORDS + (switchlaw.CAP_RECORD,))
     sweeps = switchlaw.read_sweeps(folder)
     law, log_error, gds_error = switchlaw.fit_law(sweeps, region, ut)
+    curvature_figures = []
+    if curvature:
+        law, misfits = switchlaw.fit_curvature(law, switchlaw.read_source_sweeps(folder), region, ut)
+        log_error, gds_error = switchlaw.residuals(law, sweeps, region, ut)[1:]
+        curvature_figures = [("switch_vsat", law.vsat)] + [
+            (f"switch_{name}_err_src", value) for name, value in
+            zip(("log", "gds", "drain_curvature", "source_curvature"), misfits)]
     charge, cap_error = switchlaw.fit_charge(law, switchlaw.read_capacitance(folder), vcs, ut, region)
 
     # Each switch's offset from M3 in the LO-off sweeps, at that sweep's own source and drain
@@ -668,7 +679,7 @@ def charge_switches(sim, quad_folder, vcs, vif, point, currents, ut):
     c_lo_switch, c_lo_loss = switchlaw.lo_capacitance(law, charge, waves["vglp"].values, waves["vcs"].values,
                                                       vif, ut, fundamental)
     switches = {"i_spec": law.ispec, "n_slope": law.slope, "sigma": law.sigma, "lambda": law.lam,
-                "theta": law.theta, "c_ch": charge.c_ch, "c_ov": charge.c_ov,
+                "theta": law.theta, "vsat": law.vsat, "c_ch": charge.c_ch, "c_ov": charge.c_ov,
                 **{f"vt{name[1]}": value for name, value in thresholds.items()},
                 "c_channel": 2 * c_lo_switch}
     figures = [
@@ -679,7 +690,7 @@ def charge_switches(sim, quad_folder, vcs, vif, point, currents, ut):
         ("c_channel_ff", 2 * c_lo_switch * 1e15), ("c_channel_loss_ff", 2 * c_lo_loss * 1e15),
         ("lo_gate_min_v", region.gate[0]), ("lo_gate_max_v", region.gate[1]),
         ("lo_vds_min_v", region.drain[0]), ("lo_vds_max_v", region.drain[1]),
-    ]
+    ] + curvature_figures
     return switches, figures
 
 
@@ -834,7 +845,10 @@ def main(argv=None, environ=None):
     parser.add_argument("--gain-only", action="store_true",
                         help="compare the gain alone, without the two-tone runs of the null and residual comparison")
     parser.add_argument("--switch-law", choices=SWITCH_LAWS, default="charge",
-                        help="charge-based switch law from the 2D sweep (default) or the plain EKV channel")
+                        help="charge-based switch law from the 2D sweep (default), the same law refitted on the "
+                        "switch's curvature (velocity) or the plain EKV channel")
+    parser.add_argument("--drain-term", metavar="CSV", help="record of ktm.drainterm at the same corner, whose "
+                        "drain_k3 and drain_k5 the quad then carries")
     args = parser.parse_args(argv)
     if (args.corner is None) != (args.sample is None and not args.nominal):
         if args.corner is None:
@@ -858,8 +872,14 @@ def main(argv=None, environ=None):
             setup, temperature, name = signoff_setup(environ, root)
         osdi = compile_model(root, setup.workdir)
         sim = Simulator(root, setup.header, setup.netlist, setup.workdir, NgspiceRunner(setup.environ, "ktm.model"))
+        term = {}
+        if args.drain_term:
+            from ktm.drainterm import read_term
+            term = read_term(root / args.drain_term)
         fitted = fit(sim, root, name, temperature, osdi, args.switch_law)
+        fitted.model.quad.update(term)
         figures = compare(sim, root, fitted, osdi, twotone=not args.gain_only) + fitted.figures
+        figures += list(term.items())
     except (MeasureError, OSError, ValueError) as error:
         print(f"ktm.model: {error}", file=sys.stderr)
         return 1

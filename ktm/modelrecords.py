@@ -96,13 +96,14 @@ def run_all(function, items, jobs):
 class Part:
     """A model fitted at one corner and sample, with its netlist and compiled module."""
 
-    def __init__(self, root, corner, sample, core, workdir, environ):
+    def __init__(self, root, corner, sample, core, workdir, environ, switch_law="charge", quad=None):
         setup = standalone(environ, root, corner, sample, workdir, LIMITS, core)
         self.osdi = compile_model(root, setup.workdir)
         self.runner = TimedRunner(setup.environ, "ktm.modelrecords" + (f" sample {sample}" if sample else ""))
         self.sim = Simulator(root, setup.header, setup.netlist, setup.workdir, self.runner)
         temperature = float(corner_table(root, corner, LIMITS)["temp"])
-        self.fitted = fit(self.sim, root, corner, temperature, self.osdi)
+        self.fitted = fit(self.sim, root, corner, temperature, self.osdi, switch_law)
+        self.fitted.model.quad.update(quad or {})
         self.netlist = setup.workdir / "model.spice"
         self.netlist.write_text(self.fitted.model.netlist())
 

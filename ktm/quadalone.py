@@ -32,14 +32,17 @@ PHASES = (0.0, 90.0, 180.0, 270.0)  # degrees, at the first code
 CM_CURRENT = 4e-6  # A at each CS node, about the IM2 common mode that reaches the mixer's IF
 IF_FREQUENCY = 5e6
 FIT_QUAD_RUN = "quad_tran"  # ktm.model's transistor quad transient, whose deck holds the fit's CS bias
+IF_LOADS = {"trim": 0, "resistors": 1, "held": 2}  # the deck's ifload
+HOLD_RESISTANCE = 51.0  # ohm each side, a tenth of the load
+HOLD_OFFSET = 3.37e-3  # V, the IF DC offset of the held runs, +- this
 NULL_CONTRAST = 0.5  # least over largest LO term over the phase, above which it has no null to speak of
 
 # Relative, except the null angle in degrees
-AGREEMENT = {"cm_lever": 0.10, "tone_lever": 0.10, "null_angle": 2.0, "cs_ripple_2lo": 0.10}
+AGREEMENT = {"cm_lever": 0.10, "tone_lever": 0.10, "null_angle": 2.0, "cs_ripple_2lo": 0.10, "drain_lever": 0.10}
 
 HELP = """\
 Runs ktm_quad alone on ktm_load (benches/quad_alone.sp) with the pair's DC tail, CS admittance and the
-LB of ktm_bias, at the operating point that ktm.model's fit finds with the LO on, and prints four
+LB of ktm_bias, at the operating point that ktm.model's fit finds with the LO on, and prints five
 figures for the transistor quad or the Verilog-A quad of the same fit:
   cm_lever                 IF differential at 5 MHz per 5 MHz common-mode current at CS and per ohm
                            of R(IFP) - R(IFN), from codes %d and %+d (dimensionless, 1 for ideal switches)
@@ -47,9 +50,15 @@ figures for the transistor quad or the Verilog-A quad of the same fit:
   null_angle_deg           phase of the LO-frequency CS current at which its part of the IM2 nulls,
                            from a sinusoid fitted through %d phases at code %d
   cs_ripple_2lo_mv         4.8 GHz amplitude at CSP (and cs_cm_ripple_2lo_mv of the CS common mode)
+  drain_lever_na_per_mv    5 MHz difference current into the IF per mV of IF DC offset with the tones at
+                           CS, the IF held by %g ohm a side at offsets of +-%g mV; the difference
+                           current is the current from the holding sources into IFP less that into IFN
+and beside them tone_lever_ideal_nv_per_code, the tone lever with ktm_load replaced by two resistors
+of the fitted rl and R(IFP) - R(IFN) of each code.
 The tone and LO-frequency currents are those of benches/quad_leak.sp at every corner. Each run is
 made twice, the second time with the LO and the LO-frequency current reversed, and the figures come
-from the half sum of the two records, as the two-tone bench's do. --compare runs
+from the half sum of the two records, as the two-tone bench's do. The held runs follow the
+quad's own tone run at code %d, whose IF DC sets the holding sources. --compare runs
 both quads on one fit and prints each figure's difference against its agreement. --floor adds runs
 with every signal but the LO off, whose 5 MHz reading is the window's settling floor. --post reads
 the run folders of an earlier run. Under signoff the SIGNOFF_* variables give the header, netlist and
@@ -93,21 +102,42 @@ def leak_currents(root):
     return values
 
 
+def run_values(bias, leak, code, it=0.0, icm=0.0, ilo=0.0, phl=0.0, load="trim", **extra):
+    return {"idc": bias.idc, "vcs": bias.vcs, "gcs": bias.gcs, "ccs": bias.ccs, "pht": leak["pht"],
+            "code": code, "rdiff": load_difference(bias.load, code), "it": it, "icm": icm, "ilo": ilo,
+            "phl": phl, "ifload": IF_LOADS[load], "rl": bias.load["rl"], **extra}
+
+
 def plan(bias, leak, floor=False):
-    """(name, deck values) of every run of one quad."""
-    common = {"idc": bias.idc, "vcs": bias.vcs, "gcs": bias.gcs, "ccs": bias.ccs, "pht": leak["pht"]}
-
-    def values(code, it=0.0, icm=0.0, ilo=0.0, phl=0.0):
-        return {**common, "code": code, "rdiff": load_difference(bias.load, code), "it": it, "icm": icm,
-                "ilo": ilo, "phl": phl}
-
-    runs = [(f"cm_{code:+d}", values(code, icm=CM_CURRENT)) for code in CODES]
-    runs += [(f"tone_{code:+d}", values(code, it=leak["it"])) for code in CODES]
-    runs += [(f"phase_{phase:03.0f}", values(CODES[0], it=leak["it"], ilo=leak["ilo"], phl=phase))
+    """(name, deck values) of every run of one quad but the held ones, which follow its tone run."""
+    runs = [(f"cm_{code:+d}", run_values(bias, leak, code, icm=CM_CURRENT)) for code in CODES]
+    runs += [(f"tone_{code:+d}", run_values(bias, leak, code, it=leak["it"])) for code in CODES]
+    runs += [(f"phase_{phase:03.0f}", run_values(bias, leak, CODES[0], it=leak["it"], ilo=leak["ilo"], phl=phase))
              for phase in PHASES]
+    runs += [(f"ideal_{code:+d}", run_values(bias, leak, code, it=leak["it"], load="resistors")) for code in CODES]
     if floor:
-        runs += [(f"floor_{code:+d}", values(code)) for code in CODES]
+        runs += [(f"floor_{code:+d}", run_values(bias, leak, code)) for code in CODES]
     return runs
+
+
+def hold_source(bias, tone):
+    """Source voltage that, behind HOLD_RESISTANCE, puts the IF DC where the trim load put it in a tone run.
+
+    Each side is taken to carry the DC tail. Holding the IF lifts CS to about V_CS, where the CS
+    conductance carries next to nothing.
+    """
+    if not 0 < tone.if_dc < 2:
+        raise MeasureError(f"{tone.folder}: the IF DC of {tone.if_dc:.4g} V gives no point to hold the IF at")
+    return tone.if_dc + bias.idc * HOLD_RESISTANCE
+
+
+def held_plan(bias, leak, tone):
+    """The two held runs, at IF offsets of -HOLD_OFFSET and +HOLD_OFFSET around the tone run's IF DC."""
+    vhold = hold_source(bias, tone)
+    return [(f"held_{offset * 1e3:+.2f}mv",
+             run_values(bias, leak, tone.code, it=leak["it"], load="held", rhold=HOLD_RESISTANCE, vhold=vhold,
+                        vofs=offset))
+            for offset in (-HOLD_OFFSET, HOLD_OFFSET)]
 
 
 # POST
@@ -128,9 +158,18 @@ class Reading:
     cscm_2lo: float
     if_dc: float
     cs_dc: float
+    ifload: int = IF_LOADS["trim"]
+    vofs: float = 0.0  # V, the holding sources' offset
+    rhold: float = 0.0
+    if_dc_diff: float = 0.0  # V, DC of V(IFP) - V(IFN)
 
     @property
     def role(self):
+        if self.ifload != IF_LOADS["trim"]:
+            if self.it > 0 and self.icm == 0 and self.ilo == 0:
+                return "ideal" if self.ifload == IF_LOADS["resistors"] else "held"
+            raise MeasureError(f"{self.folder}: icm {self.icm:g}, it {self.it:g} and ilo {self.ilo:g} A "
+                               f"match no run of the bench on IF load {self.ifload}")
         if self.icm > 0 and self.it == 0 and self.ilo == 0:
             return "cm"
         if self.it > 0 and self.icm == 0:
@@ -144,9 +183,14 @@ class Reading:
 def read_run(folder):
     folder = Path(folder)
     deck = folder / "deck.sp"
-    values = deck_params(deck, ("code", "rdiff", "it", "icm", "ilo", "phl", "tset", "twin", "flo", "fcm"))
+    values = deck_params(deck, ("code", "rdiff", "it", "icm", "ilo", "phl", "tset", "twin", "flo", "fcm", "ifload",
+                                "rhold", "vofs"))
     if values["code"] != round(values["code"]):
         raise MeasureError(f"{deck}: code {values['code']:g} is not a whole number")
+    if values["ifload"] not in IF_LOADS.values():
+        raise MeasureError(f"{deck}: ifload {values['ifload']:g} is none of the deck's IF loads")
+    if values["ifload"] == IF_LOADS["held"] and not values["rhold"] > 0:
+        raise MeasureError(f"{deck}: the IF is held through {values['rhold']:g} ohm")
     if min(values["it"], values["icm"], values["ilo"]) < 0:
         raise MeasureError(f"{deck}: a signal current is negative")
     if values["fcm"] != IF_FREQUENCY:
@@ -173,7 +217,8 @@ def read_run(folder):
         folder=folder, code=int(round(values["code"])), rdiff=values["rdiff"], it=values["it"],
         icm=values["icm"], ilo=values["ilo"], phl=values["phl"], if5=if5, ifc5=parts("vifc", IF_FREQUENCY)[0],
         if5_lo_odd=if5_lo_odd, csp_2lo=abs(parts("vcsp", ripple)[0]), cscm_2lo=abs(parts("vcs", ripple)[0]),
-        if_dc=mean("vifc"), cs_dc=mean("vcs"))
+        if_dc=mean("vifc"), cs_dc=mean("vcs"), ifload=int(values["ifload"]), vofs=values["vofs"],
+        rhold=values["rhold"], if_dc_diff=mean("vif"))
 
 
 def window_values(waveform, tset, twin):
@@ -209,6 +254,36 @@ def tone_lever(low, high):
     if low.it != high.it:
         raise MeasureError(f"the tone runs use {low.it:g} and {high.it:g} A")
     return (high.if5 - low.if5) / (high.code - low.code)
+
+
+def held_pair(readings):
+    """The two held runs, lowest source offset first."""
+    found = sorted((reading for reading in readings if reading.role == "held"), key=lambda reading: reading.vofs)
+    if len(found) != 2 or found[0].vofs == found[1].vofs:
+        offsets = ", ".join(f"{reading.vofs * 1e3:+.3g} mV" for reading in found) or "none"
+        raise MeasureError(f"the held runs need two offsets, and the folders hold {offsets}")
+    return found
+
+
+def difference_current(reading):
+    """5 MHz current from the holding source into IFP less that into IFN, A peak.
+
+    The sources are DC, so it is -(V(IFP) - V(IFN)) / rhold at 5 MHz.
+    """
+    return -reading.if5 / reading.rhold
+
+
+def drain_lever(low, high):
+    """Change of the 5 MHz difference current per volt of the IF DC offset read between two held runs."""
+    if low.it != high.it:
+        raise MeasureError(f"the held runs use {low.it:g} and {high.it:g} A")
+    if low.rhold != high.rhold:
+        raise MeasureError(f"the held runs hold the IF through {low.rhold:g} and {high.rhold:g} ohm")
+    step = high.if_dc_diff - low.if_dc_diff
+    if not step * (high.vofs - low.vofs) > 0:
+        raise MeasureError(f"the IF DC offsets read {low.if_dc_diff * 1e3:.4g} and {high.if_dc_diff * 1e3:.4g} mV "
+                           f"for sources {low.vofs * 1e3:.4g} and {high.vofs * 1e3:.4g} mV apart")
+    return (difference_current(high) - difference_current(low)) / step
 
 
 @dataclass(frozen=True)
@@ -282,6 +357,20 @@ def quad_figures(readings):
     figures += [("tone_lever_nv_per_code", abs(slope) * 1e9),
                 ("tone_lever_phase_deg", math.degrees(cmath.phase(slope)))]
 
+    ideal_low, ideal_high = pair_of(readings, "ideal")
+    ideal = tone_lever(ideal_low, ideal_high)
+    figures += [("tone_lever_ideal_nv_per_code", abs(ideal) * 1e9),
+                ("tone_lever_ideal_phase_deg", math.degrees(cmath.phase(ideal)))]
+
+    # Line through the two held runs, and its current at zero offset against half its change
+    held_low, held_high = held_pair(readings)
+    drain = drain_lever(held_low, held_high)
+    intercept = difference_current(held_low) - drain * held_low.if_dc_diff
+    half_change = abs(drain * (held_high.if_dc_diff - held_low.if_dc_diff)) / 2
+    figures += [("drain_lever_na_per_mv", abs(drain) * 1e6),
+                ("drain_lever_phase_deg", math.degrees(cmath.phase(drain))),
+                ("drain_intercept_share", abs(intercept) / half_change)]
+
     swept = sorted((reading for reading in readings if reading.role == "phase"), key=lambda reading: reading.phl)
     codes = {reading.code for reading in swept}
     if len(codes) > 1:
@@ -297,7 +386,10 @@ def quad_figures(readings):
                 ("im2_null_deg", im2_null), ("im2_least_nv", im2_least * 1e9), ("im2_largest_nv", largest * 1e9)]
 
     figures += [("cs_ripple_2lo_mv", tone_low.csp_2lo * 1e3), ("cs_cm_ripple_2lo_mv", tone_low.cscm_2lo * 1e3),
-                ("if_dc_v", tone_low.if_dc), ("cs_dc_v", tone_low.cs_dc)]
+                ("if_dc_v", tone_low.if_dc), ("cs_dc_v", tone_low.cs_dc),
+                ("ideal_if_dc_v", ideal_low.if_dc), ("held_if_dc_v", (held_low.if_dc + held_high.if_dc) / 2)]
+    figures += [(f"held_offset_{name}_mv", reading.if_dc_diff * 1e3)
+                for name, reading in (("low", held_low), ("high", held_high))]
 
     for reading in (low, high):
         raw(f"cm_if5_{reading.code:+d}", reading.if5)
@@ -307,6 +399,10 @@ def quad_figures(readings):
         raw(f"tone_ifc5_{reading.code:+d}", reading.ifc5)
     for reading in swept:
         raw(f"phase_if5_{reading.phl:03.0f}", reading.if5)
+    for reading in (ideal_low, ideal_high):
+        raw(f"ideal_if5_{reading.code:+d}", reading.if5)
+    for name, reading in (("low", held_low), ("high", held_high)):
+        raw(f"held_if5_{name}", reading.if5)
     raw("lo_term_forward", term.forward)
     raw("lo_term_backward", term.backward)
 
@@ -336,12 +432,16 @@ def compare_figures(transistor, model):
         "tone_lever": lever_error("tone_lever", "tone_lever_nv_per_code"),
         "null_angle": abs((ours["null_angle_deg"] - theirs["null_angle_deg"] + 90.0) % 180.0 - 90.0),
         "cs_ripple_2lo": abs(ours["cs_ripple_2lo_mv"] / theirs["cs_ripple_2lo_mv"] - 1),
+        "drain_lever": lever_error("drain_lever", "drain_lever_na_per_mv"),
     }
     figures = []
     for name, value in differences.items():
         unit = "_deg" if name == "null_angle" else ""
         figures += [(f"{name}_err{unit}", value), (f"{name}_agrees", int(value <= AGREEMENT[name]))]
     figures.append(("figures_agreeing", sum(int(value <= AGREEMENT[name]) for name, value in differences.items())))
+
+    # Shown beside the drain lever, not judged
+    figures.append(("tone_lever_ideal_err", lever_error("tone_lever_ideal", "tone_lever_ideal_nv_per_code")))
     return figures
 
 
@@ -388,14 +488,16 @@ def quad_netlist(model, path):
     return path
 
 
-def run_quads(root, setup, corner, temperature, quads, jobs, floor):
+def run_quads(root, setup, corner, temperature, quads, jobs, floor, switch_law="charge", term=None):
     osdi = modelfit.compile_model(root, setup.workdir)
     runner = NgspiceRunner(setup.environ, "ktm.quadalone")
     fit_sim = modelfit.Simulator(root, setup.header, setup.netlist, setup.workdir / "fit", runner)
     fit_sim.workdir.mkdir(parents=True, exist_ok=True)
-    fitted = modelfit.fit(fit_sim, root, corner, temperature, osdi)
+    fitted = modelfit.fit(fit_sim, root, corner, temperature, osdi, switch_law)
+    fitted.model.quad.update(term or {})
     bias = bias_from_fit(fit_sim.workdir, fitted.model.load)
-    runs = plan(bias, leak_currents(root), floor)
+    leak = leak_currents(root)
+    runs = plan(bias, leak, floor)
 
     # Every quad run of this call is made afresh, so no folder of an earlier one is read
     simulators = {}
@@ -409,15 +511,24 @@ def run_quads(root, setup, corner, temperature, quads, jobs, floor):
         simulators[quad].blocks = fit_sim.blocks
     netlist = quad_netlist(fitted.model, setup.workdir / "quad_model.spice") if "model" in quads else None
 
+    def submit(pool, quad, name, values):
+        extra = {"netlist": netlist, "osdi": osdi} if quad == "model" else {}
+        return pool.submit(simulators[quad].run, name, DECK, values, records=(RECORD, LO_REVERSED_RECORD), **extra)
+
+    # The held runs wait for their quad's tone run, while the pool works through the rest
     with ThreadPoolExecutor(jobs) as pool:
-        pending = []
-        for name, values in runs:
+        pending = {(quad, name): submit(pool, quad, name, values) for name, values in runs for quad in quads}
+        try:
             for quad in quads:
-                extra = {"netlist": netlist, "osdi": osdi} if quad == "model" else {}
-                pending.append(pool.submit(simulators[quad].run, name, DECK, values,
-                                           records=(RECORD, LO_REVERSED_RECORD), **extra))
-        for job in pending:
-            job.result()
+                folder, _ = pending[(quad, f"tone_{CODES[0]:+d}")].result()
+                for name, values in held_plan(bias, leak, read_run(folder)):
+                    pending[(quad, name)] = submit(pool, quad, name, values)
+            for job in pending.values():
+                job.result()
+        except BaseException:
+            for job in pending.values():
+                job.cancel()
+            raise
 
     figures = [("bias_idc_ma", bias.idc * 1e3), ("bias_vcs_v", bias.vcs), ("bias_ccs_ff", bias.ccs * 1e15),
                ("bias_gcs_ms", bias.gcs * 1e3), ("bias_vif_fit_v", bias.vif)]
@@ -438,7 +549,7 @@ def format_figure(name, value):
 
 
 def main(argv=None, environ=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ktm.quadalone", description=HELP % (*CODES, len(PHASES), CODES[0]),
+    parser = argparse.ArgumentParser(prog="python3 -m ktm.quadalone", description=HELP % (*CODES, len(PHASES), CODES[0], HOLD_RESISTANCE, HOLD_OFFSET * 1e3, CODES[0]),
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     mode = parser.add_mutually_exclusive_group(required=True)
     mode.add_argument("--quad", choices=QUADS, help="run one quad")
@@ -452,6 +563,9 @@ def main(argv=None, environ=None):
     parser.add_argument("--floor", action="store_true", help="also run with every signal but the LO off")
     parser.add_argument("--record", metavar="CSV", help="also write the figures to this CSV, named as a record")
     parser.add_argument("--run", default="", help="words naming the run in the record, such as the commit")
+    parser.add_argument("--switch-law", choices=modelfit.SWITCH_LAWS, default="charge", help="switch law of the fit")
+    parser.add_argument("--drain-term", metavar="CSV", help="record of ktm.drainterm at the same corner, whose "
+                        "drain_k3 and drain_k5 the model quad then carries")
     args = parser.parse_args(argv)
     if args.post and (args.corner or args.core or args.out or args.floor):
         parser.error("--post reads folders and takes no --corner, --core, --out or --floor")
@@ -480,7 +594,11 @@ def main(argv=None, environ=None):
                 temperature, name = float(corner["temp"]), args.corner
             else:
                 setup, temperature, name = modelfit.signoff_setup(environ, root)
-            figures = run_quads(root, setup, name, temperature, quads, args.jobs, args.floor)
+            term = {}
+            if args.drain_term:
+                from ktm.drainterm import read_term
+                term = read_term(root / args.drain_term)
+            figures = run_quads(root, setup, name, temperature, quads, args.jobs, args.floor, args.switch_law, term)
     except (MeasureError, OSError, ValueError) as error:
         print(f"ktm.quadalone: {error}", file=sys.stderr)
         return 1
@@ -496,7 +614,9 @@ def main(argv=None, environ=None):
                     f"estimates when the core is flat), model_* from the Verilog-A ktm_quad_va of ktm.model's fit "
                     f"at the same corner",
                     f"Corner {name}, no mismatch, fit on {core_name(args.core)}"
-                    f"{', ' + args.run if args.run else ''}, {law}; {cpu:.0f} s CPU, {wall:.0f} s wall"]
+                    f"{', ' + args.run if args.run else ''}, {law}, switch law {args.switch_law}"
+                    f"{', drain term from ' + args.drain_term if args.drain_term else ', no drain term'}; "
+                    f"{cpu:.0f} s CPU, {wall:.0f} s wall"]
         write_csv(args.record, comments, ["name", "value"],
                   [[figure, str(value) if isinstance(value, int) else f"{value:.6g}"] for figure, value in figures])
     return 0

@@ -7,6 +7,7 @@ import numpy as np
 from ktm import MeasureError
 
 DC_RECORDS = ("switch_2d_0.txt", "switch_2d_1.txt", "switch_2d_2.txt")
+SOURCE_RECORDS = tuple(f"switch_src_{index}.txt" for index in range(9))
 CAP_RECORD = "switch_2d_cap.txt"
 DC_COLUMNS = ("vgate", "vdrain", "vsource", "id")
 CAP_COLUMNS = ("cgate", "cdrain", "cgg", "csg", "cdg")
@@ -18,6 +19,8 @@ OUTSIDE_WEIGHT = 0.1  # of a point the LO does not visit
 VISIT_MARGIN = 0.05  # V, around the gate and drain ranges the LO visits
 FIT_ITERATIONS = 60
 LOG_LIMIT = 0.2  # rms of log current beyond which the fit has failed
+CURVATURE_LIMIT = 0.6  # rms of the curvature misfits, over their mean size, beyond which the fit has failed
+DRAIN_FLOOR, DRAIN_WIDTH = 0.2, 0.05  # the drain factor's floor and the softplus width, as in the Verilog-A law
 
 
 # LAW
@@ -30,6 +33,7 @@ class Law:
     sigma: float = 0.0  # drain term of the pinch-off voltage
     lam: float = 0.0  # 1/V, channel-length modulation
     theta: float = 0.0  # mobility loss over the summed normalised charges
+    vsat: float = 0.0  # velocity saturation over the normalised charge difference
 
 
 @dataclass(frozen=True)
@@ -67,9 +71,16 @@ def charge_of(i):
     return 2 * i / (np.sqrt(1 + 4 * i) + 1)
 
 
+def drain_factor(m):
+    """m held above DRAIN_FLOOR by a softplus, so that a negative lam never turns the channel around."""
+    return DRAIN_FLOOR + DRAIN_WIDTH * softplus((m - DRAIN_FLOOR) / DRAIN_WIDTH)
+
+
 def current(law, vg, vs, vd, ut):
+    """I = i_spec (i_f - i_r) m / (sqrt(1 + (vsat (q_f - q_r))^2) + theta (q_f + q_r)), m = 1 + lam (vd - vs)."""
     forward, reverse, q_f, q_r = normalised(law, vg, vs, vd, ut)
-    return law.ispec * (forward - reverse) * (1 + law.lam * (vd - vs)) / (1 + law.theta * (q_f + q_r))
+    return (law.ispec * (forward - reverse) * drain_factor(1 + law.lam * (vd - vs))
+            / (np.sqrt(1 + (law.vsat * (q_f - q_r)) ** 2) + law.theta * (q_f + q_r)))
 
 
 def channel_charges(law, vg, vs, vd, ut):
@@ -284,6 +295,135 @@ def fit_law(sweeps, region, ut, free=FREE, law=None):
     if not log_rms < LOG_LIMIT:
         raise MeasureError(f"the switch law misses the 2D sweep by {log_rms:.3f} in log current")
     return law, log_rms, gds_rms
+
+
+# CURVATURE FIT
+
+@dataclass
+class SourceSweeps:
+    """Drain current on a grid of drain (rows of the records), gate and source voltage."""
+    gate: np.ndarray  # V
+    source: np.ndarray  # V
+    drain: np.ndarray  # V, one per record
+    current: np.ndarray  # A, [drain, gate, source]
+
+
+def read_source_sweeps(folder):
+    """The source sweeps of switch_2d.sp, each record one drain voltage with the source inside and
+    the gate outside, checked to share one grid."""
+    grids = []
+    for name in SOURCE_RECORDS:
+        path = Path(folder) / name
+        data = read_table(path, DC_COLUMNS)
+        gates = np.unique(np.round(data["vgate"], 9))
+        sources = np.unique(np.round(data["vsource"], 9))
+        shape = (len(gates), len(sources))
+        if len(gates) < 8 or len(sources) < 21 or len(gates) * len(sources) != len(data["id"]):
+            raise MeasureError(f"record {path} holds {len(data['id'])} points, not a grid of gate and source voltages")
+        if (not np.allclose(data["vgate"].reshape(shape), gates[:, None], atol=1e-6)
+                or not np.allclose(data["vsource"].reshape(shape), sources[None, :], atol=1e-6)):
+            raise MeasureError(f"record {path} is not ordered source inside, gate outside")
+        if np.ptp(data["vdrain"]) > 1e-6:
+            raise MeasureError(f"record {path} holds more than one drain voltage")
+        grids.append((float(data["vdrain"][0]), gates, sources, data["id"].reshape(shape)))
+    drains = np.array([drain for drain, *_ in grids])
+    if np.any(np.diff(drains) <= 0):
+        raise MeasureError(f"the source sweeps in {folder} are not at rising drain voltages")
+    gates, sources = grids[0][1], grids[0][2]
+    if any(len(grid[1]) != len(gates) or not np.allclose(grid[1], gates) or len(grid[2]) != len(sources)
+           or not np.allclose(grid[2], sources) for grid in grids):
+        raise MeasureError(f"the source sweeps in {folder} do not share one gate and source grid")
+    if not (np.allclose(np.diff(drains), drains[1] - drains[0]) and np.allclose(np.diff(sources), sources[1] - sources[0])):
+        raise MeasureError(f"the source sweeps in {folder} are not evenly stepped")
+    return SourceSweeps(gates, sources, drains, np.stack([grid[3] for grid in grids]))
+
+
+def derivatives(current, drain_step, source_step):
+    """gds, the drain curvature and the source curvature at the inner points of the grid."""
+    gds = (current[2:] - current[:-2]) / (2 * drain_step)
+    drain_curvature = (current[2:] - 2 * current[1:-1] + current[:-2]) / drain_step ** 2
+    source_curvature = (current[..., 2:] - 2 * current[..., 1:-1] + current[..., :-2]) / source_step ** 2
+    return gds[..., 1:-1], drain_curvature[..., 1:-1], source_curvature[1:-1]
+
+
+def curvature_residuals(law, sweeps, region, ut):
+    """Errors of log current, gds, drain curvature and source curvature where the LO takes the switch.
+
+    The curvature errors are taken over the mean size of the transistor's own curvature in that region,
+    so that each of the four parts weighs about alike. Returns the vector and the rms of each part."""
+    drain_step = sweeps.drain[1] - sweeps.drain[0]
+    source_step = sweeps.source[1] - sweeps.source[0]
+    vd = sweeps.drain[:, None, None]
+    vg = sweeps.gate[None, :, None]
+    vs = sweeps.source[None, None, :]
+    modelled = current(law, vg, vs, vd, ut)
+    inner = (slice(1, -1), slice(None), slice(1, -1))
+    vds = (vd - vs + 0 * vg)[inner]
+    gate = (vg + 0 * vd + 0 * vs)[inner]
+    inside = ((gate >= region.gate[0] - VISIT_MARGIN) & (gate <= region.gate[1] + VISIT_MARGIN)
+              & (vds >= region.drain[0] - VISIT_MARGIN) & (vds <= region.drain[1] + VISIT_MARGIN)
+              & (sweeps.current[inner] > GDS_FLOOR))
+    if inside.sum() < 50:
+        raise MeasureError(f"the source sweeps hold {inside.sum()} conducting points where the LO takes the switch")
+    measured = derivatives(sweeps.current, drain_step, source_step)
+    ours = derivatives(modelled, drain_step, source_step)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        log_error = np.log(np.where(modelled[inner] > 0, modelled[inner], np.nan) / sweeps.current[inner])[inside]
+    log_error = np.where(np.isfinite(log_error), log_error, 10.0)
+    parts = [log_error]
+    for mine, theirs in zip(ours, measured):
+        parts.append((mine[inside] - theirs[inside]) / np.mean(np.abs(theirs[inside])))
+    return np.concatenate(parts), [float(np.sqrt(np.mean(part ** 2))) for part in parts]
+
+
+CURVATURE_FREE = ("vt", "slope", "ispec", "sigma", "lam", "vsat")
+
+
+def fit_curvature(law, sweeps, region, ut, free=CURVATURE_FREE):
+    """The law refitted on current, gds, drain curvature and source curvature of the source sweeps, by
+    Levenberg-Marquardt from a law fitted on the 2D sweep. Returns the law and the four rms misfits."""
+    law = replace(law, vsat=max(law.vsat, 0.05))
+    law = levenberg(law, free, lambda trial: curvature_residuals(trial, sweeps, region, ut)[0])
+    _, misfits = curvature_residuals(law, sweeps, region, ut)
+    if not (misfits[0] < LOG_LIMIT and max(misfits[1:]) < CURVATURE_LIMIT):
+        raise MeasureError(f"the switch law misses the source sweeps by {misfits[0]:.3f} in log current and "
+                           f"{max(misfits[1:]):.3f} in gds or curvature")
+    return law, misfits
+
+
+def levenberg(law, free, error_of):
+    """Least squares of error_of over the free parameters, numerical Jacobian."""
+    vector = to_vector(law, free)
+    error = error_of(law)
+    cost = float(error @ error)
+    damping = 1e-3
+    for _ in range(FIT_ITERATIONS):
+        jacobian = np.empty((len(error), len(vector)))
+        for column in range(len(vector)):
+            step = 1e-6 * max(1.0, abs(vector[column]))
+            trial = vector.copy()
+            trial[column] += step
+            jacobian[:, column] = (error_of(from_vector(law, free, trial)) - error) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        improved = converged = False
+        while damping < 1e8:
+            change = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            trial = vector + change
+            candidate = from_vector(law, free, trial)
+            if candidate.slope > 1.0 and candidate.vsat >= 0 and np.all(np.isfinite(trial)):
+                trial_error = error_of(candidate)
+                trial_cost = float(trial_error @ trial_error)
+                if np.isfinite(trial_cost) and trial_cost < cost:
+                    converged = cost - trial_cost < 1e-10 * cost
+                    vector, error, cost, law = trial, trial_error, trial_cost, candidate
+                    damping = max(damping / 3, 1e-9)
+                    improved = True
+                    break
+            damping *= 4
+        if not improved or converged:
+            break
+    return law
 
 
 def fit_threshold(law, vg, measured, vs, vd, ut):

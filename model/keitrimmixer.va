@@ -2,6 +2,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
+`define M_FLOOR 0.2
+`define M_WIDTH 0.05
+`define SPAN_IN 0.3
+`define SPAN_OUT 0.1
+
 // TRANSCONDUCTOR
 // Each side: C_rf into the gate, which sits on C_in and R_g to GB. The drain current is a polynomial
 // in the gate's excursion u and the CS node's excursion w from the CS voltage that the LO sets, less
@@ -40,6 +45,22 @@ module ktm_gm_va(rfp, rfn, gb, gp, gn, csp, csn, vdd, vss);
 
   real up, un, wp, wn;
 
+  // x itself up to +-`SPAN_IN, beyond it a tanh towards +-(`SPAN_IN + `SPAN_OUT). The polynomial was fitted
+  // over +-40 mV at the gate and -200 to +150 mV at CS, and a cubic followed out to volts finds false
+  // operating points, while inside the span its value and first two derivatives are unchanged.
+  analog function real span;
+    input x;
+    real x;
+    begin
+      if (x > `SPAN_IN)
+        span = `SPAN_IN + `SPAN_OUT*tanh((x - `SPAN_IN)/`SPAN_OUT);
+      else if (x < -`SPAN_IN)
+        span = -`SPAN_IN + `SPAN_OUT*tanh((x + `SPAN_IN)/`SPAN_OUT);
+      else
+        span = x;
+    end
+  endfunction
+
   analog function real drain;
     input u, w, i0, g1, g2, g3, go1, go2, go3, gx11, gx12, gx13, gx21;
     real u, w, i0, g1, g2, g3, go1, go2, go3, gx11, gx12, gx13, gx21;
@@ -59,10 +80,10 @@ module ktm_gm_va(rfp, rfn, gb, gp, gn, csp, csn, vdd, vss);
     I(gp, csp) <+ c_gd*ddt(V(gp, csp));
     I(gn, csn) <+ c_gd*ddt(V(gn, csn));
 
-    up = k_rf*(V(gp, vss) - vgb);
-    un = k_rf*(V(gn, vss) - vgb);
-    wp = V(csp, vss) - v_cs;
-    wn = V(csn, vss) - v_cs;
+    up = span(k_rf*(V(gp, vss) - vgb));
+    un = span(k_rf*(V(gn, vss) - vgb));
+    wp = span(V(csp, vss) - v_cs);
+    wn = span(V(csn, vss) - v_cs);
     I(csp, vss) <+ drain(up, wp, i0p, g1p, g2p, g3p, go1, go2, go3, gx11, gx12, gx13, gx21);
     I(csn, vss) <+ drain(un, wn, i0n, g1n, g2n, g3n, go1, go2, go3, gx11, gx12, gx13, gx21);
     I(vdd, csp) <+ i_bleed - g_bleed*wp;
@@ -81,7 +102,8 @@ endmodule
 // triode near the LO peaks and the output conductance follow from the node voltages. Its inversion
 // charge is split between source and drain by Ward-Dutton, and the gate holds 1/n of it, so C_gs and
 // C_gd follow the LO. The rest of the gate capacitance, to bulk, is linear and stays in C_g. With
-// sigma, lambda, theta, c_ch and c_ov at zero the law is the plain EKV channel of the LO-off fit.
+// sigma, lambda, theta, c_ch and c_ov at zero the law is the plain EKV channel of the LO-off fit. vsat
+// is zero unless the law is refitted on the switch's curvature (ktm.model --switch-law velocity).
 module ktm_quad_va(lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss);
   inout lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss;
   electrical lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss;
@@ -100,11 +122,15 @@ module ktm_quad_va(lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss);
   parameter real sigma = 0.0;                    // drain term of the pinch-off voltage (DIBL)
   parameter real lambda = 0.0;                   // 1/V, drain term of the current, below zero for velocity saturation
   parameter real theta = 0.0 from [0:inf);       // mobility loss with inversion
+  parameter real vsat = 0.0 from [0:inf);        // velocity saturation over the charge difference
   parameter real c_ch = 0.0 from [0:inf);        // gate to channel in strong inversion, each switch
   parameter real c_ov = 0.0 from [0:inf);        // overlap to source and to drain, each
   parameter real c_sw = 0.1e-12 from [0:inf);    // switch capacitance at each CS node
+  parameter real g_off = 1e-9 from [0:inf);      // across each channel, far below an off switch's leakage at the LO
+  parameter real drain_k3 = 0.0;                 // A/V^3, fitted drain term (below), zero in the law alone
+  parameter real drain_k5 = 0.0;                 // A/V^5
 
-  real ut;
+  real ut, if_swing;
 
   analog function real softplus;
     input y;
@@ -126,17 +152,30 @@ module ktm_quad_va(lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss);
     end
   endfunction
 
-  // I = i_spec (i_f - i_r)(1 + lambda (vd - vs)) / (1 + theta (q_f + q_r))
+  // m = 1 + lambda (vd - vs), held above m_floor by a softplus of width m_width. With lambda below zero
+  // a plain m reaches zero at a V_DS of 1/|lambda| (about 8 V), where the channel conducts nothing and
+  // the circuit finds false operating points (CS at -6.8 V with the IF held). Above m = 0.5 the floor
+  // moves m by under 3e-4, and in the quad's range (m of 0.9 and more) by nothing that counts.
+  analog function real drain_factor;
+    input m;
+    real m;
+    begin
+      drain_factor = `M_FLOOR + `M_WIDTH*softplus((m - `M_FLOOR)/`M_WIDTH);
+    end
+  endfunction
+
+  // I = i_spec (i_f - i_r) m / (sqrt(1 + (vsat (q_f - q_r))^2) + theta (q_f + q_r))
   analog function real channel;
-    input vg, vs, vd, vt, ispec, n, sigma, lambda, theta, ut;
-    real vg, vs, vd, vt, ispec, n, sigma, lambda, theta, ut, vp, f, r, i_f, i_r;
+    input vg, vs, vd, vt, ispec, n, sigma, lambda, theta, vsat, ut;
+    real vg, vs, vd, vt, ispec, n, sigma, lambda, theta, vsat, ut, vp, f, r, i_f, i_r;
     begin
       vp = (vg - vt + sigma*(vd - vs))/n;        // vp = (vg - vt + sigma (vd - vs))/n
       f = softplus((vp - vs)/(2*ut));
       r = softplus((vp - vd)/(2*ut));
       i_f = f*f;                                 // i_f = F((vp - vs)/Ut), F(x) = ln^2(1 + e^(x/2))
       i_r = r*r;                                 // i_r = F((vp - vd)/Ut)
-      channel = ispec*(i_f - i_r)*(1 + lambda*(vd - vs))/(1 + theta*(inversion(i_f) + inversion(i_r)));
+      channel = ispec*(i_f - i_r)*drain_factor(1 + lambda*(vd - vs))
+                /(sqrt(1 + pow(vsat*(inversion(i_f) - inversion(i_r)), 2)) + theta*(inversion(i_f) + inversion(i_r)));
     end
   endfunction
 
@@ -182,11 +221,24 @@ module ktm_quad_va(lop, lon, lb, lcp, lcn, glp, gln, csp, csn, ifp, ifn, vss);
     I(csp, vss) <+ c_sw*ddt(V(csp, vss));
     I(csn, vss) <+ c_sw*ddt(V(csn, vss));
 
-    // channel currents
-    I(ifp, csp) <+ channel(V(glp, vss), V(csp, vss), V(ifp, vss), vt3, i_spec, n_slope, sigma, lambda, theta, ut);
-    I(ifn, csp) <+ channel(V(gln, vss), V(csp, vss), V(ifn, vss), vt4, i_spec, n_slope, sigma, lambda, theta, ut);
-    I(ifp, csn) <+ channel(V(gln, vss), V(csn, vss), V(ifp, vss), vt5, i_spec, n_slope, sigma, lambda, theta, ut);
-    I(ifn, csn) <+ channel(V(glp, vss), V(csn, vss), V(ifn, vss), vt6, i_spec, n_slope, sigma, lambda, theta, ut);
+    // channel currents, each with g_off across it so that no node floats when every switch is off
+    I(ifp, csp) <+ channel(V(glp, vss), V(csp, vss), V(ifp, vss), vt3, i_spec, n_slope, sigma, lambda, theta, vsat, ut);
+    I(ifn, csp) <+ channel(V(gln, vss), V(csp, vss), V(ifn, vss), vt4, i_spec, n_slope, sigma, lambda, theta, vsat, ut);
+    I(ifp, csn) <+ channel(V(gln, vss), V(csn, vss), V(ifp, vss), vt5, i_spec, n_slope, sigma, lambda, theta, vsat, ut);
+    I(ifn, csn) <+ channel(V(glp, vss), V(csn, vss), V(ifn, vss), vt6, i_spec, n_slope, sigma, lambda, theta, vsat, ut);
+    I(ifp, csp) <+ g_off*V(ifp, csp);
+    I(ifn, csp) <+ g_off*V(ifn, csp);
+    I(ifp, csn) <+ g_off*V(ifp, csn);
+    I(ifn, csn) <+ g_off*V(ifn, csn);
+
+    // FITTED DRAIN TERM
+    // i = drain_k3 w^3 + drain_k5 w^5 from IFP to IFN, with w = tanh(V(IFP, IFN) / 1 V) in volts. It is the
+    // odd part of the switches' output current in the IF difference, which the law lacks. With a DC
+    // offset d between the sides it gives 3 drain_k3 d v^2 at 5 MHz from the IF tones v, which is how the
+    // switches turn the load's imbalance into IM2. ktm.drainterm fits it on the quad-alone tone runs at
+    // two tone levels. The tanh bounds it where the IF leaves its range.
+    if_swing = tanh(V(ifp, ifn));
+    I(ifp, ifn) <+ drain_k3*pow(if_swing, 3) + drain_k5*pow(if_swing, 5);
 
     // channel charges: gate +c_ch Q_c/n, source -c_ch Q_s, drain -c_ch Q_d, bulk the rest
     I(glp, vss) <+ c_ch*ddt(charge(0, V(glp, vss), V(csp, vss), V(ifp, vss), vt3, n_slope, sigma, ut)

@@ -103,8 +103,20 @@ def write_switch_sweeps(folder, law, sources=(0.32, 0.40, 0.48)):
 def test_switch_law_with_defaults_is_the_plain_channel():
     vg = np.arange(0, 1.3001, 0.1)
     plain = switchlaw.Law(vt=0.32, slope=1.15, ispec=5e-5)
+    # the drain factor's floor moves m = 1 by 6e-9
     assert switchlaw.current(plain, vg, 0.4, 0.6, UT) == pytest.approx(model.ekv(vg, 0.4, 0.6, 0.32, 5e-5, 1.15, UT),
-                                                                       rel=1e-12, abs=1e-30)
+                                                                       rel=1e-8, abs=1e-30)
+
+
+def test_drain_factor_keeps_the_channel_on_at_any_drain():
+    law = switchlaw.Law(vt=0.32, slope=1.15, ispec=5e-5, lam=-0.125)
+    near = switchlaw.current(law, 1.2, 0.4, 0.6, UT)
+    assert near == pytest.approx(switchlaw.current(switchlaw.Law(vt=0.32, slope=1.15, ispec=5e-5), 1.2, 0.4, 0.6, UT)
+                                 * (1 - 0.125 * 0.2), rel=1e-8)
+    # a plain 1 + lam V_DS reaches zero at 8 V and turns negative beyond it
+    far = switchlaw.current(law, 1.2, -7.8, 0.6, UT)
+    assert far > 0
+    assert switchlaw.drain_factor(np.array([-5.0, 0.0, 0.2]))[0] == pytest.approx(switchlaw.DRAIN_FLOOR, rel=1e-6)
 
 
 def test_fit_law_recovers_a_synthetic_sweep(tmp_path):

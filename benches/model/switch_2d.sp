@@ -49,6 +49,26 @@ while index < 3
   let index = index + 1
 end
 
+* SOURCE SWEPT AT HELD GATE AND DRAIN
+* The drain sits at V_CS plus 0.05 to 0.45 V, and the source moves 0.1 V either side of V_CS in 2 mV
+* steps, which gives the source curvature and its change with the drain that the law is fitted on.
+let index = 0
+while index < 9
+  let vdv = source + 0.05 + 0.05 * index
+  alter vref dc = vdv
+  alter vcsn dc = source
+  let vlow = source - 0.1
+  let vhigh = source + 0.1
+  dc vcsp $&vlow $&vhigh 0.002 vg 0.3 1.3 0.025
+  let vgate = v(glp)
+  let vdrain = v(ifp)
+  let vsource = v(csp)
+  let id = -i(vdp)
+  wrdata switch_src_{$&index}.txt vgate vdrain vsource id
+  destroy $curplot
+  let index = index + 1
+end
+
 * GATE CAPACITANCE BY SMALL SIGNAL, SOURCE AT V_CS
 * Per switch: cgg from the gate current halved (M3 and M6), csg and cdg from M3's own source and drain
 alter vcsp dc = source

@@ -13,13 +13,20 @@ Vr2p r2p 0 dc 0 sin(0 {vrf/2} {frf2} 0 0 {ph2})
 Vr1n rfsn r2n dc 0 sin(0 {-vrf/2} {frf1} 0 0 {ph1})
 Vr2n r2n 0 dc 0 sin(0 {-vrf/2} {frf2} 0 0 {ph2})
 
-.save v(ifp) v(ifn) v(xdut.gb)
+.save v(ifp) v(ifn) v(xdut.gb) v(xdut.xcore.csp) v(xdut.xcore.csn)
 .control
 op
 let bias_gb_v = v(xdut.gb)
 print bias_gb_v
 tran 10p 420n 0 6p
 linearize
+
+* CS range over the whole run, start-up included, so that a false operating point shows
+let csp_min_v = vecmin(v(xdut.xcore.csp))
+let csp_max_v = vecmax(v(xdut.xcore.csp))
+let csn_min_v = vecmin(v(xdut.xcore.csn))
+let csn_max_v = vecmax(v(xdut.xcore.csn))
+print csp_min_v csp_max_v csn_min_v csn_max_v
 let vif = v(ifp) - v(ifn)
 set wr_singlescale
 set wr_vecnames

@@ -4,14 +4,15 @@ benches/quad_alone.sp holds ktm_quad on ktm_load, with LB from ktm_bias (50 uA r
 fixture's LO source (2 dBm, 100 ohm) and 1 pF across the IF. The transconductor is replaced by current
 sinks at CSP and CSN, each with the pair's CS capacitance and its output conductance to a held V_CS.
 ktm.quadalone runs it on the transistor quad and on the Verilog-A quad (ktm_quad_va) of the same fit,
-side by side, and prints four figures that the model quad must reach.
+side by side, and prints five figures that the model quad must reach, with the tone lever on two ideal
+resistors beside them.
 
 To run the model quad, ktm.quadalone writes quad_model.spice, which defines ktm_quad as ktm_quad_va
 with the fitted parameters (the ktm_quad subcircuit and its card, taken from ktm.model's Model.netlist),
 and includes it ahead of the deck, which loads the model with pre_osdi. ngspice keeps that first
-definition and ignores blocks/ktm_quad.spice. The load and the bias are transistors in both runs. On a
-flat (extracted) core, the transistor runs take ktm.model's drawn_blocks.spice ahead of the blocks, so
-the transistor quad carries no wire estimates, as in the fit.
+definition and ignores blocks/ktm_quad.spice. The load (when ktm_load is used) and the bias are
+transistors in both runs. On a flat (extracted) core, the transistor runs take ktm.model's
+drawn_blocks.spice ahead of the blocks, so the transistor quad carries no wire estimates, as in the fit.
 
 ## Bias
 
@@ -31,6 +32,41 @@ the LO), at every corner.
 | CS, transistor quad | 0.387 V | 0.356 V | 0.429 V |
 | IF, transistor quad | 0.613 V | 0.551 V | 0.688 V |
 
+## IF loads
+
+The deck's parameter ifload picks what sits on the IF. Each choice keeps the title line, the LO
+reversal, the window and the 1 pF.
+
+| ifload | IF load | runs |
+|---|---|---|
+| 0 | ktm_load at the code, through the trim word | cm, tone, phase and floor |
+| 1 | two resistors from VDD, rl + R_diff/2 to IFP and rl - R_diff/2 to IFN | ideal |
+| 2 | 51 ohm per side to DC sources at V_hold + V_ofs/2 (IFP) and V_hold - V_ofs/2 (IFN) | held |
+
+The resistors take the fitted rl of the corner (520.2, 567.7 and 473.7 ohm at tt, slow and fast) and
+R_diff of the load fit at each code. They keep the load's DC imbalance and drop its own RF asymmetry.
+
+The held runs keep the IF DC where ktm_load puts it while the IF swing is about a tenth. V_hold is
+V_IF + I_dc x 51 ohm, where V_IF is the IF DC of the same quad's tone run at code -16 and I_dc is the
+DC tail of each side, so ktm.quadalone starts the two held runs of a quad once that tone run has ended.
+The held IF then sits within 0.4 mV of the tone run's. Holding the IF lifts CS by 12 to 18 mV on
+either quad (0.387 to 0.402 V on the transistors at tt), close to V_CS, so the side current is close
+to I_dc. The held runs put a nodeset on CSP and CSN at V_CS, because without it the model quad finds a
+second DC point with CS at -6.82 V (Failures met below).
+
+| | tt | slow | fast |
+|---|---|---|---|
+| V_hold, transistor quad | 0.6719 V | 0.6053 V | 0.7505 V |
+| IF held, transistor quad | 0.6131 V | 0.5511 V | 0.6879 V |
+| CS with the IF held, transistor quad | 0.402 V | 0.373 V | 0.441 V |
+| IF DC offset read at +-3.37 mV of source offset | +-3.227 mV | +-3.208 mV | +-3.239 mV |
+
+The difference current is the current from the holding source into IFP less the current from the
+holding source into IFN. Its 5 MHz phasor is -(V(IFP) - V(IFN)) / 51 ohm, read with the same half sum
+over the LO reversal and the same window as every other figure. The offset is the DC of
+V(IFP) - V(IFN) read at the nodes, not the sources' V_ofs. It reads about 0.96 of V_ofs, because the
+switch on the higher side takes more of each CS node's current.
+
 ## Figures
 
 | figure | runs | definition | agreement |
@@ -39,6 +75,8 @@ the LO), at every corner.
 | tone_lever_nv_per_code | the tones at CS, codes -16 and +15 | (IM2(+15) - IM2(-16)) / 31 | 10 % |
 | null_angle_deg | the tones and the LO-frequency current at phl 0, 90, 180 and 270 degrees, code -16 | phase phl in [0, 180) at which the LO term of the IM2 nulls | 2 degrees |
 | cs_ripple_2lo_mv | the tone run at code -16 | 4.8 GHz amplitude at CSP | 10 % |
+| drain_lever_na_per_mv | the tones at CS with the IF held (ifload 2) at V_ofs of -3.37 and +3.37 mV, no LO-frequency current | (I_diff(+) - I_diff(-)) / (offset(+) - offset(-)), with I_diff the 5 MHz difference current | 10 % |
+| tone_lever_ideal_nv_per_code | the tones at CS on the two resistors (ifload 1), codes -16 and +15 | (IM2(+15) - IM2(-16)) / 31 | printed, not judged |
 
 V_IF and IM2 are the 5 MHz phasors of V(IFP) - V(IFN). The levers are compared as complex ratios, so
 |model / transistors - 1| counts phase as well as size. The IM2 against phl is fitted as
@@ -51,7 +89,16 @@ null_fit_misfit (the fit's largest miss over the largest IM2), and the tone run 
 checks P0 (null_base_shift). Both stayed under 1.2 % in the records below, and under 3.3 % in the
 first run on the EKV law.
 
-Each quad thus takes eight runs, and --floor adds two with every signal but the LO off. Each run holds
+The drain lever is a complex ratio, in nA per mV, and is compared as the other levers are. The line
+through the two held runs also gives drain_intercept_share, its difference current at zero offset over
+half its change across the two runs. A quad without mismatch has none, and it read under 1e-7 in
+every record below. The source offset of 3.37 mV is what 2.93 ohm of imbalance gives at 1.15 mA, about
+code 16. A check at tt on the transistor quad, made with a script outside the make targets in the same
+copy of the tree, read 12.37, 12.33 and 12.27 nA per mV at source offsets of +-1.685, +-3.37 and
++-6.74 mV, so the response is linear to within 1 % over that range. That check held the IF 1.2 mV
+below the tone run's, with an earlier V_hold that took the CS conductance's current off I_dc.
+
+Each quad thus takes twelve runs, and --floor adds two with every signal but the LO off. Each run holds
 two transients, the second with the LO and the LO-frequency current reversed, and the figures come
 from the half sum, as in the two-tone bench.
 
@@ -78,14 +125,13 @@ quad reads 0.43, 0.63 and 0.22 nV per code, under 0.9 % of either of its own.
 
 ## Results
 
-`make quad-alone` ran at d80639b with uncommitted changes (slow and fast), and tt was rerun alone with
-the target's command line at 823fde9 with uncommitted changes, so that all three corners hold one model
-law. The core is the reduced extraction of the drawn core
-(build/extracted/ktm_core_reduced.spice), no mismatch. The model law is the working tree's
-model/keitrimmixer.va as git blob f1f9e85 with ktm/model.py as blob ee465b8. It is the charge-based
-switch (parameters sigma, lambda, theta, c_ch and c_ov), which was uncommitted when the runs were made.
-ktm/model.py changed again after the tt rerun had started (blob 35adb7b), and that version was not run.
-Records: doc/records/quad_alone_tt.csv, quad_alone_slow.csv and quad_alone_fast.csv.
+The records were made by `make quad-alone`'s command line at each corner
+(`python3 -m ktm.quadalone --compare --floor --corner CORNER --core build/extracted/ktm_core_reduced.spice
+--jobs 2`), in a separate worktree at commit a44cedc with benches/quad_alone.sp and ktm/quadalone.py
+changed as they stand now and uncommitted. The core is the reduced extraction of the drawn core, no
+mismatch. The model law is the committed charge-based switch (parameters sigma, lambda, theta, c_ch
+and c_ov), model/keitrimmixer.va as git blob f1f9e85 with ktm/model.py as blob 3cd5812. Records:
+doc/records/quad_alone_tt.csv, quad_alone_slow.csv and quad_alone_fast.csv.
 
 | figure | tt transistors | tt model | slow transistors | slow model | fast transistors | fast model |
 |---|---|---|---|---|---|---|
@@ -97,18 +143,33 @@ Records: doc/records/quad_alone_tt.csv, quad_alone_slow.csv and quad_alone_fast.
 | difference | | 23.8 deg | | 23.6 deg | | 19.8 deg |
 | CS ripple at 4.8 GHz | 50.65 mV | 50.08 mV | 47.17 mV | 46.50 mV | 52.73 mV | 52.08 mV |
 | difference | | 1.1 % | | 1.4 % | | 1.2 % |
+| drain lever | 12.28 nA/mV at 0.3 deg | 10.23 nA/mV at 0.6 deg | 15.97 nA/mV at -0.5 deg | 13.52 nA/mV at 1.1 deg | 9.27 nA/mV at 0.2 deg | 7.61 nA/mV at 0.9 deg |
+| difference | | 16.7 % | | 15.6 % | | 17.9 % |
+| tone lever on resistors | 578.5 nV at 177.9 deg | 60.4 nV at 178.6 deg | 500.3 nV at 179.7 deg | 162.0 nV at -0.3 deg | 704.0 nV at 177.7 deg | 289.9 nV at 174.4 deg |
+| difference (not judged) | | 90 % | | 132 % | | 59 % |
 
-- The charge-based switch meets the common-mode lever (4.4, 6.7 and 2.6 %) and the CS ripple (1.1 to
-  1.4 %) at every corner.
+- The charge-based switch meets the common-mode lever (2.6 to 6.7 %) and the CS ripple (1.1 to 1.4 %)
+  at every corner. The first four figures repeat the earlier records of this law to every printed
+  digit.
 - Its tone lever is 0.08, 0.25 and 0.39 of the transistors' at tt, slow and fast, and at slow it has
-  the wrong sign. Its null angle misses by 20 to 24 degrees. These two remain to be met.
+  the wrong sign. Its null angle misses by 20 to 24 degrees.
+- Its drain lever is 0.83, 0.85 and 0.82 of the transistors', with the same sign and within 1.6
+  degrees of their phase, and misses the 10 % by 6 to 8 points.
+- On the resistors the transistors' tone lever is within 3 % of their lever on ktm_load, so the load's
+  own RF asymmetry adds little to it. The model's is 0.10, 0.32 and 0.41 of theirs, and at slow it has
+  the wrong sign again.
+- The held runs thus show most of the drain sensitivity in the model, while the runs on the resistors
+  show little of it. The two differ in the IF's impedance (51 against about 520 ohm a side) and in
+  CS, which sits 12 to 18 mV higher with the IF held. The model's missing lever therefore depends on
+  the IF's 5 MHz swing or on that bias, which the drain lever at a held IF does not isolate.
 - The transistors' null angle moves from 4.9 degrees at slow to 30.8 degrees at fast, and the model's
   does not follow it.
 
 The first `--compare` at tt, at d80639b with the switch law of the committed model (the EKV law of the
 LO-off fit, blob f22001a), read a common-mode lever of 0.316 against 0.206 (53 % apart), a tone lever
 of 107.2 nV at 24.4 deg against 586.8 nV at 178.0 deg (117 %), a null angle of 3.8 against 16.3 deg
-(12.5 deg) and a ripple of 50.72 against 50.65 mV (0.1 %). Its record was replaced by the rerun.
+(12.5 deg) and a ripple of 50.72 against 50.65 mV (0.1 %). Its record was replaced by a rerun on the
+charge-based law.
 
 The quad alone is biased by the fit's operating point, with the pair's CS capacitance and output
 conductance, so its levers are not those of the uncommitted quad-alone deck in model.md (0.65 and
@@ -125,9 +186,16 @@ Each figure set is one `--compare --floor` call with two runs side by side (--jo
 | fast | 1249 s | 647 s |
 | tt rerun | 1293 s | 679 s |
 | make quad-alone, whole | 3781 s | 1964 s |
+| tt, with the held and resistor runs (records above) | 1686 s | 867 s |
+| slow, the same | 1742 s | 893 s |
+| fast, the same | 1772 s | 909 s |
+| the three corners | 5200 s | 2670 s |
 
-One run of the deck costs about 60 s of CPU for its two transients on either quad, since the
-transistor load dominates. The first single-transient run at 10 ps cost about 27 s.
+The last four lines are the user plus system CPU and the wall time of each whole command under bash
+`time`. The script's own count, which leaves out Python, reads 1660, 1719 and 1749 s, 370 to 500 s
+more than the earlier calls. A run on the resistors or with the IF held takes 17 to 33 s of wall time
+for its two transients on either quad, against 64 to 82 s for a run on ktm_load, whose transistors
+dominate. The first single-transient run at 10 ps cost about 27 s.
 
 ## Not run
 
@@ -137,6 +205,11 @@ transistor load dominates. The first single-transient run at 10 ps cost about 27
 - No run on the schematic core and none with mismatch.
 - The tone and LO-frequency currents at slow and fast are the tt ones of benches/quad_leak.sp, not the
   pair's own at those corners.
+- The held runs were made at one offset pair at each corner. The linearity check over other offsets
+  ran at tt on the transistor quad only.
+- No held run with the IF held at the resistors' DC rather than ktm_load's, and none with the IF held
+  and CS forced back to its tone-run value, so the gap between the held and the resistor results is
+  not split further.
 
 ## Failures met
 
@@ -149,3 +222,11 @@ transistor load dominates. The first single-transient run at 10 ps cost about 27
   now reverses the LO and steps at 6 ps.
 - Three phases a third apart would alias a second-order term onto the fitted sinusoid. The fit now
   takes four phases a quarter apart.
+- With the IF held, the model quad found a DC point with CSP and CSN at -6.82 V and stopped with
+  "Timestep too small" at 0.15 ns (trouble with node lop) in both held runs of the tt check. The
+  transistor quad ran them cleanly. The held case of the deck now sets a nodeset of V_CS on CSP and
+  CSN, and the model's held runs then run to the end at CS 0.37 to 0.44 V. The nodeset does not fix
+  the model's second DC point, which can still stop a run that lacks it.
+- The first V_hold took the side current as I_dc less the CS conductance's current at the tone run's
+  CS, and held the IF 1.2 mV below the tone run's, because holding the IF lifts CS to about V_CS. It
+  now takes I_dc.
