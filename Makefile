@@ -90,7 +90,8 @@ crossings: setup $(EXTRACTED)
 # doc/records/model_fit_*.csv, then the model's IM2 phasors, nulls and residuals against the transistor records of
 # make transistor-codes (and at tt the -40 and -20 dBm records), into doc/records/model_compare_*.csv
 RUN ?= at commit $(shell git rev-parse --short HEAD 2>/dev/null)$(if $(shell git status --porcelain 2>/dev/null), with uncommitted changes)
-model: setup $(EXTRACTED) drain-term
+DRAIN_TERMS := doc/records/drain_term_tt.csv doc/records/drain_term_slow.csv doc/records/drain_term_fast.csv
+model: setup $(EXTRACTED) $(DRAIN_TERMS)
 	for corner in tt slow fast; do \
 	  $(PYTHON) -m ktm.model --corner $$corner --nominal --core $(EXTRACTED) \
 	    --drain-term doc/records/drain_term_$$corner.csv \
@@ -103,16 +104,20 @@ model: setup $(EXTRACTED) drain-term
 	done
 
 # drain-term: the quad's fitted drain term on the quad-alone tone runs at two tone levels, at the three corners,
-# drawn core, into doc/records/drain_term_*.csv
+# drawn core, into doc/records/drain_term_*.csv; make model fits a missing record and keeps a committed one
 drain-term: setup $(EXTRACTED)
 	for corner in tt slow fast; do \
 	  $(PYTHON) -m ktm.drainterm --corner $$corner --core $(EXTRACTED) --jobs $(QUAD_JOBS) \
 	    --record doc/records/drain_term_$$corner.csv --run "$(RUN)" || exit 1; \
 	done
 
+doc/records/drain_term_%.csv:
+	$(MAKE) setup $(EXTRACTED)
+	$(PYTHON) -m ktm.drainterm --corner $* --core $(EXTRACTED) --jobs $(QUAD_JOBS) --record $@ --run "$(RUN)"
+
 # model-cases: the tt model netlists, without mismatch and of sample 7, that tests/test_model_operating_point.py runs
 MODEL_CASES := tests/cases/model_tt_nominal.spice tests/cases/model_tt_sample7.spice
-model-cases: setup $(EXTRACTED)
+model-cases: setup $(EXTRACTED) doc/records/drain_term_tt.csv
 	$(PYTHON) -m ktm.model --corner tt --nominal --gain-only --core $(EXTRACTED) \
 	  --drain-term doc/records/drain_term_tt.csv --out build/model/cases_nominal
 	$(PYTHON) -m ktm.model --corner tt --sample 7 --gain-only --core $(EXTRACTED) \
@@ -168,7 +173,7 @@ model-fault: setup $(EXTRACTED)
 # quad-alone: ktm_quad alone on the trim load, the transistor quad against the model quad of the same fit with its
 # drain term, with the tones-off floor, at the three corners, drawn core, into doc/records/quad_alone_CORNER.csv
 QUAD_JOBS ?= 2
-quad-alone: setup $(EXTRACTED)
+quad-alone: setup $(EXTRACTED) $(DRAIN_TERMS)
 	for corner in tt slow fast; do \
 	  $(PYTHON) -m ktm.quadalone --compare --floor --corner $$corner --core $(EXTRACTED) --jobs $(QUAD_JOBS) \
 	    --drain-term doc/records/drain_term_$$corner.csv \

@@ -30,11 +30,11 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - margin on iip2_trimmed
      - C_lo = 1.5 pF, R_lb = 3.3 kohm, switches 33 / 0.26 um (8.58 um\ :sup:`2`, sigma 0.188 % by
        the sizing script).
-     - ``make samples`` on the drawn core with the phase element (R20): all 20 samples at tt meet
-       +50 dBm without clipping (+64.72 to +73.75 dBm, ``doc/samples_tt.md``), and at slow 9 of 10
-       do while sample 6 clips at +31 with +57.56 dBm (``doc/samples_slow.md``), still above the
-       limit. R2 asks for no clip at typical, which holds, so no row is open for it; the slow clip is
-       stated here and in the README. CI runs the two samples of the iip2_trimmed row.
+     - ``make samples`` at a44cedc on the drawn core with the phase element (R20) and the settled
+       window: all 20 samples at tt meet +50 dBm without clipping (+69.12 to +84.57 dBm,
+       ``doc/samples_tt.md``), and so do all 10 at slow (+67.40 to +81.05 dBm, ``doc/samples_slow.md``),
+       where sample 3 takes code -32 with its null at -31.7. R2 asks for no clip at typical, which holds,
+       so no row is open for it. CI runs the two samples of the iip2_trimmed row.
    * - R3
      - The largest trim step crosses 0.04 % at ff cold with 3.2 kohm units.
      - blocks trim_step at a crossing
@@ -51,7 +51,8 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - CI did not fit 30 minutes on 2 cores.
      - margin on CI time
      - A 260 ns run (60 ns settling, F5), made twice for the LO reversal (F1), at 94 CPU-seconds.
-     - CPU and wall times in ``doc/timing.md``, from real runs: three runs of ``.ci/run`` in a clean clone
+     - CPU and wall times in ``doc/timing.md``, from real runs: three runs of ``.ci/run`` in a clean
+       clone
        took 789, 1222 and 1509 s of wall time and 4204, 6619 and 7912 s of CPU time with 8 processors
        visible, so the second and third missed the review's 20 minutes on 8 cores by 22 s and 309 s.
        CI on 2 cores has not been timed; its CPU time alone needs 35 to 66 minutes there, inside the
@@ -99,7 +100,8 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - The affine fit can round to the wrong code for nulls near the span ends.
      - margin on iip2_trimmed
      - A null beyond +-20 is refitted once with round(c0) - 8 and round(c0) + 7.
-     - ``tests/test_trimfit.py`` (a curved law with its null near each end). Both trim runs at tt took the refit,
+     - ``tests/test_trimfit.py`` (a curved law with its null near each end). Both trim runs at tt took
+       the refit,
        with nulls near +30.
    * - F1
      - The IM2 of a mismatch-free run moved between -96 and -107 dB with the time step and settling,
@@ -126,7 +128,8 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        than the +56 to +62 dBm of the plan. It lies along the trim's direction (out-of-phase part
        +84.5 dBm), so the trim cancels it, but its null sits at code 29 of -32..+31.
      - margin on iip2_trimmed
-     - The phase element of R20 brings the null within 7 codes of centre at every corner.
+     - The phase element of R20 brings the null within 6 codes of centre at every corner (``make
+       selfmix`` at a44cedc).
      - ``make selfmix`` and the trim rows in CI. The term is LO leakage, see R11
        (``doc/notes/lo_leakage_im2.md``).
    * - F5
@@ -163,7 +166,8 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        keeps the nulls near centre, so a fit takes three two-tone runs.
      - CI's own times in ``doc/timing.md``: 4241 s of CPU and 918 s of wall time at fcf2329 with the
        drawn core, and 5292 s and 1079 s at ad69eba (5138 s and 1060 s at 76b879b) with the model, trim
-       register, flow, d_cosim and datasheet added, against the 6,000 CPU-seconds that fit a 2-core machine.
+       register, flow, d_cosim and datasheet added, against the 6,000 CPU-seconds that fit a 2-core
+       machine.
        With the phase element no fit needs the refit, so a trim makes three two-tone runs, and the run
        at 6fae0fb took 3859 s of CPU and 860 s of wall time. The 2-core wall time has not been
        measured.
@@ -199,7 +203,8 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - V_CS from the replica (R12) gives M1 66 mV or more at every crossing. The switches keep -23,
        21 and -15 mV at ss_hot, ff_hot_low and ff_wcs, where the two margins sum to 55, 101 and 68 mV
        against the 100 mV needed, so no V_CS meets both at ss_hot and ff_wcs.
-     - ``make crossings`` on the drawn core (``doc/crossings.md``). Open in signoff/pending.
+     - ``make crossings`` at a44cedc on the drawn core, the same headroom as at 37077a2
+       (``doc/crossings.md``). Open in signoff/pending.
    * - R18
      - A longer channel costs the gain or the power, and a weak-inversion auxiliary pair tracks
        temperature differently.
@@ -211,8 +216,9 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - +56 dBm read at code 0 leaves little room, and code 0 holds half a step of imbalance.
      - margin on iip2_trimmed
      - The trim now prints null_code (the fitted c0) and iip2_balance_dbm (the fit at code -1/2).
-     - ``make selfmix`` at three corners and both signs (nulls within 7 codes), and the sample runs.
-       The term reads +54.27 dBm at slow with the coupling crossed, open in signoff/pending.
+     - ``make selfmix`` at a44cedc at three corners and both signs (nulls within 6 codes, terms +56.27
+       dBm or more), and the sample runs. ``make crossings`` reads +55.29 dBm at ss_hot and +55.22 dBm at
+       ff_hot_low, open in signoff/pending.
    * - R20
      - The LO-leakage term's size goes as the sine of the leaked LO current's phase against the
        switch-gate LO, and the quad sat about 30 degrees from its null. The nulls of
@@ -222,8 +228,9 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        its C_lo side, sized from trims of the drawn core at 250 to 425 ohm at the three corners and
        two passive crossings (``doc/notes/lo_leakage_im2.md``). ``make quadphase`` shows the quad's
        nulls moved by 30 degrees with the element.
-     - ``make selfmix`` on the drawn core at three corners and both signs: nulls +1.2, +0.8, -4.6,
-       +7.0, +4.5 and -2.9, no refit. iip2_trimmed in CI: +68.74 and +68.33 dBm at tt, +66.48 and +64.91 dBm at slow, +71.28 and +72.59 dBm at fast, no code clipped. The samples of R2.
+     - ``make selfmix`` at a44cedc on the drawn core at three corners and both signs: nulls +2.1, +0.0,
+       -3.0, +5.6, +5.0 and -3.2, no refit. iip2_trimmed in CI: +68.74 and +68.33 dBm at tt, +66.48 and
+       +64.91 dBm at slow, +71.28 and +72.59 dBm at fast, no code clipped. The samples of R2.
    * - R21
      - The model does not hold the trim's lever, and the datasheet plots its IIP2 against code as the
        product's.
@@ -248,22 +255,24 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        bias both stay within 7 codes of centre from 250 to 300 ohm. The spread budget in degrees is
        in the note, where the passive corner of the rest of the path moves the null more than R_lo's
        own spread.
-     - ``make crossings``: nulls +4.7 (ss_bcs) and -0.1 (ff_wcs), terms +60.28 and +69.54 dBm, and
-       +55.65 dBm at ff_hot_low, listed in signoff/pending (``doc/crossings.md``).
+     - ``make crossings`` at a44cedc: nulls +5.9 (ss_bcs) and +0.3 (ff_wcs), terms +59.10 and +66.78
+       dBm, and +55.29 dBm at ss_hot and +55.22 dBm at ff_hot_low, listed in signoff/pending
+       (``doc/crossings.md``).
    * - R23
      - The element turns part of the term across the trim's direction, which the null and term do not
        show.
      - margin on iip2_trimmed
      - The residual is part of the element's pass condition, +61.3 dBm or more, and
        ``sizing/budget.py`` carries the least selfmix residual as a line of its own.
-     - ``make selfmix`` residual +67.24 dBm or more at three corners and both signs, and +68.64 dBm or
-       more at the crossings.
+     - ``make selfmix`` at a44cedc: residual +71.52 dBm or more at three corners and both signs, and
+       +72.95 dBm or more at the crossings.
    * - R24
      - The element lowers the gate swing below the plan's 0.4 V row.
      - IIP3 margin at ff with wcs passives
      - The two-tone bench prints gate_lo_v and gate_lag_deg from its replica quad. R_lb at the C_lo
        side of R_lo gives back about 0.02 V, and a 2 or 3 pF C_lo would have given under 0.01 V.
-     - twotone at b08f7df: 0.434, 0.430 and 0.435 V at tt, slow and fast on the drawn core and ``make crossings`` (0.412 to 0.448 V, IIP3 -6.07 dBm or more).
+     - twotone at b08f7df: 0.434, 0.430 and 0.435 V at tt, slow and fast on the drawn core and ``make
+       crossings`` at a44cedc (0.412 to 0.448 V, IIP3 -6.13 dBm or more).
    * - R25
      - A model compared at codes -16 and +15 cannot see a nulled term, and its quad had no series
        element, which put its gates about 30 degrees early.

@@ -77,15 +77,19 @@ The largest IM2 term is LO leakage into the RF input through the 1.3 fF coupling
 turns the leaked LO into an LO-frequency current, and the quad mixes that current with the tone
 currents. Its size goes as the sine of that current's phase against the switch-gate LO, so the quad
 drives its gates through R_lo, 275 ohm of 8 um wide rppd, with R_lb biasing the gates through it
-(doc/notes/lo_leakage_im2.md). `make selfmix` on the drawn core without mismatch puts the null at
-+1.2, -4.6 and +4.5 at tt, slow and fast with the coupling straight and at +0.8, +7.0 and -2.9 with it
-crossed, and the residual across the trim's direction at +67.2 dBm or more. The term itself reads
-+57.0 to +67.9 dBm, and +54.3 dBm at slow with the coupling crossed, which stays in signoff/pending as
+(doc/notes/lo_leakage_im2.md). `make selfmix` at a44cedc on the drawn core without mismatch, on the
+settled two-tone bench, puts the null at +2.1, -3.0 and +5.0 at tt, slow and fast with the coupling
+straight and at +0.0, +5.6 and -3.2 with it crossed, and the residual across the trim's direction at
++71.5 dBm or more. The term itself reads +56.27 to +75.59 dBm. At the crossings (`make crossings` at
+a44cedc) it reads +55.29 dBm at ss_hot and +55.22 dBm at ff_hot_low, which stay in signoff/pending as
 lo_leakage_null with the runs that sized the element. Over 20 mismatch samples at tt on the drawn core
-every sample meets the limit without clipping (+64.72 to +73.75 dBm, doc/samples_tt.md), and at slow
-9 of 10 do while sample 6 clips at +31 with +57.56 dBm (doc/samples_slow.md). The crossings of
-process, supply, temperature and passives are in doc/crossings.md, where the switches miss their
-60 mV at ss_hot, ff_hot_low and ff_wcs (listed in signoff/pending) and every trim and gate swing holds.
+every sample meets the limit without clipping (+69.12 to +84.57 dBm, doc/samples_tt.md), and so do all
+10 at slow (+67.40 to +81.05 dBm, doc/samples_slow.md), where sample 3 takes code -32 with its null at
+-31.7 (`make samples` at a44cedc). These samples draw other mismatch than the earlier records, because
+the reduced netlist has dropped its dummy fingers since 0ea7708 (doc/notes/settling_window.md). The
+crossings of process, supply, temperature and passives are in doc/crossings.md, where the switches miss
+their 60 mV at ss_hot, ff_hot_low and ff_wcs (listed in signoff/pending) and every trim and gate swing
+holds.
 
 ktm_bias sets V_CS from a triode drop under the replica switch, which follows the pair's V_DSAT over
 the corners, and holds the GB diode under a replica switch, so the pair carries its 1:10 copy at every
@@ -161,10 +165,12 @@ On a fresh machine, these two commands do all the set-up:
 | `make quadphase` | the quad alone with the LO-frequency current at CS swept over its phase (doc/notes/lo_leakage_im2.md) |
 | `make floor`, `make convergence` | recorded design runs outside CI |
 | `make tonesoff` | the two-tone bench with its tones off at codes -16, 0 and +15 at three corners, drawn core, so that its window reads only the IF's settling tail, into doc/records/tonesoff_*.csv |
-| `make quad-alone` | ktm_quad alone on the trimmed load, transistor quad against model quad, four figures at three corners, into doc/records/quad_alone_*.csv |
-| `make model` | fits the model at tt, slow and fast on the drawn core and compares its gain, into doc/records/model_fit_*.csv |
+| `make quad-alone` | ktm_quad alone on the trimmed load, on ideal resistors and with its IF held, transistor quad against the model quad with its drain term, five figures at three corners, into doc/records/quad_alone_*.csv |
+| `make drain-term` | fits the model quad's drain term on the quad-alone tone runs at two tone levels at the three corners, into doc/records/drain_term_*.csv |
+| `make model` | fits the model with its drain term at tt, slow and fast on the drawn core and compares its gain, null and residual (doc/records/model_fit_*.csv), then its IM2 phasors against the transistor records at five codes and at tt at -40 and -20 dBm (doc/records/model_compare_*.csv) |
+| `make model-cases` | the tt model netlists, without mismatch and of sample 7, that the model's operating-point tests run (tests/cases/model_tt_*.spice) |
 | `make model-codes`, `make model-samples`, `make model-blocker` | the model's IIP2 over the 64 codes, its trim of the mismatch samples and its IIP2 against tone power, into doc/records/ |
-| `make transistor-codes` | transistor two-tone runs at codes -32, -16, 0, +15 and +31 at tt and slow on the drawn core without mismatch, into doc/records/transistor_codes_*.csv, and the fit's null and residual printed |
+| `make transistor-codes` | transistor two-tone runs at codes -32, -16, 0, +15 and +31 at tt, slow and fast on the drawn core without mismatch, into doc/records/transistor_codes_*.csv, and the fit's null and residual printed |
 | `make model-yield` | the model's trim of 200 mismatch samples at tt and 100 at slow, its share at +50 dBm or more, its share clipped and its code histogram, with the transistor trims of the three worst samples, into doc/records/model_yield_*.csv |
 | `make model-fault` | the model fitted on a copy with the planted GB-diode fault |
 | `make logic` | the trim register's testbench and reset test in Icarus, on the RTL and on gates |

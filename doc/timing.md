@@ -83,6 +83,19 @@ of this project shared the machine, which inflates each figure by an amount that
 | `signoff sim signoff/keitrimmixer.toml gain --corner tt --samples 0` on the extracted bias | 40.8 s | | 30.9 s on the schematic bias |
 | `python3 -m ktm.modelrecords yield --corner tt --samples 4 --jobs 2 --no-transistor` | 194 s | 136 s | 47.8 s of CPU a sample |
 
+## Records rerun on the settled window
+
+The three records of notes/settling_window.md, rerun at a44cedc on the drawn core, each command timed
+with bash `time`. The commands ran side by side with at most four ngspice runs of their own, while
+other runs of this project shared the machine.
+
+| run | user + system CPU | wall | jobs | note |
+|---|---|---|---|---|
+| `make samples CORNER=tt SAMPLES=20 JOBS=2` | 9885 s | 5195 s | 2 | 64 two-tone runs (two samples took the refit), beside the slow samples and then beside `make crossings` |
+| `make samples CORNER=slow SAMPLES=10 JOBS=2` | 5555 s | 2948 s | 2 | 35 two-tone runs (three samples took the refit) |
+| `make crossings JOBS=2` | 4191 s | 2225 s | 2 | five selfmix trims, ten gain and two-tone runs, two crossed trims |
+| `make selfmix CORNER=C CROSSED=X`, six commands | 457 to 493 s each | 458 to 499 s each | 1 each | four side by side, then two; three two-tone runs each, 147 to 177 s a run as ktm.trim printed it |
+
 ## Whole sign-off
 
 | run | user CPU | wall | note |

@@ -167,8 +167,8 @@ R_lo keep it above the 0.37 V that the switches need:
 
 The rows are `signoff sim ... twotone --corner C --samples 0` on the drawn core (the second on a copy
 with R_lb moved in the netlist, the last at b08f7df). A copy with C_lo at 2 and 3 pF read 0.372 and
-0.375 V at slow with 400 ohm and R_lb at the gate, so C_lo buys little. `make crossings` reads 0.412
-to 0.448 V at the five crossings (doc/crossings.md).
+0.375 V at slow with 400 ohm and R_lb at the gate, so C_lo buys little. `make crossings` at a44cedc reads
+0.412 to 0.448 V at the five crossings, as at 37077a2 (doc/crossings.md).
 
 ### Spread of the element
 
@@ -190,28 +190,38 @@ is about 8 to 10 codes at a fixed R_lo (the final table), which the 275 ohm spli
 
 ## The term with the element
 
-`make selfmix CORNER=... CROSSED=0|1` at 37077a2's design (the drawn core as built by `make
-extracted`, 275 ohm, R_lb at LCP, the V_CS replica bias), six trims side by side on the machine:
+`make selfmix CORNER=... CROSSED=0|1` at a44cedc, on the settled two-tone bench (window from 220 ns,
+settling_window.md) and the reduced extraction of the drawn core with ktm_bias from its schematic
+(275 ohm, R_lb at LCP, the V_CS replica bias). The six trims ran four side by side and then two, and
+the CPU column is user plus system time of each command:
 
 | corner | coupling | null c0 | term at code -1/2 | chosen code | trimmed IIP2 | residual | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | straight | +1.2 | +64.83 dBm | +1 | +69.73 dBm | +69.95 dBm | 254 s |
-| tt | crossed | +0.8 | +67.92 dBm | +1 | +74.27 dBm | +74.51 dBm | 261 s |
-| slow | straight | -4.6 | +58.82 dBm | -5 | +66.92 dBm | +67.24 dBm | 252 s |
-| slow | crossed | +7.0 | +54.27 dBm | +7 | +71.36 dBm | +71.16 dBm | 256 s |
-| fast | straight | +4.5 | +57.04 dBm | +4 | +72.12 dBm | +74.03 dBm | 243 s |
-| fast | crossed | -2.9 | +63.50 dBm | -3 | +79.44 dBm | +79.47 dBm | 251 s |
+| tt | straight | +2.1 | +62.66 dBm | +2 | +73.85 dBm | +74.04 dBm | 484 s |
+| tt | crossed | +0.0 | +75.59 dBm | +0 | +80.67 dBm | +81.06 dBm | 473 s |
+| slow | straight | -3.0 | +63.26 dBm | -3 | +70.75 dBm | +71.52 dBm | 493 s |
+| slow | crossed | +5.6 | +56.27 dBm | +6 | +76.41 dBm | +77.12 dBm | 472 s |
+| fast | straight | +5.0 | +56.51 dBm | +5 | +77.88 dBm | +77.80 dBm | 457 s |
+| fast | crossed | -3.2 | +62.51 dBm | -3 | +80.98 dBm | +86.17 dBm | 473 s |
 
-Every null lies within 7 codes of centre, against the 10 required, and no trim needs the refit, so a
-fit takes three two-tone runs. The residual across the trim's direction reads +67.2 dBm or more,
-against +61.3 dBm. The term reads +56 dBm or more in five of the six, and +54.27 dBm at slow with the
-coupling crossed. Half the sum of each pair of nulls is the drawn core's own term, +1.0, +1.2 and
-+0.8 codes at tt, slow and fast, and half the difference is the coupling's, +0.2, -5.8 and +3.7
-codes. The coupling's null thus moves by about 9.5 codes from slow to fast at a fixed R_lo, and the
-core's own term puts one sign of each outer corner a code further out.
+Every null lies within 6 codes of centre, against the 10 required, and no trim needs the refit, so
+a fit takes three two-tone runs. The residual across the trim's direction reads +71.5 dBm or more,
+against +61.3 dBm. The term reads +56 dBm or more in all six, with the least margin at slow with the
+coupling crossed (+56.27 dBm) and at fast with it straight (+56.51 dBm). Half the sum of each pair of
+nulls is the drawn core's own term, +1.1, +1.3 and +0.9 codes at tt, slow and fast, and half the
+difference is the coupling's, +1.1, -4.3 and +4.1 codes. The coupling's null thus moves by about 8.4
+codes from slow to fast at a fixed R_lo, and the core's own term puts one sign of each outer corner a
+code further out.
 
-Two more attempts on the outer corners, as trims of slow with the coupling crossed and fast straight
-on copies:
+The same six trims on the bench with its window at 60 ns (`make selfmix` at 37077a2) put the nulls at
++1.2, +0.8, -4.6, +7.0, +4.5 and -2.9 in the order of the table, with terms of +64.83, +67.92,
++58.82, +54.27, +57.04 and +63.50 dBm and residuals of +67.24 dBm or more. The settled window moved
+the nulls by 0.3 to 1.6 codes, most at slow, where the settling tail was largest, and the coupling's
+part at slow from -5.8 to -4.3 codes. The slow, crossed term rose from +54.27 to +56.27 dBm, so it no
+longer misses the +56 dBm, while the fast, straight term fell from +57.04 to +56.51 dBm.
+
+Two more attempts on the outer corners were made on the 60 ns bench, as trims of slow with the
+coupling crossed and fast straight on copies:
 
 - R_lo of 260 ohm, which balances the two, reads +55.87 dBm (null +5.8) and +55.70 dBm (null +5.5).
 - XMCR, which sets V_CS, at 0.75 and 1.0 um in place of 0.85 um moves the straight nulls by under
@@ -220,7 +230,12 @@ on copies:
 The crossings show where the spread comes from. At 300 ohm the null of ss_bcs (+2.0) lies near that
 of fast (+2.9), while slow lies 8.7 codes from ss_bcs, whose devices it shares, and ff_wcs 4.3 codes
 from fast. The passive corner therefore moves the null by more than R_lo's own +-10 % explains (about
-1.6 codes), through the other rppd and cap_cmim of the path. The row stays open in signoff/pending with the slow, crossed figure.
+1.6 codes), through the other rppd and cap_cmim of the path.
+
+Two crossings still miss on the settled bench. `make crossings` at a44cedc reads the term at
++55.29 dBm at ss_hot (null +3.6) and +55.22 dBm at ff_hot_low (null +4.6), where it read +56.39 and
++55.65 dBm at 37077a2, and +59.10 dBm or more at the other three (doc/crossings.md). Both crossings
+run at 85 C and 1.14 V. The row stays open in signoff/pending with these two figures.
 
 ## Before the phase element
 

@@ -55,6 +55,33 @@ records what the window reads (doc/records/tonesoff_*.csv, drawn core, no mismat
 | slow | 0.0151 uV | 0.0173 uV | 0.0193 uV | 1.912 uV | 413 s |
 | fast | 0.0004 uV | 0.0013 uV | 0.0020 uV | 0.587 uV | 420 s |
 
+## Records rerun on the settled window
+
+`make selfmix` at the three corners with either coupling, `make crossings` and `make samples` (20
+samples at tt, 10 at slow) were rerun at a44cedc on the reduced extraction of the drawn core. The
+standalone trims take ktm_bias from its schematic, and the gain and two-tone runs of `make crossings`
+run signoff's configured netlists, the reduced extractions of both drawn blocks. doc/crossings.md and
+doc/samples_tt.md name their tree as a44cedc with uncommitted changes. Those changes were the tables
+that the same runs had already rewritten (doc/samples_slow.md first), and no circuit, bench or script.
+
+- The mismatch-free nulls moved by 0.3 to 1.6 codes, and every selfmix term now reads +56.27 dBm or
+  more (lo_leakage_im2.md).
+- At the crossings the gain, the headroom and the gate LO read as at 37077a2. The IIP2 at code 0
+  moved by 1.4 dB or less, except at ff_cold (+69.12 to +74.27 dBm). The term reads below +56 dBm
+  at ss_hot and ff_hot_low, where only ff_hot_low missed before (doc/crossings.md).
+- Every sample meets +50 dBm without clipping, from +69.12 to +84.57 dBm at tt and from +67.40 to
+  +81.05 dBm at slow (doc/samples_tt.md, doc/samples_slow.md). Slow sample 3 chose code -32 with its
+  null at -31.7, at the end of the span but not clipped.
+
+The samples are not the same parts as in the records of b08f7df and 37077a2. Since 0ea7708,
+layout/reduce.py drops the core's dummy fingers (one merged instance of four fingers), and ngspice
+draws the instances' mismatch from one seeded sequence in netlist order, so the devices after the
+dummy get other draws. An operating point of a copy of the two-tone deck of tt sample 1, run with
+ngspice outside the project's commands, read an IF offset of -1.73 mV with the present netlist and
+-7.53 mV with one reduced from the same extraction by 37077a2's reduce.py, and -0.47 mV with either
+netlist without mismatch. The two sample tables therefore compare as sets, not sample by sample, and
+so do the crossed-coupling trims of samples 1 and 2 in doc/crossings.md.
+
 ## Cost
 
 A two-tone run now takes about 1.6 times the CPU of the 260 ns run, about 140 s against 80 s with

@@ -52,14 +52,15 @@ LO-leakage term sets the untrimmed IIP2 and lies along the trim's own direction,
 it. Its size goes as the sine of the leaked current's phase against the switch-gate LO, and the phase
 element holds the null near centre (doc/notes/lo_leakage_im2.md):
 
-- `make selfmix` on the reduced extraction of the drawn core without mismatch put the null at +1.2,
-  -4.6 and +4.5 at tt, slow and fast with the coupling straight, and at +0.8, +7.0 and -2.9 with it
-  crossed (RFP to LON, RFN to LOP), runs recorded at commit 37077a2. No trim needed the refit.
+- `make selfmix` on the reduced extraction of the drawn core without mismatch, with the two-tone window
+  from 220 ns, put the null at +2.1, -3.0 and +5.0 at tt, slow and fast with the coupling straight, and
+  at +0.0, +5.6 and -3.2 with it crossed (RFP to LON, RFN to LOP), runs recorded at commit a44cedc. No
+  trim needed the refit.
 - Before the element the same runs put the null at +51.1 and -44.8 at tt and beyond the span at
   slow, recorded at commit fcf2329.
-- With the coupling crossed, the trim at slow on the drawn core chose codes -2 and +8 on mismatch
-  samples 1 and 2 and reached +72.17 and +71.33 dBm (`make crossings` on commit 37077a2 with
-  uncommitted changes to its notes, doc/crossings.md).
+- With the coupling crossed, the trim at slow on the drawn core chose codes -5 and +2 on mismatch
+  samples 1 and 2 and reached +80.39 and +77.39 dBm (`make crossings` on commit a44cedc with
+  uncommitted changes to its tables only, doc/crossings.md).
 
 A part is trimmed in the same way for either sign.
 
