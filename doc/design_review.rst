@@ -240,11 +240,12 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        output conductance. Three attempts (a drain term, the switch capacitance at the gate-source,
        a channel lag) each missed. The switch is now a charge-based EKV channel with DIBL and
        channel-length modulation, fitted on a two-dimensional sweep on current, gds and gate
-       capacitance, which raises the lever to 250 nV per code at tt but not to the transistors' 835
+       capacitance, which raises the lever to 250 nV per code at tt but not to the transistors' 835.
+       With the fitted drain term of R35 the lever reads 799 nV per code at tt
        (``doc/notes/model.md``). The datasheet
        plots the transistors' points at five codes with their fitted line beside the model curve,
        and says that the model's IIP2 records do not hold while model_trim_lever is pending.
-     - ``make transistor-codes`` at tt and slow (doc/records/transistor_codes_*.csv), the model
+     - ``make transistor-codes`` at tt, slow and fast (doc/records/transistor_codes_*.csv), the model
        bench's comparison (R25) and ``make datasheet-check`` in CI. Open in signoff/pending as
        model_trim_lever.
    * - R22
@@ -287,7 +288,9 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        gain_err_db 0.023, 0.034 and 0.033 dB at tt, slow and fast; null -50.4, -115.3 and -16.8
        against +2.15, -3.02 and +4.96, residual +88.15, +68.99 and +83.32 against +74.04, +71.52
        and +77.80 dBm, so the comparison misses and stays with model_trim_lever in signoff/pending.
-       The EKV law before it (``make model`` at cb2596d) read null -103.8, -71.2 and -29.2.
+       The EKV law before it (``make model`` at cb2596d) read null -103.8, -71.2 and -29.2. With the
+       drain term (``make model`` at 8f0e02e): gain_err_db 0.024, 0.034 and 0.034 dB, null -12.68,
+       -22.47 and -5.12, residual +83.11, +82.77 and +82.91 dBm.
    * - R26, R27
      - The twin's cross-leak moves the I null beyond the span, and its second transconductor costs
        1.2 dB of gain.
@@ -317,9 +320,10 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        of the LO-frequency CS current from a four-phase sweep with the LO reversed, beside the
        common-mode lever, the tone lever and the CS ripple at twice the LO, on the transistor quad and
        the model quad of the same fit, against 2 degrees (``doc/notes/quad_alone.md``).
-     - ``make quad-alone`` at three corners (doc/records/quad_alone_*.csv): the charge-based law
-       misses by 23.8, 23.6 and 19.8 degrees at tt, slow and fast, so the model's comparison stays
-       open as model_trim_lever in signoff/pending.
+     - ``make quad-alone`` at three corners: the charge-based law missed by 23.8, 23.6 and 19.8
+       degrees at tt, slow and fast (doc/records/quad_alone_charge_*.csv), and with the drain term of
+       R35 (8f0e02e, doc/records/quad_alone_*.csv) it misses by 1.1, 1.3 and 0.7 degrees. The whole
+       model's null still misses (R25), so model_trim_lever stays open in signoff/pending.
    * - R33
      - The two-tone window opened at 60 ns while the IF DC was still settling. With the tones off the
        bench read 0.47 to 1.17 uV of 5 MHz IM2 at tt and up to 1.91 uV at slow, about a code of the
@@ -332,3 +336,55 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
        slow and fast over codes -16, 0 and +15 (doc/records/tonesoff_*.csv). ``make convergence
        CORNER=tt SAMPLE=1 CODE=15`` at cf3400a: late window -0.005 dB, -0.005 deg. ``make
        transistor-codes`` and the sign-off snapshot were rerun on the settled bench.
+   * - R35
+     - The tone lever is the switches' drain sensitivity, and the charge law has 0.08 to 0.39 of the
+       transistors' lever on the quad alone, so the model's null misses by 22 to 112 codes.
+     - the model's null and residual
+     - The quad-alone bench gains the drain lever (IF held by 51 ohm, offsets of +-3.37 mV) and the
+       tone lever on ideal resistors, on both quads at three corners. The split showed the charge law
+       with 0.82 to 0.85 of the drain lever at a held IF but 0.10 to 0.41 of the lever on resistors,
+       so the missing part needs the IF's swing. A refit with velocity saturation on the switch's
+       curvature in drain and source (``--switch-law velocity``) did not carry it. The quad carries a
+       drain term, i = drain_k3 w^3 + drain_k5 w^5 across the IF, fitted on the quad-alone tone runs at
+       two tone levels (``make drain-term``, ``doc/notes/model.md``).
+     - ``make quad-alone`` at 8f0e02e: tone lever within 1.9, 4.3 and 0.3 %, drain lever 14.6,
+       14.0 and 15.3 % off. ``make drain-term`` at 8f0e02e: tone lever within
+       4.3 % at both levels and every corner. ``make model`` at 8f0e02e: lever 798.9, 828.6 and 743.8
+       against 835.2, 841.3 and 747.2 nV per code, null still 15, 19 and 10 codes off, so
+       model_trim_lever stays in signoff/pending.
+   * - R36
+     - The model quad settles at CS = -6.8 V with the IF held and stops on its time step.
+     - the yield record, any record over many samples
+     - The law's drain factor 1 + lambda V_DS, which reached zero at 8 V, is held above 0.2 by a
+       softplus, each channel carries 1 nS across it, and the transconductor's polynomial is bounded by
+       a tanh beyond 0.3 V of excursion. The quad-alone deck's held runs carry no nodeset.
+     - ``tests/test_model_operating_point.py``: the held case on the tt model fails with the
+       Verilog-A file of a44cedc ("timestep too small") and runs to the end with CS at 0.25 to 0.51 V
+       with the floor, and tt sample 7 at code +15 runs to the end with CS inside the transistors'
+       range. The sample-7 stop of 09ad02e did not reproduce at a44cedc. The yield record was not
+       rerun (model_yield in signoff/pending).
+   * - R37
+     - CI measured 6,667 CPU-s and 24 minutes before the loop and the twin.
+     - CI's budget
+     - The model's trim comparison stays a make target (``make model``), and CI compares the model on
+       its gain alone. The new CI test runs two short model transients (about 30 s).
+     - The clean-clone ``.ci/run`` of this change in ``doc/timing.md``: R37_CI.
+   * - R38
+     - A term fitted at -30 dBm per tone misses the transistors' lever at -20 dBm by about 6 dB.
+     - the model's blocker sweep
+     - The drain term is fitted at the quad_leak tone currents and at 3.16 times them, and
+       ``ktm.modelcompare`` compares the whole model with the -40 and -20 dBm transistor records at
+       tt.
+     - ``make model`` at 8f0e02e at tt (``doc/records/model_compare_tt.csv``): lever 53.8 against
+       63.5 nV per code at -40 dBm and 14,323 against 14,487 at -20 dBm, so the lever follows the tone
+       power, but the null reads -21.6 against +0.04 and -0.10 against +6.39. Open with
+       model_trim_lever.
+   * - R39
+     - Every model check is mismatch-free, so a 15 % lever error moves sample nulls by 3 to 5 codes
+       unseen.
+     - the model's trimmed samples and yield
+     - The transistor samples were rerun on the settled bench (``make samples`` at a44cedc, 20 at tt and
+       10 at slow). The model's per-seed nulls are not yet compared with them, because its
+       mismatch-free null still misses.
+     - Not yet covered. ``make model-samples`` was not rerun, and model_trim_lever stays in
+       signoff/pending.

@@ -394,19 +394,20 @@ window at 220 ns and may be off by about a code.
   channel charge adds to it. Together they take the place of the 48 fF that c_sw held with the plain
   law and slightly more, and c_sw cannot go below zero. Fix: none so far.
   The shortfall costs under 0.04 dB of gain.
-- The lever still misses. Cause not found. The charge law adds the output conductance and the gate
-  charge, and the lever rises, but by far less than the transistors' and unevenly across corners.
-  The quad-alone bench (quad_alone.md) then split it at the three corners: the charge law holds the
-  common-mode lever and the CS ripple at twice the LO, but its tone lever is 0.08 to 0.39 of the
-  transistors' (with the wrong sign at slow) and its null angle of the LO-frequency CS current lies 20
-  to 24 degrees from theirs. The missing part is therefore the 5 MHz common-mode current that the
-  switches make from the differential tone currents, not the conversion of that current by the load.
+- The lever still misses with the charge law alone. The quad-alone bench split it at the three
+  corners: the law holds the common-mode lever and the CS ripple at twice the LO, but its tone lever
+  is 0.08 to 0.39 of the transistors' and its null angle lies 20 to 24 degrees from theirs. This note
+  first named the 5 MHz common-mode current as the missing part. The split runs below show otherwise:
+  the model makes more of that current than the transistors, and what it lacks is how the switches
+  divide their 5 MHz current between the IF sides while the IF swings. Fix: the fitted drain term
+  below.
 - The model's yield record (`make model-yield` at 09ad02e) stopped at tt sample 7: the model's
   two-tone run at code +15 ended with 'timestep too small' at 109 ps, on node rfp, with the default
   options of the project (gear, reltol 1e-4). Ten samples had trimmed before it, every one clipped
-  at -32 or +31. Cause not found; the channel charge's derivative near the cut-off of one switch is
-  the first suspect. Fix: none yet, so the record is not written and model_yield stands in
-  signoff/pending.
+  at -32 or +31. Cause not found. The same sample and code ran to the end at a44cedc, whose
+  ktm/model.py fits the law differently from 09ad02e's, with CS between 0.258 and 0.486 V
+  (diagnostic run outside CI), so the stop could not be reproduced. The yield record was not rerun
+  and model_yield stays in signoff/pending.
 
 ### Laws compared on the quad alone
 
@@ -420,14 +421,165 @@ window at 220 ns and may be off by about a code.
 | transistors | fast | 0.251 | 713.8 nV per code | 30.8 deg | 52.73 mV |
 | charge-based EKV | fast | 0.258 (2.6 %) | 276.6 nV per code (61 %) | 11.0 deg (19.8 deg off) | 52.08 mV (1.2 %) |
 
-The rows come from `make quad-alone` (doc/records/quad_alone_*.csv, drawn core's fit, no mismatch,
-working tree at d80639b and 823fde9 with the charge law uncommitted: the Verilog-A file of 6c4e8e4,
-and a ktm/model.py that differs from 6c4e8e4's in its help text and the floor of its threshold fit,
-which was not rerun), and
-the EKV row from the first tt call of the same target on the law then committed (quad_alone.md). The
-agreement asked is 10 %, 10 %, 2 degrees and 10 %. Only two laws have quad-alone figures: the three
-narrow attempts above were made before the bench existed, and a third law or a fitted term that
-carries the tone path has not been tried.
+The rows come from `make quad-alone` (now doc/records/quad_alone_charge_*.csv, drawn core's fit, no
+mismatch, working tree at d80639b and 823fde9 with the charge law uncommitted: the Verilog-A file of
+6c4e8e4, and a ktm/model.py that differs from 6c4e8e4's in its help text and the floor of its
+threshold fit, which was not rerun), and the EKV row from the first tt call of the same target on the
+law then committed (quad_alone.md). The agreement asked is 10 %, 10 %, 2 degrees and 10 %.
+
+## The drain term
+
+### What the split runs showed
+
+The quad-alone bench now has a fifth figure, the drain lever: the 5 MHz current that the switches
+put into the IF difference per mV of IF DC offset, with the tones at CS and the IF held by 51 ohm a
+side (quad_alone.md). Its runs, and copies of the bench's decks changed one element at a time at tt
+(diagnostic runs outside CI, tt fit on the drawn core, tones at the quad_leak level, the same window
+and LO reversal), split the tone lever as follows.
+
+- With the IF held, the charge law's drain lever is 0.83, 0.85 and 0.82 of the transistors' at tt,
+  slow and fast (10.23 against 12.28 nA per mV at tt, same phase), once the model keeps its
+  operating point (below). The drain sensitivity that a held IF sees is mostly there.
+- With ktm_load replaced by two resistors of the fitted rl and the code's imbalance, the same law
+  reads 0.10, 0.32 and 0.41 of the transistors' tone lever (60.4 against 578.5 nV per code at tt).
+  The IF then carries the 20 and 25 MHz tones at 98 mV differential, against 14 mV with it held.
+- In the same resistor run at tt the model's IF common mode at 5 MHz is 242 uV against 133 uV, and
+  its CS at 5 MHz 300 uV against 162 uV. The load's imbalance times that common mode gives about
+  0.8 uV, against 9.25 uV of differential IM2 on the transistors and 0.04 uV on the model. The
+  common-mode current is too large, not missing, and the differential part comes from elsewhere.
+- So the part that the law lacks needs the IF swing. Two IF tones at the drains, taken through a
+  switch's output current that curves in V_DS, make a 5 MHz current on each side, and a DC offset
+  between the sides makes those two unequal. In the DC sweep of one switch (source at 0.39 V, source
+  sweeps of switch_2d.sp) the transistor's d2I/dV_D2 at a 1.2 V gate runs -40.0, -27.5, -18.0 and
+  -11.6 mA/V2 at V_D of 0.60, 0.65, 0.70 and 0.75 V, where the charge law stays at -34.4, -33.5,
+  -30.2 and -22.5. At a 1.0 V gate the two run -9.6 to -1.4 and -14.9 to -0.3. The law's third
+  derivative in the drain is small where the transistor's is large.
+
+### Laws and terms tried on the quad alone
+
+Three laws or terms carry the five figures at the three corners. The transistor figures and the
+charge law's are those of doc/records/quad_alone_charge_*.csv, and the drain term's those of `make
+quad-alone` at 8f0e02e (doc/records/quad_alone_*.csv, whose transistor runs repeat the charge-law
+records' figures). Each entry is the model's difference from the transistors, against 10 %, 10 %,
+2 degrees, 10 % and 10 %.
+
+| law or term | corner | cm_lever | tone lever | null angle | CS ripple | drain lever |
+|---|---|---|---|---|---|---|
+| transistors | tt | 0.206 | 586.8 nV at 178.0 deg | 16.3 deg | 50.65 mV | 12.28 nA/mV |
+| charge law | tt | 4.4 % | 92 % | 23.8 deg | 1.1 % | 16.7 % |
+| velocity law | tt | 2.2 % | 134 % (201.7 nV at -3.3 deg) | 34.6 deg | 4.6 % | 20.5 % |
+| charge law and drain term | tt | 4.4 % | 1.9 % | 1.1 deg | 1.1 % | 14.6 % |
+| transistors | slow | 0.174 | 486.9 nV at 178.5 deg | 4.9 deg | 47.17 mV | 15.97 nA/mV |
+| charge law | slow | 6.7 % | 125 % | 23.6 deg | 1.4 % | 15.6 % |
+| velocity law | slow | 1.9 % | 201 % (492.5 nV at -2.0 deg) | 36.8 deg | 2.7 % | 12.2 % |
+| charge law and drain term | slow | 6.7 % | 4.3 % | 1.3 deg | 1.4 % | 14.0 % |
+| transistors | fast | 0.251 | 713.8 nV at 177.4 deg | 30.8 deg | 52.73 mV | 9.27 nA/mV |
+| charge law | fast | 2.6 % | 61 % | 19.8 deg | 1.2 % | 17.9 % |
+| velocity law | fast | 2.0 % | 68 % (231.6 nV at 177.4 deg) | 22.0 deg | 4.4 % | 22.7 % |
+| charge law and drain term | fast | 2.6 % | 0.3 % | 0.7 deg | 1.2 % | 15.3 % |
+
+- Velocity law. The charge law refitted with a velocity-saturation term,
+  I = i_spec (i_f - i_r) m / sqrt(1 + (vsat (q_f - q_r))^2), on the current, gds, drain curvature and
+  source curvature of the source sweeps over the gate and V_DS ranges that the LO visits
+  (`--switch-law velocity`, switchlaw.fit_curvature). At tt it fits vsat 0.050, n 1.25 and
+  lambda -0.26 /V. A standalone fit of the same sweeps at V_CS = 0.40 V (outside CI) gave misfits of
+  0.12 in log current, 13 % in gds, 33 % in drain curvature and 19 % in source curvature, where the
+  charge law's tt parameters give 0.07, 20 %, 53 % and 12 %.
+  It brings the CS and IF common mode of the resistor run to the transistors' (174 and 134 uV against
+  162 and 133 uV), but its tone lever has the wrong sign at tt and slow. Runs: `python3 -m
+  ktm.quadalone --quad model --switch-law velocity` at each corner from the working tree before
+  8f0e02e (the same equations as 8f0e02e), read with `--post` beside the transistor runs of the
+  charge-law records. Its whole model at tt (ktm.modelcompare) has a lever of 22 nV per code and a
+  null at +593, so it was not taken further.
+- Charge law and drain term. ktm_quad_va carries i = drain_k3 w^3 + drain_k5 w^5 from IFP to IFN,
+  w = tanh(V(IFP, IFN) / 1 V). With an offset d and IF tones v it gives 3 drain_k3 d v^2 at 5 MHz,
+  the mechanism above, and the tanh bounds it outside the IF's range. `make drain-term`
+  (ktm/drainterm.py) fits both coefficients on the tone runs of the quad-alone bench at the quad_leak
+  tone currents and at 3.16 times them, at codes -16 and +15 on both quads, by least squares on the
+  two complex levers relative to the transistors', from one run with the term off and one with each
+  coefficient alone, and refines by the same slopes. doc/records/drain_term_*.csv at 8f0e02e:
+
+| corner | drain_k3 | drain_k5 | tone lever at 1x, transistors and model | at 3.16x | misfit at 1x and 3.16x |
+|---|---|---|---|---|---|
+| tt | 2.216e-4 A/V3 | -1.040e-4 A/V5 | 586.8 and 585.2 nV per code | 13203 and 13317 | 1.5 % and 0.9 % |
+| slow | 2.355e-4 | -1.401e-4 | 486.9 and 478.9 | 15109 and 15389 | 4.3 % and 1.9 % |
+| fast | 2.132e-4 | -0.964e-4 | 713.8 and 716.0 | 11265 and 11329 | 0.3 % and 0.6 % |
+
+  With the term the quad meets four of the five figures at every corner: the tone lever within
+  0.3 to 4.3 %, the null angle within 0.7 to 1.3 degrees, and the common-mode lever and the ripple
+  as before. The drain lever at a held IF reads 0.85 to 0.86 of the transistors', 14.0 to 15.3 % off,
+  so the term, fitted where the IF swings, adds little where it is held.
+  The law alone reads 53.7 nV per code at 1x and 12159 at 3.16x at tt, so the term carries the
+  lever at the quad_leak level, and the law most of it at ten times the IM2. Each fit took 1,453 to
+  1,520 s of CPU and about 1,000 s of wall time with two runs side by side.
+
+## Whole model with the drain term
+
+`make model` at 8f0e02e (ktm.model with --drain-term, then ktm.modelcompare against the transistor
+records, drawn core, no mismatch; doc/records/model_fit_*.csv and model_compare_*.csv). The CI model
+bench fits the law without the term and compares the gain alone. The term lowers the model's gain
+by 0.0015 dB at tt (10.9254 against 10.9269 dB, `python3 -m ktm.model --corner tt --nominal
+--gain-only` at 8f0e02e with and without --drain-term), because the gain bench's single tone leaves
+the IF difference far below its cube.
+
+| corner | gain_err_db | lever, model and transistors | null, model and transistors | residual, model and transistors |
+|---|---|---|---|---|
+| tt | 0.024 dB | 798.9 and 835.2 nV per code | -12.68 and +2.15 | +83.11 and +74.04 dBm |
+| slow | 0.034 dB | 828.6 and 841.3 | -22.47 and -3.02 | +82.77 and +71.52 dBm |
+| fast | 0.034 dB | 743.8 and 747.2 | -5.12 and +4.96 | +82.91 and +77.80 dBm |
+
+The IM2 phasors against the transistor records (model minus transistors, size in dB and phase in
+degrees; codes where the transistors read +60 dBm or more are not judged):
+
+| corner, tone power | -32 | -16 | 0 | +15 | +31 | null, model and transistors |
+|---|---|---|---|---|---|---|
+| tt, -30 dBm | -5.25, +0.8 | -15.11, -2.2 | +14.47, -160.4 (not judged) | +6.26, -2.6 | +3.16, -0.7 | -12.68 and +2.13 |
+| slow, -30 dBm | -8.99, -2.0 | -6.19, -172.5 | +16.24, -17.7 (not judged) | +6.21, -2.7 | +3.68, -0.8 | -22.45 and -3.05 |
+| fast, -30 dBm | -2.78, +0.3 | -5.74, +0.0 | +0.15, -171.7 | +5.99, -1.8 | +2.76, -0.5 | -5.12 and +4.91 |
+| tt, -40 dBm | | -10.56, -171.0 | | +6.32, -3.3 | | -21.61 and +0.04 |
+| tt, -20 dBm | | -3.08, +0.4 | | +4.78, -1.0 | | -0.10 and +6.39 |
+
+The comparison's transistor line runs through all five codes, so its nulls differ from ktm.model's
+two-code line by up to 0.05 code. Of 42 judged figures 27 miss. Each ktm.modelcompare run took 72 to
+114 s of CPU, and each ktm.model run with its two transistor two-tone runs about 410 s.
+
+The model's IIP3 reads -5.41, -5.91 and -4.87 dBm against the transistors' -5.06, -5.50 and -4.48
+dBm (sign-off snapshot), 0.35 to 0.41 dB low, where the charge law alone read 0.73 to 1.10 dB high.
+
+The lever now holds within 4.3 % at every corner, where the charge law alone gave 0.22 to 0.45 of
+it, and the null moved from 52, 112 and 22 codes off to 15, 19 and 10. The model's IM2 line is offset
+from the transistors' by about 12 uV in phase with the lever, and its part across the trim's
+direction is smaller, so null and residual still miss (2 codes and 3 dB asked) and
+model_trim_lever stays in signoff/pending.
+
+### What is left: the offset of the IM2 line
+
+Runs on copies of the model's two-tone deck at tt, code -16 (diagnostic, outside CI, tt fit with
+the drain term, LO-normal transient only):
+
+- With C_k removed the model's IM2 at code -16 moves from 3.65 to 11.88 uV, a null near -1.9,
+  while the transistor floor run (`make floor`, numerical_floor.md, an earlier commit) put the
+  transistors' null at +3.2 without C_k and +2.1 with it. The LO-leakage part moves the model's null
+  by about 10 codes and the transistors' by about 1.
+- On the quad alone the LO term of the model with the drain term nulls at 17.3 degrees against the
+  transistors' 16.3, with its two sinusoid terms 18.7 and 18.8 uV against 17.7 and 17.6 uV. The
+  quad's response to an LO-frequency CS current of given phase is therefore right.
+- In the whole mixer the LO at the pair's gates is 884.8 uV at -17.9 degrees on the model and
+  872.1 uV at -17.5 degrees on the transistors (the transistor run being the same deck on the drawn
+  core), and the differential CS voltage at the LO 1839 uV at 99.6 degrees against 1801 uV at 96.8.
+  The transistors' transadmittance lags the model's by about 1.6 degrees in the AC run of ktm_gm.
+- Removing the transconductor's higher terms one group at a time (g3, the four cross terms gx, the
+  drain terms go2 and go3) moved the model's IM2 at code -16 by 0.3, 1.9 and 1.4 uV, none of them the
+  12 uV.
+
+So the leaked LO reaches the quad at nearly the right size and phase, and the quad answers an
+LO-frequency current as the transistors' does, yet in the whole mixer the LO-leakage part of the IM2
+is about ten times the transistors'. The same tt model on the schematic core (`python3 -m ktm.model --corner tt --nominal --drain-term
+doc/records/drain_term_tt.csv`, fitted there, gain_err_db 0.20 dB) reads a lever of 1184 against
+1186 nV per code and a null of -10.12 against -1.66. Copies of the schematic two-tone deck with one
+block swapped for its model (the drawn core's tt fit, codes -16 and +15) put the null at -2.07 with
+every block as transistors, -5.78 with the model quad and -4.70 with the model transconductor. Each
+block carries part of the offset, and no single one carries it. The cause is not found.
 
 ## Deck traps met
 

@@ -51,8 +51,8 @@ V_IF + I_dc x 51 ohm, where V_IF is the IF DC of the same quad's tone run at cod
 DC tail of each side, so ktm.quadalone starts the two held runs of a quad once that tone run has ended.
 The held IF then sits within 0.4 mV of the tone run's. Holding the IF lifts CS by 12 to 18 mV on
 either quad (0.387 to 0.402 V on the transistors at tt), close to V_CS, so the side current is close
-to I_dc. The held runs put a nodeset on CSP and CSN at V_CS, because without it the model quad finds a
-second DC point with CS at -6.82 V (Failures met below).
+to I_dc. The model quad of the charge law alone found a second DC point here, with CS at -6.82 V
+(Failures met below). The law's drain factor now has a floor, so the held runs need no nodeset.
 
 | | tt | slow | fast |
 |---|---|---|---|
@@ -130,8 +130,10 @@ The records were made by `make quad-alone`'s command line at each corner
 --jobs 2`), in a separate worktree at commit a44cedc with benches/quad_alone.sp and ktm/quadalone.py
 changed as they stand now and uncommitted. The core is the reduced extraction of the drawn core, no
 mismatch. The model law is the committed charge-based switch (parameters sigma, lambda, theta, c_ch
-and c_ov), model/keitrimmixer.va as git blob f1f9e85 with ktm/model.py as blob 3cd5812. Records:
-doc/records/quad_alone_tt.csv, quad_alone_slow.csv and quad_alone_fast.csv.
+and c_ov), model/keitrimmixer.va as git blob f1f9e85 with ktm/model.py as blob 3cd5812, and its held
+runs carried a nodeset of V_CS on CSP and CSN. Records: doc/records/quad_alone_charge_tt.csv,
+quad_alone_charge_slow.csv and quad_alone_charge_fast.csv (written as quad_alone_CORNER.csv and
+renamed at 9e127f3, so that make quad-alone's records now hold the model with its drain term).
 
 | figure | tt transistors | tt model | slow transistors | slow model | fast transistors | fast model |
 |---|---|---|---|---|---|---|
@@ -165,6 +167,26 @@ doc/records/quad_alone_tt.csv, quad_alone_slow.csv and quad_alone_fast.csv.
 - The transistors' null angle moves from 4.9 degrees at slow to 30.8 degrees at fast, and the model's
   does not follow it.
 
+### With the drain term
+
+`make quad-alone` at 8f0e02e runs the model quad with the drain term of doc/records/drain_term_*.csv
+(model.md), no nodeset in the held runs. Records: doc/records/quad_alone_tt.csv, quad_alone_slow.csv
+and quad_alone_fast.csv. The transistor quad reads the figures of the table above to every printed
+digit.
+
+| figure | tt model | slow model | fast model |
+|---|---|---|---|
+| cm_lever | 0.215 (4.4 %) | 0.186 (6.7 %) | 0.258 (2.6 %) |
+| tone lever | 593.0 nV at 177.2 deg (1.9 %) | 478.9 nV at -179.1 deg (4.3 %) | 716.0 nV at 177.5 deg (0.3 %) |
+| null angle | 15.2 deg (1.1 deg) | 3.6 deg (1.3 deg) | 30.1 deg (0.7 deg) |
+| CS ripple at 4.8 GHz | 50.08 mV (1.1 %) | 46.50 mV (1.4 %) | 52.08 mV (1.2 %) |
+| drain lever | 10.49 nA/mV at 0.6 deg (14.6 %) | 13.77 nA/mV at 1.0 deg (14.0 %) | 7.85 nA/mV at 0.8 deg (15.3 %) |
+| tone lever on resistors (not judged) | 589.6 nV at 176.4 deg (3.3 %) | 404.7 nV at 176.6 deg (19.7 %) | 723.9 nV at 176.1 deg (3.9 %) |
+
+- Four of the five figures agree at every corner. The term brings the tone lever and, with it, the
+  null angle, which the charge law missed by 20 to 24 degrees, within their bounds.
+- The drain lever misses by 14 to 15 %, a little closer than the law alone (16 to 18 %).
+
 The first `--compare` at tt, at d80639b with the switch law of the committed model (the EKV law of the
 LO-off fit, blob f22001a), read a common-mode lever of 0.316 against 0.206 (53 % apart), a tone lever
 of 107.2 nV at 24.4 deg against 586.8 nV at 178.0 deg (117 %), a null angle of 3.8 against 16.3 deg
@@ -190,6 +212,9 @@ Each figure set is one `--compare --floor` call with two runs side by side (--jo
 | slow, the same | 1742 s | 893 s |
 | fast, the same | 1772 s | 909 s |
 | the three corners | 5200 s | 2670 s |
+| tt, with the drain term, three corners side by side at 2 jobs each (8f0e02e) | 1817 s | 1218 s |
+| slow, the same | 1851 s | 1240 s |
+| fast, the same | 1804 s | 1208 s |
 
 The last four lines are the user plus system CPU and the wall time of each whole command under bash
 `time`. The script's own count, which leaves out Python, reads 1660, 1719 and 1749 s, 370 to 500 s
@@ -224,9 +249,12 @@ dominate. The first single-transient run at 10 ps cost about 27 s.
   takes four phases a quarter apart.
 - With the IF held, the model quad found a DC point with CSP and CSN at -6.82 V and stopped with
   "Timestep too small" at 0.15 ns (trouble with node lop) in both held runs of the tt check. The
-  transistor quad ran them cleanly. The held case of the deck now sets a nodeset of V_CS on CSP and
-  CSN, and the model's held runs then run to the end at CS 0.37 to 0.44 V. The nodeset does not fix
-  the model's second DC point, which can still stop a run that lacks it.
+  transistor quad ran them cleanly. Cause: the law's drain factor 1 + lambda V_DS, with lambda of
+  -0.125 /V, falls to zero at a V_DS of 8 V, and there the channels carry whatever current the node
+  needs. The charge-law records above were made with a nodeset of V_CS on CSP and CSN. Fix: a floor
+  on the drain factor in the law (model.md), after which the nodeset was taken out.
+  tests/test_model_operating_point.py runs the held case on the model of the tt fit, fails on the
+  Verilog-A file of a44cedc with "timestep too small", and passes with the floor.
 - The first V_hold took the side current as I_dc less the CS conductance's current at the tone run's
   CS, and held the IF 1.2 mV below the tone run's, because holding the IF lifts CS to about V_CS. It
   now takes I_dc.
