@@ -24,7 +24,8 @@ tone runs at codes -16 and +15 at two tone levels, the quad_leak currents and 3.
 model's tone lever is close to linear in the two coefficients, so it runs with the term off and with
 each coefficient alone at a trial value, and drain_k3 and drain_k5 follow by least squares on the
 levers relative to the transistors'. The fit is then run at the solution and refined by the same
-slopes while a lever misses by more than its agreement. Prints drain_k3 and drain_k5, the levers of
+slopes, at most twice, while a lever misses by more than half its agreement (5 %). Prints drain_k3 and
+drain_k5, the levers of
 both quads at both levels and their differences, and writes them to --record."""
 
 LEVELS = (1.0, 3.16)  # of the quad_leak tone currents

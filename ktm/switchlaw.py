@@ -260,37 +260,7 @@ def start(sweeps, region, ut):
 
 def fit_law(sweeps, region, ut, free=FREE, law=None):
     """Least squares of the law on log current and relative gds by Levenberg-Marquardt, numerical Jacobian."""
-    law = law or start(sweeps, region, ut)
-    vector = to_vector(law, free)
-    error, *_ = residuals(law, sweeps, region, ut)
-    cost = float(error @ error)
-    damping = 1e-3
-    for _ in range(FIT_ITERATIONS):
-        jacobian = np.empty((len(error), len(vector)))
-        for column in range(len(vector)):
-            step = 1e-6 * max(1.0, abs(vector[column]))
-            trial = vector.copy()
-            trial[column] += step
-            jacobian[:, column] = (residuals(from_vector(law, free, trial), sweeps, region, ut)[0] - error) / step
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ error
-        improved = False
-        while damping < 1e8:
-            change = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
-            trial = vector + change
-            candidate = from_vector(law, free, trial)
-            if candidate.slope > 1.0 and np.all(np.isfinite(trial)):
-                trial_error = residuals(candidate, sweeps, region, ut)[0]
-                trial_cost = float(trial_error @ trial_error)
-                if np.isfinite(trial_cost) and trial_cost < cost:
-                    converged = cost - trial_cost < 1e-10 * cost
-                    vector, error, cost, law = trial, trial_error, trial_cost, candidate
-                    damping = max(damping / 3, 1e-9)
-                    improved = True
-                    break
-            damping *= 4
-        if not improved or converged:
-            break
+    law = levenberg(law or start(sweeps, region, ut), free, lambda trial: residuals(trial, sweeps, region, ut)[0])
     _, log_rms, gds_rms = residuals(law, sweeps, region, ut)
     if not log_rms < LOG_LIMIT:
         raise MeasureError(f"the switch law misses the 2D sweep by {log_rms:.3f} in log current")

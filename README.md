@@ -26,7 +26,7 @@ nulls, so the trim's null stays near centre at every corner.
 
 ## Results
 
-Every figure below comes from the `.ci/run` in a clean clone at commit 0ea7708 on ngspice-45
+Every figure below comes from the `.ci/run` in a clean clone at commit d738cba on ngspice-45
 (doc/timing.md), whose sign-off values are the snapshot doc/records/signoff_values.csv that
 doc/datasheet.md is built from. In that run every bench of the mixer takes ktm_core and ktm_bias from
 the reduced extractions of their layouts (build/extracted/ktm_core_reduced.spice and
@@ -65,8 +65,9 @@ In the same run the d_cosim bench loaded code -13 through the register at each c
 with a gain of 10.96, 11.61 and 9.83 dB and an imbalance of 0.310, 0.289 and 0.329 % read from the IF
 DC (C_k left out, doc/notes/trim_register.md). The three planted faults of the main configuration
 (swapped_bit_groups, lsb_first_shift, and gb_diode_fingers, now drawn in the bias layout too) were
-caught, and the lock compared equal. The run took 5914 s of user CPU and 1275 s of wall time, and
-the run at 16268de repeated every sign-off value in 5476 s and 1234 s.
+caught, and the lock compared equal. The run took 5908 s of user CPU (5990 s with system) and 1342 s
+of wall time. Its sign-off values equal those of the run at 0ea7708 but for model_gain, which the
+floor on the switch law's drain factor moved by 0.0004 dB at most.
 
 The drawn core's own configuration, signoff/ktm_core.toml, ended SIGNOFF PASS in the same run: DRC
 clean, LVS matched, the layout fault caught, and a trim step of 0.0294 to 0.0299 % on the extracted core at the

@@ -96,6 +96,22 @@ other runs of this project shared the machine.
 | `make crossings JOBS=2` | 4191 s | 2225 s | 2 | five selfmix trims, ten gain and two-tone runs, two crossed trims |
 | `make selfmix CORNER=C CROSSED=X`, six commands | 457 to 493 s each | 458 to 499 s each | 1 each | four side by side, then two; three two-tone runs each, 147 to 177 s a run as ktm.trim printed it |
 
+## The drain term and the whole model's comparison
+
+Runs at 8f0e02e in a worktree of that commit, drawn core, no mismatch, timed with bash `time`. The
+three corners of each line ran side by side, and other runs of the project shared the machine, so
+the wall times are long for their CPU.
+
+| run | user + system CPU | wall | note |
+|---|---|---|---|
+| `python3 -m ktm.drainterm --corner C --jobs 2` | 1495, 1538 and 1474 s | 997, 1013 and 977 s | 24 quad-alone runs a corner; the records count 1476, 1520 and 1453 s, Python left out |
+| `python3 -m ktm.quadalone --compare --floor --drain-term ... --jobs 2` | 1817, 1851 and 1804 s | 1218, 1240 and 1208 s | 28 runs a corner, both quads |
+| `python3 -m ktm.model --corner C --nominal --drain-term ...` | 414, 420 and 408 s | 366, 366 and 364 s | two transistor and two model two-tone runs a corner |
+| `python3 -m ktm.modelcompare --corner C --drain-term ... --jobs 2` | 114, 72 and 75 s | 112, 87 and 86 s | nine model two-tone runs at tt, five at slow and fast |
+| `make model-cases` | 154 s | 152 s | two model fits with their gain runs |
+| `python3 -m ktm.coderuns --corner fast --jobs 2` at a44cedc | 789 s | 472 s | five transistor two-tone runs |
+| `python3 -m pytest -q tests/test_model_operating_point.py` | 14 s | 22 to 59 s | two short model transients, the first with the transistor bias and load; in make test |
+
 ## Whole sign-off
 
 | run | user CPU | wall | note |
@@ -117,6 +133,7 @@ other runs of this project shared the machine.
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-24, commit 46e506d, first run with the settled window and the drawn bias | 8113 s | 1541 s | nothing else ran on the machine for most of it; spec 14 of 14 in 1184 s; the gb_diode_fingers fault failed to run, because its patch changed the bias schematic but not the drawn bias that the benches now simulate; trim's two-tone runs took 176 to 183 s of CPU each and Magic's unreduced bias netlist cost a gain run 40.8 s against 30.9 s |
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-24, commit 0ea7708, reduced bias extraction, model bench on gain alone | 5914 s (5997 s with system) | 1275 s | nothing else ran on the machine; both configurations and signoff/ktm_bias.toml SIGNOFF PASS; spec 14 of 14 in 878 s, faults 3 of 3 in 30 s; the trims' 18 two-tone runs took 139.9 to 168.0 s of CPU each as ktm.trim printed it, the longest run of CI; make test 505 passed; CI printed its wall time as 1275 s. It is within the 6,000 CPU-s by 3 s with system time, so the twin and the loop cannot be added to CI without a cheaper two-tone run |
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-24, commit 16268de | 5476 s (5552 s with system) | 1234 s | nothing else ran on the machine; the same sign-off values as doc/records/signoff_values.csv (the run at 0ea7708) row for row; all three configurations SIGNOFF PASS; spec 14 of 14 in 842 s, faults 3 of 3; the trims' two-tone runs took 122.6 to 156.6 s of CPU each as ktm.trim printed it; make test 505 passed |
+| `.ci/run` in a clean clone with an empty HOME beside a copy of shared/, 2026-12-24, commit d738cba, with the quad's drain term, the model's operating-point tests and the comparison harness | 5908 s (5990 s with system) | 1342 s | nothing else of this project's ran heavy work beside it; make test 560 passed in 106 s; spec 14 of 14 in 910 s, faults 3 of 3; ktm_core spec 126 s; every sign-off value as in doc/records/signoff_values.csv at 0ea7708 but model_gain, moved by 0.0004 dB at most, and the snapshot was retaken from this run |
 
 In the run at commit fcf2329 the time from each run folder's creation to its last write, summed over
 a bench's folders, was 237 s for twotone, 94 s for gain and under 5 s for each of noise, power and

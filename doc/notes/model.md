@@ -449,11 +449,33 @@ and LO reversal), split the tone lever as follows.
   common-mode current is too large, not missing, and the differential part comes from elsewhere.
 - So the part that the law lacks needs the IF swing. Two IF tones at the drains, taken through a
   switch's output current that curves in V_DS, make a 5 MHz current on each side, and a DC offset
-  between the sides makes those two unequal. In the DC sweep of one switch (source at 0.39 V, source
-  sweeps of switch_2d.sp) the transistor's d2I/dV_D2 at a 1.2 V gate runs -40.0, -27.5, -18.0 and
+  between the sides makes those two unequal. In a DC sweep of one switch outside CI (source at
+  0.39 V, the grid that switch_2d.sp's source sweeps now cover) the transistor's d2I/dV_D2 at a 1.2 V gate runs -40.0, -27.5, -18.0 and
   -11.6 mA/V2 at V_D of 0.60, 0.65, 0.70 and 0.75 V, where the charge law stays at -34.4, -33.5,
   -30.2 and -22.5. At a 1.0 V gate the two run -9.6 to -1.4 and -14.9 to -0.3. The law's third
   derivative in the drain is small where the transistor's is large.
+
+### Operating point
+
+The held-IF run of the charge law found a DC point with CSP and CSN at -6.82 V, IF common mode at
+1.2 V, and stopped with 'timestep too small' (R36). Cause: the law's drain factor
+m = 1 + lambda V_DS, with lambda of -0.125 /V, reaches zero at a V_DS of 8 V and turns negative
+beyond it, so at CS far below ground the channels carry whatever current the node needs and a false
+solution exists. Fix, in model/keitrimmixer.va and ktm/switchlaw.py alike:
+
+- m is held above 0.2 by a softplus of width 0.05, which moves it by 6e-9 at V_DS = 0.2 V;
+- each channel carries 1 nS across it, so no node floats with every switch off;
+- the transconductor's polynomial takes its gate and CS excursions through a limit that is exact up
+  to 0.3 V and bends towards 0.4 V beyond it, because a cubic followed out to volts has false points
+  of its own.
+
+The held run then ends with CS between 0.251 and 0.508 V, where the transistor quad's reads 0.246
+to 0.511 V (copies of the bench's held deck at tt, outside CI). tests/test_model_operating_point.py
+runs the held case on the tt model (tests/cases/model_tt_nominal.spice, written by `make
+model-cases`), fails with the Verilog-A file of a44cedc and passes with the floor, and runs tt sample
+7 at code +15 to the end with CS inside the transistors' range. That sample stopped the yield record
+at 09ad02e, but ran to the end at a44cedc already, before the floor, so its test guards the run
+without reproducing the stop.
 
 ### Laws and terms tried on the quad alone
 
@@ -485,12 +507,15 @@ records' figures). Each entry is the model's difference from the transistors, ag
   lambda -0.26 /V. A standalone fit of the same sweeps at V_CS = 0.40 V (outside CI) gave misfits of
   0.12 in log current, 13 % in gds, 33 % in drain curvature and 19 % in source curvature, where the
   charge law's tt parameters give 0.07, 20 %, 53 % and 12 %.
-  It brings the CS and IF common mode of the resistor run to the transistors' (174 and 134 uV against
-  162 and 133 uV), but its tone lever has the wrong sign at tt and slow. Runs: `python3 -m
+  In a copy of the resistor run with that standalone fit's parameters it brings the CS and IF common
+  mode at 5 MHz to the transistors' (174 and 134 uV against 162 and 133 uV), but its tone lever has
+  the wrong sign at tt and slow. Runs: `python3 -m
   ktm.quadalone --quad model --switch-law velocity` at each corner from the working tree before
   8f0e02e (the same equations as 8f0e02e), read with `--post` beside the transistor runs of the
-  charge-law records. Its whole model at tt (ktm.modelcompare) has a lever of 22 nV per code and a
-  null at +593, so it was not taken further.
+  charge-law records. Its whole model (`python3 -m ktm.modelcompare --switch-law velocity` from the
+  same tree) has a lever of 22, 278 and 294 nV per code and nulls at +593, +88.2 and -19.5 at tt,
+  slow and fast, so it was not taken further.
+
 - Charge law and drain term. ktm_quad_va carries i = drain_k3 w^3 + drain_k5 w^5 from IFP to IFN,
   w = tanh(V(IFP, IFN) / 1 V). With an offset d and IF tones v it gives 3 drain_k3 d v^2 at 5 MHz,
   the mechanism above, and the tanh bounds it outside the IF's range. `make drain-term`
@@ -510,8 +535,8 @@ records' figures). Each entry is the model's difference from the transistors, ag
   as before. The drain lever at a held IF reads 0.85 to 0.86 of the transistors', 14.0 to 15.3 % off,
   so the term, fitted where the IF swings, adds little where it is held.
   The law alone reads 53.7 nV per code at 1x and 12159 at 3.16x at tt, so the term carries the
-  lever at the quad_leak level, and the law most of it at ten times the IM2. Each fit took 1,453 to
-  1,520 s of CPU and about 1,000 s of wall time with two runs side by side.
+  lever at the quad_leak level, and the law most of it at ten times the IM2. Each fit took 1,474 to
+  1,538 s of CPU and about 1,000 s of wall time with two runs side by side.
 
 ## Whole model with the drain term
 
@@ -580,6 +605,17 @@ doc/records/drain_term_tt.csv`, fitted there, gain_err_db 0.20 dB) reads a lever
 block swapped for its model (the drawn core's tt fit, codes -16 and +15) put the null at -2.07 with
 every block as transistors, -5.78 with the model quad and -4.70 with the model transconductor. Each
 block carries part of the offset, and no single one carries it. The cause is not found.
+
+### Design failures met in this work
+
+- The first version of the operating-point test built the held case on the whole model netlist, so
+  ktm_bias came from the model's bias sources. It passed with the Verilog-A file of a44cedc, which
+  the held case had stopped. Cause: with the transistor bias the DC solution starts elsewhere. Fix:
+  the test takes ktm_quad alone from the model netlist and the bias and load as transistors, as the
+  bench does, and then fails on a44cedc's file.
+- `make model` first named the phony drain-term target as a prerequisite and refitted the term, about
+  1,500 s of CPU a corner, on every call. Fix: it depends on the records, which `make drain-term`
+  rewrites on demand.
 
 ## Deck traps met
 
