@@ -368,7 +368,9 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - CI's budget
      - The model's trim comparison stays a make target (``make model``), and CI compares the model on
        its gain alone. The new CI test runs two short model transients (about 30 s).
-     - The clean-clone ``.ci/run`` of this change in ``doc/timing.md``: R37_CI.
+     - ``.ci/run`` in a clean clone beside a copy of shared/: 5990 s of CPU with system and 1342 s of
+       wall time at d738cba, 5946 s and 1328 s at 8f7f272 (``doc/timing.md``), inside 8,500 CPU-s and
+       30 minutes. The loop and the twin are not built.
    * - R38
      - A term fitted at -30 dBm per tone misses the transistors' lever at -20 dBm by about 6 dB.
      - the model's blocker sweep

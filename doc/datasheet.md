@@ -156,7 +156,7 @@ nf_dsb is an estimate from .noise with the switch gates held, because ngspice ha
 
 The model's IIP2 records below (against code, over mismatch samples and against blocker power) do
 not hold for the product. Each record's provenance says where the transistor figures beside them
-come from. signoff/pending holds the records open as model_trim_lever: make model at 8f0e02e (drawn core, no mismatch, charge-based switch law with the quad's fitted drain term, doc/records/model_fit_*.csv and model_compare_*.csv): the lever holds (798.9, 828.6 and 743.8 against 835.2, 841.3 and 747.2 nV per code at tt, slow and fast) but the null misses by 14.8, 19.4 and 10.1 codes (-12.68, -22.47 and -5.12 against +2.15, -3.02 and +4.96; 2 codes allowed) and the residual by 9.1, 11.2 and 5.1 dB (+83.11, +82.77 and +82.91 against +74.04, +71.52 and +77.80 dBm; 3 dB allowed), 27 of the 42 judged phasor, null and residual figures miss, and at -40 and -20 dBm per tone at tt the null reads -21.6 and -0.10 against +0.04 and +6.39; on the quad alone (make quad-alone at 8f0e02e) the term meets four of the five figures at every corner and the drain lever misses by 14 to 15 %; three laws or terms carry their figures in doc/notes/model.md (the charge law, its velocity-saturation refit on the switch's curvature, and the charge law with the drain term), and the offset of the model's IM2 line, spread over the quad, the transconductor and the rest, is not found; so the model's code sweep, trimmed samples and blocker sweep (doc/records/model_codes_*.csv, model_samples_*.csv, model_blocker_tt.csv, all from earlier laws) do not hold for the product, and model_samples_*.csv also carry the transistor codes of the mismatch draws from before 0ea7708 dropped the core's dummy fingers, not those of doc/samples_*.md at a44cedc.
+come from. signoff/pending holds the records open as model_trim_lever: make model at 8f0e02e (drawn core, no mismatch, charge-based switch law with the quad's fitted drain term, doc/records/model_fit_*.csv and model_compare_*.csv): the lever holds (798.9, 828.6 and 743.8 against 835.2, 841.3 and 747.2 nV per code at tt, slow and fast) but the null misses by 14.8, 19.4 and 10.1 codes (-12.68, -22.47 and -5.12 against +2.15, -3.02 and +4.96; 2 codes allowed) and the residual by 9.1, 11.2 and 5.1 dB (+83.11, +82.77 and +82.91 against +74.04, +71.52 and +77.80 dBm; 3 dB allowed), 27 of the 42 judged phasor, null and residual figures miss, and at -40 and -20 dBm per tone at tt the null reads -21.6 and -0.10 against +0.04 and +6.39; on the quad alone (make quad-alone at 8f0e02e) the term meets four of the five figures at every corner and the drain lever misses by 14 to 15 %; three laws or terms carry their figures in doc/notes/model.md (the charge law, its velocity-saturation refit on the switch's curvature, and the charge law with the drain term), and the offset of the model's IM2 line is not found: at tt most of it is in the LO-leakage part (with C_k removed the nulls read -2.13 against +1.09), while the quad alone answers the LO-frequency current within 1.3 degrees, and block swaps on the schematic core spread the rest over the quad and the transconductor; so the model's code sweep, trimmed samples and blocker sweep (doc/records/model_codes_*.csv, model_samples_*.csv, model_blocker_tt.csv, all from earlier laws) do not hold for the product, and model_samples_*.csv also carry the transistor codes of the mismatch draws from before 0ea7708 dropped the core's dummy fingers, not those of doc/samples_*.md at a44cedc.
 
 The Verilog-A model (model/keitrimmixer.va) is fitted at each corner from block runs at that corner,
 and the model row above compares its gain with the extracted core. The records below are too long
@@ -434,5 +434,5 @@ Besides the rows above, signoff/pending lists these items:
 
 - crossing_headroom: make crossings at a44cedc on the drawn core, settled two-tone window (doc/crossings.md): the switches keep -23 mV at ss_hot, 21 mV at ff_hot_low and -15 mV at ff_wcs against 60 mV, while M1 and M2 keep 66 mV or more at every crossing, as at 37077a2; at ss_hot and ff_wcs the two margins sum to 55 and 68 mV, less than the 100 mV needed, so no V_CS meets both there (R17, doc/notes/vcs_replica.md)
 - lo_leakage_null: make crossings at a44cedc on the drawn core, settled two-tone window (doc/crossings.md, doc/notes/lo_leakage_im2.md): the term at code -1/2 reads +55.29 dBm at ss_hot (null +3.6) and +55.22 dBm at ff_hot_low (null +4.6) against +56 dBm, and +59.10 dBm or more at the other three crossings; make selfmix at a44cedc meets +56 dBm at all six corner and coupling cases (+56.27 to +75.59 dBm), every null within 6 codes and every residual at +71.5 dBm or more; R_lo from 250 to 425 ohm at five corners, R_lb at the gate and at LCP, C_lo of 1.5, 2 and 3 pF and XMCR of 0.75, 0.85 and 1.0 um were tried on the 60 ns bench, and the passive corner of the rest of the path sets the slow-to-fast spread of about 8.4 codes
-- model_trim_lever: make model at 8f0e02e (drawn core, no mismatch, charge-based switch law with the quad's fitted drain term, doc/records/model_fit_*.csv and model_compare_*.csv): the lever holds (798.9, 828.6 and 743.8 against 835.2, 841.3 and 747.2 nV per code at tt, slow and fast) but the null misses by 14.8, 19.4 and 10.1 codes (-12.68, -22.47 and -5.12 against +2.15, -3.02 and +4.96; 2 codes allowed) and the residual by 9.1, 11.2 and 5.1 dB (+83.11, +82.77 and +82.91 against +74.04, +71.52 and +77.80 dBm; 3 dB allowed), 27 of the 42 judged phasor, null and residual figures miss, and at -40 and -20 dBm per tone at tt the null reads -21.6 and -0.10 against +0.04 and +6.39; on the quad alone (make quad-alone at 8f0e02e) the term meets four of the five figures at every corner and the drain lever misses by 14 to 15 %; three laws or terms carry their figures in doc/notes/model.md (the charge law, its velocity-saturation refit on the switch's curvature, and the charge law with the drain term), and the offset of the model's IM2 line, spread over the quad, the transconductor and the rest, is not found; so the model's code sweep, trimmed samples and blocker sweep (doc/records/model_codes_*.csv, model_samples_*.csv, model_blocker_tt.csv, all from earlier laws) do not hold for the product, and model_samples_*.csv also carry the transistor codes of the mismatch draws from before 0ea7708 dropped the core's dummy fingers, not those of doc/samples_*.md at a44cedc
+- model_trim_lever: make model at 8f0e02e (drawn core, no mismatch, charge-based switch law with the quad's fitted drain term, doc/records/model_fit_*.csv and model_compare_*.csv): the lever holds (798.9, 828.6 and 743.8 against 835.2, 841.3 and 747.2 nV per code at tt, slow and fast) but the null misses by 14.8, 19.4 and 10.1 codes (-12.68, -22.47 and -5.12 against +2.15, -3.02 and +4.96; 2 codes allowed) and the residual by 9.1, 11.2 and 5.1 dB (+83.11, +82.77 and +82.91 against +74.04, +71.52 and +77.80 dBm; 3 dB allowed), 27 of the 42 judged phasor, null and residual figures miss, and at -40 and -20 dBm per tone at tt the null reads -21.6 and -0.10 against +0.04 and +6.39; on the quad alone (make quad-alone at 8f0e02e) the term meets four of the five figures at every corner and the drain lever misses by 14 to 15 %; three laws or terms carry their figures in doc/notes/model.md (the charge law, its velocity-saturation refit on the switch's curvature, and the charge law with the drain term), and the offset of the model's IM2 line is not found: at tt most of it is in the LO-leakage part (with C_k removed the nulls read -2.13 against +1.09), while the quad alone answers the LO-frequency current within 1.3 degrees, and block swaps on the schematic core spread the rest over the quad and the transconductor; so the model's code sweep, trimmed samples and blocker sweep (doc/records/model_codes_*.csv, model_samples_*.csv, model_blocker_tt.csv, all from earlier laws) do not hold for the product, and model_samples_*.csv also carry the transistor codes of the mismatch draws from before 0ea7708 dropped the core's dummy fingers, not those of doc/samples_*.md at a44cedc
 - model_yield: make model-yield (200 samples at tt, 100 at slow) is not recorded: at 09ad02e its model run of tt sample 7 at code +15 stopped with 'timestep too small' at 109 ps; that run now ends cleanly (tests/test_model_operating_point.py, and already at a44cedc, so the stop was not reproduced), but the record stands only once the model's mismatch-free null holds (model_trim_lever) and its per-seed nulls lie within 2 codes of make samples at a44cedc (R39), so it was not rerun

@@ -579,13 +579,14 @@ model_trim_lever stays in signoff/pending.
 
 ### What is left: the offset of the IM2 line
 
-Runs on copies of the model's two-tone deck at tt, code -16 (diagnostic, outside CI, tt fit with
-the drain term, LO-normal transient only):
+Diagnostic runs outside CI at tt, tt fit with the drain term:
 
-- With C_k removed the model's IM2 at code -16 moves from 3.65 to 11.88 uV, a null near -1.9,
-  while the transistor floor run (`make floor`, numerical_floor.md, an earlier commit) put the
-  transistors' null at +3.2 without C_k and +2.1 with it. The LO-leakage part moves the model's null
-  by about 10 codes and the transistors' by about 1.
+- With C_k removed (ck = 0, codes -16 and +15, half sum over the LO reversal, drawn core at
+  8f0e02e) the transistors' null reads +1.09 and the model's -2.13, 3.2 codes apart. With C_k the
+  two read +2.15 and -12.68. The LO-leakage part thus moves the transistors' null by +1.1 codes and
+  the model's by -10.6, and carries most of the miss at tt. Runs: `python3 -m ktm.coderuns --corner
+  tt --codes=-16,15 --set ck=0` (300 s of CPU) and the model's two-tone deck with ck = 0 from a
+  ktm.modelrecords fit with the drain term.
 - On the quad alone the LO term of the model with the drain term nulls at 17.3 degrees against the
   transistors' 16.3, with its two sinusoid terms 18.7 and 18.8 uV against 17.7 and 17.6 uV. The
   quad's response to an LO-frequency CS current of given phase is therefore right.
@@ -594,17 +595,18 @@ the drain term, LO-normal transient only):
   core), and the differential CS voltage at the LO 1839 uV at 99.6 degrees against 1801 uV at 96.8.
   The transistors' transadmittance lags the model's by about 1.6 degrees in the AC run of ktm_gm.
 - Removing the transconductor's higher terms one group at a time (g3, the four cross terms gx, the
-  drain terms go2 and go3) moved the model's IM2 at code -16 by 0.3, 1.9 and 1.4 uV, none of them the
-  12 uV.
+  drain terms go2 and go3) moved the model's IM2 at code -16 by 0.3, 1.9 and 1.4 uV in the LO-normal
+  transient, none of them the 9 uV or so of the excess LO-leakage part.
 
 So the leaked LO reaches the quad at nearly the right size and phase, and the quad answers an
-LO-frequency current as the transistors' does, yet in the whole mixer the LO-leakage part of the IM2
-is about ten times the transistors'. The same tt model on the schematic core (`python3 -m ktm.model --corner tt --nominal --drain-term
-doc/records/drain_term_tt.csv`, fitted there, gain_err_db 0.20 dB) reads a lever of 1184 against
-1186 nV per code and a null of -10.12 against -1.66. Copies of the schematic two-tone deck with one
-block swapped for its model (the drawn core's tt fit, codes -16 and +15) put the null at -2.07 with
-every block as transistors, -5.78 with the model quad and -4.70 with the model transconductor. Each
-block carries part of the offset, and no single one carries it. The cause is not found.
+LO-frequency current as the transistors' does, yet in the whole mixer the LO-leakage part of the IM2 is
+about ten times the transistors'. The same tt model on the schematic core (`python3 -m ktm.model
+--corner tt --nominal --drain-term doc/records/drain_term_tt.csv`, fitted there, gain_err_db 0.20 dB)
+reads a lever of 1184 against 1186 nV per code and a null of -10.12 against -1.66. Copies of the
+schematic two-tone deck with one block swapped for its model (the drawn core's tt fit, codes -16 and
++15) put the null at -2.07 with every block as transistors, -5.78 with the model quad and -4.70 with
+the model transconductor. Each block carries part of the offset, and no single one carries it. The
+cause is not found.
 
 ### Design failures met in this work
 
