@@ -1,7 +1,5 @@
 import argparse
 import cmath
-import csv
-import hashlib
 import math
 import os
 import re
@@ -12,11 +10,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ktm import MeasureError
+from ktm import datasheetinputs
 from ktm import intercept
 from ktm import trimfit
 from ktm.coderuns import COLUMNS
 from ktm.model import SWITCH_LAWS
-from ktm.records import core_name, write_csv
+from ktm.records import blob_name, core_name, write_csv
 from ktm.trim import LIMITS, child_cpu_seconds, corner_table
 
 HELP = """\
@@ -100,24 +99,12 @@ def same_core(named, core, root):
     return (root / named[len(prefix):]).resolve() == (root / core).resolve()
 
 
-def number(cell, path, line, column):
-    try:
-        value = float(cell)
-    except ValueError:
-        raise MeasureError(f"record {path} line {line}: {column} {cell!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"record {path} line {line}: {column} is {cell}")
-    return value
-
-
 def read_record(path, corner, power, codes, core=None, root=None):
     """A transistor record of ktm.coderuns at this corner, tone power and core, holding every code."""
     path = Path(path)
     root = Path(root or Path.cwd())
-    if not path.is_file():
-        raise MeasureError(f"transistor record {path} does not exist")
-    lines = path.read_text(errors="replace").splitlines()
-    comments = [line[1:].strip() for line in lines if line.startswith("#")]
+    record = datasheetinputs.read_record(root, path, COLUMNS, "transistor record")
+    comments = record.notes
     if len(comments) < 2:
         raise MeasureError(f"record {path} lacks the comment lines that name its command and corner")
 
@@ -139,25 +126,16 @@ def read_record(path, corner, power, codes, core=None, root=None):
     if not same_core(named, core, root):
         raise MeasureError(f"record {path} ran {named}, and the comparison runs {core_name(core)}")
 
-    # Rows
-    body = [(index, line) for index, line in enumerate(lines, start=1)
-            if line.strip() and not line.startswith("#")]
-    if not body:
-        raise MeasureError(f"record {path} holds no header")
-    header = next(csv.reader([body[0][1]]))
-    if header != list(COLUMNS):
-        raise MeasureError(f"record {path}: header {','.join(header)!r} is not {','.join(COLUMNS)!r}")
+    # Rows, each code once, at the comparison's tone power, with an IIP2 that its own phasor gives
     runs = {}
-    for line, text in body[1:]:
-        cells = next(csv.reader([text]))
-        if len(cells) != len(COLUMNS):
-            raise MeasureError(f"record {path} line {line}: {len(cells)} cells, the header has {len(COLUMNS)}")
-        if not WHOLE.fullmatch(cells[0].strip()):
-            raise MeasureError(f"record {path} line {line}: code {cells[0]!r} is not a whole number")
+    for line, cells in record.rows:
+        if not WHOLE.fullmatch(cells[0]):
+            record.fail(line, f"code {cells[0]!r} is not a whole number")
         code = trimfit.check_code(int(cells[0]))
         if code in runs:
             raise MeasureError(f"record {path} holds code {code:+d} twice")
-        values = {column: number(cell, path, line, column) for column, cell in zip(COLUMNS[1:], cells[1:])}
+        values = {column: datasheetinputs.real(record, line, cell, column)
+                  for column, cell in zip(COLUMNS[1:], cells[1:])}
         run = RecordRun(code, complex(values["im2_re_uv"], values["im2_im_uv"]) * 1e-6, values["fund_db"],
                         values["power_in_dbm"], values["iip2_dbm"])
         if abs(run.power_in_dbm - power) > POWER_TOLERANCE:
@@ -318,12 +296,6 @@ def model_runs(root, corner, core, plan, jobs, environ, switch_law="charge", qua
     return dict(run_all(one, items, jobs))
 
 
-def blob(path):
-    """Git's blob name of a file, so that a record names the model it ran even from a changed tree."""
-    data = path.read_bytes()
-    return hashlib.sha1(b"blob %d\0" % len(data) + data).hexdigest()[:7]
-
-
 # MAIN
 
 def main(argv=None, environ=None, measure=None):
@@ -356,7 +328,7 @@ def main(argv=None, environ=None, measure=None):
         missing = [str(path) for path in MODEL_FILES if not (root / path).is_file()]
         if missing:
             raise MeasureError(f"{', '.join(missing)} not found under {root}")
-        sources = ", ".join(f"{path} as blob {blob(root / path)}" for path in MODEL_FILES)
+        sources = ", ".join(f"{path} as blob {blob_name(root / path)}" for path in MODEL_FILES)
 
         start, before = time.monotonic(), child_cpu_seconds()
         quad = {}

@@ -1,6 +1,5 @@
 import argparse
 import cmath
-import hashlib
 import math
 import os
 import sys
@@ -15,7 +14,7 @@ from ktm import MeasureError
 from ktm import model as modelfit
 from ktm import phasor
 from ktm import trimfit
-from ktm.records import Waveform, core_name, read_columns, write_csv
+from ktm.records import Waveform, blob_name, core_name, read_columns, write_csv
 from ktm.spice import deck_params
 from ktm.trim import LIMITS, NgspiceRunner, child_cpu_seconds, corner_table, standalone
 
@@ -537,12 +536,6 @@ def run_quads(root, setup, corner, temperature, quads, jobs, floor, switch_law="
 
 
 # MAIN
-
-def blob_name(path):
-    """Short name that git gives the file's content, which says which model law a record came from."""
-    data = Path(path).read_bytes()
-    return hashlib.sha1(b"blob %d\0" % len(data) + data).hexdigest()[:7]
-
 
 def format_figure(name, value):
     return f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}"

@@ -1,4 +1,5 @@
 import csv
+import hashlib
 import io
 import math
 import re
@@ -113,3 +114,10 @@ def write_csv(path, comments, header, rows):
 
 def core_name(core):
     return f"ktm_core from {core}" if core else "ktm_core from its schematic, blocks/ktm_core.spice"
+
+
+def blob_name(path):
+    """Short name that git gives the file's content, so that a record names the model file it ran even
+    from a changed tree."""
+    data = Path(path).read_bytes()
+    return hashlib.sha1(b"blob %d\0" % len(data) + data).hexdigest()[:7]

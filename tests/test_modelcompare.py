@@ -198,7 +198,7 @@ def test_missing_record_fails(tmp_path):
     ("-30.000\n", "x\n", "not a number"),
     ("code,iip2_dbm", "code,iip2", "header"),
     ("\n15,", "\n-16,", "twice"),
-    ("\n31,", "\n#31,", "no row for code \\+31"),
+    ("\n31,", "\n#31,", "comment line among the rows"),
     ("-30.000\n", "-30.000,1\n", "cells"),
     ("Corner tt", "Corner", "does not name a corner"),
     ("python3 -m ktm.coderuns", "python3 -m ktm.settling", "ktm.coderuns"),
@@ -209,6 +209,14 @@ def test_garbled_record_fails(tmp_path, old, new, message):
     assert old in text
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(MeasureError, match=message):
+        read(path)
+
+
+def test_record_without_a_code_fails(tmp_path):
+    path = write_record(tmp_path / "transistor_codes_tt.csv", law(), modelcompare.CODES)
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("31,")]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="no row for code \\+31"):
         read(path)
 
 
