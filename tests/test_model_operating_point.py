@@ -14,7 +14,8 @@ from ktm.trim import standalone
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-# CS range of the transistor quad in the same held case at tt (0.246 to 0.511 V over both transients)
+# CS range of the transistor quad (schematic, with its wire estimates) in the same held case at tt
+# (0.246 to 0.511 V over both transients)
 # and of the transistor mixer's two-tone run at tt, code -16 (0.260 to 0.495 V, start-up included),
 # each widened by 15 mV. The false operating point that these cases once found sat at -6.8 V.
 HELD_RANGE = (0.231, 0.526)

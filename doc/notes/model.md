@@ -470,7 +470,8 @@ solution exists. Fix, in model/keitrimmixer.va and ktm/switchlaw.py alike:
   of its own.
 
 The held run then ends with CS between 0.251 and 0.508 V, where the transistor quad's reads 0.246
-to 0.511 V (copies of the bench's held deck at tt, outside CI). tests/test_model_operating_point.py
+to 0.511 V (copies of the bench's held deck at tt, outside CI, the transistor quad from its schematic
+with its wire estimates). tests/test_model_operating_point.py
 runs the held case on the tt model (tests/cases/model_tt_nominal.spice, written by `make
 model-cases`), fails with the Verilog-A file of a44cedc and passes with the floor, and runs tt sample
 7 at code +15 to the end with CS inside the transistors' range. That sample stopped the yield record
