@@ -135,6 +135,7 @@ the wall times are long for their CPU.
 | `.ci/run` in a clean clone with an empty HOME, 2026-12-24, commit 16268de | 5476 s (5552 s with system) | 1234 s | nothing else ran on the machine; the same sign-off values as doc/records/signoff_values.csv (the run at 0ea7708) row for row; all three configurations SIGNOFF PASS; spec 14 of 14 in 842 s, faults 3 of 3; the trims' two-tone runs took 122.6 to 156.6 s of CPU each as ktm.trim printed it; make test 505 passed |
 | `.ci/run` in a clean clone with an empty HOME beside a copy of shared/, 2026-12-24, commit d738cba, with the quad's drain term, the model's operating-point tests and the comparison harness | 5908 s (5990 s with system) | 1342 s | nothing else of this project's ran heavy work beside it; make test 560 passed in 106 s; spec 14 of 14 in 910 s, faults 3 of 3; ktm_core spec 126 s; every sign-off value as in doc/records/signoff_values.csv at 0ea7708 but model_gain, moved by 0.0004 dB at most, and the snapshot was retaken from this run |
 | `.ci/run` in a clean clone with an empty HOME beside a copy of shared/, 2026-12-24, commit 8f7f272 | 5867 s (5946 s with system) | 1328 s | two diagnostic two-tone runs (about 310 s of CPU) shared the machine during its tests; make test 560 passed in 105 s; spec 14 of 14 in 891 s, faults 3 of 3; ktm_core spec 125 s; every sign-off value equal to the snapshot of d738cba |
+| `.ci/run` in a clean clone with an empty HOME beside a copy of shared/, 2026-12-24, commit d99b0c5 | 5786 s (5866 s with system) | 1319 s | nothing else ran on the machine; make test 561 passed in 102 s; spec 14 of 14 in 862 s, faults 3 of 3; ktm_core spec 126 s; every sign-off value equal to the snapshot of d738cba |
 
 In the run at commit fcf2329 the time from each run folder's creation to its last write, summed over
 a bench's folders, was 237 s for twotone, 94 s for gain and under 5 s for each of noise, power and
