@@ -105,6 +105,10 @@ set sload = "$&sload"
 let nout_rf = $sv_rf*$rl^2
 let nout_src = $sv_src*2*(2/pi)^2*$rl^2
 let nf_dsb_db = 10*log10((nout_rf + nout_src + sload)/nout_src)
+* the same figure referred to the source at T0 = 290 K, beside the one referred to it at the die temperature
+let nout_src_t0 = nout_src*boltz*290/$kt
+let nf_dsb_t0_db = 10*log10((nout_rf + nout_src_t0 + sload)/nout_src_t0)
+print nf_dsb_t0_db
 let nf_rf_share = nout_rf/(nout_rf + nout_src + sload)
 let rl_ohm = $rl
 print rl_ohm nf_dsb_db nf_rf_share
@@ -225,6 +229,9 @@ let nout_sw = (sw_white + sw_flicker)*$rl^2
 let nout_src = $sv_src*2*p1^2*$rl^2
 let nout_total = nout_gm + nout_sw + nout_src + $sload
 let nf_dsb_cycle_db = 10*log10(nout_total/nout_src)
+let nout_src_t0 = nout_src*boltz*290/$kt
+let nf_dsb_cycle_t0_db = 10*log10((nout_total - nout_src + nout_src_t0)/nout_src_t0)
+print nf_dsb_cycle_t0_db
 let sw_share_cycle = nout_sw/nout_total
 let sw_flicker_share = sw_flicker/(sw_white + sw_flicker)
 let cycle_points = $count
