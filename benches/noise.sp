@@ -10,6 +10,8 @@ keitrimmixer DSB noise figure estimates from .noise, switches held hard and held
 * and above, which is taken at its 2.405 GHz density, the source's own noise at those sidebands, the
 * switching speed (every point is a static operating point), R_lb and LO source noise (common to both
 * pairs, so it cancels at the IF), mismatch, and the phase of the transfer (p is a magnitude).
+* Both refer the output noise to the source at T0 = 290 K. The simulator's own source noise, at the die
+* temperature, is first subtracted from the RF-side noise.
 .param rsrc=100 iload=0.85m
 .param plo=2 flo=2.4e9 phlo=0 npts=16
 .csparam npts={npts}
@@ -94,7 +96,9 @@ let sv_tot = onoise_spectrum^2
 let hin = onoise_spectrum/inoise_spectrum
 let sv_src = 4*$kt*$rs*hin^2
 let sv_rf = sv_tot - sv_src
-set sv_src = "$&sv_src"
+* the reference of the noise figure, the source at T0 = 290 K
+let sv_src0 = 4*boltz*290*$rs*hin^2
+set sv_src0 = "$&sv_src0"
 set sv_rf = "$&sv_rf"
 set hin0 = "$&hin"
 
@@ -103,12 +107,8 @@ noise v(lp, ln) Vin dec 1 5meg 5meg
 let sload = onoise_spectrum^2
 set sload = "$&sload"
 let nout_rf = $sv_rf*$rl^2
-let nout_src = $sv_src*2*(2/pi)^2*$rl^2
+let nout_src = $sv_src0*2*(2/pi)^2*$rl^2
 let nf_dsb_db = 10*log10((nout_rf + nout_src + sload)/nout_src)
-* the same figure referred to the source at T0 = 290 K, beside the one referred to it at the die temperature
-let nout_src_t0 = nout_src*boltz*290/$kt
-let nf_dsb_t0_db = 10*log10((nout_rf + nout_src_t0 + sload)/nout_src_t0)
-print nf_dsb_t0_db
 let nf_rf_share = nout_rf/(nout_rf + nout_src + sload)
 let rl_ohm = $rl
 print rl_ohm nf_dsb_db nf_rf_share
@@ -226,12 +226,9 @@ let sw_white = $sum_sw_rf/$count + $sum_rlo/$count
 let sw_flicker = (($sum_pair_a/$count)^2 + ($sum_pair_b/$count)^2)/2
 let nout_gm = $sum_gm/$count*$rl^2
 let nout_sw = (sw_white + sw_flicker)*$rl^2
-let nout_src = $sv_src*2*p1^2*$rl^2
+let nout_src = $sv_src0*2*p1^2*$rl^2
 let nout_total = nout_gm + nout_sw + nout_src + $sload
 let nf_dsb_cycle_db = 10*log10(nout_total/nout_src)
-let nout_src_t0 = nout_src*boltz*290/$kt
-let nf_dsb_cycle_t0_db = 10*log10((nout_total - nout_src + nout_src_t0)/nout_src_t0)
-print nf_dsb_cycle_t0_db
 let sw_share_cycle = nout_sw/nout_total
 let sw_flicker_share = sw_flicker/(sw_white + sw_flicker)
 let cycle_points = $count
