@@ -68,12 +68,13 @@ as ``signoff sim BENCH`` is ``signoff sim signoff/keitrimmixer.toml BENCH --corn
      - blocks model_gain, voids nf_dsb
      - ktm_pair and ktm_switches are subcircuits of their own. The noise bench holds the switch gates
        of ktm_switches at LB +- 0.45 V directly.
-     - noise bench (nf_dsb_db 4.20 dB at tt, an estimate, and nf_dsb_cycle_db with the switches
-       held at 16 points of the LO cycle, ``doc/notes/noise_estimate.md``). The model bench
-       (``ktm.model``) fits from ktm_pair, each switch of ktm_switches, an AC run of ktm_gm through
-       the source, an LO-driven ktm_quad transient with a current tone at CS and ktm_load's codes,
-       and takes the capacitors of the ktm_core netlist. The model_gain row at every corner in CI
-       (0.40, 0.18 and 0.47 dB on the drawn core, ``doc/notes/model.md``).
+     - noise bench (nf_dsb_db 4.24 dB at tt at 72dfe13, an estimate referred to a 290 K source, and
+       nf_dsb_cycle_db with the switches held at 16 points of the LO cycle,
+       ``doc/notes/noise_estimate.md``). The model bench (``ktm.model``) fits from ktm_pair, each
+       switch of ktm_switches, an AC run of ktm_gm through the source, an LO-driven ktm_quad transient
+       with a current tone at CS and ktm_load's codes, and takes the capacitors of the ktm_core
+       netlist. The model_gain row at every corner in CI (0.40, 0.18 and 0.47 dB on the drawn core,
+       ``doc/notes/model.md``).
    * - R7
      - The switches are in triode at every LO peak, so a V_DS - V_DSAT check over the whole period
        fails by design, and the tones were never simulated at slow.

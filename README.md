@@ -26,17 +26,19 @@ nulls, so the trim's null stays near centre at every corner.
 
 ## Results
 
-Every figure below comes from the `.ci/run` in a clean clone at commit d738cba on ngspice-45
-(doc/timing.md), whose sign-off values are the snapshot doc/records/signoff_values.csv that
+Every figure below but nf_dsb comes from the `.ci/run` in a clean clone at commit d738cba on
+ngspice-45 (doc/timing.md), whose sign-off values are the snapshot doc/records/signoff_values.csv that
 doc/datasheet.md is built from. In that run every bench of the mixer takes ktm_core and ktm_bias from
 the reduced extractions of their layouts (build/extracted/ktm_core_reduced.spice and
 ktm_bias_reduced.spice, doc/notes/layout.md and doc/notes/bias_layout.md), so the gain, trim, twotone
 and power figures are from the drawn blocks, and signoff names their netlist "configured". trimspan
 runs ktm_load alone from its schematic. The noise bench never instantiates ktm_core and builds its
 circuit from the schematics of ktm_gm, ktm_quad and ktm_load, so its figures are from the schematic
-(doc/notes/noise_estimate.md). The two-tone benches measure from 220 to 420 ns
-(doc/notes/settling_window.md). Slow is ss, 1.14 V, -20 C with wcs passives; fast is ff, 1.26 V, 85 C
-with bcs passives. The trim rows use mismatch samples 1 and 2.
+(doc/notes/noise_estimate.md). The nf_dsb figures come from `signoff sim signoff/keitrimmixer.toml
+noise` at tt, slow and fast at commit 72dfe13, with ktm_bias from its reduced extraction, and refer
+the output noise to a source at 290 K. The snapshot holds them in place of that run's. The two-tone
+benches measure from 220 to 420 ns (doc/notes/settling_window.md). Slow is ss, 1.14 V, -20 C with wcs
+passives; fast is ff, 1.26 V, 85 C with bcs passives. The trim rows use mismatch samples 1 and 2.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
@@ -52,7 +54,7 @@ with bcs passives. The trim rows use mismatch samples 1 and 2.
 | flow_route | 0 violations | 0 | | | flow | met |
 | flow_slack_slow, flow_slack_fast | >= 0 ns, 5 % derate | 0.514 ns, 0.110 ns | | | flow | met |
 | iip2_held (stretch) | >= +45 dBm | | +63.13, +59.34 dBm | +67.21, +64.24 dBm | trimheld | met |
-| nf_dsb (stretch, estimate) | <= 12 dB | 4.14 dB | 3.96 dB | 4.49 dB | noise (schematic) | met |
+| nf_dsb (stretch, estimate) | <= 12 dB | 4.24 dB | 3.62 dB | 5.11 dB | noise (schematic) | met |
 
 The trim chose codes -5 and -3 at tt, -7 and -7 at slow and -6 and -1 at fast, with no code clipped
 and no refit, and its out-of-phase residual read +68.48 dBm or more. In the same run the two-tone bench

@@ -109,7 +109,7 @@ The register's pins (doc/records/trim_register_ports.csv):
 ## Results
 
 Every figure in this section comes from the sign-off run that doc/records/signoff_values.csv records as
-"signoff run signoff/keitrimmixer.toml by .ci/run in a clean clone at d738cba on ngspice-45, after make extracted and make cosim-vvp, read from build/signoff/keitrimmixer/spec/values.csv; the two-tone window at 220 ns, ktm_core and ktm_bias from their reduced extractions, the model's charge-based switch law with its drain factor held above its floor". The source column says where each bench takes its circuit from:
+"signoff run signoff/keitrimmixer.toml by .ci/run in a clean clone at d738cba on ngspice-45, after make extracted and make cosim-vvp, read from build/signoff/keitrimmixer/spec/values.csv; the two-tone window at 220 ns, ktm_core and ktm_bias from their reduced extractions, the model's charge-based switch law with its drain factor held above its floor; the nf_dsb rows from signoff sim signoff/keitrimmixer.toml noise at tt, slow and fast at 72dfe13, read from build/signoff/keitrimmixer.sim.noise/spec/values.csv, the noise figure referred to a source at 290 K". The source column says where each bench takes its circuit from:
 
 - extracted core: ktm_core from the reduced extraction of its layout
   (build/extracted/ktm_core_reduced.spice) with ktm_bias from its schematic, in the gain, twotone,
@@ -144,13 +144,13 @@ A number in parentheses is the mismatch sample.
 | flow_slack_slow | binding | >= 0 ns | 0.514 |  |  | flow.slack_slow_ns | routed trim register | met |
 | flow_slack_fast | binding | >= 0 ns | 0.110 |  |  | flow.slack_fast_ns | routed trim register | met |
 | iip2_held | stretch | >= +45 dBm |  | +63.13 (1), +59.34 (2) | +67.21 (1), +64.24 (2) | trimheld.iip2_dbm | extracted core | met |
-| nf_dsb | stretch | <= 12 dB | 4.14 | 3.96 | 4.49 | noise.nf_dsb_db | schematic blocks | met |
+| nf_dsb | stretch | <= 12 dB | 4.24 | 3.62 | 5.11 | noise.nf_dsb_db | schematic blocks | met |
 
-nf_dsb is an estimate from .noise with the switch gates held, because ngspice has no periodic noise analysis and its devices are silent in transient. The switch noise in the transitions is not in the estimate.
+nf_dsb is an estimate from .noise with the switch gates held, because ngspice has no periodic noise analysis and its devices are silent in transient. It refers the output noise to a source at 290 K. The switch noise in the transitions is not in the estimate.
 
 ![Gain and IIP3 over the corners](plots/gain_iip3_corners.png)
 
-*Gain (gain_corners) and IIP3 (iip3) at each corner, extracted core, from doc/records/signoff_values.csv ("signoff run signoff/keitrimmixer.toml by .ci/run in a clean clone at d738cba on ngspice-45, after make extracted and make cosim-vvp, read from build/signoff/keitrimmixer/spec/values.csv; the two-tone window at 220 ns, ktm_core and ktm_bias from their reduced extractions, the model's charge-based switch law with its drain factor held above its floor").*
+*Gain (gain_corners) and IIP3 (iip3) at each corner, extracted core, from doc/records/signoff_values.csv ("signoff run signoff/keitrimmixer.toml by .ci/run in a clean clone at d738cba on ngspice-45, after make extracted and make cosim-vvp, read from build/signoff/keitrimmixer/spec/values.csv; the two-tone window at 220 ns, ktm_core and ktm_bias from their reduced extractions, the model's charge-based switch law with its drain factor held above its floor; the nf_dsb rows from signoff sim signoff/keitrimmixer.toml noise at tt, slow and fast at 72dfe13, read from build/signoff/keitrimmixer.sim.noise/spec/values.csv, the noise figure referred to a source at 290 K").*
 
 ## Model records
 

@@ -210,7 +210,7 @@ a stretch row gates nothing, so $pending has no row for it
 
 <!-- estimate_noise -->
 
-nf_dsb is an estimate from .noise with the switch gates held, because ngspice has no periodic noise analysis and its devices are silent in transient. The switch noise in the transitions is not in the estimate.
+nf_dsb is an estimate from .noise with the switch gates held, because ngspice has no periodic noise analysis and its devices are silent in transient. It refers the output noise to a source at 290 K. The switch noise in the transitions is not in the estimate.
 
 <!-- codes_record -->
 

@@ -5,7 +5,7 @@ estimates, because ngspice has no periodic noise analysis and its devices are si
 Each is built from .noise runs of a quad whose switch gates are held by sources.
 
 - nf_dsb_db holds the gates at LB +- 0.45 V, so one switch of each pair is fully on. It is the figure
-  of the specification's nf_dsb row and is unchanged.
+  of the specification's nf_dsb row.
 - nf_dsb_cycle_db holds the gates at LB + A cos(theta) and LB - A cos(theta) at 16 points of a quarter
   LO cycle and averages the output noise over them.
 
@@ -30,9 +30,9 @@ At each held point theta the deck runs .noise at 2.405 GHz and at 5 MHz.
 
 - p(theta) is the magnitude of the transfer from the RF source to the IF current at 2.405 GHz, over
   that of the LB +- 0.45 V hold. It is positive on the quarter cycle, and p(pi - theta) = -p(theta).
-- The Gm side's white noise at the IF is the 2.405 GHz output noise less the source's share and less
-  the per-device noise of XM3 to XM6. The deck names those devices, which it can do because it runs
-  ktm_switches from its schematic.
+- The Gm side's white noise at the IF is the 2.405 GHz output noise less the source's share, which the
+  simulator gives at the die temperature, and less the per-device noise of XM3 to XM6. The deck names
+  those devices, which it can do because it runs ktm_switches from its schematic.
 - The switches' white noise is their per-device noise at 2.405 GHz.
 - The switches' flicker is their per-device noise at 5 MHz less the sum of every other PSP noise term
   of the same device (ngspice lists the device's two flicker terms under one name).
@@ -47,10 +47,12 @@ is a trapezoid sum over the whole period. The output noise density, taken in IF 
 | switch flicker | ((a3 + a4)^2 + (a5 + a6)^2)/2 | not included |
 | load | S_load / RL^2 | S_load / RL^2 |
 
-Here S_src is the source's share at the 0.45 V hold, p1 = mean of p(theta) cos(theta) over the quarter
-(2/pi under hard switching), and a3 to a6 are the mean flicker amplitudes (square roots of the
-densities) of XM3 to XM6. Every part but the load is multiplied by RL^2, and the noise figure is the
-total over the source's part.
+Here S_src is the source's share at the 0.45 V hold with the source at T0 = 290 K, p1 = mean of
+p(theta) cos(theta) over the quarter (2/pi under hard switching), and a3 to a6 are the mean flicker
+amplitudes (square roots of the densities) of XM3 to XM6. Every part but the load is multiplied by
+RL^2, and the noise figure is the total over the source's part. Both estimates therefore refer the
+output noise to a source at 290 K, as the definition of the noise figure asks, at every die
+temperature.
 
 We treat white and flicker noise apart for these reasons:
 
@@ -71,43 +73,42 @@ We treat white and flicker noise apart for these reasons:
 
 ## Results
 
-Each run was `signoff sim signoff/keitrimmixer.toml noise --corner X --samples 0` for X = tt, slow
-and fast, on the schematic as described above, with the deck as it now stands.
+Each run was `signoff sim signoff/keitrimmixer.toml noise --corner X` for X = tt, slow and fast at
+72dfe13, on the schematic blocks as described above, with ktm_bias from its reduced extraction.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| lo_amp_v, A at the gates | 0.509 V | 0.514 V | 0.502 V |
-| p2_mean, <p^2> | 0.807 | 0.827 | 0.775 |
-| p1 | 0.614 | 0.618 | 0.607 |
-| gm_cycle_ratio, Gm-side noise over its 0.45 V hold value | 0.830 | 0.849 | 0.801 |
-| sw_share_cycle, switch share of the output noise | 0.071 | 0.061 | 0.090 |
-| sw_flicker_share, flicker share of the switch noise | 0.227 | 0.201 | 0.253 |
-| nf_dsb_cycle_db | 4.15 dB | 4.06 dB | 4.40 dB |
-| nf_dsb_db (hard switching, unchanged) | 4.20 dB | 4.14 dB | 4.40 dB |
+| lo_amp_v, A at the gates | 0.434 V | 0.429 V | 0.437 V |
+| p2_mean, <p^2> | 0.753 | 0.762 | 0.737 |
+| p1 | 0.596 | 0.597 | 0.592 |
+| gm_cycle_ratio, Gm-side noise over its 0.45 V hold value | 0.785 | 0.799 | 0.763 |
+| sw_share_cycle, switch share of the output noise | 0.085 | 0.071 | 0.105 |
+| sw_flicker_share, flicker share of the switch noise | 0.260 | 0.261 | 0.246 |
+| nf_dsb_cycle_db | 4.27 dB | 3.65 dB | 5.16 dB |
+| nf_dsb_db (hard switching) | 4.24 dB | 3.62 dB | 5.11 dB |
 
-The two estimates lie within 0.08 dB of each other. Held over the cycle, the quad passes less of the
-Gm side's white noise (<p^2> of about 0.8) but also converts the source less well ((p1/(2/pi))^2 of
-about 0.93). The switches' own noise, 6 to 9 % of the output noise, takes most of that back. Without
-it the cycle estimate would read 0.32, 0.27 and 0.41 dB lower at tt, slow and fast. gm_cycle_ratio is
-within 3.5 % of p2_mean at every corner, so the Gm side's noise follows p^2 as the framing assumes.
-The gates see 0.50 to 0.51 V, above the 0.45 V that the hard-switched estimate takes.
+The two estimates lie within 0.06 dB of each other. Held over the cycle, the quad passes less of the
+Gm side's white noise (<p^2> of about 0.75) but also converts the source less well ((p1/(2/pi))^2 of
+about 0.87). The switches' own noise, 7 to 10 % of the output noise, takes back all of the difference
+and a little more. Without it the cycle estimate would read 0.39, 0.32 and 0.48 dB lower at tt, slow
+and fast, and 0.35, 0.29 and 0.43 dB below the hard-switched figure. gm_cycle_ratio is within 5 % of
+p2_mean at every corner, so the Gm side's noise follows p^2 as the framing assumes. The gates see
+0.43 to 0.44 V, a little below the 0.45 V that the hard-switched estimate takes.
 
-One run at tt took 3.6 s of user CPU in ngspice alone and 4.9 s under `signoff sim`, against 1.6 s
-under `signoff sim` for the hard-switched deck before the cycle estimate was added. A run with
-`--at npts=1` took 3.0 s, so the transient costs about 1.3 s and each held point about 0.13 s.
+One run of this deck took 5.6 to 6.1 s of user CPU under `signoff sim` at the three corners. On the
+deck before the phase element, a run at tt took 4.9 s and one with `--at npts=1` 3.0 s, so the
+transient costs about 1.3 s and each held point about 0.13 s.
 
 ## The phase element
 
-The table above was made before ktm_quad carried the phase element. The held quad now drives its gates
-through its own copy of R_lo (XRLOP and XRLON in the deck, held at the size of XRLO1 and XRLO2 by
-tests/test_sizes.py), so the element's thermal and flicker noise reach the gates. The deck prints
-rlo_share, the element's part of the RF-side output noise at the 0.45 V hold, and the cycle estimate
-counts the element with the switches' white noise.
+The held quad drives its gates through its own copy of R_lo (XRLOP and XRLON in the deck, held at the
+size of XRLO1 and XRLO2 by tests/test_sizes.py), so the element's thermal and flicker noise reach the
+gates. The deck prints rlo_share, the element's part of the RF-side output noise at the 0.45 V hold,
+and the cycle estimate counts the element with the switches' white noise.
 
-`signoff sim signoff/keitrimmixer.toml noise --corner tt --samples 0` at 37077a2, schematic blocks,
-read nf_dsb_db 4.14 dB, nf_dsb_cycle_db 4.18 dB, lo_amp_v 0.434 V and rlo_share 2.9e-32, zero within
-the solver's precision. A gate source is common to the two switches that it drives (M3 and M6 on
-GLP), which feed IFP and IFN from CSP and CSN alike, so with equal tail currents its noise reaches
+The runs of the results table read rlo_share 2.6e-32, 7.0e-32 and 1.8e-32 at tt, slow and fast, zero
+within the solver's precision. A gate source is common to the two switches that it drives (M3 and M6
+on GLP), which feed IFP and IFN from CSP and CSN alike, so with equal tail currents its noise reaches
 the IF only as common mode. The estimate therefore gives the element no share. What it cannot show is
 the element's noise near the crossings, where it moves the switching instant and so modulates the
 tones' conversion, and the noise that the tail currents' imbalance converts. Both need a periodic
@@ -115,7 +116,8 @@ noise analysis, which ngspice does not have.
 
 ## Checks
 
-These runs were made once at tt on the schematic and are not part of CI.
+These runs were made once at tt on the schematic, on the deck before the phase element and with the
+source taken at the die temperature. They are not part of CI.
 
 - Number of points: `signoff sim ... noise --corner tt --samples 0 --at npts=8,32` gave 4.147 and
   4.1466 dB against 4.1465 dB at 16.

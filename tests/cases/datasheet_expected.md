@@ -131,7 +131,7 @@ The rows that are not met or still pending, with the reasons that signoff/pendin
 - logic_bench (not measured): the trim register is not built in this case
 - iip2_held (unmet at slow): a stretch row gates nothing, so signoff/pending has no row for it
 
-nf_dsb is an estimate from .noise with the switch gates held, because ngspice has no periodic noise analysis and its devices are silent in transient. The switch noise in the transitions is not in the estimate.
+nf_dsb is an estimate from .noise with the switch gates held, because ngspice has no periodic noise analysis and its devices are silent in transient. It refers the output noise to a source at 290 K. The switch noise in the transitions is not in the estimate.
 
 ![Gain and IIP3 over the corners](plots/gain_iip3_corners.png)
 
