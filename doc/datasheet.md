@@ -112,11 +112,11 @@ Every figure in this section comes from the sign-off run that doc/records/signof
 "signoff run signoff/keitrimmixer.toml by .ci/run in a clean clone at d738cba on ngspice-45, after make extracted and make cosim-vvp, read from build/signoff/keitrimmixer/spec/values.csv; the two-tone window at 220 ns, ktm_core and ktm_bias from their reduced extractions, the model's charge-based switch law with its drain factor held above its floor; the nf_dsb rows from signoff sim signoff/keitrimmixer.toml noise at tt, slow and fast at 72dfe13, read from build/signoff/keitrimmixer.sim.noise/spec/values.csv, the noise figure referred to a source at 290 K". The source column says where each bench takes its circuit from:
 
 - extracted core: ktm_core from the reduced extraction of its layout
-  (build/extracted/ktm_core_reduced.spice) with ktm_bias from its schematic, in the gain, twotone,
-  trim, trimheld and power benches.
+  (build/extracted/ktm_core_reduced.spice) with ktm_bias from the reduced extraction of its layout
+  (build/extracted/ktm_bias_reduced.spice), in the gain, twotone, trim, trimheld and power benches.
 - schematic (ktm_load): trimspan runs ktm_load alone from its schematic.
 - schematic blocks: noise builds the signal path from the schematic blocks with their estimated wire
-  loads.
+  loads, and takes ktm_bias from its reduced extraction.
 - model against extracted core: the model bench's gain_err_db compares the Verilog-A model with the
   extracted core at the same corner.
 - RTL in Icarus and routed trim register: the trim register's self-checking bench, reset test and

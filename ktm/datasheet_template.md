@@ -89,11 +89,11 @@ Every figure in this section comes from the sign-off run that $snapshot records 
 "$run". The source column says where each bench takes its circuit from:
 
 - extracted core: ktm_core from the reduced extraction of its layout
-  (build/extracted/ktm_core_reduced.spice) with ktm_bias from its schematic, in the gain, twotone,
-  trim, trimheld and power benches.
+  (build/extracted/ktm_core_reduced.spice) with ktm_bias from the reduced extraction of its layout
+  (build/extracted/ktm_bias_reduced.spice), in the gain, twotone, trim, trimheld and power benches.
 - schematic (ktm_load): trimspan runs ktm_load alone from its schematic.
 - schematic blocks: noise builds the signal path from the schematic blocks with their estimated wire
-  loads.
+  loads, and takes ktm_bias from its reduced extraction.
 - model against extracted core: the model bench's gain_err_db compares the Verilog-A model with the
   extracted core at the same corner.
 - RTL in Icarus and routed trim register: the trim register's self-checking bench, reset test and

@@ -11,8 +11,9 @@ Each is built from .noise runs of a quad whose switch gates are held by sources.
 
 The bench includes blocks/ktm_gm.spice, blocks/ktm_quad.spice and blocks/ktm_load.spice and never
 instantiates ktm_core, so every figure here is from the schematic of those blocks, with their own
-estimated wire loads and without those of ktm_core (CS and IF). ktm_bias is the schematic that signoff
-supplies. No figure in this note comes from the drawn core.
+estimated wire loads and without those of ktm_core (CS and IF). In the runs of the results table,
+ktm_bias is the reduced extraction of its layout, which signoff supplies. No figure in this note comes
+from the drawn ktm_core.
 
 ## Method
 
